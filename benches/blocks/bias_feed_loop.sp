@@ -1,0 +1,64 @@
+bias feed loop gain by current injection at the follower base
+.include spice/bias_feed.spice
+
+vcc vcc 0 {vdd}
+vcin cin 0 1.3
+vcout cout 0 1.3
+
+* references
+bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+rrefin irefin 0 1meg
+crefin irefin 0 50f
+bout 0 irefout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+rrefout irefout 0 1meg
+crefout irefout 0 50f
+
+* input stage
+xin irefin rfin vcc 0 bias_feed
+xqin cin rfin ein 0 npn13G2 Nx=10
+lein ein ecoil 40p
+rein ecoil 0 0.6
+
+* output stage
+xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=1070 cc=24p
+xqout cout rfout 0 0 npn13G2 Nx=8
+
+* test currents into fb
+* The replica collector is a near-ideal current source, so the ratio of its
+* current to the rest of the injected current is the loop gain itself.
+iin 0 xin.fb dc 0 ac 1
+iout 0 xout.fb dc 0 ac 1
+
+.control
+op
+let rdin = (v(xin.fb) - v(xin.rcol))/@q.xin.xqr.qnpn13g2[ic]
+let rdout = (v(xout.fb) - v(xout.rcol))/@q.xout.xqr.qnpn13g2[ic]
+
+ac dec 40 10k 1g
+let returned_in = (v(xin.fb) - v(xin.rcol))/op1.rdin
+let returned_out = (v(xout.fb) - v(xout.rcol))/op1.rdout
+let loop_in = returned_in/(1 - returned_in)
+let loop_out = returned_out/(1 - returned_out)
+let gain_in = db(loop_in)
+let gain_out = db(loop_out)
+let phase_in = 180*cph(loop_in)/pi
+let phase_out = 180*cph(loop_out)/pi
+meas ac fu_in when gain_in=0
+meas ac phase_fu_in find phase_in when gain_in=0
+meas ac fu_out when gain_out=0
+meas ac phase_fu_out find phase_out when gain_out=0
+meas ac gain_100k_in find gain_in at=100k
+meas ac gain_100k_out find gain_out at=100k
+
+let fu_in_mhz = fu_in/1e6
+let fu_out_mhz = fu_out/1e6
+let pm_in = 180 + phase_fu_in
+let pm_out = 180 + phase_fu_out
+echo "loop_100k_in_db = $&gain_100k_in"
+echo "fu_in_mhz = $&fu_in_mhz"
+echo "pm_in_deg = $&pm_in"
+echo "loop_100k_out_db = $&gain_100k_out"
+echo "fu_out_mhz = $&fu_out_mhz"
+echo "pm_out_deg = $&pm_out"
+.endc
+.end

@@ -1,0 +1,71 @@
+bias feed noise current into the RF bases
+.include spice/bias_feed.spice
+
+vcc vcc 0 dc {vdd} ac 0
+vcin cin 0 1.3
+vcout cout 0 1.3
+btemp kelvin 0 v = temper + 273.15
+
+* references
+bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+rrefin irefin 0 1meg
+crefin irefin 0 50f
+bout 0 irefout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+rrefout irefout 0 1meg
+crefout irefout 0 50f
+
+* feeds with their RF devices held through chokes, each rf port shorted for AC
+xin irefin rfin vcc 0 bias_feed
+lbin rfin bin 1
+xqin cin bin ein 0 npn13G2 Nx=10
+lein ein ecoil 40p
+rein ecoil 0 0.6
+cshortin rfin shortin 1u
+vshortin shortin 0 0
+hsensein noisein 0 vshortin 1
+
+xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=1070 cc=24p
+lbout rfout bout 1
+xqout cout bout 0 0 npn13G2 Nx=8
+cshortout rfout shortout 1u
+vshortout shortout 0 0
+hsenseout noiseout 0 vshortout 1
+
+* drive for the filter transfer
+iin 0 xin.fb dc 0 ac 1
+iout 0 xout.fb dc 0 ac 1
+
+.control
+op
+let rbin = (v(xin.flt) - v(rfin))/i(lbin)
+let rbout = (v(xout.flt) - v(rfout))/i(lbout)
+let ballast_in = 1e12*sqrt(4*boltz*v(kelvin)/rbin)
+let ballast_out = 1e12*sqrt(4*boltz*v(kelvin)/rbout)
+
+noise v(noisein) vcc lin 2 1meg 28g
+setplot noise1
+let noise_1m = 1e12*onoise_spectrum[0]
+let noise_28g = 1e12*onoise_spectrum[1]
+let share = 100*(op1.ballast_in/noise_28g)^2
+echo "noise_1m_in_pa = $&noise_1m"
+echo "noise_28g_in_pa = $&noise_28g"
+echo "rb_only_in_pa = $&op1.ballast_in"
+echo "rb_share_28g_in_pct = $&share"
+
+noise v(noiseout) vcc lin 2 1meg 28g
+setplot noise3
+let noise_1m = 1e12*onoise_spectrum[0]
+let noise_28g = 1e12*onoise_spectrum[1]
+let share = 100*(op1.ballast_out/noise_28g)^2
+echo "noise_1m_out_pa = $&noise_1m"
+echo "noise_28g_out_pa = $&noise_28g"
+echo "rb_only_out_pa = $&op1.ballast_out"
+echo "rb_share_28g_out_pct = $&share"
+
+ac lin 1 26g 26g
+let filter_in = db(v(xin.flt)/v(xin.fe))
+let filter_out = db(v(xout.flt)/v(xout.fe))
+echo "filter_26g_in_db = $&filter_in"
+echo "filter_26g_out_db = $&filter_out"
+.endc
+.end

@@ -1,0 +1,416 @@
+Bias feed
+=========
+
+Each amplifier stage takes its collector current from its own instance of
+``bias_feed`` (``spice/bias_feed.spice``). The feed is a replica mirror closed
+by an emitter follower, and it reaches the RF base through an RC filter and a
+ballast resistor. It contains only kit devices: npn13G2, rppd, cap_cmim, and
+cparasitic as estimated wire loads.
+
+Circuit
+-------
+
+The reference current enters the follower base node ``fb`` through a 1 kohm
+rppd, and ``fb`` carries the compensation capacitor Cc to ground. The replica
+(npn13G2, Nx=1) draws the reference from ``fb`` through a 10 kohm collector
+rppd, so ``fb`` settles where the replica conducts the whole reference. The
+follower drives ``fe`` from ``fb``. Its collector is fed from ``vcc`` through
+27 kohm and a 43 kohm bleed from ``fe`` to ground sets its idle current near
+20 uA.
+
+The follower feeds two branches. The replica base ``rep`` is fed through
+N*(Rf+Rb), and the RF base ``rf`` is fed through Rf to the filter node ``flt``
+(Cf to ground) and then through the ballast Rb. The replica therefore carries
+1/N of the RF base current through N times the resistance, and both bases see
+the same drop as beta moves with temperature and process.
+
+The emitter areas give a ratio of at most 10 (Nx=10 or Nx=8 against Nx=1).
+The rest of N comes from the difference in Vbe across the replica emitter
+rppd Re. The reference is proportional to absolute temperature and inversely
+proportional to the rppd sheet resistance, so the voltage on Re is
+proportional to kT/q at every corner, as the difference in Vbe is.
+
+Cc makes ``fb`` the dominant pole of the loop ``fb`` to ``fe`` to ``rep`` and
+back through the replica collector. The second pole is at ``rep``, where the
+N*(Rf+Rb) rppd meets its own substrate capacitance (the kit model puts
+about 45 fF at the ``rep`` end for the input feed) and the replica input.
+Cf lies outside the loop.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``iref``
+     - input
+     - reference current, 50 uA at 27 C and typical sheet resistance
+   * - ``rf``
+     - output
+     - base feed of the RF device
+   * - ``vcc``
+     - supply
+     - 2.5 V +-10 %
+   * - ``gnd``
+     - ground
+     - ground and substrate
+
+The inner nets ``fb``, ``fe``, ``rep`` and ``flt`` keep these names, because
+the amplifier's testbenches probe them.
+
+.. list-table:: Instance parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Input stage (default)
+     - Output stage
+     - Function
+   * - ``n``
+     - 48
+     - 44
+     - mirror ratio, scales the replica base rppd to n*(2 kohm + rb)
+   * - ``rb``
+     - 8 kohm
+     - 5 kohm
+     - ballast Rb
+   * - ``rdeg``
+     - 1010 ohm
+     - 1070 ohm
+     - replica emitter rppd Re
+   * - ``cc``
+     - 40 pF
+     - 24 pF
+     - compensation capacitance on ``fb``, in six equal cap_cmim units
+
+Sizes
+-----
+
+Every rppd is 0.5 um wide except Re, and every length is computed in the
+subcircuit from the typical sheet resistance (260 ohm/sq) and the width
+as the model widens it.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Size (input / output)
+     - Reason
+   * - XQF follower
+     - npn13G2 Nx=1
+     - about 22 uA including the RF base current
+   * - XQR replica
+     - npn13G2 Nx=1
+     - the current density ratio to the RF device is 4.8 (input) and 5.5 (output)
+   * - XRI
+     - 1 kohm, l=1.69 um
+     - separates the port from ``fb``
+   * - XRC, follower collector
+     - 27 kohm, l=52.9 um
+     - keeps the follower at 1.41 V at ff_hot and at 0.51 V at ss_hot
+   * - XRL, bleed
+     - 43 kohm, l=41.8 um, b=1
+     - follower idle current near 20 uA
+   * - XRD, replica collector
+     - 10 kohm, l=19.4 um
+     - keeps the replica at 1.32 V at -40 C and out of saturation at 125 C
+   * - XRE, Re
+     - 1010 / 1070 ohm, w=2 um, l=7.54 / 8.01 um
+     - the 2 um width cuts the contact share of Re to about 3 %, because the
+       contacts have neither the sheet spread nor the body temperature
+       coefficient that the reference compensates
+   * - XRN, replica base
+     - 480 / 308 kohm, l=93.8 / 60.0 um per segment, b=9
+     - N*(Rf+Rb)
+   * - XRF, Rf
+     - 2 kohm, l=3.66 um
+     - filter arm, kept small because the time constant at ``rep`` grows with
+       the square of N*(Rf+Rb)
+   * - XCF1, XCF2, Cf
+     - 2 x 5 pF, 57.7 um square
+     - filter pole at 8 MHz with Rf alone and 5 MHz with the follower output
+       resistance, which gives more than 68 dB at 26 GHz
+   * - XRB, Rb
+     - 8 / 5 kohm, l=15.5 / 9.57 um
+     - noise limit at the input, interstage loading at the output
+   * - XCC1 to XCC6, Cc
+     - 6 x 6.67 pF (66.7 um) / 6 x 4 pF (51.6 um)
+     - overshoot at ff_cold, each unit below the 8 pF cell limit
+   * - XWB, XWE, XWF, XWR
+     - 3, 5, 3 and 2 fF
+     - wire loads on ``fb``, ``fe``, ``flt`` and ``rf``
+
+Re was set so that the largest deviations from N*IREF at ss_cold and ff_hot
+are equal and opposite. Cc was sized for ff_cold, where the replica beta is
+near 3000. The replica input resistance is then far above N*(Rf+Rb), so the
+loop gain is highest and the pole at ``rep`` is lowest.
+
+Results
+-------
+
+Every figure below comes from the schematic (spice/bias_feed.spice, with
+no extracted parasitics). Each was made by
+``python3 tools/blockrun.py DECK --corner CORNER`` for the deck named in the
+table heading. The testbenches drive ``iref`` with
+50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel with 1 Mohm and
+50 fF. The RF devices are an npn13G2 Nx=10 with 40 pH and 0.6 ohm to ground
+(input) and an npn13G2 Nx=8 with grounded emitter (output). Both collectors
+are held at 1.3 V by ideal sources in place of the cascode.
+
+``benches/blocks/bias_feed.sp`` ramps VCC from 0 to vdd in 100 ns with the
+references present from the start. All values are taken at 2.49 us. The
+references then step up by 10 % at 2.5 us and return at 4 us. Overshoot is
+100*(peak-final)/(final-initial) on ``fe``, and the worse of the step and its
+return is given. Settling is the last time that the stage current is outside
+1 % of its settled value. The feed current counts both references and both
+followers. One transient takes 0.25 s and about 320 time points.
+
+.. list-table:: Block testbench, benches/blocks/bias_feed.sp
+   :header-rows: 1
+
+   * - Corner
+     - IREF (uA)
+     - Ic in (mA)
+     - Ic in vs 48*IREF (%)
+     - Ic out (mA)
+     - Ic out vs 44*IREF (%)
+     - Feed current (uA)
+     - Largest Vce (V)
+     - Overshoot in / out (%)
+     - Settling in / out (us)
+   * - tt
+     - 50.00
+     - 2.417
+     - +0.70
+     - 2.213
+     - +0.58
+     - 145.1
+     - 1.300
+     - 0.12 / 1.18
+     - 0.42 / 0.29
+   * - ss_hot
+     - 60.30
+     - 2.794
+     - -3.47
+     - 2.553
+     - -3.79
+     - 176.7
+     - 1.300
+     - 0.00 / 0.00
+     - 0.67 / 0.46
+   * - ss_cold
+     - 35.31
+     - 1.602
+     - -5.49
+     - 1.455
+     - -6.36
+     - 112.2
+     - 1.316
+     - 0.00 / 0.55
+     - 0.60 / 0.42
+   * - ff_cold
+     - 43.15
+     - 2.128
+     - +2.73
+     - 1.977
+     - +4.10
+     - 133.1
+     - 1.315
+     - 4.64 / 4.46
+     - 0.43 / 0.30
+   * - ff_hot
+     - 73.69
+     - 3.724
+     - +5.28
+     - 3.444
+     - +6.22
+     - 194.6
+     - 1.408
+     - 1.08 / 2.67
+     - 0.40 / 0.32
+
+The largest settled Vce is 1.300 V from the RF devices at three corners,
+set by the testbench collector sources. Elsewhere it comes from the replica
+at -40 C and from the follower at ff_hot. The settling time is set by the
+loop bandwidth, which is lowest at ss_hot. The time constant of the follower
+and filter, (Rf+1/gm)*Cf, is below 50 ns.
+
+``benches/blocks/bias_feed_loop.sp`` injects an AC current into ``fb``. The
+replica collector is a near-ideal current source, so the ratio of the
+current that it returns (taken across its collector rppd) to the rest of the
+injected current is the loop gain.
+
+.. list-table:: Loop gain, benches/blocks/bias_feed_loop.sp
+   :header-rows: 1
+
+   * - Corner
+     - Unity gain in (MHz)
+     - Phase margin in (deg)
+     - Unity gain out (MHz)
+     - Phase margin out (deg)
+   * - tt
+     - 1.59
+     - 74.0
+     - 2.74
+     - 72.3
+   * - ss_hot
+     - 0.85
+     - 83.1
+     - 1.64
+     - 80.3
+   * - ss_cold
+     - 1.34
+     - 75.8
+     - 2.34
+     - 74.4
+   * - ff_cold
+     - 2.37
+     - 67.3
+     - 3.90
+     - 68.2
+   * - ff_hot
+     - 1.91
+     - 70.8
+     - 3.23
+     - 69.1
+
+``benches/blocks/bias_feed_noise.sp`` holds each RF device through a 1 H choke
+and shorts ``rf`` for AC through a sensed 1 uF capacitor, so the output is
+the short-circuit noise current that the feed drives into the base. The Rb
+column is 4kT/Rb for the ballast at its corner value. The last column is the
+input feed's 28 GHz noise as a fraction of the 50 ohm source noise at 290 K,
+with the current turned into a series voltage by abs(Zs)^2 for
+Zs = 56+j60 ohm. The share of the amplifier's output noise is that
+fraction divided by the amplifier's noise factor. The filter column is
+v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
+
+.. list-table:: Noise current into the RF base (pA/sqrt(Hz)), benches/blocks/bias_feed_noise.sp
+   :header-rows: 1
+
+   * - Corner
+     - In, 1 MHz
+     - In, 28 GHz
+     - In, Rb alone
+     - Out, 1 MHz
+     - Out, 28 GHz
+     - Out, Rb alone
+     - Filter at 26 GHz (dB)
+     - In vs source noise (%)
+   * - tt
+     - 10.37
+     - 1.447
+     - 1.439
+     - 11.75
+     - 1.823
+     - 1.821
+     - -70.3
+     - 1.76
+   * - ss_hot
+     - 12.11
+     - 1.576
+     - 1.567
+     - 15.55
+     - 1.987
+     - 1.985
+     - -72.0
+     - 2.09
+   * - ss_cold
+     - 8.12
+     - 1.223
+     - 1.216
+     - 9.56
+     - 1.540
+     - 1.538
+     - -71.8
+     - 1.26
+   * - ff_cold
+     - 8.71
+     - 1.348
+     - 1.341
+     - 9.86
+     - 1.697
+     - 1.695
+     - -68.5
+     - 1.53
+   * - ff_hot
+     - 12.87
+     - 1.738
+     - 1.730
+     - 14.23
+     - 2.191
+     - 2.189
+     - -68.6
+     - 2.54
+
+At 28 GHz Rb gives 98.8 % or more of the feed's noise power at every
+corner. At 1 MHz the follower, mirror and reference noise is not filtered yet
+and the feed's noise is about seven times that of Rb.
+
+Mismatch
+--------
+
+``benches/blocks/bias_feed.sp`` was run at tt with the ``_mismatch`` sections
+of the kit's resistor, capacitor and HBT libraries in place of the typical
+ones, for seeds 1 to 10.
+
+.. list-table:: Ten mismatch seeds at tt
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - Ic in vs 48*IREF (%)
+     - +0.76
+     - 6.49
+     - -8.38
+     - +13.09
+   * - Ic out vs 44*IREF (%)
+     - +0.02
+     - 7.33
+     - -11.12
+     - +14.21
+   * - Overshoot in (%)
+     - 0.13
+     - 0.04
+     - 0.05
+     - 0.20
+   * - Overshoot out (%)
+     - 1.27
+     - 0.22
+     - 0.94
+     - 1.61
+
+The spread comes from the kit's HBT area mismatch (10 % sigma per device
+whatever its emitter count). With only the HBT library swapped, the same ten
+seeds give a sigma of 7.1 % (input) and 7.3 % (output). The largest settled
+Vce stays at 1.300 V for every seed.
+
+Limits of the design
+--------------------
+
+The ratio moves by about 11 % from the slow to the fast corners. Three terms
+escape the reference's compensation because they do not scale with the rppd
+sheet:
+
+* the emitter resistance of the RF device (vbic_re runs from 0.73 to 1.27),
+* the self-heating of the RF device, several kelvin above that of the
+  replica,
+* the current lost to the 1 Mohm of the reference, a larger share of the
+  smaller reference at -40 C.
+
+The phase margin is lowest at ff_cold rather than at 125 C. The loop gain
+follows the replica beta, which is near 3000 at ff_cold, and this outweighs
+the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
+69 to 83 degrees at 125 C.
+
+``benches/blocks/bias_feed_startup.sp`` raises the references with the
+supply instead. Cc then charges from the reference current alone and the
+stage current settles to 1 % in 2.55 us (input) and 1.52 us (output) at
+ss_cold and in 1.56 us and 1.04 us at tt. Until ``fb`` has charged, the
+follower carries almost no current with the full supply across it.
+
+During the supply ramp of the block testbench the replica briefly conducts
+little current while ``fb`` is already near its final value, and its Vce
+peaks at 1.59 V (tt) and 1.61 V (ss_cold) within the first 0.2 us
+(``vce_peak_v`` in the block testbench). It settles at 1.32 V or less.

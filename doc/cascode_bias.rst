@@ -1,0 +1,160 @@
+Cascode base bias
+=================
+
+The cascode_bias block sets the bases of the two common-base devices of the
+amplifier. Q2 (npn13G2, Nx=8) is stacked on the input device Q1 (Nx=10, 2.4 mA
+at 27 C) and Q4 (Nx=8) on the second stage device Q3 (Nx=8, 2.2 mA at 27 C).
+Both stage currents are proportional to absolute temperature and are set
+outside this block. The collectors of Q2 and Q4 reach the supply through coils
+with no DC drop, and the emitters of Q1 and Q3 sit at ground, so each cascode
+splits the supply between its two devices. The block places each cascode base
+at about one Vbe above half the supply, which gives both devices of a stage
+close to half the supply from collector to emitter at every corner.
+
+Each output has its own divider: a resistor from the supply to the output, and
+a second resistor from the output to a stack of two diode-connected npn13G2.
+The outputs share nothing but the supply and ground, so no common impedance
+couples the two stages at RF.
+
+Ports
+-----
+
+====== ======================================
+Port   Function
+====== ======================================
+vcc    supply, 2.25 to 2.75 V
+gnd    ground and substrate
+cas1   base of Q2, the input stage cascode
+cas2   base of Q4, the output stage cascode
+====== ======================================
+
+Circuit
+-------
+
+With an upper resistor Ru, a lower resistor Rl and a diode voltage Vd, each
+output sits at
+
+.. math::
+
+   V_{cas} = 2 V_d (1 - k) + k V_{CC}, \qquad k = R_l / (R_u + R_l)
+
+less the drop of the cascode base current across the divider's source
+resistance. The Vce of Q1 (or Q3) is this voltage less the Vbe of Q2 (or Q4).
+
+The stack diodes carry about 23 uA on a single emitter, a thirteenth of the
+current density of Q2 (300 uA per emitter), so their Vbe is about 75 mV lower
+than that of Q2. The base current of Q2 also pulls the output down by about
+32 mV at tt through the 10.4 kohm source resistance of the divider. Equal
+resistors (k = 0.5) would therefore leave Q1 about 0.1 V below half the
+supply, too close to the 1.25 V floor at 2.75 V. The upper resistor has three
+segments and the lower one four segments of the same size, so k is 0.57. This
+lifts the outputs by 0.07 (VCC - 2 Vd), which is 70 to 110 mV, and lowers the
+weight of the diode voltage to 0.86. The lower weight also cancels most of the
+temperature slope, because the low-density diodes fall faster with temperature
+than Q2 does at its PTAT current.
+
+=================== ============= ======================== =====================================================
+Instance            Device        Size                     Reason
+=================== ============= ======================== =====================================================
+xrupper1, xrupper2  rppd          w=0.5u l=11u b=2         68 squares (17.6 kohm), three segments
+xrlower1, xrlower2  rppd          w=0.5u l=11u b=3         91 squares (23.6 kohm), four segments
+xqupper1, xqupper2  npn13G2       Nx=1                     Vbe tracking, smallest device
+xqlower1, xqlower2  npn13G2       Nx=1                     Vbe tracking, smallest device
+xcbase1a to 1d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas1 at tt
+xcbase2a to 2d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas2 at tt
+xwire1, xwire2      cparasitic    c=4f                     estimated load of the run to each cascode base
+xwire3              cparasitic    c=3f                     estimated load of the supply run
+=================== ============= ======================== =====================================================
+
+Resistances are given at the typical sheet resistance of 260 ohm per square.
+The two branches draw 52 uA together at tt. The total resistance sets this
+current, and the 4:3 ratio sets the headroom.
+
+Decoupling
+----------
+
+A common-base stage with an inductive base is unstable at millimetre-wave
+frequencies, so each base is decoupled at the device by four separate
+cap_cmim instances. Each capacitor must be placed next to the base of its
+cascode device with its own short strap to the emitter ground, and the four
+are kept as separate instances for that reason. The 1.55 pF per base (1.39 pF
+at the bcs corner) holds the base impedance to 3.3 to 4.0 ohm at 28 GHz.
+
+Headroom
+--------
+
+Every npn13G2 of the cascodes and of the block must see at most 1.5 V from
+collector to emitter at every corner, and Q1 to Q4 must each see between 1.25
+and 1.5 V at the 2.75 V supply. The stack diodes sit at one Vbe (0.63 to
+0.82 V).
+
+The cascode base current moves with beta. At ss_hot the wcs HBT models and
+the 125 C temperature bring beta down to about 250, the base current of Q2
+rises to 12.8 uA and the outputs drop by about 0.15 V. Q1 then sees 0.93 V and
+Q2 1.32 V, inside the limits of the 2.25 V supply. At the fast corners beta is
+high and the base current shift stays below 30 mV.
+
+Testbench
+---------
+
+benches/blocks/cascode_bias.sp loads the block with both cascodes. The supply
+ramps from 0 to vdd in 100 ns. Q1 and Q3 are forced to their PTAT currents,
+2.4 mA and 2.2 mA times T/300.15 K, by current sources from their emitters to
+ground. A diode-connected replica carrying the same current drives each base
+through a unity-gain buffer, so the emitters sit within a few millivolts of
+ground. The idle figures are read at the end of a 1 us transient, and the
+impedance of each output comes from AC runs at 1 kHz and 28 GHz with a 1 A
+probe at that output alone. The testbench uses gear integration, because the
+trapezoidal rule stalls in the stack diodes during the ramp at ss_hot.
+
+The testbench prints one ``name = number`` line per figure:
+
+============================== ==========================================
+Name                           Figure
+============================== ==========================================
+cas1, cas2                     output voltages (V)
+vce_q1 to vce_q4               Vce of Q1 to Q4 (V)
+vce_upper1 to vce_lower2       Vce of the stack diodes (V)
+ib_q2, ib_q4                   base current of Q2 and Q4 (A)
+idd                            supply current of the block (A)
+r_cas1, r_cas2                 output resistance at 1 kHz (ohm)
+z_cas1, z_cas2                 output impedance at 28 GHz (ohm)
+============================== ==========================================
+
+Results
+-------
+
+Every figure comes from the schematic and was made by
+``python3 tools/blockrun.py benches/blocks/cascode_bias.sp --corner <corner>``
+at seed 1, one run per corner, with the log in
+build/blocks/cascode_bias/<corner>/run.log. The stack column gives the highest
+Vce of the four diodes.
+
+======= ====== ====== ====== ====== ====== ====== ======
+Corner  cas1   cas2   Q1     Q2     Q3     Q4     stack
+        (V)    (V)    (V)    (V)    (V)    (V)    (V)
+======= ====== ====== ====== ====== ====== ====== ======
+tt      2.041  2.043  1.216  1.282  1.222  1.277  0.749
+ss_hot  1.684  1.698  0.926  1.324  0.944  1.305  0.633
+ss_cold 1.960  1.963  1.078  1.171  1.083  1.166  0.815
+ff_cold 2.271  2.272  1.404  1.345  1.406  1.342  0.822
+ff_hot  2.095  2.098  1.360  1.387  1.366  1.381  0.644
+======= ====== ====== ====== ====== ====== ====== ======
+
+At 2.75 V the four cascode devices lie between 1.342 and 1.406 V, at least
+94 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
+1.406 V (Q3 at ff_cold).
+
+The same runs give the supply current, the base currents, the source
+resistance of each output at 1 kHz and its impedance at 28 GHz:
+
+======= ===== ===== ===== ====== ====== ====== ======
+Corner  idd   Ib Q2 Ib Q4 R cas1 R cas2 Z cas1 Z cas2
+        (uA)  (uA)  (uA)  (kohm) (kohm) (ohm)  (ohm)
+======= ===== ===== ===== ====== ====== ====== ======
+tt      51.9  3.05  2.78  10.38  10.39  3.62   3.62
+ss_hot  56.5  12.75 11.57 11.56  11.63  3.29   3.29
+ss_cold 30.0  2.24  2.05  11.52  11.52  3.30   3.30
+ff_cold 60.8  0.57  0.52  9.17   9.18   4.02   4.02
+ff_hot  80.7  3.15  2.84  8.95   9.00   4.02   4.02
+======= ===== ===== ===== ====== ====== ====== ======

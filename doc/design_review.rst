@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, with only the
+requirements and the plan in hand. Each fault below was shown on a concrete case and fixed in
+the plan before the circuits were written. A second reading of the plan added the case R2-1.
+The last column names the test or run that covers each case. Rows of ``signoff run`` are named
+by the specification's row names in ``signoff/raslna28.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A beta-helper replica sits at two Vbe (1.65 V at -40 C), so a follower with its collector
+       on the supply sees up to 2.0 V, past the model card's 1.6 V and the 1.5 V budget.
+     - blocks
+     - The replica's collector is dropped below the follower's base node by an rppd, and the
+       follower's collector is fed through an rppd from the supply.
+     - row ``vce_max`` at every corner, over every npn13G2 of the core
+   * - 2
+     - Cf on the follower's emitter is also the replica's base, so it sets a second loop pole
+       with a damping factor near 0.1, and a 10 % reference step overshoots by 30 to 90 %.
+     - costs ``feed_loop``
+     - Cf moves into a filter arm (Rf, Cf) outside the loop, and the compensation MIM Cc on
+       the follower's base node sets the dominant pole.
+     - row ``feed_loop`` at every corner, and the loop-gain run of ``benches/blocks/bias_feed_loop.sp``
+   * - 3
+     - Both collector coils returned through one 20 pF decoupling behind a 7 ohm damping
+       resistor, which halves each coil's Q and closes a regenerative loop through the
+       interstage.
+     - blocks
+     - Each coil returns through its own undamped bypass (Cb1, Cb2, 5 pF each). The bypass
+       nodes are fed from the pad through 10 ohm each, so they are joined through 20 ohm, and
+       the damped 20 pF stays at the pad.
+     - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner
+   * - 4
+     - The ballast's noise current acts as a voltage of \|Zs\|^2/Rb in series with the source,
+       so a 4 kohm ballast alone takes 1.9 to 2.8 % of the output noise against the 3 % row.
+     - costs ``feed_noise_share``
+     - The input-stage ballast Rb1 is 8 kohm or more, budgeted as \|Zs\|^2/Rb.
+     - row ``feed_noise_share`` at every corner
+   * - 5
+     - Q1's base current drops across Rb with nothing matching it on the replica side, so at
+       ss_hot the stage settles far short of its current and S21 falls about 4 dB.
+     - costs ``s21_band``
+     - The replica's base is fed through N(Rf + Rb), and the reference current is PTAT and
+       inverse to the rppd sheet resistance.
+     - rows ``s21_band`` and ``gain_28g`` at ss_hot, and the ten-sample mismatch rows
+   * - 6
+     - If the feed's nets lose their names in extraction, the share finds no feed device and
+       reports 0 %, a pass that measured nothing.
+     - costs ``feed_noise_share`` (false pass)
+     - The share fails when either feed yields no device, and when the device contributions
+       miss the total output noise by more than 1 %.
+     - ``tests/test_share.py`` on a known netlist and on one with no feed nets
+   * - 7
+     - The tone followed the 10 % reference step, so gain was read at 1.1 times the nominal
+       current, about 1 dB high.
+     - costs ``gain_28g`` (flattered)
+     - The reference returns to nominal and settles before the tone. Power and Vce are read
+       before the step.
+     - ``benches/tran.sp`` and the row ``gain_28g``
+   * - 8
+     - Lg must cancel Q1's base reactance plus Cin's, so it is near 0.4 nH rather than
+       0.25 nH, and its loss is 0.5 dB rather than 0.3 dB.
+     - minor
+     - Lg is sized from the input reactance with Cin, and the noise budget carries its loss.
+     - rows ``nf_band_typ`` and ``nf_band``
+   * - 9
+     - A cascode-base MIM on a 30 pH strap resonates near 20 GHz and is inductive above it,
+       which can make a common-base stage oscillate. Extraction adds no inductance, so no
+       testbench in CI can see it.
+     - blocks in silicon
+     - Each cascode base is decoupled by four small MIMs, each on its own strap. A run outside
+       CI will add an estimated strap inductance to the extracted netlist.
+     - not run yet: the core is not drawn, and the run is on ``signoff/pending``
+   * - 10
+     - About 70 ngspice runs land on each CI run, 15 of them transients at 28 GHz, and a long
+       power-up could push CI past its 30 minute aim.
+     - minor
+     - The transient testbench is kept short by its count of time points and its first run
+       is timed before the corners are run.
+     - run time of ``benches/tran.sp`` recorded in the README
+   * - R2-1
+     - lna_core had one supply port, so the two collector coils could not return to separate
+       bypassed nodes. Keeping the bypass nodes inside left both coils on the pad node, and
+       tying both bypasses to the port shorted the 20 ohm isolation.
+     - blocks
+     - lna_core has the ports vcc1 and vcc2 for the coil returns. Inside the core the pad
+       node vcc carries Cd with Rd, and feeds vcc1 and vcc2 through 10 ohm rppd each. Cb1 and
+       Cb2 sit on vcc1 and vcc2.
+     - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner

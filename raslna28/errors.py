@@ -1,0 +1,14 @@
+class MeasurementError(Exception):
+    pass
+
+
+class TouchstoneError(MeasurementError):
+    pass
+
+
+class RawFileError(MeasurementError):
+    pass
+
+
+class NetlistError(MeasurementError):
+    pass

@@ -1,0 +1,98 @@
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from .errors import MeasurementError
+from .netlist import read_netlist
+from .noise import feed_noise_share, nf_band_max
+from .rawfile import read_plot
+from .stability import k_min, mu_min
+from .sweep import band_worst
+from .touchstone import read_two_port
+
+FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
+           "feed_noise_share_pct", "k_min", "mu_min")
+NOISE_PLOT = "Noise Spectral Density Curves"
+REFERENCE = 50.0
+
+
+def _db(values):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(abs(values))
+
+
+def s_parameter_figures(path):
+    network = read_two_port(path)
+    if not np.allclose(network.z0, REFERENCE):
+        raise MeasurementError(f"{path}: ports are not referred to {REFERENCE:g} ohm")
+    freq, s = network.f, network.s
+    return {
+        "s21_band_min_db": band_worst(freq, _db(s[:, 1, 0]), "min"),
+        "s11_band_max_db": band_worst(freq, _db(s[:, 0, 0]), "max"),
+        "k_min": k_min(freq, s),
+        "mu_min": mu_min(freq, s),
+    }
+
+
+def _from_environment(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise MeasurementError(f"${variable} is not set")
+    return pathlib.Path(value)
+
+
+def measure(core_path, feeds):
+    figures, errors = {}, []
+
+    try:
+        signoff_dir = _from_environment("SIGNOFF_DIR")
+    except MeasurementError as error:
+        return figures, [str(error)]
+
+    try:
+        figures.update(s_parameter_figures(signoff_dir / "rf.s2p"))
+    except MeasurementError as error:
+        errors.append(str(error))
+
+    # the noise figure is kept when only the feed share fails
+    try:
+        plot = read_plot(signoff_dir / "noise.raw", NOISE_PLOT)
+        figures["nf_band_max_db"] = nf_band_max(plot)
+        netlist = read_netlist(_from_environment("SIGNOFF_NETLIST"))
+        share = feed_noise_share(plot, netlist, core_path, feeds)
+        figures["feed_noise_share_pct"] = (share.share_pct, share.frequency)
+    except MeasurementError as error:
+        errors.append(str(error))
+    return figures, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m raslna28.rfpost")
+    parser.add_argument("--core-path", required=True)
+    parser.add_argument("--feed", action="append", required=True)
+    args = parser.parse_args(argv)
+
+    figures, errors = measure(args.core_path, args.feed)
+
+    # figures in a fixed order, errors last
+    for name in FIGURES:
+        if name not in figures:
+            continue
+        value, frequency = figures[name]
+        if not math.isfinite(value):
+            errors.append(f"{name} is {value}")
+            continue
+        print(f"* {name} at {frequency / 1e9:.6g} GHz")
+        # full precision, so rounding never carries a figure across its limit
+        print(f"{name} = {value!r}")
+    for error in errors:
+        print(f"rfpost: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

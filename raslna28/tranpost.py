@@ -1,0 +1,72 @@
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+from .errors import MeasurementError
+from .rawfile import read_plot
+
+TRANSIENT = "Transient Analysis"
+LISTED = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s", re.IGNORECASE)
+
+
+def bipolar_terminals(listing):
+    """Collector, base and emitter nodes of every bipolar device in an expanded ngspice listing."""
+    listing = pathlib.Path(listing)
+    if not listing.is_file():
+        raise MeasurementError(f"{listing}: no such file")
+    devices = {}
+    for line in listing.read_text().splitlines():
+        match = LISTED.match(line)
+        if match:
+            name, collector, base, emitter = (group.lower() for group in match.groups())
+            devices[name] = (collector, base, emitter)
+    if not devices:
+        raise MeasurementError(f"{listing}: no bipolar device in the listing")
+    return devices
+
+
+def _voltage(plot, node, index):
+    if node in ("0", "gnd"):
+        return 0.0
+    return float(plot[f"v({node})"][index])
+
+
+def vce_max(listing, raw):
+    """Largest collector-emitter voltage at the last point of a transient, with its device."""
+    devices = bipolar_terminals(listing)
+    plot = read_plot(raw, TRANSIENT)
+    if len(plot) == 0:
+        raise MeasurementError(f"{raw}: the transient holds no point")
+    worst = None
+    for name, (collector, _, emitter) in sorted(devices.items()):
+        vce = _voltage(plot, collector, -1) - _voltage(plot, emitter, -1)
+        if not math.isfinite(vce):
+            raise MeasurementError(f"{raw}: Vce of {name} is {vce}")
+        if worst is None or vce > worst[0]:
+            worst = (vce, name)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m raslna28.tranpost")
+    parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("tranpost: $SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(folder)
+    try:
+        value, device = vce_max(folder / "netlist.lst", folder / "settle.raw")
+    except MeasurementError as error:
+        print(f"tranpost: {error}", file=sys.stderr)
+        return 1
+    print(f"* vce_max_v on {device}")
+    print(f"vce_max_v = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+.include input_stage.spice
+.include output_stage.spice
+.include bias_feed.spice
+.include cascode_bias.spice
+
+.subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2
+
+* input stage
+XCin in b1 cap_cmim w=27.2u l=27.2u
+xfeed_in iref1 b1 vcc vss bias_feed
+xstage1 b1 e1 c1 cas1 vss input_stage
+
+* interstage
+* 240 ohm spreads the first stage over the band
+XRload1 c1 vcc1 vss rppd w=1u l=0.67u
+XCis c1 b3 cap_cmim w=12.5u l=12.5u
+* the replica emitter carries N times the 40 ohm degeneration of Q3 on top of its Delta-Vbe part
+xfeed_out iref2 b3 vcc vss bias_feed n=44 rb=5k rdeg=2927 cc=24p
+
+* output stage and series arm of the output match
+xstage2 b3 c2 cas2 vss output_stage
+* 190 ohm in parallel with Lc2 sets the output level for the compression point
+XRload2 c2 vcc2 vss rppd w=2u l=1.24u
+XCout c2 out cap_cmim w=8.9u l=8.9u
+
+xcascode vcc vss cas1 cas2 cascode_bias
+
+* coil bypasses, fed from the pad through 10 ohm each so that the two returns share no impedance
+XRsupply1 vcc vcc1 vss rppd w=20u l=0.5u
+XRsupply2 vcc vcc2 vss rppd w=20u l=0.5u
+XCb1a vcc1 vss cap_cmim w=58u l=58u
+XCb2a vcc2 vss cap_cmim w=58u l=58u
+
+* pad decoupling, damped against the bond wire
+XRdamp vcc damp vss rppd w=30u l=0.54u
+XCda damp vss cap_cmim w=58u l=58u
+XCdb damp vss cap_cmim w=58u l=58u
+XCdc damp vss cap_cmim w=58u l=58u
+XCdd damp vss cap_cmim w=58u l=58u
+
+* wire loads, bottom plates included
+XWin in vss cparasitic c=20f
+XWb1 b1 vss cparasitic c=5f
+XWc1 c1 vss cparasitic c=6f
+XWb3 b3 vss cparasitic c=4f
+XWc2 c2 vss cparasitic c=8f
+XWout out vss cparasitic c=5f
+.ends lna_core
