@@ -51,9 +51,9 @@ Cf lies outside the loop.
    * - ``vcc``
      - supply
      - 2.5 V +-10 %
-   * - ``gnd``
+   * - ``vss``
      - ground
-     - ground and substrate
+     - ground and substrate (ngspice takes a net named gnd as its global ground, so the port is vss)
 
 The inner nets ``fb``, ``fe``, ``rep`` and ``flt`` keep these names, because
 the amplifier's testbenches probe them.
@@ -81,6 +81,12 @@ the amplifier's testbenches probe them.
      - 40 pF
      - 24 pF
      - compensation capacitance on ``fb``, in six equal cap_cmim units
+
+The figures above hold for an output device with its emitter on ground, as in the
+block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
+degeneration, so the output feed's ``rdeg`` there is 2927 ohm. That is the 1070 ohm
+above, plus N times the 39.7 ohm of the degeneration rppd, plus 110 ohm that brings Q3 to
+2.17 mA at tt in the whole amplifier.
 
 Sizes
 -----

@@ -1,5 +1,3 @@
-* filtered replica-mirror bias feed for one amplifier stage
-
 .subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=1010 cc=40p
 
 * rppd drawn length for a resistance at 0.5 um width with b bends, typical sheet

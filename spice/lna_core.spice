@@ -22,6 +22,8 @@ xstage2 b3 c2 cas2 vss output_stage
 * 190 ohm in parallel with Lc2 sets the output level for the compression point
 XRload2 c2 vcc2 vss rppd w=2u l=1.24u
 XCout c2 out cap_cmim w=8.9u l=8.9u
+* 2 kohm to ground gives the output pad a DC level and some loss below the band, where mu would otherwise sit at 1
+XRout out vss vss rppd w=0.5u l=3.65u
 
 xcascode vcc vss cas1 cas2 cascode_bias
 
