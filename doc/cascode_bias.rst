@@ -2,7 +2,7 @@ Cascode base bias
 =================
 
 The cascode_bias block sets the bases of the two common-base devices of the
-amplifier. Q2 (npn13G2, Nx=8) is stacked on the input device Q1 (Nx=10, 2.4 mA
+amplifier. Q2 (npn13G2, Nx=6) is stacked on the input device Q1 (Nx=10, 2.4 mA
 at 27 C) and Q4 (Nx=8) on the second stage device Q3 (Nx=8, 2.2 mA at 27 C).
 Both stage currents are proportional to absolute temperature and are set
 outside this block. The collectors of Q2 and Q4 reach the supply through coils
@@ -23,7 +23,7 @@ Ports
 Port   Function
 ====== ======================================
 vcc    supply, 2.25 to 2.75 V
-gnd    ground and substrate
+vss    ground and substrate
 cas1   base of Q2, the input stage cascode
 cas2   base of Q4, the output stage cascode
 ====== ======================================
@@ -41,8 +41,8 @@ output sits at
 less the drop of the cascode base current across the divider's source
 resistance. The Vce of Q1 (or Q3) is this voltage less the Vbe of Q2 (or Q4).
 
-The stack diodes carry about 23 uA on a single emitter, a thirteenth of the
-current density of Q2 (300 uA per emitter), so their Vbe is about 75 mV lower
+The stack diodes carry about 23 uA on a single emitter, a seventeenth of the
+current density of Q2 (400 uA per emitter), so their Vbe is about 75 mV lower
 than that of Q2. The base current of Q2 also pulls the output down by about
 32 mV at tt through the 10.4 kohm source resistance of the divider. Equal
 resistors (k = 0.5) would therefore leave Q1 about 0.1 V below half the
@@ -90,8 +90,8 @@ and 1.5 V at the 2.75 V supply. The stack diodes sit at one Vbe (0.63 to
 
 The cascode base current moves with beta. At ss_hot the wcs HBT models and
 the 125 C temperature bring beta down to about 250, the base current of Q2
-rises to 12.8 uA and the outputs drop by about 0.15 V. Q1 then sees 0.93 V and
-Q2 1.32 V, inside the limits of the 2.25 V supply. At the fast corners beta is
+rises to 13.4 uA and the outputs drop by about 0.15 V. Q1 then sees 0.90 V and
+Q2 1.35 V, inside the limits of the 2.25 V supply. At the fast corners beta is
 high and the base current shift stays below 30 mV.
 
 Testbench
@@ -134,12 +134,16 @@ Vce of the four diodes.
 Corner  cas1   cas2   Q1     Q2     Q3     Q4     stack
         (V)    (V)    (V)    (V)    (V)    (V)    (V)
 ======= ====== ====== ====== ====== ====== ====== ======
-tt      2.041  2.043  1.216  1.282  1.222  1.277  0.749
-ss_hot  1.684  1.698  0.926  1.324  0.944  1.305  0.633
-ss_cold 1.960  1.963  1.078  1.171  1.083  1.166  0.815
-ff_cold 2.271  2.272  1.404  1.345  1.406  1.342  0.822
-ff_hot  2.095  2.098  1.360  1.387  1.366  1.381  0.644
+tt      2.039  2.043  1.205  1.294  1.222  1.277  0.749
+ss_hot  1.676  1.698  0.903  1.346  0.944  1.305  0.633
+ss_cold 1.960  1.963  1.069  1.180  1.083  1.166  0.815
+ff_cold 2.271  2.272  1.397  1.352  1.406  1.342  0.822
+ff_hot  2.093  2.098  1.345  1.402  1.366  1.381  0.644
 ======= ====== ====== ====== ====== ====== ====== ======
+
+In the amplifier Q3 also carries 40 ohm of emitter degeneration, which this
+testbench leaves out, so Q3 sees about 90 mV less there. The amplifier's own
+transient testbench reports the largest Vce over every npn13G2.
 
 At 2.75 V the four cascode devices lie between 1.342 and 1.406 V, at least
 94 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
@@ -152,9 +156,9 @@ resistance of each output at 1 kHz and its impedance at 28 GHz:
 Corner  idd   Ib Q2 Ib Q4 R cas1 R cas2 Z cas1 Z cas2
         (uA)  (uA)  (uA)  (kohm) (kohm) (ohm)  (ohm)
 ======= ===== ===== ===== ====== ====== ====== ======
-tt      51.9  3.05  2.78  10.38  10.39  3.62   3.62
-ss_hot  56.5  12.75 11.57 11.56  11.63  3.29   3.29
-ss_cold 30.0  2.24  2.05  11.52  11.52  3.30   3.30
-ff_cold 60.8  0.57  0.52  9.17   9.18   4.02   4.02
-ff_hot  80.7  3.15  2.84  8.95   9.00   4.02   4.02
+tt      52.0  3.17  2.78  10.38  10.39  3.63   3.62
+ss_hot  56.9  13.40 11.57 11.59  11.63  3.30   3.29
+ss_cold 30.1  2.29  2.05  11.52  11.52  3.30   3.30
+ff_cold 60.8  0.60  0.52  9.17   9.18   4.03   4.02
+ff_hot  80.8  3.42  2.84  9.00   9.00   4.03   4.02
 ======= ===== ===== ===== ====== ====== ====== ======

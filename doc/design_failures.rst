@@ -44,8 +44,8 @@ Cascode base too low
 With equal divider resistors the cascode base sat about 0.1 V low, which left Q1 with 1.265 V
 at ff_hot against the 1.25 V floor of the cascode window. The Nx=1 diodes of the stack run at
 a thirteenth of Q2's current density, and the cascode base current drops about 30 mV across the
-divider. A 4:3 divider raises the tap and weights the diodes less, and Q1 now sits between 1.36
-and 1.40 V at the high supply.
+divider. A 4:3 divider raises the tap and weights the diodes less, and Q1 now sits between 1.34
+and 1.40 V at the high supply in the block testbench.
 
 Bias feed loop ringing
 ----------------------

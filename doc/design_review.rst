@@ -58,7 +58,8 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
      - costs ``feed_noise_share`` (false pass)
      - The share fails when either feed yields no device, and when the device contributions
        miss the total output noise by more than 1 %.
-     - ``tests/test_share.py`` on a known netlist and on one with no feed nets
+     - ``tests/test_noise.py`` on a known netlist, on one with no feed nets and on totals that
+       miss the output noise
    * - 7
      - The tone followed the 10 % reference step, so gain was read at 1.1 times the nominal
        current, about 1 dB high.
@@ -94,5 +95,8 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
      - blocks
      - lna_core has the ports vcc1 and vcc2 for the coil returns. Inside the core the pad
        node vcc carries Cd with Rd, and feeds vcc1 and vcc2 through 10 ohm rppd each. Cb1 and
-       Cb2 sit on vcc1 and vcc2.
-     - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner
+       Cb2 sit on vcc1 and vcc2. A schematic run at tt with both coils moved to the pad node
+       showed the case: S21 at 28 GHz rose by 0.4 dB through the shared return and K fell
+       from 2412 to 417.
+     - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner, and the project's goal of
+       K at least 500 in ``signoff/raslna28.toml``

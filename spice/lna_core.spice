@@ -6,22 +6,24 @@
 .subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2
 
 * input stage
-XCin in b1 cap_cmim w=27.2u l=27.2u
+* 1.5 pF leaves under 4 ohm of series reactance for Lg to absorb
+XCin in b1 cap_cmim w=31.5u l=31.5u
 xfeed_in iref1 b1 vcc vss bias_feed
 xstage1 b1 e1 c1 cas1 vss input_stage
 
 * interstage
-* 240 ohm spreads the first stage over the band
-XRload1 c1 vcc1 vss rppd w=1u l=0.67u
-XCis c1 b3 cap_cmim w=12.5u l=12.5u
+* 270 ohm spreads the first stage over the band
+XRload1 c1 vcc1 vss rppd w=1u l=0.81u
+* 0.21 pF taps the first tank lightly, so the first stage keeps its gain
+XCis c1 b3 cap_cmim w=11.9u l=11.9u
 * the replica emitter carries N times the 40 ohm degeneration of Q3 on top of its Delta-Vbe part
 xfeed_out iref2 b3 vcc vss bias_feed n=44 rb=5k rdeg=2927 cc=24p
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage
-* 190 ohm in parallel with Lc2 sets the output level for the compression point
-XRload2 c2 vcc2 vss rppd w=2u l=1.24u
-XCout c2 out cap_cmim w=8.9u l=8.9u
+* 140 ohm in parallel with Lc2 sets the output level for the compression point
+XRload2 c2 vcc2 vss rppd w=2u l=0.86u
+XCout c2 out cap_cmim w=8.2u l=8.2u
 * 2 kohm to ground gives the output pad a DC level and some loss below the band, where mu would otherwise sit at 1
 XRout out vss vss rppd w=0.5u l=3.65u
 
@@ -33,7 +35,7 @@ XRsupply2 vcc vcc2 vss rppd w=20u l=0.5u
 XCb1a vcc1 vss cap_cmim w=58u l=58u
 XCb2a vcc2 vss cap_cmim w=58u l=58u
 
-* pad decoupling, damped against the bond wire
+* pad decoupling, 20 pF damped near sqrt(1 nH / 20 pF) against the bond wire
 XRdamp vcc damp vss rppd w=30u l=0.54u
 XCda damp vss cap_cmim w=58u l=58u
 XCdb damp vss cap_cmim w=58u l=58u

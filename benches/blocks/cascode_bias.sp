@@ -13,7 +13,7 @@ xbias vccblock 0 cas1 cas2 cascode_bias
 
 * input stage cascode
 vbase2 cas1 base2 0
-xq2 vcc base2 c1 0 npn13G2 Nx=8
+xq2 vcc base2 c1 0 npn13G2 Nx=6
 xq1 c1 b1 e1 0 npn13G2 Nx=10
 bemitter1 e1 0 i = 2.4m * ptat * min(max(v(vcc) / vdd, 0), 1)
 

@@ -1,0 +1,109 @@
+# raslna28
+
+raslna28 is a 26 to 30 GHz low-noise amplifier, delivered as hard IP for the receive path of a
+point-to-point backhaul transceiver on IHP SG13G2. An inductively degenerated npn13G2 cascode
+sets the noise figure and the input match, and a second cascode with an inductive load drives
+50 ohm through an L-section. Each stage takes its base bias from a replica mirror with a
+beta-helper follower, which reaches the RF base through an RC filter and an rppd ballast. The
+feed's noise is therefore filtered far below the band, and what remains is counted in every
+noise run.
+
+```
+                                 VCC --Rs1-- vcc1 --Cb1          VCC --Rs2-- vcc2 --Cb2
+                                              |                               |
+                                             Lc1                             Lc2
+                                              |                               |
+RFIN --Lg-- in --Cin--+-- Q1/Q2 cascode ----- c1 --Cis--+-- Q3/Q4 cascode -- c2 --Cout-- RFOUT
+                      |        |                        |        |                  |
+                     Rb1      e1                       Rb2      Re3               Rout
+                      |        |                        |        |                  |
+      IREF1 -- feed_in (Rf, Cf)  Le               feed_out (Rf, Cf) -- IREF2       GND
+                               |
+                              GND          cascode_bias: bases of Q2 and Q4
+                                           pad decoupling: Cd with damping Rd at VCC
+```
+
+Everything but the four coils (Lg, Le, Lc1, Lc2) lies in `lna_core`. The coils are lumped
+models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, from one run of
+`signoff run signoff/raslna28.toml` (kind models, every corner, ten fixed-seed mismatch samples
+at tt). The core is not drawn yet, so no figure comes from an extracted layout, and the model
+rows are not measured.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 12.96 | 11.57 | 11.86 | 14.07 | 13.83 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -14.59 | -11.45 | -11.96 | -11.23 | -13.26 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.70 | 4.09 | 2.65 | 1.92 | 2.93 |
+| feed share of output noise at 28 GHz (%) | at most 3 | 1.09 | 1.02 | 0.83 | 1.09 | 1.45 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2412 | 1788 | 2312 | 3101 | 2606 |
+| mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 13.77 | 12.27 | 12.64 | 14.91 | 14.66 |
+| DC power (mW) | at most 24 at tt | 11.60 | | | | |
+| largest Vce of any npn13G2 (V) | at most 1.5 | 1.255 | 1.268 | 1.316 | 1.391 | 1.395 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.19 | 0.00 | 0.01 | 4.77 | 1.15 |
+
+Over ten fixed-seed mismatch samples at tt, the worst S21 over the band lies between 12.24 and
+13.46 dB and the worst noise figure between 2.63 and 2.85 dB. The K and mu columns come from
+`benches/rf.sp` with a 1 nH bond wire at both the supply and the ground pad. Input P1dB, IIP3
+and the model's agreement with the transistors wait for the Verilog-A model and are listed on
+`signoff/pending`.
+
+The tran testbench takes about 2 s a corner (about 6,000 time points) and the rf testbench
+about 1.5 s. The whole of `.ci/run` took about 50 s on a clean clone, most of it installing the
+Python packages.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | 50 ohm RF input, DC-blocked by Cin |
+| RFOUT | output | 50 ohm RF output, DC-blocked by Cout, held at ground by Rout |
+| VCC | supply | 2.5 V +-10 % |
+| GND | ground | RF ground and substrate (net `vss` in the netlists) |
+| IREF1 | input | reference current of the input-stage feed |
+| IREF2 | input | reference current of the output-stage feed |
+
+Each reference is 50 uA at 27 C and the typical rppd sheet resistance (260 ohm). It must be
+proportional to absolute temperature and inversely proportional to the rppd sheet resistance,
+as an on-chip Delta-Vbe/R generator delivers, because the feeds' mirror ratio rests on it.
+The testbenches compute it from the corner's temperature and the kit's `rsh_rppd`.
+
+`lna_core` has the ports `in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2`. Lg runs from RFIN to
+`in`, Le from `e1` to ground, Lc1 from `vcc1` to `c1` and Lc2 from `vcc2` to `c2`. The pad node
+`vcc` carries the damped decoupling and feeds `vcc1` and `vcc2` through 10 ohm each, so each
+coil returns through its own bypass and the two returns share no impedance.
+
+## Use
+
+The project needs the `signoff` command, installed on the machine, for its sign-off. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands on `signoff/pending`, which lists every row, part and fault of the
+specification that is not met or not built yet.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the rf and tran testbenches at tt and prints their figures |
+| `make test` | runs the Python tests, then `signoff run` on every corner, and prints `signoff/pending` |
+| `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
+
+`.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
+`make test`. It needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
+the machine. Every package named by the specification (numpy, scipy, scikit-rf) is served, so
+none is replaced.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | one block a file: `lna`, `lna_core`, `input_stage`, `output_stage`, `bias_feed`, `cascode_bias`, `coil` |
+| `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
+| `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
+| `benches/blocks/` | block testbenches of the bias feed and the cascode bias |
+| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, feed share, Vce |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, their cases, and the planted faults |
+| `doc/` | design notes, design failures and the design review |
