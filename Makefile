@@ -14,11 +14,11 @@ sim: all
 	signoff sim $(CONFIG) rf --corner tt
 	signoff sim $(CONFIG) tran --corner tt
 
+# the pending list is printed whatever the verdict, and the verdict sets the exit code
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

@@ -53,3 +53,61 @@ gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one.
 
 Q2 has six emitters. The cascode node's capacitance sets how much of Q2's own noise reaches the
 output at 28 GHz, and a smaller device keeps that node light.
+
+Matching and gain
+-----------------
+
+The passives were tuned together at all five corners in the rf testbench's circuit, for the
+lowest noise figure with S21 near 13 dB and S11 below -11 dB everywhere. The first stage keeps
+most of the gain, so the second stage's noise stays small: Cis taps the first tank lightly, and
+Q3's 40 ohm of emitter degeneration holds the second stage's gain down and its linearity up.
+The load rppd across each coil sets the bandwidth of its tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Role
+   * - Lg
+     - 372 pH (coil)
+     - cancels the base reactance with Cin, and sets the source impedance that Q1 sees
+   * - Le
+     - 101 pH (coil)
+     - real part of the input impedance
+   * - Cin
+     - 1.5 pF (cap_cmim 31.5 um square)
+     - DC block, under 4 ohm at 28 GHz
+   * - Lc1, Rload1
+     - 391 pH (coil), 270 ohm (rppd)
+     - first stage tank
+   * - Cis
+     - 0.21 pF (cap_cmim 11.9 um square)
+     - interstage coupling
+   * - Re3
+     - 40 ohm (rppd)
+     - second stage degeneration
+   * - Lc2, Rload2
+     - 640 pH (coil), 140 ohm (rppd)
+     - second stage tank and shunt arm of the output match
+   * - Cout
+     - 0.1 pF (cap_cmim 8.2 um square)
+     - series arm of the output match
+   * - Rout
+     - 2 kohm (rppd)
+     - DC level of the output pad, and loss below the band
+   * - Cb1, Cb2
+     - 5 pF each, fed through 10 ohm from the pad
+     - coil bypasses that share no impedance
+   * - Cd, Rd
+     - 20 pF in four cells, 7 ohm
+     - pad decoupling, damped against the 1 nH bond wire
+
+Compression
+-----------
+
+The compression point is a row of the model, which is not built yet. The transistors were run
+for it with ``python3 tools/blockrun.py benches/blocks/lna_compression.sp --corner CORNER``
+(schematic), which reads the gain of a 28 GHz tone in a transient at each input level. The gain
+falls by 1 dB near -19.3 dBm of input at ss_hot and near -19.8 dBm at tt, against the -22 dBm
+that the specification asks of the model at ss_hot.

@@ -356,7 +356,8 @@ Mismatch
 
 ``benches/blocks/bias_feed.sp`` was run at tt with the ``_mismatch`` sections
 of the kit's resistor, capacitor and HBT libraries in place of the typical
-ones, for seeds 1 to 10.
+ones, for seeds 1 to 10. These runs used a runner kept outside the project,
+because ``tools/blockrun.py`` cannot swap in the mismatch libraries.
 
 .. list-table:: Ten mismatch seeds at tt
    :header-rows: 1
