@@ -53,8 +53,8 @@ and the model's agreement with the transistors wait for the Verilog-A model and 
 `signoff/pending`.
 
 The tran testbench takes about 2 s a corner (about 6,000 time points) and the rf testbench
-about 1.5 s. The whole of `.ci/run` took about 50 s on a clean clone, most of it installing the
-Python packages.
+about 1.5 s. The whole of `.ci/run` took about 40 s on a clean clone with an empty HOME, of which
+`signoff run` took about 10 s and the Python packages' install most of the rest.
 
 ## Ports
 
