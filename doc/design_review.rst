@@ -95,8 +95,8 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
      - blocks
      - lna_core has the ports vcc1 and vcc2 for the coil returns. Inside the core the pad
        node vcc carries Cd with Rd, and feeds vcc1 and vcc2 through 10 ohm rppd each. Cb1 and
-       Cb2 sit on vcc1 and vcc2. A schematic run at tt with both coils moved to the pad node
-       showed the case: S21 at 28 GHz rose by 0.4 dB through the shared return and K fell
-       from 2412 to 417.
+       Cb2 sit on vcc1 and vcc2. ``benches/blocks/coil_return.sp`` at tt (schematic) shows
+       the case with both coils moved to the pad node: S21 at 28 GHz rises by 0.4 dB through
+       the shared return and K falls from 2412 to 417.
      - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner, and the project's goal of
        K at least 500 in ``signoff/raslna28.toml``

@@ -1,0 +1,50 @@
+collector coils returned to the pad node against their own bypassed returns
+.include spice/lna_core.spice
+.include spice/lna.spice
+
+* the same amplifier with both coils on the pad node, where the damped decoupling is the RF return
+.subckt lna_pad_return rfin rfout vcc vss iref1 iref2
+xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 lna_core
+xlg rfin in coil l=372p
+xle e1 vss coil l=101p
+xlc1 vcc c1 coil l=391p
+xlc2 vcc c2 coil l=640p
+.ends lna_pad_return
+
+.param iref_nominal=50u
+vsupply board 0 {vdd}
+
+* as built
+lbond_vcc board vcc 1n
+lbond_gnd chip 0 1n
+xlna rfin rfout vcc chip iref1 iref2 lna
+biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref1 iref1 chip 1meg
+biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref2 iref2 chip 1meg
+vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
+vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
+
+* pad return, terminated and otherwise idle while the built copy is measured
+lbond_vcc_pad board vcc_pad 1n
+lbond_gnd_pad chip_pad 0 1n
+xpad rfin_pad rfout_pad vcc_pad chip_pad iref1_pad iref2_pad lna_pad_return
+biref1_pad chip_pad iref1_pad i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref1_pad iref1_pad chip_pad 1meg
+biref2_pad chip_pad iref2_pad i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref2_pad iref2_pad chip_pad 1meg
+vport1_pad rfin_pad chip_pad dc 0 ac 0 portnum 3 z0 50
+vport2_pad rfout_pad chip_pad dc 0 ac 0 portnum 4 z0 50
+
+.control
+sp lin 840 0.1e9 84e9 0
+let rollett_built = (1 - abs(S_1_1)^2 - abs(S_2_2)^2 + abs(S_1_1*S_2_2 - S_1_2*S_2_1)^2)/(2*abs(S_1_2*S_2_1))
+let rollett_pad = (1 - abs(S_3_3)^2 - abs(S_4_4)^2 + abs(S_3_3*S_4_4 - S_3_4*S_4_3)^2)/(2*abs(S_3_4*S_4_3))
+let gain_built = db(S_2_1)
+let gain_pad = db(S_4_3)
+meas sp s21_28g_built_db find gain_built at=28e9
+meas sp s21_28g_pad_db find gain_pad at=28e9
+meas sp k_min_built min rollett_built
+meas sp k_min_pad min rollett_pad
+.endc
+.end
