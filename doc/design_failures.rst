@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut of the amplifier was built. Figures come from
-schematic runs at tt unless a corner is named.
+Each failure below was met while the first cut of the amplifier was built. Every figure comes
+from the schematic, at tt unless a corner is named. The amplifier's figures come from
+``signoff sim signoff/raslna28.toml BENCH --corner CORNER`` with the rf or tran testbench, the
+blocks' figures from ``python3 tools/blockrun.py`` with the block testbench named in the
+section, and the tuning figures from runs with an ideal bias that are not kept in the project.
 
 Ground net aliased to the board
 -------------------------------
@@ -23,7 +26,8 @@ small there and follows the tone.
 Gain cut at the noisy end
 -------------------------
 
-With both collector tanks at the coils' Q of 12 the amplifier gave 30 to 34 dB. Tuning
+In the tuning runs, with both collector tanks at the coils' Q of 12, the amplifier gave 30 to
+34 dB. Tuning
 the passives alone took the gain down through a 22 fF interstage capacitor, which left the
 second stage unmatched and its noise at 11 % of the output noise. Q3 now has 40 ohm of emitter
 degeneration, and rppd loads across both coils set the bandwidth, so the first stage keeps its
@@ -43,9 +47,9 @@ Cascode base too low
 
 With equal divider resistors the cascode base sat about 0.1 V low, which left Q1 with 1.265 V
 at ff_hot against the 1.25 V floor of the cascode window. The Nx=1 diodes of the stack run at
-a thirteenth of Q2's current density, and the cascode base current drops about 30 mV across the
-divider. A 4:3 divider raises the tap and weights the diodes less, and Q1 now sits between 1.34
-and 1.40 V at the high supply in the block testbench.
+a small fraction of Q2's current density, and the cascode base current drops about 30 mV across
+the divider. A 4:3 divider raises the tap and weights the diodes less, and Q1 now sits between
+1.34 and 1.40 V at the high supply (``benches/blocks/cascode_bias.sp``).
 
 Bias feed loop ringing
 ----------------------
@@ -54,14 +58,15 @@ The first feed, with 20 pF of compensation and a 5 kohm filter resistor, oversho
 tt and 34 % at ff_cold after a 10 % reference step. The second pole sits at the replica's base,
 where the N(Rf + Rb) rppd meets its own substrate capacitance, and the loop gain follows the
 replica's beta, which is near 3000 at ff_cold. Rf is now 2 kohm, Cf 10 pF and Cc 40 pF (input)
-and 24 pF (output), which gives at least 67 degrees of phase margin at every corner and a worst
-overshoot of 4.7 % at ff_cold.
+and 24 pF (output), which gives at least 67 degrees of phase margin at every corner
+(``benches/blocks/bias_feed_loop.sp``) and a worst overshoot of 4.7 % at ff_cold
+(``benches/blocks/bias_feed.sp``).
 
 Feed follower headroom
 ----------------------
 
 With a 22 kohm collector rppd the follower saw 1.509 V at ff_hot, where its emitter sits lowest.
-27 kohm brings it to 1.41 V there and leaves 0.51 V at ss_hot.
+27 kohm brings it to 1.41 V there and leaves 0.51 V at ss_hot (``benches/blocks/bias_feed.sp``).
 
 Feed stage current spread
 -------------------------
