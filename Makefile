@@ -1,12 +1,21 @@
 CONFIG := signoff/raslna28.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-PYTHON ?= python3
+VENV := build/venv
+
+# the posts and tests run on the project's own Python environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 .PHONY: all check sim test signoff blocks clean
 
 all: check
 
-check:
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+check: $(VENV)/ready
 	signoff validate $(CONFIG)
 	$(PYTHON) -m compileall -q raslna28 tools
 
@@ -24,7 +33,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # block testbenches at every corner, outside CI
-blocks:
+blocks: all
 	@for deck in benches/blocks/*.sp; do \
 	  for corner in $(CORNERS); do \
 	    echo "== $$deck $$corner"; \
