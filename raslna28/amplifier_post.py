@@ -1,0 +1,124 @@
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from .errors import MeasurementError
+from .netlist import read_netlist
+from .noise import BOLTZMANN, SHARE_FREQUENCY, SOURCE_RESISTANCE, T0, feed_noise_share, point_near
+from .rawfile import read_plot
+from .rfpost import NOISE_PLOT, s_parameter_figures
+from .sweep import band_worst
+from .tranpost import vce_max
+
+FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
+           "feed_noise_share_pct", "k_min", "mu_min", "vce_max_v")
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def added_noise_factor(plot):
+    """F - 1 at every point, from the input-referred noise of a run with a noiseless source."""
+    inoise = np.asarray(plot["inoise_spectrum"], dtype=float)
+    return inoise ** 2 / (4 * BOLTZMANN * T0 * SOURCE_RESISTANCE)
+
+
+def nf_band_max(plot):
+    """Worst noise figure over the band, as (dB, frequency), with F = 1 + vin^2/(4 k T0 Rs)."""
+    return band_worst(plot["frequency"], 10 * np.log10(1 + added_noise_factor(plot)), "max")
+
+
+def feed_share_with_source(plot, netlist, core_path, feeds):
+    """Feed share of the output noise once the source's own term at T0 is added to the total.
+
+    The source is noiseless in the run, so the raw's total holds only the amplifier's noise.
+    The source term at the output is that total divided by F - 1.
+    """
+    share = feed_noise_share(plot, netlist, core_path, feeds)
+    added = added_noise_factor(plot)[point_near(plot["frequency"], share.frequency)]
+    if not added > 0:
+        raise MeasurementError(f"the added noise is {added} at {share.frequency / 1e9:.6g} GHz")
+    return float(share.share_pct * added / (1 + added)), share.frequency
+
+
+def core_netlist(top, folder):
+    """Write the top file and every file that it includes, one level after another, into one netlist."""
+    top = pathlib.Path(top)
+    if not top.is_file():
+        raise MeasurementError(f"{top}: no such file")
+    texts, queue, seen = [], [top.resolve()], set()
+    while queue:
+        path = queue.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise MeasurementError(f"{path}: included but missing")
+        text = path.read_text()
+        texts.append(text)
+        queue.extend((path.parent / name).resolve() for name in INCLUDE.findall(text))
+    combined = pathlib.Path(folder) / "core.spice"
+    combined.write_text("\n".join(texts))
+    return read_netlist(combined)
+
+
+def measure(folder, core, core_path, feeds):
+    folder = pathlib.Path(folder)
+    figures, errors = {}, []
+
+    try:
+        figures.update(s_parameter_figures(folder / "rf.s2p"))
+    except MeasurementError as error:
+        errors.append(str(error))
+
+    try:
+        plot = read_plot(folder / "noise.raw", NOISE_PLOT)
+        figures["nf_band_max_db"] = nf_band_max(plot)
+        netlist = core_netlist(core, folder)
+        figures["feed_noise_share_pct"] = feed_share_with_source(plot, netlist, core_path, feeds)
+    except MeasurementError as error:
+        errors.append(str(error))
+
+    try:
+        figures["vce_max_v"] = vce_max(folder / "netlist.lst", folder / "settle.raw")
+    except MeasurementError as error:
+        errors.append(str(error))
+    return figures, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m raslna28.amplifier_post")
+    parser.add_argument("--core", required=True, help="schematic of the core, spice/lna_core.spice")
+    parser.add_argument("--core-path", required=True)
+    parser.add_argument("--feed", action="append", required=True)
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("BLOCK_DIR")
+    if not folder:
+        print("amplifier_post: $BLOCK_DIR is not set", file=sys.stderr)
+        return 1
+    figures, errors = measure(folder, args.core, args.core_path, args.feed)
+
+    for name in FIGURES:
+        if name not in figures:
+            errors.append(f"{name} was not measured")
+            continue
+        value, where = figures[name]
+        if not math.isfinite(value):
+            errors.append(f"{name} is {value}")
+            continue
+        if name == "vce_max_v":
+            print(f"* {name} on {where}")
+        else:
+            print(f"* {name} at {where / 1e9:.6g} GHz")
+        print(f"{name} = {value!r}")
+    for error in errors:
+        print(f"amplifier_post: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
