@@ -1,12 +1,14 @@
 CONFIG := signoff/raslna28.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 VENV := build/venv
+CROSSING_DECKS := benches/blocks/bias_feed.sp benches/blocks/cascode_bias.sp benches/blocks/amplifier.sp
+post_amplifier := --post "python3 -m raslna28.amplifier_post --core spice/lna_core.spice --core-path xlna.xcore --feed xfeed_in --feed xfeed_out"
 
 # the posts and tests run on the project's own Python environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: all check sim test signoff blocks clean
+.PHONY: all check sim test signoff blocks crossings clean
 
 all: check
 
@@ -34,11 +36,17 @@ signoff: all
 
 # block testbenches at every corner, outside CI
 blocks: all
-	@for deck in benches/blocks/*.sp; do \
-	  for corner in $(CORNERS); do \
-	    echo "== $$deck $$corner"; \
-	    $(PYTHON) tools/blockrun.py $$deck --corner $$corner || exit 1; \
-	  done; \
+	@for corner in $(CORNERS); do \
+	  $(foreach deck,$(wildcard benches/blocks/*.sp),echo "== $(deck) $$corner"; \
+	  $(PYTHON) tools/blockrun.py $(deck) --corner $$corner $(post_$(basename $(notdir $(deck)))) || exit 1; ) \
+	done
+
+# each block's shortest testbench at every crossing of tools/crossings.toml, outside CI
+crossings: all
+	@names=$$($(PYTHON) tools/blockrun.py --list-crossings) || exit 1; \
+	for corner in $$names; do \
+	  $(foreach deck,$(CROSSING_DECKS),echo "== $(deck) $$corner"; \
+	  $(PYTHON) tools/blockrun.py $(deck) --corner $$corner --figures $(post_$(basename $(notdir $(deck)))) || exit 1; ) \
 	done
 
 clean:
