@@ -89,6 +89,7 @@ specification that is not met or not built yet.
 | `make sim` | runs the rf and tran testbenches at tt and prints their figures |
 | `make test` | runs the Python tests, then `signoff run` on every corner, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
+| `make crossings` | runs the bias feed, cascode bias and amplifier block testbenches at every crossing of `tools/crossings.toml` and prints their figures (outside CI, about 10 s) |
 
 `.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
 `make test`. It needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
@@ -102,7 +103,8 @@ none is replaced.
 | `spice/` | one block a file: `lna`, `lna_core`, `input_stage`, `output_stage`, `bias_feed`, `cascode_bias`, `coil` |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
-| `benches/blocks/` | block testbenches of the bias feed and the cascode bias |
+| `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
+| `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, and `crossings.toml` |
 | `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, feed share, Vce |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
