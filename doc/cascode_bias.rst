@@ -44,20 +44,26 @@ resistance. The Vce of Q1 (or Q3) is this voltage less the Vbe of Q2 (or Q4).
 The stack diodes carry about 23 uA on a single emitter, a seventeenth of the
 current density of Q2 (400 uA per emitter), so their Vbe is about 75 mV lower
 than that of Q2. The base current of Q2 also pulls the output down by about
-32 mV at tt through the 10.4 kohm source resistance of the divider. Equal
+32 mV at tt through the 10 kohm source resistance of the divider. Equal
 resistors (k = 0.5) would therefore leave Q1 about 0.1 V below half the
-supply, too close to the 1.25 V floor at 2.75 V. The upper resistor has three
-segments and the lower one four segments of the same size, so k is 0.57. This
-lifts the outputs by 0.07 (VCC - 2 Vd), which is 70 to 110 mV, and lowers the
-weight of the diode voltage to 0.86. The lower weight also cancels most of the
+supply, too close to the 1.25 V floor at 2.75 V. The upper resistor has two
+segments and the lower one three segments of the same size, so k is 0.6. This
+lifts the outputs by 0.1 (VCC - 2 Vd), which is 100 to 150 mV, and lowers the
+weight of the diode voltage to 0.8. The lower weight also cancels most of the
 temperature slope, because the low-density diodes fall faster with temperature
 than Q2 does at its PTAT current.
+
+A 4:3 divider (k = 0.57) was used first. It put Q2 at 1.529 V in this
+testbench with slow HBTs at 125 C and the high supply, a crossing that the
+five corners leave out, because there the base current of Q2 drops the output
+by 0.12 V and the rest of the supply lands on Q2. The 3:2 divider holds Q2 at
+1.486 V there.
 
 =================== ============= ======================== =====================================================
 Instance            Device        Size                     Reason
 =================== ============= ======================== =====================================================
-xrupper1, xrupper2  rppd          w=0.5u l=11u b=2         68 squares (17.6 kohm), three segments
-xrlower1, xrlower2  rppd          w=0.5u l=11u b=3         91 squares (23.6 kohm), four segments
+xrupper1, xrupper2  rppd          w=0.5u l=15.4u b=1       two segments (about 16 kohm)
+xrlower1, xrlower2  rppd          w=0.5u l=15.4u b=2       three segments (about 24 kohm)
 xqupper1, xqupper2  npn13G2       Nx=1                     Vbe tracking, smallest device
 xqlower1, xqlower2  npn13G2       Nx=1                     Vbe tracking, smallest device
 xcbase1a to 1d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas1 at tt
@@ -67,8 +73,8 @@ xwire3              cparasitic    c=3f                     estimated load of the
 =================== ============= ======================== =====================================================
 
 Resistances are given at the typical sheet resistance of 260 ohm per square.
-The two branches draw 52 uA together at tt. The total resistance sets this
-current, and the 4:3 ratio sets the headroom.
+The two branches draw 53 uA together at tt. The total resistance sets this
+current, and the 3:2 ratio sets the headroom.
 
 Decoupling
 ----------
@@ -90,8 +96,8 @@ and 1.5 V at the 2.75 V supply. The stack diodes sit at one Vbe (0.63 to
 
 The cascode base current moves with beta. At ss_hot the wcs HBT models and
 the 125 C temperature bring beta down to about 250, the base current of Q2
-rises to 13.4 uA and the outputs drop by about 0.15 V. Q1 then sees 0.90 V and
-Q2 1.35 V, inside the limits of the 2.25 V supply. At the fast corners beta is
+rises to 13.5 uA and the outputs drop by about 0.15 V. Q1 then sees 0.94 V and
+Q2 1.31 V, inside the limits of the 2.25 V supply. At the fast corners beta is
 high and the base current shift stays below 30 mV.
 
 Testbench
@@ -134,20 +140,21 @@ Vce of the four diodes.
 Corner  cas1   cas2   Q1     Q2     Q3     Q4     stack
         (V)    (V)    (V)    (V)    (V)    (V)    (V)
 ======= ====== ====== ====== ====== ====== ====== ======
-tt      2.039  2.043  1.205  1.294  1.222  1.277  0.749
-ss_hot  1.676  1.698  0.903  1.346  0.944  1.305  0.633
-ss_cold 1.960  1.963  1.069  1.180  1.083  1.166  0.815
-ff_cold 2.271  2.272  1.397  1.352  1.406  1.342  0.822
-ff_hot  2.093  2.098  1.345  1.402  1.366  1.381  0.644
+tt      2.070  2.074  1.235  1.263  1.252  1.246  0.750
+ss_hot  1.711  1.732  0.938  1.311  0.977  1.272  0.634
+ss_cold 1.979  1.982  1.088  1.161  1.102  1.147  0.816
+ff_cold 2.303  2.304  1.429  1.320  1.438  1.310  0.822
+ff_hot  2.135  2.140  1.386  1.361  1.407  1.340  0.645
 ======= ====== ====== ====== ====== ====== ====== ======
 
 In the amplifier Q3 also carries 40 ohm of emitter degeneration, which this
 testbench leaves out, so Q3 sees about 90 mV less there. The amplifier's own
 transient testbench reports the largest Vce over every npn13G2.
 
-At 2.75 V the four cascode devices lie between 1.342 and 1.406 V, at least
-94 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
-1.406 V (Q3 at ff_cold).
+At 2.75 V the four cascode devices lie between 1.310 and 1.438 V, at least
+60 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
+1.438 V (Q3 at ff_cold). The runs at the crossings of the supply, temperature
+and process ranges are in the crossings document.
 
 The same runs give the supply current, the base currents, the source
 resistance of each output at 1 kHz and its impedance at 28 GHz:
@@ -156,9 +163,9 @@ resistance of each output at 1 kHz and its impedance at 28 GHz:
 Corner  idd   Ib Q2 Ib Q4 R cas1 R cas2 Z cas1 Z cas2
         (uA)  (uA)  (uA)  (kohm) (kohm) (ohm)  (ohm)
 ======= ===== ===== ===== ====== ====== ====== ======
-tt      52.0  3.17  2.78  10.38  10.39  3.63   3.62
-ss_hot  56.9  13.40 11.57 11.59  11.63  3.30   3.29
-ss_cold 30.1  2.29  2.05  11.52  11.52  3.30   3.30
-ff_cold 60.8  0.60  0.52  9.17   9.18   4.03   4.02
-ff_hot  80.8  3.42  2.84  9.00   9.00   4.03   4.02
+tt      53.0  3.19  2.80  9.97   9.97   3.63   3.62
+ss_hot  58.4  13.47 11.64 11.18  11.21  3.30   3.29
+ss_cold 30.6  2.30  2.05  11.02  11.02  3.30   3.30
+ff_cold 61.9  0.63  0.55  8.82   8.82   4.03   4.02
+ff_hot  82.6  3.66  3.08  8.80   8.80   4.03   4.02
 ======= ===== ===== ===== ====== ====== ====== ======

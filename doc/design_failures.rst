@@ -48,8 +48,20 @@ Cascode base too low
 With equal divider resistors the cascode base sat about 0.1 V low, which left Q1 with 1.265 V
 at ff_hot against the 1.25 V floor of the cascode window. The Nx=1 diodes of the stack run at
 a small fraction of Q2's current density, and the cascode base current drops about 30 mV across
-the divider. A 4:3 divider raises the tap and weights the diodes less, and Q1 now sits between
+the divider. A 4:3 divider raised the tap and weighted the diodes less, and put Q1 between
 1.34 and 1.40 V at the high supply (``benches/blocks/cascode_bias.sp``).
+
+Cascode device above 1.5 V at a crossing
+----------------------------------------
+
+The 4:3 divider failed at a crossing that the five corners leave out. With slow HBTs at 125 C
+and the 2.75 V supply, the base current of Q2 (12.2 uA) drops the divider output by 0.12 V
+through its 10 kohm source resistance, so Q2 reached 1.529 V and Q1 fell to 1.219 V in
+``python3 tools/blockrun.py benches/blocks/cascode_bias.sp --corner ss_hot_high`` (schematic).
+With slow HBTs and fast passives at the same temperature and supply Q2 reached 1.500 V. A 3:2
+divider of the same total resistance (two and three segments of 15.4 um) raises the tap, and
+the same runs give 1.486 V and 1.457 V for Q2 and 1.262 V for Q1. At the locked corners the
+largest Vce in the block testbench is now 1.438 V (Q3 at ff_cold).
 
 Bias feed loop ringing
 ----------------------
