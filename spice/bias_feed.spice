@@ -1,45 +1,39 @@
 .subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=1010 cc=40p
 
-* rppd drawn length for a resistance at 0.5 um width with b bends, typical sheet
-* the model widens the drawn width by 12 nm in all
+* rppd drawn length for a resistance R at width w with b bends, typical sheet:
+* l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
+* the model widens the drawn width by 12 nm in all. Each length below writes this out with the
+* terms that follow, because LVS reads a size only as plain arithmetic on parameters.
 .param wr=0.5u
-.func lr(r, b) = {lw(r, wr, b)}
-.func lw(r, w, b) = {((r - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)}
-* square mim side, typical area capacitance
-.func side(c) = {sqrt(c/1.5e-3)}
+.param rcont={70e-6/wr}
+.param sq={(wr + 12e-9)/260}
+.param bend={1.081*(wr + 6e-9) + 0.18e-6}
 
 * reference entry, which keeps fb an inner net that benches can probe
-XRI iref fb vss rppd w={wr} l={lr(1k, 0)}
+XRI iref fb vss rppd w={wr} l={(1e3 - rcont)*sq}
 
 * follower
 XQF fcol fb fe vss npn13G2 Nx=1
-XRC vcc fcol vss rppd w={wr} l={lr(27k, 0)}
-XRL fe vss vss rppd w={wr} l={lr(43k, 1)} b=1
+XRC vcc fcol vss rppd w={wr} l={(27e3 - rcont)*sq}
+XRL fe vss vss rppd w={wr} l={((43e3 - rcont)*sq - bend)/2} b=1
 
 * replica
 XQR rcol rep remit vss npn13G2 Nx=1
-XRD fb rcol vss rppd w={wr} l={lr(10k, 0)}
-XRE remit vss vss rppd w=2u l={lw(rdeg, 2u, 0)}
-XRN fe rep vss rppd w={wr} l={lr(n*(2k + rb), 9)} b=9
+XRD fb rcol vss rppd w={wr} l={(10e3 - rcont)*sq}
+XRE remit vss vss rppd w=2u l={(rdeg - 70e-6/2e-6)*(2e-6 + 12e-9)/260}
+XRN fe rep vss rppd w={wr} l={((n*(2e3 + rb) - rcont)*sq - 9*bend)/10} b=9
 
-* compensation, six units below the 8 pF cell limit
-XCC1 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
-XCC2 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
-XCC3 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
-XCC4 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
-XCC5 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
-XCC6 fb vss cap_cmim w={side(cc/6)} l={side(cc/6)}
+* compensation, six square units below the 8 pF cell limit at 1.5 fF/um2
+XCC1 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
+XCC2 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
+XCC3 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
+XCC4 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
+XCC5 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
+XCC6 fb vss cap_cmim w={sqrt(cc/6/1.5e-3)} l={sqrt(cc/6/1.5e-3)}
 
 * filter and ballast
-XRF fe flt vss rppd w={wr} l={lr(2k, 0)}
-XCF1 flt vss cap_cmim w={side(5p)} l={side(5p)}
-XCF2 flt vss cap_cmim w={side(5p)} l={side(5p)}
-XRB flt rf vss rppd w={wr} l={lr(rb, 0)}
-
-* wire loads
-XWB fb vss cparasitic c=3f
-XWE fe vss cparasitic c=5f
-XWF flt vss cparasitic c=3f
-XWR rf vss cparasitic c=2f
-
+XRF fe flt vss rppd w={wr} l={(2e3 - rcont)*sq}
+XCF1 flt vss cap_cmim w={sqrt(5e-12/1.5e-3)} l={sqrt(5e-12/1.5e-3)}
+XCF2 flt vss cap_cmim w={sqrt(5e-12/1.5e-3)} l={sqrt(5e-12/1.5e-3)}
+XRB flt rf vss rppd w={wr} l={(rb - rcont)*sq}
 .ends bias_feed

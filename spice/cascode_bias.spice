@@ -9,7 +9,6 @@ xcbase1a cas1 vss cap_cmim w=16u l=16u
 xcbase1b cas1 vss cap_cmim w=16u l=16u
 xcbase1c cas1 vss cap_cmim w=16u l=16u
 xcbase1d cas1 vss cap_cmim w=16u l=16u
-xwire1 cas1 vss cparasitic c=4f
 
 * output stage cascode base
 xrupper2 vcc cas2 vss rppd w=0.5u l=11u b=2
@@ -20,7 +19,4 @@ xcbase2a cas2 vss cap_cmim w=16u l=16u
 xcbase2b cas2 vss cap_cmim w=16u l=16u
 xcbase2c cas2 vss cap_cmim w=16u l=16u
 xcbase2d cas2 vss cap_cmim w=16u l=16u
-xwire2 cas2 vss cparasitic c=4f
-
-xwire3 vcc vss cparasitic c=3f
 .ends cascode_bias

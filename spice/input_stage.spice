@@ -3,5 +3,4 @@
 XQ1 mid b1 e1 vss npn13G2 Nx=10
 * six emitters keep the cascode node light
 XQ2 c1 cas mid vss npn13G2 Nx=6
-XWmid mid vss cparasitic c=3f
 .ends input_stage

@@ -41,12 +41,4 @@ XCda damp vss cap_cmim w=58u l=58u
 XCdb damp vss cap_cmim w=58u l=58u
 XCdc damp vss cap_cmim w=58u l=58u
 XCdd damp vss cap_cmim w=58u l=58u
-
-* wire loads, bottom plates included
-XWin in vss cparasitic c=20f
-XWb1 b1 vss cparasitic c=5f
-XWc1 c1 vss cparasitic c=6f
-XWb3 b3 vss cparasitic c=4f
-XWc2 c2 vss cparasitic c=8f
-XWout out vss cparasitic c=5f
 .ends lna_core
