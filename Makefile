@@ -1,4 +1,5 @@
 CONFIG := signoff/raslna28.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 VENV := build/venv
 
@@ -6,9 +7,13 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: all check sim test signoff blocks clean
+# the kit's PCells load from KLAYOUT_PATH
+PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: check
+.PHONY: all check layout plot sim test signoff blocks clean
+
+all: check layout
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -16,8 +21,17 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 check: $(VENV)/ready
-	signoff validate $(CONFIG)
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	$(PYTHON) -m compileall -q raslna28 tools
+
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	klayout -zz -r layout/lna_core.py
+
+# the committed picture of the drawn core, outside CI
+plot: layout
+	klayout -zz -r layout/plot.py
 
 sim: all
 	signoff sim $(CONFIG) rf --corner tt
@@ -26,11 +40,11 @@ sim: all
 # the pending list is printed whatever the verdict, and the verdict sets the exit code
 test: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # block testbenches at every corner, outside CI
 blocks: all

@@ -16,6 +16,7 @@ CUTS = [((19, 0), 0.19, 0.5, 0.05, 0.05), ((29, 0), 0.19, 0.5, 0.05, 0.05),
 # smallest pad on each metal: minimum area below, minimum width on the two top metals
 PAD = {M1: 0.4, M2: 0.4, M3: 0.4, M4: 0.4, M5: 0.62, TM1: 1.9, TM2: 2.0}
 TEXT = 25
+GRID = 0.005
 
 
 # sizes, as in spice/: rppd lengths from the resistance with the typical sheet and the model's widening
@@ -52,8 +53,12 @@ top = layout.create_cell("lna_core")
 cells = {}
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def um(value):
-    return f"{round(value * 1e6, 3):g}u"
+    return f"{snap(value * 1e6):.3f}u"
 
 
 def place(name, x, y, turn=0, **params):
@@ -62,7 +67,7 @@ def place(name, x, y, turn=0, **params):
         cells[key] = layout.create_cell(name, "SG13_dev", params)
         if cells[key] is None:
             sys.exit(f"no PCell {name} in SG13_dev: is KLAYOUT_PATH set to the kit?")
-    return top.insert(db.DCellInstArray(cells[key].cell_index(), db.DCplxTrans(1, turn, False, x, y)))
+    return top.insert(db.DCellInstArray(cells[key].cell_index(), db.DCplxTrans(1, turn, False, snap(x), snap(y))))
 
 
 def pins(instance, layer=(8, 2)):
@@ -83,7 +88,7 @@ def npn(x, y, nx):
 
 
 def rppd(x, y, w, l, b=0, turn=0):
-    instance = place("rppd", x, y, turn, w=um(w * 1e-6), l=um(l * 1e-6), b=b)
+    instance = place("rppd", x, y, turn, w=um(w * 1e-6), l=um(snap(l) * 1e-6), b=b)
     ends = pins(instance)
     # both ends on one side after an odd number of bends: left one first
     if abs(ends[0].center().y - ends[1].center().y) < 1:
@@ -92,15 +97,17 @@ def rppd(x, y, w, l, b=0, turn=0):
 
 
 def rect(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
     top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def wire(layer, width, *points):
-    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    path = db.DPath([db.DPoint(snap(x), snap(y)) for x, y in points], width, width / 2, width / 2)
     top.shapes(layout.layer(*layer)).insert(path)
 
 
 def via(x, y, bottom, upper, w=0.4, h=0.4):
+    x, y = snap(x), snap(y)
     first, last = METALS.index(bottom), METALS.index(upper)
     for level in range(first, last + 1):
         pad = PAD[METALS[level]]
@@ -124,12 +131,13 @@ def label(layer, text, x, y):
 
 def mims(x, y, size, columns, rows):
     """MIM units sharing one top plate and one bottom plate, as one array."""
+    size = snap(size)
     pitch = size + 1.2
     for i in range(columns):
         for j in range(rows):
             place("cmim", x + i * pitch, y + j * pitch, w=um(size * 1e-6), l=um(size * 1e-6))
     x2, y2 = x + (columns - 1) * pitch + size, y + (rows - 1) * pitch + size
-    rect(TM1, x - 0.02, y - 0.02, x2 + 0.02, y2 + 0.02)
+    rect(TM1, x - 0.1, y - 0.1, x2 + 0.1, y2 + 0.1)
     rect(M5, x - 0.6, y - 0.6, x2 + 0.6, y2 + 0.6)
     return x2, y2
 
@@ -149,19 +157,23 @@ def feed(name, rx, q_base):
     """One bias feed: replica at (rx, Y) beside its rf device, matched rppds under both."""
     sizes = FEEDS[name]
     top_y = Y - 6.5
-    lb, lf = length(sizes["rb"]) * 1e6, length(2e3) * 1e6
-    ln = length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6
-    le = length(sizes["rdeg"], 2e-6) * 1e6
+    lb, lf = snap(length(sizes["rb"]) * 1e6), snap(length(2e3) * 1e6)
+    ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6)
+    le = snap(length(sizes["rdeg"], 2e-6) * 1e6)
 
     rep_c, rep_b, rep_e = npn(rx, Y, 1)
 
     # matched rppds side by side: Rb, Rf, N*(Rf+Rb), Re. A gap of 0.4 um keeps each salicide
-    # block off its neighbour's contact head, which would otherwise lengthen the shorter rppd.
-    x0 = rx - 10.6
+    # block off its neighbour's contact head, which would otherwise lengthen the shorter rppd,
+    # and one implant and one block over the group leave no notch between unequal lengths.
+    x0 = rx - 10.5
     rb = rppd(x0, top_y - lb, 0.5, lb)
     rf = rppd(x0 + 0.9, top_y - lf, 0.5, lf)
     rn = rppd(x0 + 8.42, top_y, 0.5, ln, b=9, turn=180)
     re = rppd(x0 + 8.82, top_y - le, 2.0, le)
+    bottom = top_y - max(lb, lf, ln, le) - 0.61
+    for layer in ((14, 0), (111, 0)):
+        rect(layer, x0 - 0.18, bottom, x0 + 11.0, top_y + 0.61)
 
     # rf and rep to the bases, remit to the replica emitter
     x, y = center(rb[1])
@@ -176,7 +188,7 @@ def feed(name, rx, q_base):
     # flt between Rf and Rb
     x, y = center(rf[0])
     wire(M1, 0.46, (x, y), (x, center(rb[0])[1]), (center(rb[0])[0], center(rb[0])[1]))
-    flt = (center(rb[0])[0], center(rb[0])[1] - 3.2)
+    flt = (center(rb[0])[0], min(center(rb[0])[1] - 3.2, Y - 22))
     wire(M1, 0.46, center(rb[0]), flt)
 
     # Re to ground
@@ -186,10 +198,11 @@ def feed(name, rx, q_base):
 
     # follower and its rppds
     fol_c, fol_b, fol_e = npn(rx + 11, Y - 10, 1)
-    rd = rppd(rx + 4, top_y - length(10e3) * 1e6, 0.5, length(10e3) * 1e6)
-    rl = rppd(rx + 6.68, top_y, 0.5, length(43e3, b=1) * 1e6, b=1, turn=180)
-    rc = rppd(rx + 15, top_y - length(27e3) * 1e6, 0.5, length(27e3) * 1e6)
-    ri = rppd(rx + 12.5, Y - 26, 0.5, length(1e3) * 1e6)
+    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
+    rd = rppd(rx + 4, top_y - ld, 0.5, ld)
+    rl = rppd(rx + 6.68, top_y, 0.5, ll, b=1, turn=180)
+    rc = rppd(rx + 15, top_y - lc, 0.5, lc)
+    ri = rppd(rx + 12.5, Y - 26, 0.5, li)
 
     # rcol
     x, y = center(rd[1])
@@ -215,7 +228,7 @@ def feed(name, rx, q_base):
     wire(M1, 0.3, (x, y), (rx + 12.5, y), (rx + 12.5, Y - 8.87), (rx + 11.5, Y - 8.87))
 
     # fb: follower base, Rd, Ri
-    wire(M1, 0.6, (rx + 11, Y - 11.14), (rx + 11, Y - 27.5))
+    rect(M1, rx + 10.7, Y - 27.8, rx + 11.3, fol_b.top)
     wire(M1, 0.3, center(rd[0]), (rx + 11, center(rd[0])[1]))
     wire(M1, 0.3, center(ri[1]), (rx + 11, center(ri[1])[1]))
     via(rx + 11, Y - 27.5, M1, M2, 0.6, 0.6)
@@ -236,7 +249,7 @@ cc_in_top = mims(6, 6, round(side(cc_in) * 1e6, 3), 3, 2)
 cc_out_top = mims(220, 6, round(side(cc_out) * 1e6, 3), 3, 2)
 cf_in_top = mims(6, 150, round(side(FEED_CF) * 1e6, 3), 2, 1)
 cf_out_top = mims(130, 150, round(side(FEED_CF) * 1e6, 3), 2, 1)
-rect(M5, 209, 40, 221, 100)
+rect(M5, 208, 40, 221, 100)
 rect(M5, 20, 140, 40, 152)
 rect(M5, 150, 140, 170, 152)
 rect(M5, 377, 50, WIDTH - 3, 70)
@@ -292,7 +305,7 @@ rect(TM2, 61, Y + 6, 67, Y + 12)
 rect(TM1, 63, Y + 9, 65, Y - 6)
 rect(TM1, 63, Y - 6.5, 95, Y - 4.5)
 rload1 = rppd(52, Y + 14, *RLOAD1)
-wire(M1, 0.6, (52.5, q2_c.center().y), center(rload1[0]))
+rect(M1, 52.2, q2_c.bottom, 52.8, center(rload1[0])[1])
 
 # vcc1: Rload1 to its landing and the bypass above
 via(52.5, center(rload1[1])[1] + 0.9, M1, TM2, 1.9, 1.9)
@@ -339,7 +352,7 @@ rect(TM2, 125.5, Y + 6, 131.5, Y + 12)
 rect(TM1, 128.5, Y + 8, 157, Y + 10)
 rect(TM1, 155, Y + 10, 157, Y + 4)
 rload2 = rppd(114, Y + 14, *RLOAD2)
-wire(M1, 0.6, (115, q4_c.center().y), center(rload2[0]))
+rect(M1, 114.7, q4_c.bottom, 115.3, center(rload2[0])[1])
 via(115, center(rload2[1])[1] + 0.9, M1, TM2, 1.9, 1.9)
 wire(M1, 0.6, center(rload2[1]), (115, center(rload2[1])[1] + 0.9))
 rect(TM2, 112, Y + 16, 118, Y + 22)
