@@ -487,5 +487,15 @@ label(TM2, "vcc2", 115, Y + 19)
 label(TM2, "out", 165.5, Y)
 label(M5, "vss", 3, 200)
 
+# inner nets, so that probes still find them when the match fails
+label(M5, "b1", 42, Y - 10)
+label(M5, "b3", 105, Y - 6)
+label(TM1, "cas1", 45, Y + 6.2)
+label(TM1, "cas2", 106, Y + 6.2)
+label(TM1, "damp", 265, 441)
+label(M2, "xstage1/mid", 55, Y + 4)
+label(M2, "xstage2/mid", 118, Y + 4)
+label(M3, "xstage2/e3", 114.5, Y - 3)
+
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

@@ -6,7 +6,7 @@ import klayout.lay as lay
 GDS = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
 PNG = os.environ.get("LNA_CORE_PNG", "doc/lna_core_layout.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-PIXELS = 900
+WIDTH = 900
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
@@ -15,9 +15,8 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
-box = view.active_cellview().cell.dbbox()
-width = PIXELS
-height = round(PIXELS * box.height() / box.width())
-view.save_image_with_options(PNG, width, height, 0, 0, 0, db.DBox(), True)
+# the whole core, framed by its own extent
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+view.zoom_box(box)
+view.save_image(PNG, WIDTH, round(WIDTH * box.height() / box.width()))
