@@ -4,8 +4,7 @@ Bias feed
 Each amplifier stage takes its collector current from its own instance of
 ``bias_feed`` (``spice/bias_feed.spice``). The feed is a replica mirror closed
 by an emitter follower, and it reaches the RF base through an RC filter and a
-ballast resistor. It contains only kit devices: npn13G2, rppd, cap_cmim, and
-cparasitic as estimated wire loads.
+ballast resistor. It contains only kit devices: npn13G2, rppd and cap_cmim.
 
 Circuit
 -------
@@ -141,9 +140,6 @@ as the model widens it.
    * - XCC1 to XCC6, Cc
      - 6 x 6.67 pF (66.7 um) / 6 x 4 pF (51.6 um)
      - overshoot at ff_cold, each unit below the 8 pF cell limit
-   * - XWB, XWE, XWF, XWR
-     - 3, 5, 3 and 2 fF
-     - wire loads on ``fb``, ``fe``, ``flt`` and ``rf``
 
 Re was set so that the largest deviations from N*IREF at ss_cold and ff_hot
 are equal and opposite. Cc was sized for ff_cold, where the replica beta is
@@ -154,7 +150,8 @@ Results
 -------
 
 Every figure below comes from the schematic (spice/bias_feed.spice, with
-no extracted parasitics). Each was made by
+no extracted parasitics), run while it still carried estimated wire loads of
+3, 5, 3 and 2 fF on ``fb``, ``fe``, ``flt`` and ``rf``. Each was made by
 ``python3 tools/blockrun.py DECK --corner CORNER`` for the deck named in the
 table heading. The testbenches drive ``iref`` with
 50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel with 1 Mohm and

@@ -62,8 +62,6 @@ xqupper1, xqupper2  npn13G2       Nx=1                     Vbe tracking, smalles
 xqlower1, xqlower2  npn13G2       Nx=1                     Vbe tracking, smallest device
 xcbase1a to 1d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas1 at tt
 xcbase2a to 2d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas2 at tt
-xwire1, xwire2      cparasitic    c=4f                     estimated load of the run to each cascode base
-xwire3              cparasitic    c=3f                     estimated load of the supply run
 =================== ============= ======================== =====================================================
 
 Resistances are given at the typical sheet resistance of 260 ohm per square.
@@ -124,7 +122,8 @@ z_cas1, z_cas2                 output impedance at 28 GHz (ohm)
 Results
 -------
 
-Every figure comes from the schematic and was made by
+Every figure comes from the schematic, while it still carried estimated wire
+loads of 4 fF on each base and 3 fF on the supply, and was made by
 ``python3 tools/blockrun.py benches/blocks/cascode_bias.sp --corner <corner>``
 at seed 1, one run per corner, with the log in
 build/blocks/cascode_bias/<corner>/run.log. The stack column gives the highest

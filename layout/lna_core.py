@@ -280,8 +280,8 @@ rect(TM2, 10, Y - 34, 18, Y - 26)
 via(14, Y - 30, TM1, TM2, 4, 4)
 rect(M5, 39, Y - 16, 45.35, Y - 4.7)
 via(44.5, Y - 5, M1, M5, 0.7, 0.6)
-wire(M1, 0.6, (44.5, Y - 5), (44.5, q1_b.center().y))
-wire(M1, 0.3, (44.5, q1_b.center().y), (q1_b.left + 0.3, q1_b.center().y))
+rect(M1, 44.0, Y - 5.3, 45.0, q1_b.top)
+rect(M1, 44.0, q1_b.top - 0.6, q1_b.left + 0.3, q1_b.top)
 
 # e1 up to its coil landing over Q1
 for x in (51.5, 56.5):
@@ -320,8 +320,8 @@ via(107.5, Y - 5, M1, M5, 0.6, 0.6)
 
 # output stage
 q3_c, q3_b, q3_e = npn(112, Y, Q3)
-wire(M1, 0.6, (107.5, Y - 5), (107.5, q3_b.center().y))
-wire(M1, 0.3, (107.5, q3_b.center().y), (q3_b.left + 0.3, q3_b.center().y))
+rect(M1, 107.0, Y - 5.3, 108.0, q3_b.top)
+rect(M1, 107.0, q3_b.top - 0.6, q3_b.left + 0.3, q3_b.top)
 q4_c, q4_b, q4_e = npn(112, Y + 7.5, Q4)
 via((q4_e.left + q4_e.right) / 2, q3_c.center().y, M1, M2, q4_e.width() - 0.4, 0.3)
 rect(M2, q4_e.left, q3_c.bottom, q4_e.right, q4_e.top)

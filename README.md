@@ -30,8 +30,9 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 
 Every figure below comes from the schematic with estimated wire loads, from one run of
 `signoff run signoff/raslna28.toml` (kind models, every corner, ten fixed-seed mismatch samples
-at tt). The core is not drawn yet, so no figure comes from an extracted layout, and the model
-rows are not measured.
+at tt), made before the core was drawn. No figure in this table comes from an extracted layout,
+and the model rows are not measured. The drawn core's schematic no longer carries the wire
+loads, since its extraction gives the real capacitances.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -55,6 +56,11 @@ and the model's agreement with the transistors wait for the Verilog-A model and 
 The tran testbench takes about 2 s a corner (about 6,000 time points) and the rf testbench
 about 1.5 s. The whole of `.ci/run` took about 40 s on a clean clone with an empty HOME, of which
 `signoff run` took about 10 s and the Python packages' install most of the rest.
+
+The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` (kind analog):
+the kit's DRC, LVS, extraction, and the noise figure at tt, ss_hot and ff_cold on the extracted
+core. Its figures and floorplan are in `doc/layout.rst`. The table above still comes from the
+schematic, because `signoff/raslna28.toml` does not name the layout yet.
 
 ## Ports
 
@@ -87,8 +93,10 @@ specification that is not met or not built yet.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the rf and tran testbenches at tt and prints their figures |
-| `make test` | runs the Python tests, then `signoff run` on every corner, and prints `signoff/pending` |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
+| `make layout` | draws the core into `build/gds/lna_core.gds` (part of `make all`) |
+| `make plot` | redraws `doc/lna_core_layout.png` from the built layout (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
 `make test`. It needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
@@ -100,6 +108,7 @@ none is replaced.
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `lna`, `lna_core`, `input_stage`, `output_stage`, `bias_feed`, `cascode_bias`, `coil` |
+| `layout/` | the script that draws `lna_core` with the kit's PCells, and the one that pictures it |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
 | `benches/blocks/` | block testbenches of the bias feed and the cascode bias |
