@@ -33,6 +33,7 @@ FEEDS = {
     "xfeed_out": dict(n=44, rb=5e3, rdeg=2927, cc=24e-12),
 }
 FEED_CF = 5e-12
+REPLICA = 1
 
 Q1, Q2, Q3, Q4 = 10, 6, 8, 8
 CIN, CIS, COUT = 31.5, 11.9, 8.2
@@ -161,7 +162,8 @@ def feed(name, rx, q_base):
     ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6)
     le = snap(length(sizes["rdeg"], 2e-6) * 1e6)
 
-    rep_c, rep_b, rep_e = npn(rx, Y, 1)
+    rep_c, rep_b, rep_e = npn(rx, Y, REPLICA)
+    fx = rx + 1.85 * (REPLICA - 1)
 
     # matched rppds side by side: Rb, Rf, N*(Rf+Rb), Re. A gap of 0.4 um keeps each salicide
     # block off its neighbour's contact head, which would otherwise lengthen the shorter rppd,
@@ -197,17 +199,17 @@ def feed(name, rx, q_base):
     via(x, Y - 16, M1, M3, 1.0, 1.0)
 
     # follower and its rppds
-    fol_c, fol_b, fol_e = npn(rx + 11, Y - 10, 1)
+    fol_c, fol_b, fol_e = npn(fx + 11, Y - 10, 1)
     ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
-    rd = rppd(rx + 4, top_y - ld, 0.5, ld)
-    rl = rppd(rx + 6.68, top_y, 0.5, ll, b=1, turn=180)
-    rc = rppd(rx + 15, top_y - lc, 0.5, lc)
-    ri = rppd(rx + 12.5, Y - 26, 0.5, li)
+    rd = rppd(fx + 4, top_y - ld, 0.5, ld)
+    rl = rppd(fx + 6.68, top_y, 0.5, ll, b=1, turn=180)
+    rc = rppd(fx + 15, top_y - lc, 0.5, lc)
+    ri = rppd(fx + 12.5, Y - 26, 0.5, li)
 
     # rcol
     x, y = center(rd[1])
     wire(M1, 0.46, (x, y), (x, Y + 1.13))
-    wire(M1, 0.3, (x, Y + 1.13), (rx + 0.5, Y + 1.13))
+    wire(M1, 0.3, (x, Y + 1.13), (fx + 0.5, Y + 1.13))
 
     # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower
     x1, y1 = center(rf[1])
@@ -215,8 +217,8 @@ def feed(name, rx, q_base):
     wire(M1, 0.3, (x1, y1), (x2, y1))
     via(x1, y1, M1, M3)
     via(center(rl[0])[0], y1, M1, M3)
-    via(rx + 11, Y - 10, M2, M3)
-    wire(M3, 0.4, (x1, y1), (rx + 11, y1), (rx + 11, Y - 10))
+    via(fx + 11, Y - 10, M2, M3)
+    wire(M3, 0.4, (x1, y1), (fx + 11, y1), (fx + 11, Y - 10))
 
     # bleed to ground
     x, y = center(rl[1])
@@ -225,21 +227,21 @@ def feed(name, rx, q_base):
 
     # fcol
     x, y = center(rc[1])
-    wire(M1, 0.3, (x, y), (rx + 12.5, y), (rx + 12.5, Y - 8.87), (rx + 11.5, Y - 8.87))
+    wire(M1, 0.3, (x, y), (fx + 12.5, y), (fx + 12.5, Y - 8.87), (fx + 11.5, Y - 8.87))
 
     # fb: follower base, Rd, Ri
-    rect(M1, rx + 10.7, Y - 27.8, rx + 11.3, fol_b.top)
-    wire(M1, 0.3, center(rd[0]), (rx + 11, center(rd[0])[1]))
-    wire(M1, 0.3, center(ri[1]), (rx + 11, center(ri[1])[1]))
-    via(rx + 11, Y - 27.5, M1, M2, 0.6, 0.6)
+    rect(M1, fx + 10.7, Y - 27.8, fx + 11.3, fol_b.top)
+    wire(M1, 0.3, center(rd[0]), (fx + 11, center(rd[0])[1]))
+    wire(M1, 0.3, center(ri[1]), (fx + 11, center(ri[1])[1]))
+    via(fx + 11, Y - 27.5, M1, M2, 0.6, 0.6)
 
-    labels = {"fb": (M1, rx + 11, Y - 20), "fe": (M3, rx + 5, top_y + 0.28), "rep": (M1, center(rn[1])[0], Y - 4),
-              "flt": (M1, flt[0], flt[1] + 1), "fcol": (M1, rx + 12.5, Y - 7.5),
+    labels = {"fb": (M1, fx + 11, Y - 20), "fe": (M3, fx + 5, top_y + 0.28), "rep": (M1, center(rn[1])[0], Y - 4),
+              "flt": (M1, flt[0], flt[1] + 1), "fcol": (M1, fx + 12.5, Y - 7.5),
               "rcol": (M1, center(rd[1])[0], Y - 3), "remit": (M2, center(re[1])[0], Y - 3)}
     for net, (layer, x, y) in labels.items():
         label(layer, f"{name}/{net}", x, y)
 
-    return dict(flt=flt, fb=(rx + 11, Y - 27.5), iref=center(ri[0]), vcc=center(rc[0]))
+    return dict(flt=flt, fb=(fx + 11, Y - 27.5), iref=center(ri[0]), vcc=center(rc[0]))
 
 
 # bottom band: compensation and filter capacitors of both feeds on one ground sheet
@@ -288,8 +290,8 @@ for x in (51.5, 56.5):
     via(x, Y, M2, TM2, 0.4, 0.4)
 rect(TM2, 49, Y - 4, 59, Y + 4)
 
-# input feed
-feed_in = feed("xfeed_in", 74, q1_b)
+# input feed, its replica one ring's width right of Q1
+feed_in = feed("xfeed_in", 50 + 1.85 * (Q1 - 1) + 7.35, q1_b)
 
 # input cascode base: four units on one short strap
 x2, y2 = mims(10, Y - 1, CBASE, 2, 2)
@@ -335,7 +337,7 @@ wire(M1, 1.0, (113, center(re3[0])[1]), (113, Y - 16))
 via(113, Y - 16, M1, M3, 1.0, 1.0)
 
 # output feed
-feed_out = feed("xfeed_out", 133, q3_b)
+feed_out = feed("xfeed_out", 112 + 1.85 * (Q3 - 1) + 8.05, q3_b)
 
 # output cascode base
 x2, y2 = mims(70, Y + 2, CBASE, 2, 2)
