@@ -162,7 +162,7 @@ def feed(name, rx, q_base):
     ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6)
     le = snap(length(sizes["rdeg"], 2e-6) * 1e6)
 
-    rep_c, rep_b, rep_e = npn(rx, Y, REPLICA)
+    npn(rx, Y, REPLICA)
     fx = rx + 1.85 * (REPLICA - 1)
 
     # matched rppds side by side: Rb, Rf, N*(Rf+Rb), Re. A gap of 0.4 um keeps each salicide
@@ -199,7 +199,7 @@ def feed(name, rx, q_base):
     via(x, Y - 16, M1, M3, 1.0, 1.0)
 
     # follower and its rppds
-    fol_c, fol_b, fol_e = npn(fx + 11, Y - 10, 1)
+    _, fol_b, _ = npn(fx + 11, Y - 10, 1)
     ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
     rd = rppd(fx + 4, top_y - ld, 0.5, ld)
     rl = rppd(fx + 6.68, top_y, 0.5, ll, b=1, turn=180)
@@ -256,7 +256,7 @@ rect(M5, 20, 140, 40, 152)
 rect(M5, 150, 140, 170, 152)
 rect(M5, 377, 50, WIDTH - 3, 70)
 
-# ground: risers at both edges, the bus under the spine, and the sheets
+# ground: risers at both edges, the bus under the rf row, and the sheets
 rect(M5, 0, 0, 6, 444)
 rect(M5, WIDTH - 6, 0, WIDTH, 444)
 rect(M3, 46, BUS[0], WIDTH - 7, BUS[1])
@@ -271,12 +271,12 @@ for x, w in ((49, 10), (104, 4)):
         via(x + 0.5 + i, Y - 16, M1, M3)
 
 # input stage
-q1_c, q1_b, q1_e = npn(50, Y, Q1)
+q1_c, q1_b, _ = npn(50, Y, Q1)
 q2_c, q2_b, q2_e = npn(50, Y + 7.5, Q2)
 via((q2_e.left + q2_e.right) / 2, q1_c.center().y, M1, M2, q2_e.width() - 0.4, 0.3)
 rect(M2, q2_e.left, q1_c.bottom, q2_e.right, q2_e.top)
 
-# Cin: in on the top plate, b1 on the bottom plate, brought to Q1's base on Metal5
+# Cin: in on the top plate, b1 on the bottom plate, brought to Q1's base on Metal5 and Metal1
 mims(8, Y - 46, CIN, 1, 1)
 rect(TM2, 10, Y - 34, 18, Y - 26)
 via(14, Y - 30, TM1, TM2, 4, 4)
@@ -294,7 +294,7 @@ rect(TM2, 49, Y - 4, 59, Y + 4)
 feed_in = feed("xfeed_in", 50 + 1.85 * (Q1 - 1) + 7.35, q1_b)
 
 # input cascode base: four units on one short strap
-x2, y2 = mims(10, Y - 1, CBASE, 2, 2)
+x2, _ = mims(10, Y - 1, CBASE, 2, 2)
 wire(M1, 0.48, (q2_b.left + 0.2, q2_b.center().y), (46, q2_b.center().y))
 via(46, Y + 6.2, M1, TM1)
 rect(TM1, x2, Y + 5.2, 46.8, Y + 7.2)
@@ -321,7 +321,7 @@ rect(M5, 103, Y - 7, 107.8, Y - 4.7)
 via(107.5, Y - 5, M1, M5, 0.6, 0.6)
 
 # output stage
-q3_c, q3_b, q3_e = npn(112, Y, Q3)
+q3_c, q3_b, _ = npn(112, Y, Q3)
 rect(M1, 107.0, Y - 5.3, 108.0, q3_b.top)
 rect(M1, 107.0, q3_b.top - 0.6, q3_b.left + 0.3, q3_b.top)
 q4_c, q4_b, q4_e = npn(112, Y + 7.5, Q4)
@@ -340,7 +340,7 @@ via(113, Y - 16, M1, M3, 1.0, 1.0)
 feed_out = feed("xfeed_out", 112 + 1.85 * (Q3 - 1) + 8.05, q3_b)
 
 # output cascode base
-x2, y2 = mims(70, Y + 2, CBASE, 2, 2)
+x2, _ = mims(70, Y + 2, CBASE, 2, 2)
 wire(M1, 0.48, (q4_b.left + 0.2, q4_b.center().y), (108, q4_b.center().y))
 via(108, Y + 6.2, M1, TM1)
 rect(TM1, x2, Y + 5.2, 108.8, Y + 7.2)
@@ -416,7 +416,7 @@ via(3, 450, M4, TM2, 2, 2)
 via(WIDTH - 3, 450, M4, TM2, 2, 2)
 
 
-
+# cascode bias of each stage, above its base capacitors
 def cascode_bias(x, y, sheet_top, tab_x):
     """Two rppds and two diode-connected npn13G2 above a base's capacitors."""
     upper = rppd(x, y, *RCASCODE, b=2)
@@ -463,7 +463,8 @@ rect(M5, 410, 382, WIDTH - 6, 386)
 rect(TM2, 0, 446, WIDTH, 456)
 label(TM2, "vcc", 10, 451)
 
-for x, net in ((60, "vcc1"), (124, "vcc2")):
+# 10 ohm feeds from the bus into the two bypasses, then the damping rppd into Cd
+for x in (60, 124):
     supply = rppd(x, 443, *RSUPPLY)
     rect(TM1, x, 439, x + RSUPPLY[0], 443.5)
     for i in range(4):
