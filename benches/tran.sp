@@ -42,10 +42,11 @@ echo "dc_power_mw = $&dc_power_mw"
 destroy all
 
 * sequence: power-up, step, return, tone
-save v(xlna.xcore.xfeed_in.fe) v(xlna.xcore.xfeed_out.fe) v(rfout) v(chip)
+* the core is the flat extracted netlist, whose nets keep their schematic path with _ for each level
+save v(xlna.xcore.xfeed_in_fe) v(xlna.xcore.xfeed_out_fe) v(rfout) v(chip)
 tran 5n 6.0047e-6
-let fe_in = v(xlna.xcore.xfeed_in.fe)
-let fe_out = v(xlna.xcore.xfeed_out.fe)
+let fe_in = v(xlna.xcore.xfeed_in_fe)
+let fe_out = v(xlna.xcore.xfeed_out_fe)
 let worst = 0
 foreach feed fe_in fe_out
   meas tran before find $feed at=3.99e-6

@@ -45,7 +45,7 @@ RE3 = (5.0, 0.52)
 ROUT = (0.5, 3.65)
 RSUPPLY = (20.0, 0.5)
 RDAMP = (30.0, 0.54)
-RCASCODE = (0.5, 11.0)
+RCASCODE = (0.5, 15.4)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -419,15 +419,15 @@ via(WIDTH - 3, 450, M4, TM2, 2, 2)
 # cascode bias of each stage, above its base capacitors
 def cascode_bias(x, y, sheet_top, tab_x):
     """Two rppds and two diode-connected npn13G2 above a base's capacitors."""
-    upper = rppd(x, y, *RCASCODE, b=2)
-    lower = rppd(x + 4, y, *RCASCODE, b=3)
+    upper = rppd(x, y, *RCASCODE, b=1)
+    lower = rppd(x + 4, y, *RCASCODE, b=2)
     diodes = [npn(x + 14, y + 4, 1), npn(x + 24, y + 4, 1)]
 
     # cas from the capacitor plate to both rppds
     rect(TM1, tab_x - 1, sheet_top, tab_x + 1, y - 1.5)
     via(tab_x, y - 2.5, M1, TM1)
-    cas_y = center(upper[0])[1]
-    wire(M1, 0.3, center(upper[0]), (center(lower[0])[0], cas_y))
+    cas_y = center(upper[1])[1]
+    wire(M1, 0.3, center(upper[1]), (center(lower[0])[0], cas_y))
     wire(M1, 0.3, (x + 2.25, cas_y), (x + 2.25, y - 2.5), (tab_x, y - 2.5))
 
     # stack and middle nodes, each diode with its base tied to its collector
@@ -439,11 +439,11 @@ def cascode_bias(x, y, sheet_top, tab_x):
     via(x + 21.75, y + 4, M1, M2)
     wire(M2, 0.6, (x + 14, y + 4), (x + 21.75, y + 4))
 
-    # lower diode's emitter to the ground sheet above, upper rppd to vcc
+    # lower diode's emitter to the ground sheet above, upper rppd's left end to vcc
     via(x + 24, y + 4, M2, M5)
     wire(M5, 2, (x + 24, y + 4), (x + 24, 383))
-    via(*center(upper[1]), M1, M4)
-    return center(upper[1])
+    via(*center(upper[0]), M1, M4)
+    return center(upper[0])
 
 
 vcc_bias1 = cascode_bias(6, Y + 40, Y + 32.2, 12)
