@@ -20,7 +20,7 @@ ciref2_sp iref2_sp chip_sp 50f
 vport1 rfin_sp chip_sp dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 
-* noise copy: source resistor at 290 K, noiseless load
+* noise copy: noiseless source and load, so inoise is the amplifier's own added noise
 lbond_vcc board vcc_nz 1n
 lbond_gnd chip_nz 0 1n
 xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
@@ -31,7 +31,7 @@ biref2 chip_nz iref2_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref2 iref2_nz chip_nz 1meg
 ciref2 iref2_nz chip_nz 50f
 vsource source chip_nz dc 0 ac 1
-rsource source rfin_nz 50 temp=16.85
+rsource source rfin_nz 50 noisy=0
 rload rfout_nz chip_nz 50 noisy=0
 
 .csparam Rbase=50

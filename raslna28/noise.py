@@ -19,14 +19,30 @@ SILENT_MODELS = {"cparasitic"}
 SILENT_LETTERS = {"c"}
 
 
-def noise_figure_db(inoise_spectrum, rs=SOURCE_RESISTANCE, t0=T0):
+def noise_factor(inoise_spectrum, rs=SOURCE_RESISTANCE, t0=T0):
+    """F from the input-referred noise of a run whose source is noiseless."""
     inoise_spectrum = np.asarray(inoise_spectrum, dtype=float)
-    return 10 * np.log10(inoise_spectrum ** 2 / (4 * BOLTZMANN * t0 * rs))
+    if (inoise_spectrum < 0).any():
+        raise MeasurementError("a negative input noise density")
+    return 1 + inoise_spectrum ** 2 / (4 * BOLTZMANN * t0 * rs)
+
+
+def noise_figure_db(inoise_spectrum, rs=SOURCE_RESISTANCE, t0=T0):
+    return 10 * np.log10(noise_factor(inoise_spectrum, rs, t0))
 
 
 def nf_band_max(plot):
     """Worst noise figure over the band, as (dB, frequency)."""
     return band_worst(plot["frequency"], noise_figure_db(plot["inoise_spectrum"]), "max")
+
+
+def source_term(plot, index, rs=SOURCE_RESISTANCE, t0=T0):
+    """Output noise power density that the source would make at t0, 4 k t0 rs |H|^2."""
+    inoise = float(plot["inoise_spectrum"][index]) ** 2
+    if not inoise > 0:
+        raise MeasurementError(f"inoise_spectrum is zero at {plot['frequency'][index] / 1e9:.6g} GHz")
+    gain = float(plot[TOTAL][index]) ** 2 / inoise
+    return 4 * BOLTZMANN * t0 * rs * gain
 
 
 def device_totals(plot):
@@ -74,10 +90,15 @@ class FeedShare:
     frequency: float
     devices: dict
     balance: float
+    source: float
 
 
 def feed_noise_share(plot, netlist, core_path, feeds, frequency=SHARE_FREQUENCY):
-    """Share of the output noise power density made by the feeds' devices, in percent."""
+    """Share of the output noise power density made by the feeds' devices, in percent.
+
+    The run's source is noiseless, so the output total is the amplifier's own noise. The
+    share is taken over that total plus the source's own term at 290 K.
+    """
     core_path = core_path.lower().strip(".")
     index = point_near(plot["frequency"], frequency)
     onoise = float(plot[TOTAL][index]) ** 2
@@ -113,5 +134,6 @@ def feed_noise_share(plot, netlist, core_path, feeds, frequency=SHARE_FREQUENCY)
             raise MeasurementError(f"feed {feed}: none of its {len(leaves)} devices makes noise in the raw")
         chosen.update(found)
 
-    share = 100 * sum(chosen.values()) / onoise
-    return FeedShare(share, float(plot["frequency"][index]), chosen, balance)
+    source = source_term(plot, index)
+    share = 100 * sum(chosen.values()) / (onoise + source)
+    return FeedShare(share, float(plot["frequency"][index]), chosen, balance, source)

@@ -48,8 +48,8 @@ def test_all_figures(signoff_dir, cases):
     assert list(figures) == FIGURES
     assert figures["s21_band_min_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-5)
     assert figures["s11_band_max_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-5)
-    assert figures["nf_band_max_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-5)
-    assert figures["feed_noise_share_pct"] == pytest.approx(12.5, abs=1e-5)
+    assert figures["nf_band_max_db"] == pytest.approx(10 * math.log10(1 + 104 / 96), abs=1e-5)
+    assert figures["feed_noise_share_pct"] == pytest.approx(7.5, abs=1e-5)
     assert figures["k_min"] == pytest.approx(1.0, abs=1e-5)
     assert figures["mu_min"] == pytest.approx(1.0, abs=1e-5)
     assert "* feed_noise_share_pct at 28 GHz" in result.stdout

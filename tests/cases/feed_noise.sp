@@ -2,7 +2,7 @@ feed share on ngspice's own noise output
 .include tests/cases/feed_hier.spice
 
 vs s 0 dc 0 ac 1
-rs s b 50 temp=16.85
+rs s b 50 noisy=0
 vb bb 0 0.85
 lb bb in 10n
 cb b in 10p

@@ -26,8 +26,11 @@ def parts_of(device):
     letter = device.split(".")[0]
     return {"n": RPPD, "q": Q}.get(letter, R)
 
-def noise_raw(path, title, devices, freqs, scale_feed, inoise, onoise_scale=1.0):
-    """devices: list of (name, value in UNIT at 28 GHz, is_feed)."""
+def noise_raw(path, title, devices, freqs, scale_feed, source, onoise_scale=1.0):
+    """devices: list of (name, value in UNIT at 28 GHz, is_feed); source: the source's own
+    term at the output at 28 GHz, in UNIT^2, which sets a flat inoise_spectrum."""
+    total = sum(value * value for _, value, _ in devices)
+    inoise = math.sqrt(nf_ref * total / source)
     names = ["frequency", "inoise_spectrum"]
     kinds = ["frequency", "voltage-density"]
     order = sorted(devices, key=lambda d: d[0])
@@ -38,7 +41,7 @@ def noise_raw(path, title, devices, freqs, scale_feed, inoise, onoise_scale=1.0)
     names.append("onoise_spectrum"); kinds.append("voltage-density")
     rows = []
     for f in freqs:
-        row = [f, inoise(f)]
+        row = [f, inoise]
         power = 0.0
         for name, value, feed in order:
             v = value * UNIT * (scale_feed(f) if feed else 1.0)
@@ -51,11 +54,10 @@ def noise_raw(path, title, devices, freqs, scale_feed, inoise, onoise_scale=1.0)
     write_raw(path, title, names, kinds, rows)
 
 nf_ref = 4 * K * 290 * 50
-inoise_flat = lambda f: math.sqrt(1.5 * nf_ref)
 feed_double = lambda f: 1.0 if abs(f - 28e9) < 1 else 2.0
 
+# the source is noiseless, so it has no vector of its own
 HIER = [
-    ("rs", 4, False),
     ("r.xlna.xbias.r1", 2, False),
     ("q.xlna.xcore.xq1.qnpn13g2", 6, False),
     ("r.xlna.xcore.xq1.rsub", 1, False),
@@ -76,14 +78,14 @@ HIER = [
 ]
 print("hier total", sum(v*v for _, v, _ in HIER), "feed", sum(v*v for _, v, f in HIER if f))
 FREQS = [26e9, 27e9, 28e9, 29e9, 30e9]
-noise_raw("feed_hier.raw", "feed share, hierarchical core", HIER, FREQS, feed_double, inoise_flat)
-noise_raw("feed_imbalance.raw", "feed share, contributions short of the output total", HIER, FREQS, feed_double, inoise_flat, onoise_scale=math.sqrt(1.02))
-noise_raw("feed_balance_edge.raw", "feed share, contributions just within the output total", HIER, FREQS, feed_double, inoise_flat, onoise_scale=math.sqrt(1.009))
-noise_raw("feed_off_28g.raw", "feed share, no point at 28 GHz", HIER, [26e9, 27.9985e9, 28.0015e9, 30e9], feed_double, inoise_flat)
+# devices 104, source term 96, so the share's denominator is 200
+noise_raw("feed_hier.raw", "feed share, hierarchical core", HIER, FREQS, feed_double, 96)
+noise_raw("feed_imbalance.raw", "feed share, contributions short of the output total", HIER, FREQS, feed_double, 96, onoise_scale=math.sqrt(1.02))
+noise_raw("feed_balance_edge.raw", "feed share, contributions just within the output total", HIER, FREQS, feed_double, 96, onoise_scale=math.sqrt(1.009))
+noise_raw("feed_off_28g.raw", "feed share, no point at 28 GHz", HIER, [26e9, 27.9985e9, 28.0015e9, 30e9], feed_double, 96)
 
 # flat extracted core: devices renumbered directly inside lna_core
 FLAT = [
-    ("rs", 4, False),
     ("q.xlna.xcore.xq1.qnpn13g2", 6, False),
     ("r.xlna.xcore.xq1.rsub", 1, False),
     ("q.xlna.xcore.xq2.qnpn13g2", 5, False),
@@ -98,14 +100,21 @@ FLAT = [
     ("n.xlna.xcore.xr11.nr1", 3, False),    # xfeed_out rt
 ]
 print("flat total", sum(v*v for _, v, _ in FLAT), "feed", sum(v*v for _, v, f in FLAT if f))
-noise_raw("feed_flat.raw", "feed share, flat extracted core", FLAT, FREQS, feed_double, inoise_flat)
+# devices 93, source term 107
+noise_raw("feed_flat.raw", "feed share, flat extracted core", FLAT, FREQS, feed_double, 107)
 
-# noise figure: F of 2 (3.0103 dB) at the 30 GHz edge is the worst in band
-nf_points = [(25.9e9, 5.0), (26e9, 1.9), (27e9, 1.5), (28e9, 1.8), (29e9, 1.6), (30e9, 2.0), (30.1e9, 4.0)]
-names = ["frequency", "inoise_spectrum", "onoise_rs", "onoise_rs_thermal", "onoise_rs_1overf", "onoise_spectrum"]
-kinds = ["frequency"] + ["voltage-density"] * 5
-rows = []
-for f, factor in nf_points:
-    v = 1e-9
-    rows.append([f, math.sqrt(factor * nf_ref), v, v, 0.0, v])
-write_raw("nf_3db.raw", "noise figure of a known input noise", names, kinds, rows)
+# noise figure, F = 1 + inoise^2/nf_ref: the worst in band is F = 2 (3.0103 dB) at the 30 GHz
+# edge in rising order, and F = 2.5 (3.9794 dB) at the 26 GHz edge in falling order
+def nf_raw(path, title, points, names=("frequency", "inoise_spectrum", "onoise_spectrum")):
+    rows = []
+    for f, factor in points:
+        values = {"frequency": f, "inoise_spectrum": math.sqrt((factor - 1) * nf_ref), "onoise_spectrum": 1e-9}
+        rows.append([values[name] for name in names])
+    write_raw(path, title, list(names), ["frequency"] + ["voltage-density"] * (len(names) - 1), rows)
+
+nf_raw("nf_3db.raw", "noise figure of a known input noise",
+       [(25.9e9, 5.0), (26e9, 1.9), (27e9, 1.5), (28e9, 1.8), (29e9, 1.6), (30e9, 2.0), (30.1e9, 4.0)])
+nf_raw("nf_low_edge.raw", "noise figure, worst at the low band edge, falling frequency",
+       [(30.1e9, 5.0), (30e9, 2.2), (29e9, 1.6), (28e9, 2.4), (27e9, 1.5), (26e9, 2.5), (25.9e9, 6.0)])
+nf_raw("nf_no_inoise.raw", "noise run without its input-referred vector",
+       [(26e9, 2.0), (28e9, 2.0), (30e9, 2.0)], names=("frequency", "onoise_spectrum"))
