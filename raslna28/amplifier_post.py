@@ -5,43 +5,16 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 from .errors import MeasurementError
 from .netlist import read_netlist
-from .noise import BOLTZMANN, SHARE_FREQUENCY, SOURCE_RESISTANCE, T0, feed_noise_share, point_near
+from .noise import feed_noise_share, nf_band_max
 from .rawfile import read_plot
 from .rfpost import NOISE_PLOT, s_parameter_figures
-from .sweep import band_worst
 from .tranpost import vce_max
 
 FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
            "feed_noise_share_pct", "k_min", "mu_min", "vce_max_v")
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
-
-
-def added_noise_factor(plot):
-    """F - 1 at every point, from the input-referred noise of a run with a noiseless source."""
-    inoise = np.asarray(plot["inoise_spectrum"], dtype=float)
-    return inoise ** 2 / (4 * BOLTZMANN * T0 * SOURCE_RESISTANCE)
-
-
-def nf_band_max(plot):
-    """Worst noise figure over the band, as (dB, frequency), with F = 1 + vin^2/(4 k T0 Rs)."""
-    return band_worst(plot["frequency"], 10 * np.log10(1 + added_noise_factor(plot)), "max")
-
-
-def feed_share_with_source(plot, netlist, core_path, feeds):
-    """Feed share of the output noise once the source's own term at T0 is added to the total.
-
-    The source is noiseless in the run, so the raw's total holds only the amplifier's noise.
-    The source term at the output is that total divided by F - 1.
-    """
-    share = feed_noise_share(plot, netlist, core_path, feeds)
-    added = added_noise_factor(plot)[point_near(plot["frequency"], share.frequency)]
-    if not added > 0:
-        raise MeasurementError(f"the added noise is {added} at {share.frequency / 1e9:.6g} GHz")
-    return float(share.share_pct * added / (1 + added)), share.frequency
 
 
 def core_netlist(top, folder):
@@ -78,7 +51,8 @@ def measure(folder, core, core_path, feeds):
         plot = read_plot(folder / "noise.raw", NOISE_PLOT)
         figures["nf_band_max_db"] = nf_band_max(plot)
         netlist = core_netlist(core, folder)
-        figures["feed_noise_share_pct"] = feed_share_with_source(plot, netlist, core_path, feeds)
+        share = feed_noise_share(plot, netlist, core_path, feeds)
+        figures["feed_noise_share_pct"] = (share.share_pct, share.frequency)
     except MeasurementError as error:
         errors.append(str(error))
 

@@ -1,28 +1,7 @@
-import math
-
 import pytest
 
-from raslna28.amplifier_post import core_netlist, feed_share_with_source, main, nf_band_max
+from raslna28.amplifier_post import core_netlist, main
 from raslna28.errors import MeasurementError
-from raslna28.netlist import read_netlist
-from raslna28.rawfile import read_plot
-
-FEEDS = ["xfeed_in", "xfeed_out"]
-
-
-def test_noise_figure_of_a_noiseless_source(cases):
-    # the raw holds vin^2 = 2 * 4kT0Rs at the 30 GHz edge, the most in band, so F = 3
-    value, where = nf_band_max(read_plot(cases / "nf_3db.raw"))
-    assert value == pytest.approx(10 * math.log10(3), abs=1e-9)
-    assert where == 30e9
-
-
-def test_share_counts_the_source_at_290_k(cases):
-    # 15 of 120 without the source, and vin^2 = 1.5 * 4kT0Rs adds 120 / 1.5 = 80 for the source
-    plot = read_plot(cases / "feed_hier.raw")
-    share, where = feed_share_with_source(plot, read_netlist(cases / "feed_hier.spice"), "xlna.xcore", FEEDS)
-    assert share == pytest.approx(100 * 15 / 200, abs=1e-9)
-    assert where == 28e9
 
 
 def test_core_netlist_follows_includes(tmp_path):
