@@ -13,7 +13,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check layout plot sim test signoff blocks crossings clean
+.PHONY: all check layout plot sim test signoff blocks crossings straps clean
 
 all: check layout
 
@@ -62,6 +62,10 @@ crossings: all
 	  $(foreach deck,$(CROSSING_DECKS),echo "== $(deck) $$corner"; \
 	  $(PYTHON) tools/blockrun.py $(deck) --corner $$corner --figures $(post_$(basename $(notdir $(deck)))) || exit 1; ) \
 	done
+
+# estimated strap and ground inductances on a copy of the extracted core, every corner, outside CI
+straps: all
+	$(PYTHON) -u tools/straps.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,27 @@
+raslna28 straps: s-parameters from 0.1 to 84 GHz of the extracted core with estimated strap inductances
+.include spice/lna.spice
+.include build/straps/lna_core.spice
+
+.param iref_nominal=50u
+
+* 1 nH bond wire at the supply and the ground pad, as in the rf testbench
+vsupply board 0 {vdd}
+lbond_vcc board vcc_chip 1n
+lbond_gnd chip 0 1n
+xlna rfin rfout vcc_chip chip iref1 iref2 lna
+biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref1 iref1 chip 1meg
+ciref1 iref1 chip 50f
+biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref2 iref2 chip 1meg
+ciref2 iref2 chip 50f
+vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
+vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
+
+.csparam Rbase=50
+
+.control
+sp lin 840 0.1e9 84e9 0
+wrs2p rf.s2p
+.endc
+.end
