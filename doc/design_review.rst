@@ -78,9 +78,10 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
        which can make a common-base stage oscillate. Extraction adds no inductance, so no
        testbench in CI can see it.
      - blocks in silicon
-     - Each cascode base is decoupled by four small MIMs, each on its own strap. A run outside
-       CI will add an estimated strap inductance to the extracted netlist.
-     - not run yet: the core is not drawn, and the run is on ``signoff/pending``
+     - Each cascode base is decoupled by four MIMs on one plate beside its device, on a strap
+       of under 9 um. A run outside CI adds the estimated strap and ground inductances to the
+       extracted netlist.
+     - ``make straps`` at every corner (extracted core), recorded in ``doc/layout.rst``
    * - 10
      - About 70 ngspice runs land on each CI run, 15 of them transients at 28 GHz, and a long
        power-up could push CI past its 30 minute aim.

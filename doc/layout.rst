@@ -168,29 +168,19 @@ resistance. LVS reports XRB at 7.6 um against 15.48 um (input) and 4.645 um agai
 Limits of the drawn core
 ------------------------
 
-The extraction holds capacitance only. Wire resistance and inductance are not in any extracted
-figure. The drawn lengths that would carry inductance are listed below, for the run that adds
-estimated inductances to a copy of the extracted netlist, which is not built yet.
+The extraction holds capacitance only, so wire resistance and inductance are in no extracted
+figure, and the rf testbench puts every ground of the core on one node. The straps that carry
+the most inductance are estimated from their drawn lengths and added to a copy of the
+extracted netlist in a run outside CI, described in the next section. The other paths listed
+below are not in that run.
 
-.. list-table:: Drawn lengths
+.. list-table:: Drawn paths left out of the strap run
    :header-rows: 1
 
    * - Path
      - Length and width
-   * - ground return between the stages, Metal3 bus from the input stage's tie to Re3's ground
-     - 66 um, 4 um wide
-   * - ground from the output stage to the right riser, Metal3 bus
-     - 300 um, 4 um wide
-   * - ground from the input stage to the left riser, Metal5 through the cas1 plate
-     - about 55 um, 2 um and wider
    * - ground risers to the vss label, Metal5
      - up to 444 um, 6 um wide
-   * - cas1 strap, Metal1 from Q2's base then TopMetal1 to the plate
-     - 3.2 um at 0.48 um, then 2.8 um at 2 um
-   * - cas2 strap, Metal1 from Q4's base then TopMetal1 to the plate
-     - 3.2 um at 0.48 um, then 5.6 um at 2 um
-   * - vcc1 and vcc2, TopMetal1 from the coil landing to its bypass
-     - 46 um each, 2 um wide
    * - c1 to Cis, TopMetal1
      - 45 um, 2 um wide
    * - c2 to Cout, TopMetal1
@@ -198,7 +188,206 @@ estimated inductances to a copy of the extracted netlist, which is not built yet
    * - b1 from Cin's via stack to Q1's base strip, Metal1
      - 9 um, 0.6 to 1 um wide
 
-The vcc1 and vcc2 straps are the longest in a coil's return. At an estimated 40 pH each, the
-5 pF bypass resonates near 10 GHz and looks inductive in the band. The space at the middle
-right is unused, and a later floorplan can move the output feed's arrays there and bring
-the bypasses next to their coil landings.
+Strap inductance
+----------------
+
+``make straps`` runs ``tools/straps.py``, which extracts the core with
+``signoff extract signoff/lna_core.toml``, splits nets of ``build/extracted/lna_core.spice``
+where a strap is drawn, and writes the copy to ``build/straps/lna_core.spice``. A split moves
+the terminals of a group of kit devices from one net to a new one, and an inductor joins the
+two nets as drawn. Each group is chosen by the devices' other nets, and a substrate terminal
+counts with its device. Wiring capacitances stay on the nets that Magic gave them. The script
+fails when a group is empty, when a terminal falls in two groups, or when a new net has no
+strap.
+
+.. list-table:: Nets split from the extracted core
+   :header-rows: 1
+
+   * - New net
+     - Split from
+     - Devices moved
+   * - ``gnd_in``
+     - ``vss``
+     - every device but a MIM with a net of the input stage or the input feed (13)
+   * - ``gnd_out``
+     - ``vss``
+     - every device but a MIM with a net of the output stage, ``out`` or the output feed (15)
+   * - ``vss_cas1``, ``vss_cas2``
+     - ``vss``
+     - the four MIMs on each cascode base, whose bottom plate is their own Metal5 sheet
+   * - ``cas1_plate``, ``cas2_plate``
+     - ``cas1``, ``cas2``
+     - the four MIMs and both divider rppds, which leaves the cascode device's base alone
+   * - ``vcc1_bypass``, ``vcc2_bypass``
+     - ``vcc1``, ``vcc2``
+     - Cb and its 10 ohm feed, while Rload stays at the coil landing
+   * - ``vcc_bus1``, ``vcc_bus2``, ``vcc_damp``
+     - ``vcc``
+     - Rsupply1 with the output cascode's divider, then Rsupply2, then Rd
+
+Each inductance is the sum of its segments' partial self-inductances, each a straight bar of
+rectangular section (Grover):
+
+.. math::
+
+   L = \frac{\mu_0}{2\pi}\, l \left[\ln\frac{2l}{w+t} + 0.50049 + \frac{w+t}{3l}\right]
+
+with the drawn length l and width w, and the layer's thickness t from the kit's
+``sg13g2_typ.itf`` (Metal1 0.42 um, Metal3 and Metal5 0.49 um, TopMetal1 2 um, TopMetal2
+3 um). A via stack counts as a square bar of its cut's size, as tall as the kit's
+centre-to-centre height of its two metals. The lengths are read from ``layout/lna_core.py``
+and kept in one table in the script.
+
+.. list-table:: Estimated straps
+   :header-rows: 1
+
+   * - Strap
+     - Joins
+     - Drawn path
+     - L (pH)
+   * - ground_between
+     - ``gnd_in``, ``gnd_out``
+     - Metal3 bus from the input stage's via to Re3's ground, 66 um at 4 um
+     - 51.5
+   * - ground_out
+     - ``gnd_out``, ``vss``
+     - the bus on to the right riser, 299 um at 4 um, with its via stack and tab
+     - 324.8
+   * - ground_in
+     - ``gnd_in``, ``vss_cas1``
+     - via stack, then Metal5 15 um at 2 um and 4 um at 2.5 um to the cas1 plate
+     - 11.6
+   * - cas1_ground
+     - ``vss_cas1``, ``vss``
+     - across the cas1 plate's Metal5 (34 um), then a 4 um tab to the left riser
+     - 11.5
+   * - cas2_ground
+     - ``vss_cas2``, ``vss``
+     - Metal5 tab of 6 um at 4 um, then 39 um at 4.5 um to the top ground sheet
+     - 28.1
+   * - cas1
+     - ``cas1``, ``cas1_plate``
+     - Metal1 3.2 um at 0.48 um, one-cut stack, TopMetal1 2.8 um at 2 um
+     - 9.7
+   * - cas2
+     - ``cas2``, ``cas2_plate``
+     - Metal1 3.2 um at 0.48 um, one-cut stack, TopMetal1 4.8 um at 2 um
+     - 10.6
+   * - vcc1, vcc2
+     - ``vcc1``, ``vcc1_bypass`` and the same for vcc2
+     - one TopVia2 at the coil landing, TopMetal1 45.9 um at 2 um to the bypass
+     - 37.5 each
+   * - bus1
+     - ``vcc``, ``vcc_bus1``
+     - TopMetal2 bus from the vcc label to Rsupply1, 60 um at 10 um
+     - 33.5
+   * - bus2
+     - ``vcc_bus1``, ``vcc_bus2``
+     - the bus on to Rsupply2, 64 um
+     - 36.5
+   * - decoupling
+     - ``vcc_bus2``, ``vcc_damp``
+     - the bus on to Rd, whose far end lies on Cd's top plate, 131 um
+     - 92.7
+
+The input stage reaches the left riser through the cas1 plate, so its ground is split at the
+plate. The path comes to 23.1 pH, half of what 55 um of 2 um Metal5 would give. The cas2 plate reaches
+ground through its own Metal5 strip to the top sheet. Each inductor carries 1 mohm in series,
+because the ground straps close a loop through both risers, and a loop of inductors leaves the
+operating point singular.
+
+``benches/straps.sp`` holds the S-parameter half of the rf testbench, from 0.1 to 84 GHz with a
+1 nH bond wire at the supply and at the ground pad, around the copy. The script runs it through
+``tools/blockrun.py`` at every corner, once with the estimated inductances and once with them
+at zero, and measures with ``raslna28.rfpost`` (K and mu from ``raslna28.stability``, the
+band's worst points from ``raslna28.sweep``). With the straps at zero, the copy gives at tt
+what ``signoff sim signoff/lna_core.toml rf --corner tt`` gives on the extracted core
+(K 1269.4 there, 1269.8 here). The table comes from ``make straps`` (extracted core,
+capacitance and the estimated straps).
+
+.. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
+   :header-rows: 1
+
+   * - Corner
+     - K, least (GHz)
+     - K at zero (GHz)
+     - mu, least
+     - mu at zero
+     - S21 worst (dB)
+     - S21 at zero (dB)
+     - S11 worst (dB)
+     - S11 at zero (dB)
+   * - tt
+     - 70.5 (84)
+     - 1270 (36.1)
+     - 1.0515
+     - 1.0515
+     - 15.83
+     - 13.63
+     - -13.25
+     - -14.73
+   * - ss_hot
+     - 60.5 (84)
+     - 1016 (34.3)
+     - 1.0464
+     - 1.0464
+     - 14.57
+     - 12.31
+     - -12.91
+     - -14.28
+   * - ss_cold
+     - 67.0 (84)
+     - 1171 (34.9)
+     - 1.0472
+     - 1.0472
+     - 14.85
+     - 12.57
+     - -13.59
+     - -15.43
+   * - ff_cold
+     - 75.5 (84)
+     - 1543 (37.7)
+     - 1.0571
+     - 1.0571
+     - 16.84
+     - 14.70
+     - -9.87
+     - -10.84
+   * - ff_hot
+     - 75.0 (84)
+     - 1420 (37.3)
+     - 1.0562
+     - 1.0562
+     - 16.63
+     - 14.51
+     - -11.65
+     - -12.78
+
+K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
+output's own loss sets it, and the straps do not move it. K falls to its least at the top of
+the sweep, and the run says nothing above 84 GHz. With each strap alone
+(``build/venv/bin/python3 tools/straps.py --each``, every corner), cas2_ground takes K lowest,
+to between 443 (ss_hot) and 647 (ff_cold) at 84 GHz, so the fall to 60 to 76 comes from the
+straps together.
+
+S21 over the band rises by 2.1 to 2.3 dB with the straps and S11 worsens by 1.0 to 1.8 dB, to
+-9.87 dB at ff_cold against the -8 dB limit. The vcc1 strap alone gives 1.6 to 1.8 dB of the
+rise. It resonates with Cb1 near 11.6 GHz, so the bypass is inductive in the band and adds
+about 31 pH at 28 GHz to the 391 pH of Lc1. At tt the S21 peak moves from 32.2 GHz (15.7 dB) to
+30.9 GHz (17.6 dB). A later floorplan can move the output feed's arrays into the unused space
+at the middle right and bring the bypasses next to their coil landings. Until then the tanks
+must be tuned with the supply straps counted.
+
+The run leaves out:
+
+- the metal's resistance, which would add loss (the Metal3 bus to the right riser alone is
+  about 6.6 ohm),
+- mutual inductance between the straps, and between the straps and the coils,
+- the risers and the ground sheets, which are one node with the bond wire, the ports and Le's
+  return,
+- the substrate's resistance,
+- the paths in the table of the previous section, and the MIM plates' own spreading,
+- the Metal4 feed lines down the edges, whose feeds are filtered far below the band.
+
+Le's return is taken at the core's vss port, as in ``spice/lna.spice``, because the coil and
+its ground landing are not drawn yet.

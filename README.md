@@ -98,6 +98,7 @@ specification that is not met or not built yet.
 | `make crossings` | runs the bias feed, cascode bias and amplifier block testbenches at every crossing of `tools/crossings.toml` and prints their figures (outside CI, about 10 s) |
 | `make layout` | draws the core into `build/gds/lna_core.gds` (part of `make all`) |
 | `make plot` | redraws `doc/lna_core_layout.png` from the built layout (outside CI) |
+| `make straps` | adds estimated strap and ground inductances to a copy of the extracted core and prints K, mu, S21 and S11 at every corner, with the straps and at zero (outside CI, about 10 s) |
 
 `.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
 `make test`. It needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
@@ -112,8 +113,9 @@ none is replaced.
 | `layout/` | the script that draws `lna_core` with the kit's PCells, and the one that pictures it |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
+| `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
-| `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, and `crossings.toml` |
+| `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, and `straps.py`, the strap inductance run |
 | `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, feed share, Vce |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
