@@ -309,10 +309,9 @@ rect(TM1, 63, Y - 6.5, 95, Y - 4.5)
 rload1 = rppd(52, Y + 14, *RLOAD1)
 rect(M1, 52.2, q2_c.bottom, 52.8, center(rload1[0])[1])
 
-# vcc1: Rload1 to its landing and the bypass above
-via(52.5, center(rload1[1])[1] + 0.9, M1, TM2, 1.9, 1.9)
+# vcc1: Rload1 up to the bypass above, where the coil lands
+via(52.5, center(rload1[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
 wire(M1, 0.6, center(rload1[1]), (52.5, center(rload1[1])[1] + 0.9))
-rect(TM2, 49.5, Y + 13.5, 55.5, Y + 19.5)
 rect(TM1, 51.5, Y + 16, 53.5, Y + 63)
 
 # interstage: c1 on the top plate of Cis, b3 on the bottom plate
@@ -355,9 +354,8 @@ rect(TM1, 128.5, Y + 8, 157, Y + 10)
 rect(TM1, 155, Y + 10, 157, Y + 4)
 rload2 = rppd(114, Y + 14, *RLOAD2)
 rect(M1, 114.7, q4_c.bottom, 115.3, center(rload2[0])[1])
-via(115, center(rload2[1])[1] + 0.9, M1, TM2, 1.9, 1.9)
+via(115, center(rload2[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
 wire(M1, 0.6, center(rload2[1]), (115, center(rload2[1])[1] + 0.9))
-rect(TM2, 112, Y + 16, 118, Y + 22)
 rect(TM1, 114, Y + 16, 116, Y + 63)
 
 # Cout and the output landing, Rout to ground
@@ -455,6 +453,10 @@ via(70, 446, M1, M4)
 # top band: coil bypasses and the damped pad decoupling on one ground sheet
 mims(46, 382, CBYPASS, 1, 1)
 mims(110, 382, CBYPASS, 1, 1)
+
+# Lc1 and Lc2 land on their bypasses' top plates, so no strap lies in series with a coil
+for x in (52.5, 115):
+    via(x, 389, TM1, TM2, 6, 6)
 mims(176, 382, CBYPASS, 4, 1)
 rect(M5, 6, 382, 46, 386)
 rect(M5, 104, 382, 110, 440)
@@ -484,9 +486,9 @@ for i in range(6):
 label(TM2, "in", 14, Y - 30)
 label(TM2, "e1", 54, Y)
 label(TM2, "c1", 64, Y + 9)
-label(TM2, "vcc1", 52.5, Y + 16.5)
+label(TM2, "vcc1", 52.5, 389)
 label(TM2, "c2", 128.5, Y + 9)
-label(TM2, "vcc2", 115, Y + 19)
+label(TM2, "vcc2", 115, 389)
 label(TM2, "out", 165.5, Y)
 label(M5, "vss", 3, 200)
 

@@ -53,10 +53,10 @@ STRAPS = {
     # Metal1 from Q4's base strip at x 111.2 to x 108, one-cut stack, TopMetal1 to the plate at x 103.2
     "cas2": ("cas2", "cas2_plate", [bar("Metal1", 3.2, 0.48), stack("Metal1", "TopMetal1", 0.19),
                                     bar("TopMetal1", 4.8, 2.0)]),
-    # Lc1's TopMetal2 landing down one TopVia2 at y 336, TopMetal1 at x 52.5 up to Cb1's plate at y 381.9
-    "vcc1": ("vcc1", "vcc1_bypass", [stack("TopMetal1", "TopMetal2", 0.9), bar("TopMetal1", 45.9, 2.0)]),
-    # Lc2's landing down one TopVia2 at y 336, TopMetal1 at x 115 up to Cb2's plate at y 381.9
-    "vcc2": ("vcc2", "vcc2_bypass", [stack("TopMetal1", "TopMetal2", 0.9), bar("TopMetal1", 45.9, 2.0)]),
+    # Rload1's end up TopMetal1 at x 52.5 to Cb1's plate at y 381.9, where Lc1 lands
+    "vcc1": ("vcc1", "vcc1_load", [bar("TopMetal1", 45.9, 2.0)]),
+    # Rload2's end up TopMetal1 at x 115 to Cb2's plate at y 381.9, where Lc2 lands
+    "vcc2": ("vcc2", "vcc2_load", [bar("TopMetal1", 45.9, 2.0)]),
     # TopMetal2 bus at y 446 to 456, from the vcc label at x 10 to Rsupply1's vias around x 70
     "bus1": ("vcc", "vcc_bus1", [bar("TopMetal2", 60.0, 10.0)]),
     # the bus on to Rsupply2's vias around x 134
@@ -98,9 +98,9 @@ SPLITS = [
     Split("cas1", "cas1_plate", lambda device: only(device, "cas1", BIAS_NETS)),
     Split("cas2", "cas2_plate", lambda device: only(device, "cas2", BIAS_NETS)),
 
-    # coil bypasses: Cb and its 10 ohm feed, while Rload stays at the coil's landing
-    Split("vcc1", "vcc1_bypass", lambda device: only(device, "vcc1", ("vss", "vcc"))),
-    Split("vcc2", "vcc2_bypass", lambda device: only(device, "vcc2", ("vss", "vcc"))),
+    # coil returns: each coil lands on its bypass, and only the load rppd lies across the strap
+    Split("vcc1", "vcc1_load", lambda device: only(device, "vcc1", ("c1", "vss"))),
+    Split("vcc2", "vcc2_load", lambda device: only(device, "vcc2", ("c2", "vss"))),
 
     # supply bus taps: Rsupply1 with the output cascode's divider, Rsupply2, then Rdamp
     Split("vcc", "vcc_bus1", lambda device: only(device, "vcc", ("vcc1", "cas2"))),
