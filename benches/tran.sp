@@ -31,6 +31,7 @@ rload rfout chip 50
 .control
 * every node once settled, for the headroom figure of the post script
 listing expand > netlist.lst
+save all @q.xlna.xcore.xstage1.xq1a.qnpn13g2[ic] @q.xlna.xcore.xstage1.xq1b.qnpn13g2[ic] @q.xlna.xcore.xstage2.xq3.qnpn13g2[ic]
 tran 5n 3.99e-6
 set filetype=ascii
 write settle.raw all
@@ -39,6 +40,10 @@ let supply_power = -i(vsupply)[last]*v(board)[last]
 let reference_power = i(vsense1)[last]*v(iref1, chip)[last] + i(vsense2)[last]*v(iref2, chip)[last]
 let dc_power_mw = 1e3*(supply_power + reference_power)
 echo "dc_power_mw = $&dc_power_mw"
+let ic_stage1_ma = 1e3*(@q.xlna.xcore.xstage1.xq1a.qnpn13g2[ic][last] + @q.xlna.xcore.xstage1.xq1b.qnpn13g2[ic][last])
+let ic_stage2_ma = 1e3*@q.xlna.xcore.xstage2.xq3.qnpn13g2[ic][last]
+echo "ic_stage1_ma = $&ic_stage1_ma"
+echo "ic_stage2_ma = $&ic_stage2_ma"
 destroy all
 
 * sequence: power-up, step, return, tone

@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=1010 cc=40p
+.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=40p
 
 * rppd drawn length for a resistance at 0.5 um width with b bends, typical sheet
 * the model widens the drawn width by 12 nm in all
@@ -16,10 +16,17 @@ XQF fcol fb fe vss npn13G2 Nx=1
 XRC vcc fcol vss rppd w={wr} l={lr(27k, 0)}
 XRL fe vss vss rppd w={wr} l={lr(43k, 1)} b=1
 
-* replica
-XQR rcol rep remit vss npn13G2 Nx=1
+* replica, drawn beside the RF device
+XQR1 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR2 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR3 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR4 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR5 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR6 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR7 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
+XQR8 rcol rep remit vss npn13G2 Nx=1 ; one of eight units, whose area draws average
 XRD fb rcol vss rppd w={wr} l={lr(10k, 0)}
-XRE remit vss vss rppd w=2u l={lw(rdeg, 2u, 0)}
+XRE remit vss vss rppd w=2u l={lw(rdeg, 2u, 0)} ; 2 um wide, so that the contacts are a small part of it
 XRN fe rep vss rppd w={wr} l={lr(n*(2k + rb), 9)} b=9
 
 * compensation, six units below the 8 pF cell limit

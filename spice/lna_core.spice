@@ -6,24 +6,19 @@
 .subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2
 
 * input stage
-* 1.5 pF leaves under 4 ohm of series reactance for Lg to absorb
-XCin in b1 cap_cmim w=31.5u l=31.5u
+XCin in b1 cap_cmim w=45.1u l=45.1u ; 3 pF leaves under 2 ohm at 28 GHz for Lg to absorb
 xfeed_in iref1 b1 vcc vss bias_feed
 xstage1 b1 e1 c1 cas1 vss input_stage
 
 * interstage
-* 270 ohm spreads the first stage over the band
-XRload1 c1 vcc1 vss rppd w=1u l=0.81u
-* 0.21 pF taps the first tank lightly, so the first stage keeps its gain
-XCis c1 b3 cap_cmim w=11.9u l=11.9u
-* the replica emitter carries N times the 40 ohm degeneration of Q3 on top of its Delta-Vbe part
-xfeed_out iref2 b3 vcc vss bias_feed n=44 rb=5k rdeg=2927 cc=24p
+XRload1 c1 vcc1 vss rppd w=1u l=0.79u ; 270 ohm spreads the first stage over the band
+XCis c1 b3 cap_cmim w=7.8u l=7.8u ; 92 fF taps the first tank lightly, so the first stage keeps its gain
+xfeed_out iref2 b3 vcc vss bias_feed n=44 rb=5k rdeg=4060 cc=24p ; rdeg carries 44 times the 40 ohm of Q3 on top of the Delta-Vbe part of the replica
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage
-* 140 ohm in parallel with Lc2 sets the output level for the compression point
-XRload2 c2 vcc2 vss rppd w=2u l=0.86u
-XCout c2 out cap_cmim w=8.2u l=8.2u
+XRload2 c2 vcc2 vss rppd w=2u l=0.83u ; 140 ohm in parallel with Lc2 sets the output level for the compression point
+XCout c2 out cap_cmim w=8.9u l=8.9u ; 0.12 pF series arm of the output match
 * 2 kohm to ground gives the output pad a DC level and some loss below the band, where mu would otherwise sit at 1
 XRout out vss vss rppd w=0.5u l=3.65u
 

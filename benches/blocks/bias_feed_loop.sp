@@ -15,12 +15,13 @@ crefout irefout 0 50f
 
 * input stage
 xin irefin rfin vcc 0 bias_feed
-xqin cin rfin ein 0 npn13G2 Nx=10
+xqina cin rfin ein 0 npn13G2 Nx=5
+xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage
-xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=1070 cc=24p
+xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
 xqout cout rfout 0 0 npn13G2 Nx=8
 
 * test currents into fb

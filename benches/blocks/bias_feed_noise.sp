@@ -17,14 +17,15 @@ crefout irefout 0 50f
 * feeds with their RF devices held through chokes, each rf port shorted for AC
 xin irefin rfin vcc 0 bias_feed
 lbin rfin bin 1
-xqin cin bin ein 0 npn13G2 Nx=10
+xqina cin bin ein 0 npn13G2 Nx=5
+xqinb cin bin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 cshortin rfin shortin 1u
 vshortin shortin 0 0
 hsensein noisein 0 vshortin 1
 
-xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=1070 cc=24p
+xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
 lbout rfout bout 1
 xqout cout bout 0 0 npn13G2 Nx=8
 cshortout rfout shortout 1u
