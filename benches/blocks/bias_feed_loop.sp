@@ -32,8 +32,12 @@ iout 0 xout.fb dc 0 ac 1
 
 .control
 op
-let rdin = (v(xin.fb) - v(xin.rcol))/@q.xin.xqr.qnpn13g2[ic]
-let rdout = (v(xout.fb) - v(xout.rcol))/@q.xout.xqr.qnpn13g2[ic]
+let replica_in = @q.xin.xqr1.qnpn13g2[ic] + @q.xin.xqr2.qnpn13g2[ic] + @q.xin.xqr3.qnpn13g2[ic] + @q.xin.xqr4.qnpn13g2[ic]
+let replica_in = replica_in + @q.xin.xqr5.qnpn13g2[ic] + @q.xin.xqr6.qnpn13g2[ic] + @q.xin.xqr7.qnpn13g2[ic] + @q.xin.xqr8.qnpn13g2[ic]
+let replica_out = @q.xout.xqr1.qnpn13g2[ic] + @q.xout.xqr2.qnpn13g2[ic] + @q.xout.xqr3.qnpn13g2[ic] + @q.xout.xqr4.qnpn13g2[ic]
+let replica_out = replica_out + @q.xout.xqr5.qnpn13g2[ic] + @q.xout.xqr6.qnpn13g2[ic] + @q.xout.xqr7.qnpn13g2[ic] + @q.xout.xqr8.qnpn13g2[ic]
+let rdin = (v(xin.fb) - v(xin.rcol))/replica_in
+let rdout = (v(xout.fb) - v(xout.rcol))/replica_out
 
 ac dec 40 10k 1g
 let returned_in = (v(xin.fb) - v(xin.rcol))/op1.rdin

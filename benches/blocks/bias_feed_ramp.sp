@@ -26,48 +26,46 @@ xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
 xqout cout rfout 0 0 npn13G2 Nx=8
 
 .control
-save v(xin.rcol) v(xin.remit) v(xout.rcol) v(xout.remit) v(xin.fcol) v(xin.fe) v(xout.fcol) v(xout.fe)
+save v(vcc) v(xin.rcol) v(xin.remit) v(xout.rcol) v(xout.remit)
 
-* 100 ns, as in the amplifier testbenches
+* 100 ns ramp, as in the amplifier testbenches
 alterparam t_ramp=100n
 reset
 tran 5n 5u 0 10n
 let replica_in = v(xin.rcol) - v(xin.remit)
 let replica_out = v(xout.rcol) - v(xout.remit)
-let follower_in = v(xin.fcol) - v(xin.fe)
-let follower_out = v(xout.fcol) - v(xout.fe)
 meas tran peak_in max replica_in
 meas tran peak_out max replica_out
-meas tran follower_peak_in max follower_in
-meas tran follower_peak_out max follower_out
+meas tran above_until when replica_in=1.5 fall=last
+meas tran supply_then find v(vcc) at=above_until
 meas tran settled_in find replica_in at=4.99u
 meas tran settled_out find replica_out at=4.99u
+let above_until_us = 1e6*above_until
 echo "replica_peak_in_100ns_v = $&peak_in"
 echo "replica_peak_out_100ns_v = $&peak_out"
-echo "follower_peak_in_100ns_v = $&follower_peak_in"
-echo "follower_peak_out_100ns_v = $&follower_peak_out"
+echo "above_1v5_until_100ns_us = $&above_until_us"
+echo "supply_at_1v5_100ns_v = $&supply_then"
 echo "replica_settled_in_100ns_v = $&settled_in"
 echo "replica_settled_out_100ns_v = $&settled_out"
 destroy all
 
-* 10 us
+* 10 us ramp
 alterparam t_ramp=10u
 reset
 tran 20n 15u 0 40n
 let replica_in = v(xin.rcol) - v(xin.remit)
 let replica_out = v(xout.rcol) - v(xout.remit)
-let follower_in = v(xin.fcol) - v(xin.fe)
-let follower_out = v(xout.fcol) - v(xout.fe)
 meas tran peak_in max replica_in
 meas tran peak_out max replica_out
-meas tran follower_peak_in max follower_in
-meas tran follower_peak_out max follower_out
+meas tran above_until when replica_in=1.5 fall=last
+meas tran supply_then find v(vcc) at=above_until
 meas tran settled_in find replica_in at=14.99u
 meas tran settled_out find replica_out at=14.99u
+let above_until_us = 1e6*above_until
 echo "replica_peak_in_10us_v = $&peak_in"
 echo "replica_peak_out_10us_v = $&peak_out"
-echo "follower_peak_in_10us_v = $&follower_peak_in"
-echo "follower_peak_out_10us_v = $&follower_peak_out"
+echo "above_1v5_until_10us_us = $&above_until_us"
+echo "supply_at_1v5_10us_v = $&supply_then"
 echo "replica_settled_in_10us_v = $&settled_in"
 echo "replica_settled_out_10us_v = $&settled_out"
 .endc
