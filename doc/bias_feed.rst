@@ -11,12 +11,12 @@ Circuit
 -------
 
 The reference current enters the follower base node ``fb`` through a 1 kohm
-rppd, and ``fb`` carries the compensation capacitor Cc to ground. The replica
-(npn13G2, Nx=1) draws the reference from ``fb`` through a 10 kohm collector
-rppd, so ``fb`` settles where the replica conducts the whole reference. The
-follower drives ``fe`` from ``fb``. Its collector is fed from ``vcc`` through
-27 kohm and a 43 kohm bleed from ``fe`` to ground sets its idle current near
-20 uA.
+rppd, and ``fb`` carries the compensation capacitor Cc to ground. The
+replica, eight npn13G2 units of Nx=1 in parallel, draws the reference from
+``fb`` through a 10 kohm collector rppd, so ``fb`` settles where the replica
+conducts the whole reference. The follower drives ``fe`` from ``fb``. Its
+collector is fed from ``vcc`` through 27 kohm and a 43 kohm bleed from
+``fe`` to ground sets its idle current near 20 uA.
 
 The follower feeds two branches. The replica base ``rep`` is fed through
 N*(Rf+Rb), and the RF base ``rf`` is fed through Rf to the filter node ``flt``
@@ -24,11 +24,18 @@ N*(Rf+Rb), and the RF base ``rf`` is fed through Rf to the filter node ``flt``
 1/N of the RF base current through N times the resistance, and both bases see
 the same drop as beta moves with temperature and process.
 
-The emitter areas give a ratio of at most 10 (Nx=10 or Nx=8 against Nx=1).
-The rest of N comes from the difference in Vbe across the replica emitter
-rppd Re. The reference is proportional to absolute temperature and inversely
-proportional to the rppd sheet resistance, so the voltage on Re is
-proportional to kT/q at every corner, as the difference in Vbe is.
+The emitter areas give a ratio of 1.25 at the input (ten emitters against
+eight) and 1 at the output. The rest of N comes from the difference in Vbe
+across the replica emitter rppd Re. The reference is proportional to
+absolute temperature and inversely proportional to the rppd sheet
+resistance, so the voltage on Re is proportional to kT/q at every corner, as
+the difference in Vbe is.
+
+Each replica unit and each RF device draws its own area factor in the kit's
+mismatch libraries, so the eight units average the replica's share of the
+stage current's mismatch. They are drawn beside the RF device, and the input
+stage's RF device is two Nx=5 halves on either side of the replica row. The
+Mismatch document gives the spread that remains.
 
 Cc makes ``fb`` the dominant pole of the loop ``fb`` to ``fe`` to ``rep`` and
 back through the replica collector. The second pole is at ``rep``, where the
@@ -74,8 +81,8 @@ the amplifier's testbenches probe them.
      - 5 kohm
      - ballast Rb
    * - ``rdeg``
-     - 1010 ohm
-     - 1070 ohm
+     - 2135 ohm
+     - 2203 ohm
      - replica emitter rppd Re
    * - ``cc``
      - 40 pF
@@ -84,7 +91,7 @@ the amplifier's testbenches probe them.
 
 The figures above hold for an output device with its emitter on ground, as in the
 block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
-degeneration, so the output feed's ``rdeg`` there is 2927 ohm. That is the 1070 ohm
+degeneration, so the output feed's ``rdeg`` there is 4060 ohm. That is the 2203 ohm
 above, plus N times the 39.7 ohm of the degeneration rppd, plus 110 ohm that brings Q3 to
 2.17 mA at tt in the whole amplifier.
 
@@ -104,9 +111,10 @@ as the model widens it.
    * - XQF follower
      - npn13G2 Nx=1
      - about 22 uA including the RF base current
-   * - XQR replica
-     - npn13G2 Nx=1
-     - the current density ratio to the RF device is 4.8 (input) and 5.5 (output)
+   * - XQR1 to XQR8, replica
+     - 8 x npn13G2 Nx=1
+     - eight independent area draws average, and the current density ratio to
+       the RF device is 38 (input) and 44 (output)
    * - XRI
      - 1 kohm, l=1.69 um
      - separates the port from ``fb``
@@ -120,8 +128,8 @@ as the model widens it.
      - 10 kohm, l=19.4 um
      - keeps the replica at 1.32 V at -40 C and out of saturation at 125 C
    * - XRE, Re
-     - 1010 / 1070 ohm, w=2 um, l=7.54 / 8.01 um
-     - the 2 um width cuts the contact share of Re to about 3 %, because the
+     - 2135 / 2203 ohm, w=2 um, l=16.25 / 16.78 um
+     - the 2 um width cuts the contact share of Re to under 2 %, because the
        contacts have neither the sheet spread nor the body temperature
        coefficient that the reference compensates
    * - XRN, replica base
@@ -145,10 +153,14 @@ as the model widens it.
      - 3, 5, 3 and 2 fF
      - wire loads on ``fb``, ``fe``, ``flt`` and ``rf``
 
-Re was set so that the largest deviations from N*IREF at ss_cold and ff_hot
-are equal and opposite. Cc was sized for ff_cold, where the replica beta is
-near 3000. The replica input resistance is then far above N*(Rf+Rb), so the
-loop gain is highest and the pole at ``rep`` is lowest.
+Re was raised by the Vbe that the eight units' lower current density takes
+off the replica, and then set so that the amplifier's stage currents at tt
+stay at 2.30 mA and 2.17 mA (``signoff sim signoff/raslna28.toml tran
+--corner tt``, schematic). The largest deviations from N*IREF, at ss_cold
+and ff_hot, are then nearly equal and opposite. Cc was sized for ff_cold,
+where the replica beta is near 3000. The replica input resistance is then
+far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
+lowest.
 
 Results
 -------
@@ -158,7 +170,7 @@ no extracted parasitics). Each was made by
 ``python3 tools/blockrun.py DECK --corner CORNER`` for the deck named in the
 table heading. The testbenches drive ``iref`` with
 50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel with 1 Mohm and
-50 fF. The RF devices are an npn13G2 Nx=10 with 40 pH and 0.6 ohm to ground
+50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and 0.6 ohm to ground
 (input) and an npn13G2 Nx=8 with grounded emitter (output). Both collectors
 are held at 1.3 V by ideal sources in place of the cascode.
 
@@ -185,58 +197,58 @@ followers. One transient takes 0.25 s and about 320 time points.
      - Settling in / out (us)
    * - tt
      - 50.00
-     - 2.417
-     - +0.70
-     - 2.213
-     - +0.58
+     - 2.425
+     - +1.04
+     - 2.215
+     - +0.69
      - 145.1
      - 1.300
-     - 0.12 / 1.18
-     - 0.42 / 0.29
+     - 0.66 / 1.83
+     - 0.57 / 0.49
    * - ss_hot
      - 60.30
-     - 2.794
-     - -3.47
-     - 2.553
-     - -3.79
-     - 176.7
+     - 2.825
+     - -2.38
+     - 2.577
+     - -2.86
+     - 177.0
      - 1.300
      - 0.00 / 0.00
-     - 0.67 / 0.46
+     - 0.76 / 0.56
    * - ss_cold
      - 35.31
-     - 1.602
-     - -5.49
-     - 1.455
-     - -6.36
+     - 1.597
+     - -5.80
+     - 1.438
+     - -7.42
      - 112.2
-     - 1.316
-     - 0.00 / 0.55
-     - 0.60 / 0.42
+     - 1.300
+     - 0.22 / 1.09
+     - 0.62 / 0.55
    * - ff_cold
      - 43.15
-     - 2.128
-     - +2.73
-     - 1.977
-     - +4.10
+     - 2.070
+     - -0.05
+     - 1.937
+     - +2.01
      - 133.1
-     - 1.315
-     - 4.64 / 4.46
-     - 0.43 / 0.30
+     - 1.316
+     - 4.83 / 5.27
+     - 0.57 / 0.44
    * - ff_hot
      - 73.69
-     - 3.724
-     - +5.28
-     - 3.444
-     - +6.22
+     - 3.720
+     - +5.17
+     - 3.459
+     - +6.68
      - 194.6
-     - 1.408
-     - 1.08 / 2.67
-     - 0.40 / 0.32
+     - 1.407
+     - 2.05 / 3.56
+     - 0.62 / 0.45
 
 The largest settled Vce is 1.300 V from the RF devices at three corners,
-set by the testbench collector sources. Elsewhere it comes from the replica
-at -40 C and from the follower at ff_hot. The settling time is set by the
+set by the testbench collector sources. At ff_cold and ff_hot it comes from
+the follower. The settling time is set by the
 loop bandwidth, which is lowest at ss_hot. The time constant of the follower
 and filter, (Rf+1/gm)*Cf, is below 50 ns.
 
@@ -254,30 +266,30 @@ injected current is the loop gain.
      - Unity gain out (MHz)
      - Phase margin out (deg)
    * - tt
-     - 1.59
-     - 74.0
-     - 2.74
-     - 72.3
+     - 1.04
+     - 72.9
+     - 1.78
+     - 70.9
    * - ss_hot
-     - 0.85
-     - 83.1
-     - 1.64
-     - 80.3
+     - 0.63
+     - 81.2
+     - 1.17
+     - 78.2
    * - ss_cold
-     - 1.34
-     - 75.8
-     - 2.34
+     - 0.88
      - 74.4
+     - 1.52
+     - 72.4
    * - ff_cold
-     - 2.37
+     - 1.48
+     - 67.8
+     - 2.44
      - 67.3
-     - 3.90
-     - 68.2
    * - ff_hot
-     - 1.91
-     - 70.8
-     - 3.23
-     - 69.1
+     - 1.25
+     - 70.4
+     - 2.09
+     - 68.4
 
 ``benches/blocks/bias_feed_noise.sp`` holds each RF device through a 1 H choke
 and shorts ``rf`` for AC through a sensed 1 uF capacitor, so the output is
@@ -285,7 +297,7 @@ the short-circuit noise current that the feed drives into the base. The Rb
 column is 4kT/Rb for the ballast at its corner value. The last column is the
 input feed's 28 GHz noise as a fraction of the 50 ohm source noise at 290 K,
 with the current turned into a series voltage by abs(Zs)^2 for
-Zs = 56+j60 ohm. The share of the amplifier's output noise is that
+Zs = 56+j65 ohm. The share of the amplifier's output noise is that
 fraction divided by the amplifier's noise factor. The filter column is
 v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
 
@@ -302,101 +314,69 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - Filter at 26 GHz (dB)
      - In vs source noise (%)
    * - tt
-     - 10.37
+     - 9.35
      - 1.447
      - 1.439
-     - 11.75
+     - 11.31
      - 1.823
      - 1.821
      - -70.3
-     - 1.76
+     - 1.92
    * - ss_hot
-     - 12.11
+     - 9.66
      - 1.576
      - 1.567
-     - 15.55
+     - 13.59
      - 1.987
      - 1.985
      - -72.0
-     - 2.09
+     - 2.28
    * - ss_cold
-     - 8.12
+     - 7.13
      - 1.223
      - 1.216
-     - 9.56
+     - 9.14
      - 1.540
      - 1.538
      - -71.8
-     - 1.26
+     - 1.38
    * - ff_cold
-     - 8.71
+     - 8.40
      - 1.348
      - 1.341
-     - 9.86
+     - 9.75
      - 1.697
      - 1.695
      - -68.5
-     - 1.53
+     - 1.67
    * - ff_hot
-     - 12.87
+     - 11.87
      - 1.738
      - 1.730
-     - 14.23
+     - 13.72
      - 2.191
      - 2.189
      - -68.6
-     - 2.54
+     - 2.78
 
 At 28 GHz Rb gives 98.8 % or more of the feed's noise power at every
 corner. At 1 MHz the follower, mirror and reference noise is not filtered yet
-and the feed's noise is about seven times that of Rb.
+and the feed's noise current is six to seven times that of Rb.
 
 Mismatch
 --------
 
-``benches/blocks/bias_feed.sp`` was run at tt with the ``_mismatch`` sections
-of the kit's resistor, capacitor and HBT libraries in place of the typical
-ones, for seeds 1 to 10. These runs used a runner kept outside the project,
-because ``tools/blockrun.py`` cannot swap in the mismatch libraries.
-
-.. list-table:: Ten mismatch seeds at tt
-   :header-rows: 1
-
-   * - Figure
-     - Mean
-     - Sigma
-     - Lowest
-     - Highest
-   * - Ic in vs 48*IREF (%)
-     - +0.76
-     - 6.49
-     - -8.38
-     - +13.09
-   * - Ic out vs 44*IREF (%)
-     - +0.02
-     - 7.33
-     - -11.12
-     - +14.21
-   * - Overshoot in (%)
-     - 0.13
-     - 0.04
-     - 0.05
-     - 0.20
-   * - Overshoot out (%)
-     - 1.27
-     - 0.22
-     - 0.94
-     - 1.61
-
-The spread comes from the kit's HBT area mismatch (10 % sigma per device
-whatever its emitter count). With only the HBT library swapped, the same ten
-seeds give a sigma of 7.1 % (input) and 7.3 % (output). The largest settled
-Vce stays at 1.300 V for every seed.
+The spread of the stage currents over the kit's mismatch is taken from the
+amplifier's own testbenches, which signoff runs with the kit's mismatch
+libraries, and is given in the Mismatch document. ``tools/blockrun.py``
+cannot swap in those libraries, because ngspice keeps the first definition
+of a kit subcircuit.
 
 Limits of the design
 --------------------
 
-The ratio moves by about 11 % from the slow to the fast corners. Three terms
+The ratio moves by about 11 % (input) and 14 % (output) from the slow to the
+fast corners. Three terms
 escape the reference's compensation because they do not scale with the rppd
 sheet:
 
@@ -409,15 +389,63 @@ sheet:
 The phase margin is lowest at ff_cold rather than at 125 C. The loop gain
 follows the replica beta, which is near 3000 at ff_cold, and this outweighs
 the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
-69 to 83 degrees at 125 C.
+68 to 81 degrees at 125 C.
 
 ``benches/blocks/bias_feed_startup.sp`` raises the references with the
 supply instead. Cc then charges from the reference current alone and the
-stage current settles to 1 % in 2.55 us (input) and 1.52 us (output) at
-ss_cold and in 1.56 us and 1.04 us at tt. Until ``fb`` has charged, the
+stage current settles to 1 % in 2.59 us (input) and 1.73 us (output) at
+ss_cold and in 1.77 us and 1.14 us at tt. Until ``fb`` has charged, the
 follower carries almost no current with the full supply across it.
 
-During the supply ramp of the block testbench the replica briefly conducts
-little current while ``fb`` is already near its final value, and its Vce
-peaks at 1.59 V (tt) and 1.61 V (ss_cold) within the first 0.2 us
-(``vce_peak_v`` in the block testbench). It settles at 1.32 V or less.
+Supply ramp
+-----------
+
+``benches/blocks/bias_feed_ramp.sp`` ramps VCC and the collectors held by the
+testbench from 0 V, first in 100 ns and then in 10 us (the parameter
+``t_ramp``), with the references present from the start as in the block
+testbench above. It was run at the cold corners, where the Vbe stack on
+``fb`` is highest, with ``python3 tools/blockrun.py
+benches/blocks/bias_feed_ramp.sp --corner CORNER`` (schematic).
+
+.. list-table:: Replica Vce during the supply ramp, benches/blocks/bias_feed_ramp.sp
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - Peak in / out (V)
+     - Input above 1.5 V until (us)
+     - Supply then (V)
+     - Settled in / out (V)
+   * - ss_cold
+     - 100 ns
+     - 1.590 / 1.599
+     - 0.26
+     - 2.25
+     - 1.275 / 1.267
+   * - ss_cold
+     - 10 us
+     - 1.686 / 1.685
+     - 5.08
+     - 1.14
+     - 1.275 / 1.267
+   * - ff_cold
+     - 100 ns
+     - 1.582 / 1.597
+     - 0.18
+     - 2.75
+     - 1.238 / 1.236
+   * - ff_cold
+     - 10 us
+     - 1.692 / 1.692
+     - 3.99
+     - 1.10
+     - 1.238 / 1.236
+
+The slower ramp does not lower the peak. The replica's Vce is above 1.5 V
+from the start of the run, because the reference, present at zero supply,
+lifts ``fb`` and the idle replica's collector while the loop cannot close yet.
+The state ends once the supply passes about 1.1 V. With the 100 ns ramp that
+is within 0.3 us, just after the ramp, and with the 10 us ramp it lasts 4 to
+5 us and peaks near 1.69 V. The ``vce_max`` row reads settled values only,
+so the datasheet must state the supply ramp, the order of supply and
+references, and this peak.
