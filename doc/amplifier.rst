@@ -11,8 +11,10 @@ through their own bypass capacitor, and both cascode bases are set by ``cascode_
 Input device
 ------------
 
-Q1 has ten emitters, the most that one npn13G2 has. The table gives its noise parameters at
-28 GHz with the emitter current held at the stage's 2.4 mA, from
+Q1 has ten emitters, the most that one npn13G2 has, and is drawn as two Nx=5 halves (XQ1a,
+XQ1b) on either side of the input feed's replica, so that their mismatch draws average (see the
+Mismatch document). The table gives the noise parameters of one device at 28 GHz with the
+emitter current held at the stage's 2.4 mA, from
 ``python3 tools/blockrun.py benches/blocks/input_device.sp --corner tt`` (schematic, tt).
 
 .. list-table::
@@ -45,11 +47,15 @@ Q1 has ten emitters, the most that one npn13G2 has. The table gives its noise pa
      - 181
 
 NFmin hardly moves with size, while Ropt falls with the emitter count, so the largest device
-comes closest to the 50 ohm that the degeneration presents. With Lg supplying the reactive part,
-a 50 + j116 ohm source costs 0.16 dB against NFmin (F = Fmin + Rn/Gs |Ys - Yopt|^2). Two devices
+comes closest to the 50 ohm that the degeneration presents. The two halves act as one Nx=10
+device: at ff_cold the worst noise figure of the amplifier is 1.563 dB with the halves and
+1.561 dB with one device (``signoff sim signoff/raslna28.toml rf --corner ff_cold``, schematic,
+the second on a copy of the netlist that is not kept). With Lg supplying the reactive part,
+a 50 + j116 ohm source costs 0.16 dB against NFmin (F = Fmin + Rn/Gs |Ys - Yopt|^2). Two Nx=10 devices
 in parallel would bring Ropt near 48 ohm, but at 0.12 mA per emitter their fT and the stage's
 gain fall. In the tuning runs, made with an ideal bias and not kept in the project, two devices
-gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one.
+gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one, both about
+0.2 dB high because the source then made the noise of 317 K.
 
 Q2 has six emitters. The cascode node's capacitance sets how much of Q2's own noise reaches the
 output at 28 GHz, and a smaller device keeps that node light.
@@ -57,11 +63,23 @@ output at 28 GHz, and a smaller device keeps that node light.
 Matching and gain
 -----------------
 
-The passives were tuned together at all five corners in the rf testbench's circuit, for the
-lowest noise figure with S21 near 13 dB and S11 below -11 dB everywhere. The first stage keeps
-most of the gain, so the second stage's noise stays small: Cis taps the first tank lightly, and
-Q3's 40 ohm of emitter degeneration holds the second stage's gain down and its linearity up.
-The load rppd across each coil sets the bandwidth of its tank.
+The passives were tuned together at all five corners in the rf testbench's circuit, with the
+matched mirror in place, for the lowest worst S11 over the corners and the lowest noise figure
+at tt and ss_hot, with S21 at least 13 dB everywhere. The gain at 28 GHz at ss_hot was held
+within 1 dB of the earlier tuning to keep the compression point. The first stage keeps most of
+the gain, so the second stage's noise stays small: Cis taps the first tank lightly, and Q3's
+40 ohm of emitter degeneration holds the second stage's gain down and its linearity up. The load
+rppd across each coil sets the bandwidth of its tank.
+
+Lc1 sets the centre of the gain. At 391 pH, S21 at tt peaked at 33 GHz and was worst at the
+26 GHz edge. At 541 pH it peaks at 29.6 GHz and runs from 14.44 dB at 26 GHz through 15.06 dB
+at 28 GHz to 15.22 dB at 30 GHz, and the noise figure runs from 2.31 dB to 2.41 dB
+(``signoff sim signoff/raslna28.toml rf --corner tt``, schematic with estimated wire loads). The
+input match moves with the corner, because Q1's base capacitance and fT do: its best point lies
+near 26 GHz at ss_hot and above 30 GHz at ff_cold. The worst S11 is therefore set at both band
+edges, -11.80 dB at 30 GHz at ss_hot and -11.84 dB at 26 GHz at ff_cold. The extracted core's
+capacitances will replace the estimated wire loads and pull the tanks down, so a last retune
+follows on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -70,28 +88,28 @@ The load rppd across each coil sets the bandwidth of its tank.
      - Value
      - Role
    * - Lg
-     - 372 pH (coil)
+     - 382 pH (coil)
      - cancels the base reactance with Cin, and sets the source impedance that Q1 sees
    * - Le
-     - 101 pH (coil)
+     - 112 pH (coil)
      - real part of the input impedance
    * - Cin
-     - 1.5 pF (cap_cmim 31.5 um square)
-     - DC block, under 4 ohm at 28 GHz
+     - 3.06 pF (cap_cmim 45.1 um square)
+     - DC block, under 2 ohm at 28 GHz
    * - Lc1, Rload1
-     - 391 pH (coil), 270 ohm (rppd)
+     - 541 pH (coil), 270 ohm (rppd)
      - first stage tank
    * - Cis
-     - 0.21 pF (cap_cmim 11.9 um square)
+     - 92 fF (cap_cmim 7.8 um square)
      - interstage coupling
    * - Re3
      - 40 ohm (rppd)
      - second stage degeneration
    * - Lc2, Rload2
-     - 640 pH (coil), 140 ohm (rppd)
+     - 478 pH (coil), 140 ohm (rppd)
      - second stage tank and shunt arm of the output match
    * - Cout
-     - 0.1 pF (cap_cmim 8.2 um square)
+     - 0.12 pF (cap_cmim 8.9 um square)
      - series arm of the output match
    * - Rout
      - 2 kohm (rppd)
@@ -109,5 +127,6 @@ Compression
 The compression point is a row of the model, which is not built yet. The transistors were run
 for it with ``python3 tools/blockrun.py benches/blocks/lna_compression.sp --corner CORNER``
 (schematic), which reads the gain of a 28 GHz tone in a transient at each input level. The gain
-falls by 1 dB near -19.3 dBm of input at ss_hot and near -19.8 dBm at tt, against the -22 dBm
-that the specification asks of the model at ss_hot.
+falls by 1 dB near -19.6 dBm of input at ss_hot and near -20.9 dBm at tt, against the -22 dBm
+that the specification asks of the model at ss_hot. The small-signal gain of the tone is
+12.96 dB at ss_hot and 14.86 dB at tt.

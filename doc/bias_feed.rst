@@ -126,7 +126,7 @@ as the model widens it.
      - follower idle current near 20 uA
    * - XRD, replica collector
      - 10 kohm, l=19.4 um
-     - keeps the replica at 1.32 V at -40 C and out of saturation at 125 C
+     - keeps the replica at 1.28 V or less at -40 C and out of saturation at 125 C
    * - XRE, Re
      - 2135 / 2203 ohm, w=2 um, l=16.25 / 16.78 um
      - the 2 um width cuts the contact share of Re to under 2 %, because the
