@@ -54,8 +54,7 @@ the second on a copy of the netlist that is not kept). With Lg supplying the rea
 a 50 + j116 ohm source costs 0.16 dB against NFmin (F = Fmin + Rn/Gs |Ys - Yopt|^2). Two Nx=10 devices
 in parallel would bring Ropt near 48 ohm, but at 0.12 mA per emitter their fT and the stage's
 gain fall. In the tuning runs, made with an ideal bias and not kept in the project, two devices
-gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one, both about
-0.2 dB high because the source then made the noise of 317 K.
+gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one.
 
 Q2 has six emitters. The cascode node's capacitance sets how much of Q2's own noise reaches the
 output at 28 GHz, and a smaller device keeps that node light.
