@@ -30,27 +30,30 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 
 Every figure below comes from the schematic with estimated wire loads, from one run of
 `signoff run signoff/raslna28.toml` (kind models, every corner, ten fixed-seed mismatch samples
-at tt). The core is not drawn yet, so no figure comes from an extracted layout, and the model
-rows are not measured.
+at tt, ff_cold and ss_hot). The core is not drawn yet, so no figure comes from an extracted
+layout, and the model rows are not measured.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21, worst over 26 to 30 GHz (dB) | at least 10 | 12.96 | 11.57 | 11.86 | 14.07 | 13.83 |
-| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -14.59 | -11.45 | -11.96 | -11.23 | -13.26 |
-| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.70 | 4.09 | 2.65 | 1.92 | 2.93 |
-| feed share of output noise at 28 GHz (%) | at most 3 | 1.09 | 1.02 | 0.83 | 1.09 | 1.45 |
-| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2412 | 1788 | 2312 | 3101 | 2606 |
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 14.44 | 12.94 | 13.48 | 15.37 | 15.06 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -16.12 | -11.80 | -12.44 | -11.84 | -13.97 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.41 | 3.87 | 2.36 | 1.56 | 2.64 |
+| feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.24 | 1.64 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 3902 | 2852 | 3732 | 5005 | 4227 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 13.77 | 12.27 | 12.64 | 14.91 | 14.66 |
-| DC power (mW) | at most 24 at tt | 11.60 | | | | |
-| largest Vce of any npn13G2 (V) | at most 1.5 | 1.255 | 1.268 | 1.316 | 1.391 | 1.395 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 0.19 | 0.00 | 0.01 | 4.77 | 1.15 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 14.86 | 12.96 | 13.65 | 16.02 | 15.64 |
+| DC power (mW) | at most 24 at tt | 11.58 | | | | |
+| largest Vce of any npn13G2 (V) | at most 1.5 | 1.250 | 1.264 | 1.275 | 1.392 | 1.396 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.83 | 0.00 | 0.31 | 5.24 | 2.24 |
 
-Over ten fixed-seed mismatch samples at tt, the worst S21 over the band lies between 12.24 and
-13.46 dB and the worst noise figure between 2.63 and 2.85 dB. The K and mu columns come from
-`benches/rf.sp` with a 1 nH bond wire at both the supply and the ground pad. Input P1dB, IIP3
-and the model's agreement with the transistors wait for the Verilog-A model and are listed on
-`signoff/pending`.
+The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
+run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
+the band lies between 14.24 and 15.07 dB and the worst noise figure between 2.35 and 2.48 dB.
+Over ten samples at ff_cold the worst S11 lies between -13.92 and -11.41 dB, and over ten at
+ss_hot the worst S21 between 12.51 and 13.01 dB. Thirty-sample runs at every corner are recorded
+in `doc/mismatch.rst`. The K and mu columns come from `benches/rf.sp` with a 1 nH bond wire at
+both the supply and the ground pad. Input P1dB, IIP3 and the model's agreement with the
+transistors wait for the Verilog-A model and are listed on `signoff/pending`.
 
 The tran testbench takes about 2 s a corner (about 6,000 time points) and the rf testbench
 about 1.5 s. The whole of `.ci/run` took about 40 s on a clean clone with an empty HOME, of which
@@ -106,4 +109,4 @@ none is replaced.
 | `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, feed share, Vce |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
-| `doc/` | design notes, design failures and the design review |
+| `doc/` | design notes, the mismatch record, design failures and the design review |
