@@ -31,6 +31,7 @@ rload rfout chip 50
 .control
 * every node once settled, for the headroom figure of the post script
 listing expand > netlist.lst
+* the current probes name schematic devices, so an extracted core must keep XQ1a, XQ1b and XQ3
 save all @q.xlna.xcore.xstage1.xq1a.qnpn13g2[ic] @q.xlna.xcore.xstage1.xq1b.qnpn13g2[ic] @q.xlna.xcore.xstage2.xq3.qnpn13g2[ic]
 tran 5n 3.99e-6
 set filetype=ascii
@@ -40,6 +41,8 @@ let supply_power = -i(vsupply)[last]*v(board)[last]
 let reference_power = i(vsense1)[last]*v(iref1, chip)[last] + i(vsense2)[last]*v(iref2, chip)[last]
 let dc_power_mw = 1e3*(supply_power + reference_power)
 echo "dc_power_mw = $&dc_power_mw"
+
+* stage currents, which gate nothing
 let ic_stage1_ma = 1e3*(@q.xlna.xcore.xstage1.xq1a.qnpn13g2[ic][last] + @q.xlna.xcore.xstage1.xq1b.qnpn13g2[ic][last])
 let ic_stage2_ma = 1e3*@q.xlna.xcore.xstage2.xq3.qnpn13g2[ic][last]
 echo "ic_stage1_ma = $&ic_stage1_ma"
