@@ -2,8 +2,9 @@ Cascode base bias
 =================
 
 The cascode_bias block sets the bases of the two common-base devices of the
-amplifier. Q2 (npn13G2, Nx=6) is stacked on the input device Q1 (Nx=10, 2.4 mA
-at 27 C) and Q4 (Nx=8) on the second stage device Q3 (Nx=8, 2.2 mA at 27 C).
+amplifier. Q2 (npn13G2, Nx=6) is stacked on the input device Q1 (two Nx=5
+halves, 2.4 mA at 27 C) and Q4 (Nx=8) on the second stage device Q3 (Nx=8,
+2.2 mA at 27 C).
 Both stage currents are proportional to absolute temperature and are set
 outside this block. The collectors of Q2 and Q4 reach the supply through coils
 with no DC drop, and the emitters of Q1 and Q3 sit at ground, so each cascode

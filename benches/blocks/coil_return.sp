@@ -5,10 +5,10 @@ collector coils returned to the pad node against their own bypassed returns
 * the same amplifier with both coils on the pad node, where the damped decoupling is the RF return
 .subckt lna_pad_return rfin rfout vcc vss iref1 iref2
 xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 lna_core
-xlg rfin in coil l=372p
-xle e1 vss coil l=101p
-xlc1 vcc c1 coil l=391p
-xlc2 vcc c2 coil l=640p
+xlg rfin in coil l=382p
+xle e1 vss coil l=112p
+xlc1 vcc c1 coil l=541p
+xlc2 vcc c2 coil l=478p
 .ends lna_pad_return
 
 .param iref_nominal=50u
