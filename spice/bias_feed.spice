@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=1010 cc=40p
+.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=40p
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
@@ -17,9 +17,17 @@ XQF fcol fb fe vss npn13G2 Nx=1
 XRC vcc fcol vss rppd w={wr} l={(27e3 - rcont)*sq}
 XRL fe vss vss rppd w={wr} l={((43e3 - rcont)*sq - bend)/2} b=1
 
-* replica
-XQR rcol rep remit vss npn13G2 Nx=1
+* replica: eight units, whose area draws average, drawn beside the RF device
+XQR1 rcol rep remit vss npn13G2 Nx=1
+XQR2 rcol rep remit vss npn13G2 Nx=1
+XQR3 rcol rep remit vss npn13G2 Nx=1
+XQR4 rcol rep remit vss npn13G2 Nx=1
+XQR5 rcol rep remit vss npn13G2 Nx=1
+XQR6 rcol rep remit vss npn13G2 Nx=1
+XQR7 rcol rep remit vss npn13G2 Nx=1
+XQR8 rcol rep remit vss npn13G2 Nx=1
 XRD fb rcol vss rppd w={wr} l={(10e3 - rcont)*sq}
+* 2 um wide, so that the contacts are a small part of it
 XRE remit vss vss rppd w=2u l={(rdeg - 70e-6/2e-6)*(2e-6 + 12e-9)/260}
 XRN fe rep vss rppd w={wr} l={((n*(2e3 + rb) - rcont)*sq - 9*bend)/10} b=9
 
