@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 VENV := build/venv
 CROSSING_DECKS := benches/blocks/bias_feed.sp benches/blocks/cascode_bias.sp benches/blocks/amplifier.sp
-post_amplifier := --post "python3 -m raslna28.amplifier_post --core spice/lna_core.spice --core-path xlna.xcore --feed xfeed_in --feed xfeed_out"
+post_amplifier := --post "python3 -m raslna28.amplifier_post --core build/extracted/lna_core.spice --core-path xlna.xcore --feed xfeed_in --feed xfeed_out"
 
 # the posts and tests run on the project's own Python environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -13,7 +13,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check layout plot sim test signoff blocks crossings straps clean
+.PHONY: all check layout extract plot sim test signoff blocks crossings straps clean
 
 all: check layout
 
@@ -30,6 +30,10 @@ layout: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	klayout -zz -r layout/lna_core.py
+
+# the flat extracted core that the amplifier's block testbench includes
+extract: all
+	signoff extract signoff/lna_core.toml
 
 # the committed picture of the drawn core, outside CI
 plot: layout
@@ -49,14 +53,14 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # block testbenches at every corner, outside CI
-blocks: all
+blocks: extract
 	@for corner in $(CORNERS); do \
 	  $(foreach deck,$(wildcard benches/blocks/*.sp),echo "== $(deck) $$corner"; \
 	  $(PYTHON) tools/blockrun.py $(deck) --corner $$corner $(post_$(basename $(notdir $(deck)))) || exit 1; ) \
 	done
 
 # each block's shortest testbench at every crossing of tools/crossings.toml, outside CI
-crossings: all
+crossings: extract
 	@names=$$($(PYTHON) tools/blockrun.py --list-crossings) || exit 1; \
 	for corner in $$names; do \
 	  $(foreach deck,$(CROSSING_DECKS),echo "== $(deck) $$corner"; \

@@ -1,5 +1,6 @@
 whole amplifier: settled bias, s-parameters from 0.1 to 84 GHz and noise over 26 to 30 GHz
-.include spice/lna_core.spice
+* the core is the extracted layout that make extract writes
+.include build/extracted/lna_core.spice
 .include spice/lna.spice
 
 .param iref_nominal=50u
