@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut of the amplifier was built. Every figure comes
-from the schematic, at tt unless a corner is named. The amplifier's figures come from
+Each failure below was met while the amplifier was built and drawn. Up to the section on
+mismatch at the fast cold corner every figure comes from the schematic, at tt unless a corner
+is named, and the sections after it name their runs and say whether a figure comes from the
+schematic or the extracted layout. The amplifier's figures come from
 ``signoff sim signoff/raslna28.toml BENCH --corner CORNER`` with the rf or tran testbench, the
 blocks' figures from ``python3 tools/blockrun.py`` with the block testbench named in the
 section, and the tuning figures from runs with an ideal bias that are not kept in the project.
@@ -95,4 +97,75 @@ The block runner cannot swap in the kit's mismatch libraries, because ngspice ke
 definition of a kit subcircuit and ignores a second. The mismatch spread of the feed's stage
 current (6.5 % sigma at the input stage) was therefore taken with a runner kept outside the
 project. The
-amplifier's own mismatch rows run under signoff, which loads the mismatch libraries itself.
+amplifier's own mismatch rows run under signoff, which loads the mismatch libraries itself, and
+the transient testbench now prints both stage currents, so ``signoff sim ... tran --samples 30``
+gives their spread.
+
+Input match over mismatch at the fast cold corner
+-------------------------------------------------
+
+Thirty fixed-seed samples put S11 at -7.72 dB at ff_cold with the recentred passives, against
+the -8 dB row, and the input stage current had a sigma of 11.7 % (``signoff sim
+signoff/raslna28.toml rf --corner ff_cold --samples 30`` and the same with ``tran``, schematic
+with wire loads). The kit gives every npn13G2 instance one area draw of 10 % sigma whatever its
+size, and the stage current follows the draws of the replica and of Q1 with almost no
+degeneration, because beta near 3000 leaves (Rf + Rb)/beta at a few ohms. Eight Nx=1 replica
+units in parallel brought S11 to -8.53 dB and the sigma to 8.2 %. Q1's own draw also moves its
+junction capacitances, so Q1 was split into two Nx=5 halves, which gave -10.00 dB and 6.2 %.
+The first two steps ran on netlist copies that are not kept in the project. With the eight
+units the replica's own emitter resistance no longer drops the same voltage as Q1's, and the
+input stage fell to 2.23 mA at tt and 1.91 mA at ff_cold, so rdeg went to 2135 ohm (input)
+and 4060 ohm (output).
+
+Replica Vce during a slow supply ramp
+-------------------------------------
+
+With the references present from the start, the feed replica sits above 1.5 V from zero
+supply until the supply passes about 1.1 V. A 100 ns ramp gives a peak of 1.60 V for under
+0.26 us, and a 10 us ramp a peak of 1.69 V for 4 to 5 us (``python3 tools/blockrun.py
+benches/blocks/bias_feed_ramp.sp --corner ss_cold`` and ``--corner ff_cold``, schematic). The
+reference's ideal current source in the testbench drives the follower base above the supply
+while the follower is still off. The vce_max row reads settled values, so the peak is stated
+with the supply ramp and the order of supply and references in the operating conditions. A
+design fix is open. A reference that tracked the supply still gave 1.57 V in a run that is
+not kept in the project.
+
+Supply and cascode base shorts in the first layout
+--------------------------------------------------
+
+The first extraction of ``layout/lna_core.py`` joined vcc to vss, where the right Metal4
+supply riser crossed the via stack at the end of the ground bus, and joined cas1 to stack1,
+where the pins of the cascode divider's bent rppd were taken in the wrong order. Both were
+found by ``signoff extract signoff/lna_core.toml`` and mended by moving the bus end inboard and
+by sorting the pins of bent rppds from left to right. The same run read Rf as 4.12 um long
+instead of 3.66 um, because at the kit's 0.18 um spacing the salicide block of the long rppd
+beside it covered Rf's contact head. The matched rppds now stand 0.4 um apart under one pSD
+and one EXTBlock rectangle.
+
+Feed probes lost on the extracted core
+--------------------------------------
+
+Once the rows ran on the extracted core, the tran testbench stopped with "no such vector as
+fe_in" (``signoff sim signoff/raslna28.toml tran --corner tt``). signoff does not rewrite the
+probes of a control block whose path runs through the lna wrapper, and the flat extracted
+core names the net ``xfeed_in_fe``. The testbench now probes the flat names of the two feed
+nets and of the stage devices.
+
+Coil in series with its bypass strap
+------------------------------------
+
+The first layout landed Lc1 and Lc2 next to their stages and reached the 5 pF bypasses over
+46 um of 2 um TopMetal1, about 37 pH each by Grover's formula. In ``make straps`` (extracted)
+the vcc1 strap alone raised S21 by 1.6 to 1.8 dB, because it resonates with Cb1 near 11.6 GHz
+and adds about 31 pH to Lc1 in the band. Each coil now lands on its bypass capacitor's top
+plate, and only Rload's current crosses the strap, which halved the rise of S21 with every
+estimated strap in place.
+
+Strap run with a loop of inductors
+----------------------------------
+
+The first strap run (``build/venv/bin/python3 -u tools/straps.py --corner tt``) ran for more
+than 12 CPU minutes on its zero case. The ground straps close a loop through both ground
+risers, so with zero inductance the DC operating point is singular, and ngspice fell back to a
+transient operating point without an error. Each strap now has 1 mohm in series, and the run
+fails on a singular matrix or a transient operating point in the log.
