@@ -29,23 +29,26 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=1010, cc=40e-12),
-    "xfeed_out": dict(n=44, rb=5e3, rdeg=2927, cc=24e-12),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=40e-12),
+    "xfeed_out": dict(n=44, rb=5e3, rdeg=4060, cc=24e-12),
 }
 FEED_CF = 5e-12
-REPLICA = 1
 
-Q1, Q2, Q3, Q4 = 10, 6, 8, 8
-CIN, CIS, COUT = 31.5, 11.9, 8.2
+Q1, Q2, Q3, Q4 = (5, 5), 6, 8, 8
+CIN, CIS, COUT = 45.1, 7.8, 8.9
 CBASE = 16.0
 CBYPASS = 58.0
-RLOAD1 = (1.0, 0.81)
-RLOAD2 = (2.0, 0.86)
+RLOAD1 = (1.0, 0.79)
+RLOAD2 = (2.0, 0.83)
 RE3 = (5.0, 0.52)
 ROUT = (0.5, 3.65)
 RSUPPLY = (20.0, 0.5)
 RDAMP = (30.0, 0.54)
 RCASCODE = (0.5, 15.4)
+
+# emitter pitch of an npn13G2, and the step from one device's last emitter to the next one's first
+PITCH = 1.85
+STEP = 7.35
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -152,64 +155,103 @@ def center(box):
 Y = 320.0
 WIDTH = 420.0
 BUS = (Y - 18, Y - 14)
+TOP = Y - 9.5
+XC1 = 58.0
+XC3 = XC1 + 93.5
 
 
-def feed(name, rx, q_base):
-    """One bias feed: replica at (rx, Y) beside its rf device, matched rppds under both."""
+def matched_row(xc, rf):
+    """Four replica units, the rf device or its halves, four more units, the rf emitters centred on xc."""
+    sizes = [1] * 4 + list(rf) + [1] * 4
+    starts, x = [], 0.0
+    for nx in sizes:
+        starts.append(x)
+        x += PITCH * (nx - 1) + STEP
+    emitters = [start + PITCH * k for start, nx in zip(starts[4:-4], rf) for k in range(nx)]
+    starts = [start + xc - sum(emitters) / len(emitters) for start in starts]
+    devices = [npn(start, Y, nx) for start, nx in zip(starts, sizes)]
+    return starts[:4] + starts[-4:], devices[4:-4]
+
+
+def tree(xs, start, levels):
+    """Taps from the eight units, then bars that join pairs, each fed at its middle, so that
+    every unit has the same path to the root. Returns the root."""
+    for x in xs:
+        wire(levels[0][1], 0.3, (x, start), (x, levels[0][0]))
+    nodes = list(xs)
+    previous = None
+    for y, layer in levels:
+        if previous:
+            for x in nodes:
+                if previous[1] != layer:
+                    via(x, previous[0], previous[1], layer)
+                wire(layer, 0.3, (x, previous[0]), (x, y))
+        pairs = list(zip(nodes[::2], nodes[1::2]))
+        for left, right in pairs:
+            wire(layer, 0.3, (left, y), (right, y))
+        nodes = [(left + right) / 2 for left, right in pairs]
+        previous = y, layer
+    return nodes[0], previous[0]
+
+
+def feed(name, xc, units):
+    """One bias feed: the replica units' trees, matched rppds under the rf device, the follower beside them."""
     sizes = FEEDS[name]
-    top_y = Y - 6.5
     lb, lf = snap(length(sizes["rb"]) * 1e6), snap(length(2e3) * 1e6)
     ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6)
     le = snap(length(sizes["rdeg"], 2e-6) * 1e6)
 
-    npn(rx, Y, REPLICA)
-    fx = rx + 1.85 * (REPLICA - 1)
+    # rep from the bases, remit from the emitters, both below the row; rcol from the collectors
+    # above it, dropping between the second and third unit of each side to a bar below
+    rep = tree([x - 0.6 for x in units], Y - 1.2, [(Y - 2.2, M1), (Y - 3.0, M1), (Y - 3.8, M1)])
+    remit = tree([x + 0.5 for x in units], Y, [(Y - 4.6, M2), (Y - 5.4, M2), (Y - 6.2, M2)])
+    rcol = tree(units, Y + 1.2, [(Y + 2.2, M1), (Y + 3.0, M1), (Y - 7.0, M3)])
 
     # matched rppds side by side: Rb, Rf, N*(Rf+Rb), Re. A gap of 0.4 um keeps each salicide
     # block off its neighbour's contact head, which would otherwise lengthen the shorter rppd,
     # and one implant and one block over the group leave no notch between unequal lengths.
-    x0 = rx - 10.5
-    rb = rppd(x0, top_y - lb, 0.5, lb)
-    rf = rppd(x0 + 0.9, top_y - lf, 0.5, lf)
-    rn = rppd(x0 + 8.42, top_y, 0.5, ln, b=9, turn=180)
-    re = rppd(x0 + 8.82, top_y - le, 2.0, le)
-    bottom = top_y - max(lb, lf, ln, le) - 0.61
+    x0 = xc + 0.5
+    rb = rppd(x0, TOP - lb, 0.5, lb)
+    rf = rppd(x0 + 0.9, TOP - lf, 0.5, lf)
+    rn = rppd(x0 + 8.42, TOP, 0.5, ln, b=9, turn=180)
+    re = rppd(x0 + 8.82, TOP - le, 2.0, le)
+    bottom = TOP - max(lb, lf, ln, le) - 0.61
     for layer in ((14, 0), (111, 0)):
-        rect(layer, x0 - 0.18, bottom, x0 + 11.0, top_y + 0.61)
+        rect(layer, x0 - 0.18, bottom, x0 + 11.0, TOP + 0.61)
 
-    # rf and rep to the bases, remit to the replica emitter
-    x, y = center(rb[1])
-    rect(M1, x - 0.23, y, x + 0.23, q_base.top)
-    x, y = center(rn[1])
-    wire(M1, 0.46, (x, y), (x, Y - 1.14))
-    wire(M1, 0.3, (x, Y - 1.14), (rx - 0.5, Y - 1.14))
-    x, y = center(re[1])
-    via(x, y, M1, M2)
-    wire(M2, 0.6, (x, y), (x, Y))
+    # follower and its rppds
+    fx = xc + 8.3
+    fy = TOP - 3.5
+    _, fol_b, _ = npn(fx + 11, fy, 1)
+    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
+    rd = rppd(fx + 4, TOP - ld, 0.5, ld)
+    rl = rppd(fx + 6.68, TOP, 0.5, ll, b=1, turn=180)
+    rc = rppd(fx + 15, TOP - lc, 0.5, lc)
+    ri = rppd(fx + 12.5, TOP - 19.5, 0.5, li)
+
+    # tree roots down to Rn, Re and Rd
+    x, y = rep
+    wire(M1, 0.3, (x, y), (x, Y - 5.0), (center(rn[1])[0], Y - 5.0), center(rn[1]))
+    x, y = remit
+    wire(M2, 0.3, (x, y), (x, Y - 7.6), (center(re[1])[0], Y - 7.6), center(re[1]))
+    via(*center(re[1]), M1, M2)
+    x, y = rcol
+    via(x, y, M3, M4)
+    rd_x, rd_y = center(rd[1])
+    wire(M4, 0.4, (x, y), (x, Y - 8.0), (rd_x, Y - 8.0))
+    via(rd_x, Y - 8.0, M1, M4)
+    wire(M1, 0.3, (rd_x, rd_y), (rd_x, Y - 8.0))
 
     # flt between Rf and Rb
     x, y = center(rf[0])
     wire(M1, 0.46, (x, y), (x, center(rb[0])[1]), (center(rb[0])[0], center(rb[0])[1]))
-    flt = (center(rb[0])[0], min(center(rb[0])[1] - 3.2, Y - 22))
+    flt = (center(rb[0])[0], min(center(rb[0])[1] - 3.2, TOP - 15.5))
     wire(M1, 0.46, center(rb[0]), flt)
 
-    # Re to ground
+    # Re to ground, up over its own body to the bus
     x, y = center(re[0])
     wire(M1, 1.0, (x, y), (x, Y - 16))
     via(x, Y - 16, M1, M3, 1.0, 1.0)
-
-    # follower and its rppds
-    _, fol_b, _ = npn(fx + 11, Y - 10, 1)
-    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
-    rd = rppd(fx + 4, top_y - ld, 0.5, ld)
-    rl = rppd(fx + 6.68, top_y, 0.5, ll, b=1, turn=180)
-    rc = rppd(fx + 15, top_y - lc, 0.5, lc)
-    ri = rppd(fx + 12.5, Y - 26, 0.5, li)
-
-    # rcol
-    x, y = center(rd[1])
-    wire(M1, 0.46, (x, y), (x, Y + 1.13))
-    wire(M1, 0.3, (x, Y + 1.13), (fx + 0.5, Y + 1.13))
 
     # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower
     x1, y1 = center(rf[1])
@@ -217,8 +259,8 @@ def feed(name, rx, q_base):
     wire(M1, 0.3, (x1, y1), (x2, y1))
     via(x1, y1, M1, M3)
     via(center(rl[0])[0], y1, M1, M3)
-    via(fx + 11, Y - 10, M2, M3)
-    wire(M3, 0.4, (x1, y1), (fx + 11, y1), (fx + 11, Y - 10))
+    via(fx + 11, fy, M2, M3)
+    wire(M3, 0.4, (x1, y1), (fx + 11, y1), (fx + 11, fy))
 
     # bleed to ground
     x, y = center(rl[1])
@@ -227,21 +269,22 @@ def feed(name, rx, q_base):
 
     # fcol
     x, y = center(rc[1])
-    wire(M1, 0.3, (x, y), (fx + 12.5, y), (fx + 12.5, Y - 8.87), (fx + 11.5, Y - 8.87))
+    wire(M1, 0.3, (x, y), (fx + 12.5, y), (fx + 12.5, fy + 1.13), (fx + 11.5, fy + 1.13))
 
     # fb: follower base, Rd, Ri
-    rect(M1, fx + 10.7, Y - 27.8, fx + 11.3, fol_b.top)
+    rect(M1, fx + 10.7, TOP - 21.3, fx + 11.3, fol_b.top)
     wire(M1, 0.3, center(rd[0]), (fx + 11, center(rd[0])[1]))
     wire(M1, 0.3, center(ri[1]), (fx + 11, center(ri[1])[1]))
-    via(fx + 11, Y - 27.5, M1, M2, 0.6, 0.6)
+    via(fx + 11, TOP - 21, M1, M2, 0.6, 0.6)
 
-    labels = {"fb": (M1, fx + 11, Y - 20), "fe": (M3, fx + 5, top_y + 0.28), "rep": (M1, center(rn[1])[0], Y - 4),
-              "flt": (M1, flt[0], flt[1] + 1), "fcol": (M1, fx + 12.5, Y - 7.5),
-              "rcol": (M1, center(rd[1])[0], Y - 3), "remit": (M2, center(re[1])[0], Y - 3)}
+    labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, TOP + 0.28),
+              "rep": (M1, center(rn[1])[0], Y - 7), "flt": (M1, flt[0], flt[1] + 1),
+              "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M1, rd_x, Y - 8.6),
+              "remit": (M2, center(re[1])[0], Y - 8.4)}
     for net, (layer, x, y) in labels.items():
         label(layer, f"{name}/{net}", x, y)
 
-    return dict(flt=flt, fb=(fx + 11, Y - 27.5), iref=center(ri[0]), vcc=center(rc[0]))
+    return dict(flt=flt, fb=(fx + 11, TOP - 21), iref=center(ri[0]), vcc=center(rc[0]), base=center(rb[1]))
 
 
 # bottom band: compensation and filter capacitors of both feeds on one ground sheet
@@ -256,129 +299,136 @@ rect(M5, 20, 140, 40, 152)
 rect(M5, 150, 140, 170, 152)
 rect(M5, 377, 50, WIDTH - 3, 70)
 
-# ground: risers at both edges, the bus under the rf row, and the sheets
+# ground: risers at both edges, the bus under the rf row into both, and the sheets
 rect(M5, 0, 0, 6, 444)
 rect(M5, WIDTH - 6, 0, WIDTH, 444)
-rect(M3, 46, BUS[0], WIDTH - 7, BUS[1])
-via(47, Y - 16, M3, M5, 1.0, 1.0)
-via(WIDTH - 8, Y - 16, M3, M5, 1.0, 1.0)
+rect(M3, 7, BUS[0], WIDTH - 7, BUS[1])
+for x in (8, WIDTH - 8):
+    via(x, Y - 16, M3, M5, 1.0, 1.0)
+rect(M5, 6, Y - 16.5, 8.5, Y - 15.5)
 rect(M5, WIDTH - 8.5, Y - 16.5, WIDTH - 6, Y - 15.5)
-rect(M5, 46, Y - 17, 48, Y - 2)
-rect(M5, 43, Y - 3.5, 48, Y - 1)
-for x, w in ((49, 10), (104, 4)):
+for x, w in ((XC1 - 35, 10), (XC1 + 25, 4), (XC3 - 35, 10), (XC3 + 25, 10)):
     place("ptap1", x, Y - 16.5, w=um(w * 1e-6), l="1u")
     for i in range(int(w)):
         via(x + 0.5 + i, Y - 16, M1, M3)
 
-# input stage
-q1_c, q1_b, _ = npn(50, Y, Q1)
-q2_c, q2_b, q2_e = npn(50, Y + 7.5, Q2)
-via((q2_e.left + q2_e.right) / 2, q1_c.center().y, M1, M2, q2_e.width() - 0.4, 0.3)
-rect(M2, q2_e.left, q1_c.bottom, q2_e.right, q2_e.top)
+# input stage: Q1's halves side by side between the replica's two groups, Q2 above them
+units_in, (q1a, q1b) = matched_row(XC1, Q1)
+q2_c, q2_b, q2_e = npn(XC1 - PITCH * (Q2 - 1) / 2, Y + 7.5, Q2)
+rect(M1, q1a[0].right - 0.3, q1a[0].bottom, q1b[0].left + 0.3, q1a[0].top)
+via((q2_e.left + q2_e.right) / 2, q1a[0].center().y, M1, M2, q2_e.width() - 0.4, 0.3)
+rect(M2, q2_e.left, q1a[0].bottom, q2_e.right, q2_e.top)
 
-# Cin: in on the top plate, b1 on the bottom plate, brought to Q1's base on Metal5 and Metal1
-mims(8, Y - 46, CIN, 1, 1)
-rect(TM2, 10, Y - 34, 18, Y - 26)
-via(14, Y - 30, TM1, TM2, 4, 4)
-rect(M5, 39, Y - 16, 45.35, Y - 4.7)
-via(44.5, Y - 5, M1, M5, 0.7, 0.6)
-rect(M1, 44.0, Y - 5.3, 45.0, q1_b.top)
-rect(M1, 44.0, q1_b.top - 0.6, q1_b.left + 0.3, q1_b.top)
+# e1 up to its coil landing over Q1, one stack on each half
+for half in (q1a, q1b):
+    via(half[2].center().x, Y, M2, TM2)
+rect(TM2, XC1 - 8.4, Y - 4, XC1 + 8.4, Y + 4)
 
-# e1 up to its coil landing over Q1
-for x in (51.5, 56.5):
-    via(x, Y, M2, TM2, 0.4, 0.4)
-rect(TM2, 49, Y - 4, 59, Y + 4)
+# b1 from the middle of the two base strips down on Metal5, past the ballast, to Cin's bottom plate
+rect(M1, q1a[1].right - 0.3, Y - 1.6, q1b[1].left + 0.3, q1a[1].top)
+via(XC1, Y - 1.4, M1, M5)
+rect(M5, XC1 - 0.5, Y - 21, XC1 + 0.5, Y - 1.09)
+cin_x = XC1 - 3 - CIN
+mims(cin_x, Y - 20 - CIN, CIN, 1, 1)
+rect(M5, XC1 - 3, Y - 21, XC1 + 0.5, Y - 19.9)
+rect(TM2, cin_x + 2, Y - 46, cin_x + 10, Y - 38)
+via(cin_x + 6, Y - 42, TM1, TM2, 4, 4)
 
-# input feed, its replica one ring's width right of Q1
-feed_in = feed("xfeed_in", 50 + 1.85 * (Q1 - 1) + 7.35, q1_b)
+feed_in = feed("xfeed_in", XC1, units_in)
+via(*feed_in["base"], M1, M5)
 
-# input cascode base: four units on one short strap
-x2, _ = mims(10, Y - 1, CBASE, 2, 2)
-wire(M1, 0.48, (q2_b.left + 0.2, q2_b.center().y), (46, q2_b.center().y))
-via(46, Y + 6.2, M1, TM1)
-rect(TM1, x2, Y + 5.2, 46.8, Y + 7.2)
-rect(M5, 6, Y + 8, 10, Y + 12)
+# input cascode base: four units on one plate over the left group, short strap to Q2
+plate_in = XC1 - 10.3 - (2 * CBASE + 1.2)
+x2, _ = mims(plate_in, Y + 4.4, CBASE, 2, 2)
+wire(M1, 0.48, (q2_b.left + 0.2, q2_b.center().y), (XC1 - 9, q2_b.center().y))
+via(XC1 - 9, Y + 6.2, M1, TM1)
+rect(TM1, x2, Y + 5.2, XC1 - 8.2, Y + 7.2)
+rect(M5, 6, Y + 8, plate_in, Y + 12)
 
 # c1: Q2's collector to Rload1, its coil landing and Cis
-wire(M1, 0.44, (q2_c.left + 0.2, q2_c.center().y), (64.5, q2_c.center().y))
-via(64, q2_c.center().y, M1, TM2, 1.9, 1.9)
-rect(TM2, 61, Y + 6, 67, Y + 12)
-rect(TM1, 63, Y + 9, 65, Y - 6)
-rect(TM1, 63, Y - 6.5, 95, Y - 4.5)
-rload1 = rppd(52, Y + 14, *RLOAD1)
-rect(M1, 52.2, q2_c.bottom, 52.8, center(rload1[0])[1])
+cis_x = XC1 + 45
+wire(M1, 0.44, (q2_c.left + 0.2, q2_c.center().y), (XC1 + 12, q2_c.center().y))
+via(XC1 + 11.5, q2_c.center().y, M1, TM2, 1.9, 1.9)
+rect(TM2, XC1 + 8.5, Y + 6, XC1 + 14.5, Y + 12)
+rect(TM1, XC1 + 10.5, Y + 9, XC1 + 12.5, Y - 6)
+rect(TM1, XC1 + 10.5, Y - 6, cis_x + 1, Y - 4)
+rload1 = rppd(XC1 - 2.625, Y + 14, *RLOAD1)
+rect(M1, XC1 - 2.425, q2_c.bottom, XC1 - 1.825, center(rload1[0])[1])
 
 # vcc1: Rload1 up to the bypass above, where the coil lands
-via(52.5, center(rload1[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
-wire(M1, 0.6, center(rload1[1]), (52.5, center(rload1[1])[1] + 0.9))
-rect(TM1, 51.5, Y + 16, 53.5, Y + 63)
+vcc1_x = XC1 - 2.125
+via(vcc1_x, center(rload1[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
+wire(M1, 0.6, center(rload1[1]), (vcc1_x, center(rload1[1])[1] + 0.9))
+rect(TM1, vcc1_x - 1, Y + 16, vcc1_x + 1, Y + 63)
 
 # interstage: c1 on the top plate of Cis, b3 on the bottom plate
-mims(92, Y - 18, CIS, 1, 1)
-rect(M5, 103, Y - 7, 107.8, Y - 4.7)
-via(107.5, Y - 5, M1, M5, 0.6, 0.6)
+mims(cis_x, Y - 6, CIS, 1, 1)
 
-# output stage
-q3_c, q3_b, _ = npn(112, Y, Q3)
-rect(M1, 107.0, Y - 5.3, 108.0, q3_b.top)
-rect(M1, 107.0, q3_b.top - 0.6, q3_b.left + 0.3, q3_b.top)
-q4_c, q4_b, q4_e = npn(112, Y + 7.5, Q4)
+# output stage: Q3 between the replica's two groups, Q4 above it
+units_out, (q3,) = matched_row(XC3, (Q3,))
+q3_c, q3_b, q3_e = q3
+q4_c, q4_b, q4_e = npn(XC3 - PITCH * (Q4 - 1) / 2, Y + 7.5, Q4)
 via((q4_e.left + q4_e.right) / 2, q3_c.center().y, M1, M2, q4_e.width() - 0.4, 0.3)
 rect(M2, q4_e.left, q3_c.bottom, q4_e.right, q4_e.top)
 
-# e3 through the degeneration rppd to ground
-re3 = rppd(112, Y - 7.5, *RE3)
-via(114.5, Y, M2, M3)
-wire(M3, 0.4, (114.5, Y), (114.5, center(re3[1])[1]))
-via(114.5, center(re3[1])[1], M1, M3)
-wire(M1, 1.0, (113, center(re3[0])[1]), (113, Y - 16))
-via(113, Y - 16, M1, M3, 1.0, 1.0)
+# b3 along Metal5 over the left group into the middle of Q3's base strip, and down to the ballast
+rect(M1, XC3 - 0.3, Y - 1.7, XC3 + 0.3, q3_b.top)
+via(XC3, Y - 1.4, M1, M5)
+rect(M5, cis_x + 7.8, Y - 1.9, XC3 + 0.5, Y - 0.9)
+rect(M5, XC3 - 0.5, TOP, XC3 + 0.5, Y - 0.9)
 
-# output feed
-feed_out = feed("xfeed_out", 112 + 1.85 * (Q3 - 1) + 8.05, q3_b)
+# e3 on Metal4 through the channel to the degeneration rppd, then to ground
+e3_x = XC3 - 3
+re3 = rppd(XC3 - 5.5, TOP - RE3[1], *RE3)
+via(e3_x, Y, M2, M4, 2.0, 0.4)
+wire(M4, 1.0, (e3_x, Y), (e3_x, center(re3[1])[1]))
+via(e3_x, center(re3[1])[1], M1, M4, 2.0, 0.3)
+wire(M1, 1.0, (e3_x, center(re3[0])[1]), (e3_x, Y - 16))
+via(e3_x, Y - 16, M1, M3, 1.0, 1.0)
 
-# output cascode base
-x2, _ = mims(70, Y + 2, CBASE, 2, 2)
-wire(M1, 0.48, (q4_b.left + 0.2, q4_b.center().y), (108, q4_b.center().y))
-via(108, Y + 6.2, M1, TM1)
-rect(TM1, x2, Y + 5.2, 108.8, Y + 7.2)
-rect(M5, 64, Y + 20, 70, Y + 24)
-rect(M5, 64, Y + 20, 68.5, 382)
+feed_out = feed("xfeed_out", XC3, units_out)
+via(*feed_out["base"], M1, M5)
+
+# output cascode base, its plate grounded up a Metal5 strip to the top sheet
+plate_out = XC3 - 11.8 - (2 * CBASE + 1.2)
+x2, _ = mims(plate_out, Y + 4.4, CBASE, 2, 2)
+wire(M1, 0.48, (q4_b.left + 0.2, q4_b.center().y), (XC3 - 10.475, q4_b.center().y))
+via(XC3 - 10.475, Y + 6.2, M1, TM1)
+rect(TM1, x2, Y + 5.2, XC3 - 9.675, Y + 7.2)
+rect(M5, plate_out - 4.6, Y + 20, plate_out - 0.1, 382)
 
 # c2: Q4's collector to Rload2, its coil landing and Cout
-wire(M1, 0.44, (q4_c.left + 0.2, q4_c.center().y), (129, q4_c.center().y))
-via(128.5, q4_c.center().y, M1, TM2, 1.9, 1.9)
-rect(TM2, 125.5, Y + 6, 131.5, Y + 12)
-rect(TM1, 128.5, Y + 8, 157, Y + 10)
-rect(TM1, 155, Y + 10, 157, Y + 4)
-rload2 = rppd(114, Y + 14, *RLOAD2)
-rect(M1, 114.7, q4_c.bottom, 115.3, center(rload2[0])[1])
-via(115, center(rload2[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
-wire(M1, 0.6, center(rload2[1]), (115, center(rload2[1])[1] + 0.9))
-rect(TM1, 114, Y + 16, 116, Y + 63)
+cout_x = XC3 + 41
+c2_x = XC3 + 10.025
+wire(M1, 0.44, (q4_c.left + 0.2, q4_c.center().y), (c2_x + 0.5, q4_c.center().y))
+via(c2_x, q4_c.center().y, M1, TM2, 1.9, 1.9)
+rect(TM2, c2_x - 3, Y + 6, c2_x + 3, Y + 12)
+rect(TM1, c2_x, Y + 8, cout_x + 5, Y + 10)
+rect(TM1, cout_x + 3, Y + 10, cout_x + 5, Y + 4)
+rload2 = rppd(XC3 - 4.475, Y + 14, *RLOAD2)
+rect(M1, XC3 - 3.775, q4_c.bottom, XC3 - 3.175, center(rload2[0])[1])
+vcc2_x = XC3 - 3.475
+via(vcc2_x, center(rload2[1])[1] + 0.9, M1, TM1, 1.9, 1.9)
+wire(M1, 0.6, center(rload2[1]), (vcc2_x, center(rload2[1])[1] + 0.9))
+rect(TM1, vcc2_x - 1, Y + 16, vcc2_x + 1, Y + 63)
 
 # Cout and the output landing, Rout to ground
-mims(152, Y - 4, COUT, 1, 1)
-rect(M5, 160, Y - 1, 166, Y + 1)
-via(165.5, Y, M5, TM2, 2, 2)
-rect(TM2, 162.5, Y - 3, 168.5, Y + 3)
-rout = rppd(165, Y - 12, *ROUT)
-wire(M1, 0.46, center(rout[1]), (165.25, Y - 5.5))
-via(165.25, Y - 5.5, M1, M5)
-rect(M5, 164.9, Y - 5.8, 166, Y)
-wire(M1, 0.46, center(rout[0]), (165.25, Y - 16))
-via(165.25, Y - 16, M1, M3)
+mims(cout_x, Y - 4, COUT, 1, 1)
+rect(M5, cout_x + 8, Y - 1, cout_x + 14.7, Y + 1)
+via(cout_x + 14.2, Y, M5, TM2, 2, 2)
+rect(TM2, cout_x + 11.2, Y - 3, cout_x + 17.2, Y + 3)
+rout = rppd(cout_x + 13.7, Y - 12, *ROUT)
+wire(M1, 0.46, center(rout[1]), (cout_x + 13.95, Y - 5.5))
+via(cout_x + 13.95, Y - 5.5, M1, M5)
+rect(M5, cout_x + 13.6, Y - 5.8, cout_x + 14.7, Y)
+wire(M1, 0.46, center(rout[0]), (cout_x + 13.95, Y - 16))
+via(cout_x + 13.95, Y - 16, M1, M3)
 
 # feed links: filter and compensation arrays, references, supply
-x, y = feed_in["flt"]
-via(x, y, M1, TM1)
-rect(TM1, x - 1, y, x + 1, cf_in_top[1])
-x, y = feed_out["flt"]
-via(x, y, M1, TM1)
-rect(TM1, x - 1, y, x + 1, 210)
-rect(TM1, x - 1, 210, 136, 212)
-rect(TM1, 134, 212, 136, cf_out_top[1])
+for links, array_top in ((feed_in, cf_in_top), (feed_out, cf_out_top)):
+    x, y = links["flt"]
+    via(x, y, M1, TM1)
+    wire(TM1, 2, (x, y), (x + 3, y), (x + 3, array_top[1]))
 
 x, y = feed_in["fb"]
 wire(M2, 0.6, (x, y), (x, 145.5))
@@ -389,29 +439,21 @@ wire(M2, 0.6, (x, y), (x, 146), (225, 146), (225, 114))
 rect(TM1, 224, cc_out_top[1], 226, 116)
 via(225, 114, M2, TM1)
 
-x, y = feed_in["iref"]
-via(x, y, M1, M4)
-wire(M4, 0.6, (x, y), (x, 268))
-via(x, 268, M3, M4)
-wire(M3, 2, (x, 268), (0, 268))
-label(M3, "iref1", 1, 268)
-x, y = feed_out["iref"]
-via(x, y, M1, M4)
-wire(M4, 0.6, (x, y), (x, 268))
-via(x, 268, M3, M4)
-wire(M3, 2, (x, 268), (WIDTH, 268))
-label(M3, "iref2", WIDTH - 1, 268)
+# references and supply pass below Cin, so that neither runs under b1
+for links, edge, name in ((feed_in, 0, "iref1"), (feed_out, WIDTH, "iref2")):
+    x, y = links["iref"]
+    via(x, y, M1, M4)
+    wire(M4, 0.6, (x, y), (x, 244))
+    via(x, 244, M3, M4)
+    wire(M3, 2, (x, 244), (edge, 244))
+    label(M3, name, abs(edge - 1), 244)
 
-x, y = feed_in["vcc"]
-via(x, y, M1, M4)
-wire(M4, 2, (3, y), (x, y))
-x, y = feed_out["vcc"]
-via(x, y, M1, M4)
-wire(M4, 2, (x, y), (WIDTH - 3, y))
-wire(M4, 2, (3, 259), (3, 450))
-wire(M4, 2, (WIDTH - 3, 259), (WIDTH - 3, 450))
-via(3, 450, M4, TM2, 2, 2)
-via(WIDTH - 3, 450, M4, TM2, 2, 2)
+for links, edge in ((feed_in, 3), (feed_out, WIDTH - 3)):
+    x, y = links["vcc"]
+    via(x, y, M1, M4)
+    wire(M4, 2, (x, y), (x, 238), (edge, 238))
+    wire(M4, 2, (edge, 238), (edge, 450))
+    via(edge, 450, M4, TM2, 2, 2)
 
 
 # cascode bias of each stage, above its base capacitors
@@ -444,9 +486,9 @@ def cascode_bias(x, y, sheet_top, tab_x):
     return center(upper[0])
 
 
-vcc_bias1 = cascode_bias(6, Y + 40, Y + 32.2, 12)
+vcc_bias1 = cascode_bias(plate_in - 4, Y + 42, Y + 37.6, plate_in + 2)
 wire(M4, 0.6, vcc_bias1, (3, vcc_bias1[1]))
-vcc_bias2 = cascode_bias(74, Y + 41, Y + 35.2, 80)
+vcc_bias2 = cascode_bias(plate_out + 4, Y + 42, Y + 37.6, plate_out + 10)
 wire(M4, 0.6, vcc_bias2, (70, vcc_bias2[1]), (70, 446))
 via(70, 446, M1, M4)
 
@@ -455,7 +497,7 @@ mims(46, 382, CBYPASS, 1, 1)
 mims(110, 382, CBYPASS, 1, 1)
 
 # Lc1 and Lc2 land on their bypasses' top plates, so no strap lies in series with a coil
-for x in (52.5, 115):
+for x in (vcc1_x, vcc2_x):
     via(x, 389, TM1, TM2, 6, 6)
 mims(176, 382, CBYPASS, 4, 1)
 rect(M5, 6, 382, 46, 386)
@@ -483,24 +525,24 @@ for i in range(6):
     via(252.5 + 5 * i, 448.2, M1, TM2, 2, 2)
 
 # ports
-label(TM2, "in", 14, Y - 30)
-label(TM2, "e1", 54, Y)
-label(TM2, "c1", 64, Y + 9)
-label(TM2, "vcc1", 52.5, 389)
-label(TM2, "c2", 128.5, Y + 9)
-label(TM2, "vcc2", 115, 389)
-label(TM2, "out", 165.5, Y)
+label(TM2, "in", cin_x + 6, Y - 42)
+label(TM2, "e1", XC1, Y)
+label(TM2, "c1", XC1 + 11.5, Y + 9)
+label(TM2, "vcc1", vcc1_x, 389)
+label(TM2, "c2", c2_x, Y + 9)
+label(TM2, "vcc2", vcc2_x, 389)
+label(TM2, "out", cout_x + 14.2, Y)
 label(M5, "vss", 3, 200)
 
 # inner nets, so that probes still find them when the match fails
-label(M5, "b1", 42, Y - 10)
-label(M5, "b3", 105, Y - 6)
-label(TM1, "cas1", 45, Y + 6.2)
-label(TM1, "cas2", 106, Y + 6.2)
+label(M5, "b1", XC1, Y - 12)
+label(M5, "b3", cis_x + 10, Y - 1.4)
+label(TM1, "cas1", XC1 - 9.5, Y + 6.2)
+label(TM1, "cas2", XC3 - 11, Y + 6.2)
 label(TM1, "damp", 265, 441)
-label(M2, "xstage1/mid", 55, Y + 4)
-label(M2, "xstage2/mid", 118, Y + 4)
-label(M3, "xstage2/e3", 114.5, Y - 3)
+label(M2, "xstage1/mid", XC1, Y + 4)
+label(M2, "xstage2/mid", XC3, Y + 4)
+label(M4, "xstage2/e3", e3_x, Y - 3)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
