@@ -35,27 +35,28 @@ def stack(lower, upper, width):
 # drawn straps: the two nets joined, then the segments in series (layer, length and width in um),
 # with x and y in um as in layout/lna_core.py, where Y = 320
 STRAPS = {
-    # ground bus under the rf row, Metal3 from the input stage's via at x 47 to Re3's ground via at x 113
-    "ground_between": ("gnd_in", "gnd_out", [bar("Metal3", 66.0, 4.0)]),
+    # ground bus under the rf row, Metal3 from the input feed's Re at x 68.3 to Re3's ground via at x 148.5
+    "ground_between": ("gnd_in", "gnd_out", [bar("Metal3", 80.2, 4.0)]),
     # the same bus on to its via at x 412, then the Metal5 tab into the right riser
-    "ground_out": ("gnd_out", "vss", [bar("Metal3", 299.0, 4.0), stack("Metal3", "Metal5", 1.0),
+    "ground_out": ("gnd_out", "vss", [bar("Metal3", 263.5, 4.0), stack("Metal3", "Metal5", 1.0),
                                       bar("Metal5", 2.5, 1.0)]),
-    # via at x 47, Metal5 up x 46 to 48 to y 318, then left along y 316.5 to 319 onto the cas1 plate
-    "ground_in": ("gnd_in", "vss_cas1", [stack("Metal3", "Metal5", 1.0), bar("Metal5", 15.0, 2.0),
-                                         bar("Metal5", 4.0, 2.5)]),
-    # across the cas1 plate's Metal5 (x 9.4 to 43.8), then the tab at x 6 to 10 into the left riser
-    "cas1_ground": ("vss_cas1", "vss", [bar("Metal5", 34.4, 35.4), bar("Metal5", 4.0, 4.0)]),
-    # cas2 plate's Metal5 tab at y 340 to 344, then x 64 to 68.5 up to the top sheet at y 381.4
-    "cas2_ground": ("vss_cas2", "vss", [bar("Metal5", 6.0, 4.0), bar("Metal5", 39.4, 4.5)]),
-    # Metal1 from Q2's base strip at x 49.2 to x 46, one-cut stack, TopMetal1 to the plate at x 43.2
-    "cas1": ("cas1", "cas1_plate", [bar("Metal1", 3.2, 0.48), stack("Metal1", "TopMetal1", 0.19),
-                                    bar("TopMetal1", 2.8, 2.0)]),
-    # Metal1 from Q4's base strip at x 111.2 to x 108, one-cut stack, TopMetal1 to the plate at x 103.2
+    # the bus from x 68.3 back to its via at x 8, then the Metal5 tab into the left riser
+    "ground_in": ("gnd_in", "vss", [bar("Metal3", 60.3, 4.0), stack("Metal3", "Metal5", 1.0),
+                                    bar("Metal5", 2.5, 1.0)]),
+    # across the cas1 plate's Metal5 (x 13.9 to 48.3), then the tab at y 328 to 332 into the left riser
+    "cas1_ground": ("vss_cas1", "vss", [bar("Metal5", 34.4, 34.4), bar("Metal5", 7.9, 4.0)]),
+    # Metal5 strip at x 101.9 to 106.4, from the middle of the cas2 plate's edge at y 341.3 up to
+    # the top sheet at y 381.4
+    "cas2_ground": ("vss_cas2", "vss", [bar("Metal5", 40.1, 4.5)]),
+    # Metal1 from Q2's base strip at x 52.6 to x 49, one-cut stack, TopMetal1 to the plate at x 47.7
+    "cas1": ("cas1", "cas1_plate", [bar("Metal1", 3.6, 0.48), stack("Metal1", "TopMetal1", 0.19),
+                                    bar("TopMetal1", 1.3, 2.0)]),
+    # Metal1 from Q4's base strip at x 144.25 to x 141.0, one-cut stack, TopMetal1 to the plate at x 139.7
     "cas2": ("cas2", "cas2_plate", [bar("Metal1", 3.2, 0.48), stack("Metal1", "TopMetal1", 0.19),
-                                    bar("TopMetal1", 4.8, 2.0)]),
-    # Rload1's end up TopMetal1 at x 52.5 to Cb1's plate at y 381.9, where Lc1 lands
+                                    bar("TopMetal1", 1.3, 2.0)]),
+    # Rload1's end up TopMetal1 at x 55.9 to Cb1's plate at y 381.9, where Lc1 lands
     "vcc1": ("vcc1", "vcc1_load", [bar("TopMetal1", 45.9, 2.0)]),
-    # Rload2's end up TopMetal1 at x 115 to Cb2's plate at y 381.9, where Lc2 lands
+    # Rload2's end up TopMetal1 at x 148.0 to Cb2's plate at y 381.9, where Lc2 lands
     "vcc2": ("vcc2", "vcc2_load", [bar("TopMetal1", 45.9, 2.0)]),
     # TopMetal2 bus at y 446 to 456, from the vcc label at x 10 to Rsupply1's vias around x 70
     "bus1": ("vcc", "vcc_bus1", [bar("TopMetal2", 60.0, 10.0)]),
@@ -87,9 +88,9 @@ def only(device, net, names):
 # each group is chosen by the devices' other nets. Substrate terminals count with their device,
 # and the MIMs' bottom plates are the Metal5 sheets, so no MIM joins a stage's ground.
 SPLITS = [
-    # input stage ground: the bus at x 47 to 108, under Q1, Q2, Rload1 and the input feed
+    # input stage ground: the bus at x 14 to 102, under Q1's halves, Q2, Rload1 and the input feed
     Split("vss", "gnd_in", lambda device: device.model != "cap_cmim" and touches(device, INPUT_NETS)),
-    # output stage ground: the bus from Re3 at x 113, under Q3, Q4, Rload2, Rout and the output feed
+    # output stage ground: the bus at x 112 to 211, under Q3, Q4, Rload2, Rout and the output feed
     Split("vss", "gnd_out", lambda device: device.model != "cap_cmim" and touches(device, OUTPUT_NETS)),
 
     # cascode base plates: their MIMs' bottom plates, then their top plates with the bias divider
