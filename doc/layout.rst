@@ -21,19 +21,30 @@ layer properties.
 Floorplan
 ---------
 
-The RF path runs left to right along one row at y = 320 um: Cin, the input cascode Q1 and Q2,
-Cis, the output cascode Q3 and Q4, and Cout. The common-base device of each stage is placed
-directly above its input device, and one Metal2 plate joins the lower collector to the upper
-emitter. Each feed's replica (npn13G2, Nx=1) is placed in the same row and orientation as its
-RF device, 24 um (input) and 21 um (output) from the RF device's first emitter. The feed's
-matched rppds hang below the two devices, with the ballast's top end right under the RF base
-strip. The follower, its rppds and the reference entry lie next to the replica.
+The two stages sit in one row at y = 320 um. The input row holds four replica units of the
+input feed, the two halves of Q1, and four more units (x = 14 to 102 um). Cis follows at
+x = 103 um, then the output row with four replica units of the output feed, Q3 and four more
+units (x = 112 to 191 um), and Cout at x = 192 um with the output landing beside it. Cin
+(45.1 um square) lies below the input row at the left edge, under the ground bus. The
+common-base device of each stage is centred directly above its input device, and one Metal2
+plate joins the lower collectors to the upper emitter.
+
+The feed's matched rppds hang below the RF device, with the ballast's top end 0.75 um right of
+the RF device's centre. b1 leaves the middle of the two halves' base strips on a Metal5 stack,
+runs down past the ballast's top end, where it is joined, and ends on Cin's bottom plate. b3
+runs on Metal5 from Cis over the output row's left units into the middle of Q3's base strip,
+and from there down to the output feed's ballast. e3 goes down on Metal4 from Q3's emitter to
+Re3, which lies under Q3 beside the output feed's rppds. Each follower, its rppds and its
+reference entry lie under the right-hand units of its row.
 
 The compensation and filter capacitors of both feeds lie in the lower half, on one Metal5
 ground sheet, far from the RF bases. Each cascode base has its four 16 um units on one 2 x 2
-plate beside its common-base device, with a strap of under 9 um to the base. The coil bypasses
-Cb1 and Cb2 and the damped pad decoupling Cd lie along the top under the vcc bus. Each
-bypass is fed from the bus through its own 10 ohm rppd, and the damping rppd Rd feeds Cd.
+plate above the left-hand units of its row, with a strap of under 6 um to the common-base
+device's base. The cas1 plate is grounded by a Metal5 tab to the left riser and the cas2 plate
+by its own Metal5 strip up to the top ground sheet. The coil bypasses Cb1 and Cb2 and the
+damped pad decoupling Cd lie along the top under the vcc bus. Each bypass is fed from the bus
+through its own 10 ohm rppd, and the damping rppd Rd feeds Cd. The feeds' reference lines and
+supply run below Cin (y = 244 um and 238 um), so that neither passes under b1.
 
 .. list-table:: Metal use
    :header-rows: 1
@@ -41,26 +52,43 @@ bypass is fed from the bus through its own 10 ohm rppd, and the damping rppd Rd 
    * - Layer
      - Use
    * - Metal1
-     - device terminals and short links
+     - device terminals and short links, the replica base trees, the replica collector trees above the rows
    * - Metal2
-     - the cascode mid nodes, the replica emitter, the compensation node down to its array
+     - the cascode mid nodes, the replica emitter trees, the compensation node down to its array
    * - Metal3
-     - the ground bus under the RF row, the follower output fe, the reference inputs
+     - the ground bus, the replica collector bars under the rows, the follower output fe, the reference inputs
    * - Metal4
-     - vcc down both edges to the feeds, and to the cascode bias
+     - vcc down both edges to the feeds and to the cascode bias, e3 to Re3, rcol from its tree to Rd
    * - Metal5
      - MIM bottom plates, the ground sheets and the ground risers at both edges, b1 and b3
    * - TopMetal1
-     - MIM top plates, c1 to Cis, c2 to Cout, vcc1 and vcc2 to their bypasses
+     - MIM top plates, c1 to Cis, c2 to Cout, vcc1 and vcc2 to their bypasses, flt down to its array
    * - TopMetal2
      - the coil and port landings, the vcc bus
 
 The ground (net vss) is one piece: the Metal5 sheets under every capacitor to ground, the
-6 um Metal5 risers at both edges, and the 4 um Metal3 bus under the RF row, which carries the
-substrate ties and the ground ends of Re, the bleed, Re3 and Rout.
+6 um Metal5 risers at both edges, and the 4 um Metal3 bus under the RF row, which runs from
+riser to riser (y = 302 to 306 um) and carries the substrate ties and the ground ends of Re,
+the bleed, Re3 and Rout.
 
 Matching
 --------
+
+Each feed's replica is eight npn13G2 units of one emitter, drawn in the same row and
+orientation as its RF device, four on each side, so that the replica's centroid falls on the
+RF device's. The input row reads R R R R Q1a Q1b R R R R. The two halves of Q1 are placed side
+by side, which keeps Q1's collector (xstage1/mid), base (b1) and emitter (e1) compact, and
+both halves share one emitter landing and one base feed between them. The output row reads
+R R R R Q3 R R R R. Neighbours in a row are 7.35 um apart, from the last emitter of one device
+to the first emitter of the next.
+
+The units' collectors (rcol), bases (rep) and emitters (remit) are each joined by a binary
+tree. A tap from every unit runs to a bar that joins it with its neighbour. The middle of that
+bar runs to a bar that joins two pairs, and the middles of the two sides are joined under the
+RF device, where the feed's rppd is connected. Every unit therefore has the same wire of each
+layer to its rppd. rep is drawn on Metal1 and remit on Metal2 below the row. rcol is joined on
+Metal1 above the row, drops on Metal3 between the second and third unit of each side, and is
+joined below the row, where Metal4 takes it to Rd.
 
 Rb, Rf and N(Rf+Rb), all 0.5 um wide, and the replica's emitter rppd Re (2 um wide in the
 schematic) stand side by side in one group with their contacts along one line. The gap between
@@ -68,7 +96,14 @@ neighbours is 0.4 um, which keeps each salicide block 0.2 um from the next rppd'
 (rule Sal.d). At the kit's own segment spacing of 0.18 um the salicide block of a long rppd
 covered the contact head of the short Rf next to it, and Magic then read Rf as 4.12 um long
 instead of 3.66 um. One pSD and one EXTBlock rectangle cover the whole group, so unequal lengths
-leave no notch in either layer.
+leave no notch in either layer. Re is 16.25 um long in the input feed and 31.15 um in the
+output feed, and its ground end is taken up over its own body to the bus.
+
+Signoff's extracted netlist merges parallel devices of one size. In the run of the next
+section it holds each feed's eight units as one npn13G2 with Nx=8 (X60 and X61). The kit draws
+an npn13G2's area once per instance, with the same spread whatever its Nx
+(``sg13g2_hbt_mod_mismatch.lib``), so a mismatch run on the extracted core draws each replica
+once and does not show the averaging of eight draws that the schematic has.
 
 Ports and labels
 ----------------
@@ -84,16 +119,22 @@ TopMetal2 where the coil or the pad connection will be drawn.
      - Place
    * - ``in``
      - TopMetal2
-     - landing on Cin's top plate
+     - landing on Cin's top plate, at its left edge
    * - ``e1``
      - TopMetal2
-     - landing over Q1, on two via stacks to its emitter
-   * - ``c1``, ``vcc1``
+     - landing over Q1's two halves, on one via stack to each half's emitter
+   * - ``c1``
      - TopMetal2
-     - landings above Q2, for Lc1
-   * - ``c2``, ``vcc2``
+     - landing right of Q2, for Lc1
+   * - ``vcc1``
      - TopMetal2
-     - landings above Q4, for Lc2
+     - on Cb1's top plate above Q2 (y = 389 um), where Lc1 returns
+   * - ``c2``
+     - TopMetal2
+     - landing right of Q4, for Lc2
+   * - ``vcc2``
+     - TopMetal2
+     - on Cb2's top plate above Q4 (y = 389 um), where Lc2 returns
    * - ``out``
      - TopMetal2
      - landing beside Cout
@@ -105,7 +146,7 @@ TopMetal2 where the coil or the pad connection will be drawn.
      - the left ground riser
    * - ``iref1``, ``iref2``
      - Metal3
-     - the left and the right edge
+     - the left and the right edge, at y = 244 um
 
 Each feed's inner nets (fb, fe, rep, flt, fcol, rcol and remit) carry labels with the
 instance path and a slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp and
@@ -118,13 +159,20 @@ only labelled nets keep their names. In a trial with the input filter capacitor 
 without labels gave Magic's own names and ``rfpost`` failed with "feed xfeed_in: no device of
 the netlist has a terminal on a net inside it".
 
+A device keeps its schematic name in the extracted netlist only when it has no parallel twin.
+Xstage1_XQ2, Xstage2_XQ3 and Xstage2_XQ4 keep theirs. Q1's two halves are parallel in the
+schematic, so signoff matches them as one pair and writes them as X67 and X68 in the run of
+the next section. A probe of the input stage's current on the extracted core must therefore
+go through Q2 (``@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic]``).
+
 Checks and figures
 ------------------
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
-violation, an LVS match of 72 devices and 11 ports, and 911.2 fF of extracted wiring capacitance.
-The DRC took 6 s, the LVS 1 s and the extraction 1 s, as signoff reports them. The table gives
-the rf testbench's figures from that run, on the extracted core (capacitance only).
+violation, an LVS match of 87 devices and 11 ports, and 1009.2 fF of extracted wiring
+capacitance. The DRC took 6 s, the LVS 1 s and the extraction 1 s, as signoff reports them.
+The table gives the rf testbench's figures from that run, on the extracted core (capacitance
+only).
 
 .. list-table:: Extracted core, ``signoff run signoff/lna_core.toml``
    :header-rows: 1
@@ -134,25 +182,25 @@ the rf testbench's figures from that run, on the extracted core (capacitance onl
      - ss_hot
      - ff_cold
    * - NF, worst over 26 to 30 GHz (dB)
-     - 2.67
-     - 4.00
-     - 1.91
+     - 2.49
+     - 3.96
+     - 1.61
    * - S21, worst over the band (dB)
-     - 13.61
-     - 12.30
-     - 14.64
+     - 14.86
+     - 12.79
+     - 15.87
    * - S11, worst over the band (dB)
-     - -14.76
-     - -14.21
-     - -10.91
+     - -13.30
+     - -10.87
+     - -12.35
    * - feed share of output noise at 28 GHz (%)
-     - 1.09
-     - 1.02
-     - 1.08
+     - 1.23
+     - 1.13
+     - 1.24
    * - Rollett K, least from 0.1 to 84 GHz
-     - 1275
-     - 1020
-     - 1557
+     - 2296
+     - 1768
+     - 2869
    * - mu, least from 0.1 to 84 GHz
      - 1.051
      - 1.046
@@ -161,8 +209,12 @@ the rf testbench's figures from that run, on the extracted core (capacitance onl
 Only the noise figure is a row of this configuration. The other figures are printed by the same
 testbench and are judged in ``signoff/raslna28.toml``.
 
+In the same extraction, b1 carries 30.9 fF of wiring capacitance, most of it the bottom plate
+of Cin to the substrate. xstage1_mid carries 9.0 fF, e1 8.7 fF, c1 12.1 fF and b3 9.0 fF
+(``signoff extract signoff/lna_core.toml``, summed over ``build/extracted/lna_core.spice``).
+
 The planted layout fault ``ballast_half_length`` draws each feed's ballast for half its
-resistance. LVS reports XRB at 7.6 um against 15.48 um (input) and 4.645 um against 9.57 um
+resistance. LVS reports XRB at 7.6 um against 15.478 um (input) and 4.645 um against 9.5705 um
 (output).
 
 Limits of the drawn core
@@ -182,11 +234,15 @@ below are not in that run.
    * - ground risers to the vss label, Metal5
      - up to 444 um, 6 um wide
    * - c1 to Cis, TopMetal1
-     - 45 um, 2 um wide
+     - 50 um, 2 um wide
    * - c2 to Cout, TopMetal1
-     - 34 um, 2 um wide
-   * - b1 from Cin's via stack to Q1's base strip, Metal1
-     - 9 um, 0.6 to 1 um wide
+     - 42 um, 2 um wide
+   * - b1 from Q1's base strips to Cin's bottom plate, Metal5
+     - 23 um, 1 um wide
+   * - b3 from Cis to Q3's base strip and on to the ballast, Metal5
+     - 49 um, 1 um wide
+   * - e3 from Q3's emitter to Re3, Metal4
+     - 9 um, 1 um wide
 
 Strap inductance
 ----------------
@@ -200,7 +256,7 @@ counts with its device. Wiring capacitances stay on the nets that Magic gave the
 fails when a group is empty, when a terminal falls in two groups, or when a new net has no
 strap.
 
-.. list-table:: Nets split from the extracted core
+.. list-table:: Nets split from the extracted core, ``make straps``
    :header-rows: 1
 
    * - New net
@@ -208,7 +264,7 @@ strap.
      - Devices moved
    * - ``gnd_in``
      - ``vss``
-     - every device but a MIM with a net of the input stage or the input feed (13)
+     - every device but a MIM with a net of the input stage or the input feed (14)
    * - ``gnd_out``
      - ``vss``
      - every device but a MIM with a net of the output stage, ``out`` or the output feed (15)
@@ -218,12 +274,17 @@ strap.
    * - ``cas1_plate``, ``cas2_plate``
      - ``cas1``, ``cas2``
      - the four MIMs and both divider rppds, which leaves the cascode device's base alone
-   * - ``vcc1_bypass``, ``vcc2_bypass``
+   * - ``vcc1_load``, ``vcc2_load``
      - ``vcc1``, ``vcc2``
-     - Cb and its 10 ohm feed, while Rload stays at the coil landing
+     - Rload and Cb, while the 10 ohm feed stays with the coil's landing
    * - ``vcc_bus1``, ``vcc_bus2``, ``vcc_damp``
      - ``vcc``
      - Rsupply1 with the output cascode's divider, then Rsupply2, then Rd
+
+Note that each coil lands on its bypass's top plate in the drawn core, so only Rload lies
+across the vcc strap. The selection of ``vcc1_load`` and ``vcc2_load`` takes Cb as well,
+because a MIM's other net is vss, and the run therefore places each vcc strap between the coil
+and its bypass.
 
 Each inductance is the sum of its segments' partial self-inductances, each a straight bar of
 rectangular section (Grover):
@@ -238,7 +299,7 @@ with the drawn length l and width w, and the layer's thickness t from the kit's
 centre-to-centre height of its two metals. The lengths are read from ``layout/lna_core.py``
 and kept in one table in the script.
 
-.. list-table:: Estimated straps
+.. list-table:: Estimated straps, ``make straps``
    :header-rows: 1
 
    * - Strap
@@ -247,36 +308,36 @@ and kept in one table in the script.
      - L (pH)
    * - ground_between
      - ``gnd_in``, ``gnd_out``
-     - Metal3 bus from the input stage's via to Re3's ground, 66 um at 4 um
-     - 51.5
+     - Metal3 bus from the input feed's Re to Re3's ground, 80.2 um at 4 um
+     - 65.7
    * - ground_out
      - ``gnd_out``, ``vss``
-     - the bus on to the right riser, 299 um at 4 um, with its via stack and tab
-     - 324.8
+     - the bus on to the right riser, 263.5 um at 4 um, with its via stack and tab
+     - 279.9
    * - ground_in
-     - ``gnd_in``, ``vss_cas1``
-     - via stack, then Metal5 15 um at 2 um and 4 um at 2.5 um to the cas1 plate
-     - 11.6
+     - ``gnd_in``, ``vss``
+     - the bus back to the left riser, 60.3 um at 4 um, with its via stack and tab
+     - 48.1
    * - cas1_ground
      - ``vss_cas1``, ``vss``
-     - across the cas1 plate's Metal5 (34 um), then a 4 um tab to the left riser
-     - 11.5
+     - across the cas1 plate's Metal5 (34.4 um), then a 7.9 um tab to the left riser
+     - 13.5
    * - cas2_ground
      - ``vss_cas2``, ``vss``
-     - Metal5 tab of 6 um at 4 um, then 39 um at 4.5 um to the top ground sheet
-     - 28.1
+     - Metal5 strip from the cas2 plate's edge to the top ground sheet, 40.1 um at 4.5 um
+     - 26.6
    * - cas1
      - ``cas1``, ``cas1_plate``
-     - Metal1 3.2 um at 0.48 um, one-cut stack, TopMetal1 2.8 um at 2 um
-     - 9.7
+     - Metal1 3.6 um at 0.48 um, one-cut stack, TopMetal1 1.3 um at 2 um
+     - 9.6
    * - cas2
      - ``cas2``, ``cas2_plate``
-     - Metal1 3.2 um at 0.48 um, one-cut stack, TopMetal1 4.8 um at 2 um
-     - 10.6
+     - Metal1 3.2 um at 0.48 um, one-cut stack, TopMetal1 1.3 um at 2 um
+     - 9.3
    * - vcc1, vcc2
-     - ``vcc1``, ``vcc1_bypass`` and the same for vcc2
-     - one TopVia2 at the coil landing, TopMetal1 45.9 um at 2 um to the bypass
-     - 37.5 each
+     - ``vcc1``, ``vcc1_load`` and the same for vcc2
+     - TopMetal1 from Rload up to the bypass's top plate, 45.9 um at 2 um
+     - 33.6 each
    * - bus1
      - ``vcc``, ``vcc_bus1``
      - TopMetal2 bus from the vcc label to Rsupply1, 60 um at 10 um
@@ -290,20 +351,20 @@ and kept in one table in the script.
      - the bus on to Rd, whose far end lies on Cd's top plate, 131 um
      - 92.7
 
-The input stage reaches the left riser through the cas1 plate, so its ground is split at the
-plate. The path comes to 23.1 pH, half of what 55 um of 2 um Metal5 would give. The cas2 plate reaches
-ground through its own Metal5 strip to the top sheet. Each inductor carries 1 mohm in series,
-because the ground straps close a loop through both risers, and a loop of inductors leaves the
-operating point singular.
+The ground bus runs from riser to riser, so the input stage reaches the left riser along the
+bus and the output stage the right one. The cas1 plate reaches the left riser through its own
+tab, and the cas2 plate reaches the top sheet through its own Metal5 strip. Each inductor
+carries 1 mohm in series, because the ground straps close a loop through both risers, and a
+loop of inductors leaves the operating point singular.
 
 ``benches/straps.sp`` holds the S-parameter half of the rf testbench, from 0.1 to 84 GHz with a
 1 nH bond wire at the supply and at the ground pad, around the copy. The script runs it through
 ``tools/blockrun.py`` at every corner, once with the estimated inductances and once with them
 at zero, and measures with ``raslna28.rfpost`` (K and mu from ``raslna28.stability``, the
 band's worst points from ``raslna28.sweep``). With the straps at zero, the copy gives at tt
-what ``signoff sim signoff/lna_core.toml rf --corner tt`` gives on the extracted core
-(K 1269.4 there, 1269.8 here). The table comes from ``make straps`` (extracted core,
-capacitance and the estimated straps).
+what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2296.1 there, 2294.9
+here, S21 14.86 dB in both). The table comes from ``make straps`` (extracted core, capacitance
+and the estimated straps).
 
 .. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
    :header-rows: 1
@@ -318,70 +379,61 @@ capacitance and the estimated straps).
      - S11 worst (dB)
      - S11 at zero (dB)
    * - tt
-     - 70.5 (84)
-     - 1270 (36.1)
+     - 263 (77.4)
+     - 2295 (33.0)
      - 1.0515
      - 1.0515
-     - 15.83
-     - 13.63
-     - -13.25
-     - -14.73
+     - 14.72
+     - 14.86
+     - -12.92
+     - -13.30
    * - ss_hot
-     - 60.5 (84)
-     - 1016 (34.3)
+     - 135 (84)
+     - 1767 (31.4)
      - 1.0464
      - 1.0464
-     - 14.57
-     - 12.31
-     - -12.91
-     - -14.28
+     - 12.39
+     - 12.79
+     - -10.72
+     - -10.87
    * - ss_cold
-     - 67.0 (84)
-     - 1171 (34.9)
+     - 175 (84)
+     - 2091 (31.8)
      - 1.0472
      - 1.0472
-     - 14.85
-     - 12.57
-     - -13.59
-     - -15.43
+     - 13.31
+     - 13.71
+     - -11.04
+     - -11.27
    * - ff_cold
-     - 75.5 (84)
-     - 1543 (37.7)
+     - 510 (67.7)
+     - 2868 (34.3)
      - 1.0571
      - 1.0571
-     - 16.84
-     - 14.70
-     - -9.87
-     - -10.84
+     - 15.92
+     - 15.87
+     - -11.83
+     - -12.35
    * - ff_hot
-     - 75.0 (84)
-     - 1420 (37.3)
+     - 407 (71.7)
+     - 2597 (34.2)
      - 1.0562
      - 1.0562
-     - 16.63
-     - 14.51
-     - -11.65
-     - -12.78
+     - 15.56
+     - 15.58
+     - -13.59
+     - -14.21
 
 K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
-output's own loss sets it, and the straps do not move it. K falls to its least at the top of
-the sweep, and the run says nothing above 84 GHz. With each strap alone
-(``build/venv/bin/python3 tools/straps.py --each``, every corner), cas2_ground takes K lowest,
-to between 443 (ss_hot) and 647 (ff_cold) at 84 GHz, so the fall to 60 to 76 comes from the
-straps together.
-
-S21 over the band rises by 2.1 to 2.3 dB with the straps and S11 worsens by 1.0 to 1.8 dB, to
--9.87 dB at ff_cold against the -8 dB limit. The vcc1 strap alone gives 1.6 to 1.8 dB of the
-rise. It resonates with Cb1 near 11.6 GHz, so the bypass is inductive in the band and adds
-about 31 pH at 28 GHz to the 391 pH of Lc1. At tt the S21 peak moves from 32.2 GHz (15.7 dB) to
-30.9 GHz (17.6 dB). A later floorplan can move the output feed's arrays into the unused space
-at the middle right and bring the bypasses next to their coil landings. Until then the tanks
-must be tuned with the supply straps counted.
+output's own loss sets it, and the straps do not move it. K falls to its least near or at the
+top of the sweep, 135 at ss_hot, and the run says nothing above 84 GHz. The straps move S21
+over the band by -0.40 to +0.05 dB and worsen S11 by 0.15 to 0.62 dB, to -10.72 dB at ss_hot
+against the -8 dB limit.
 
 The run leaves out:
 
 - the metal's resistance, which would add loss (the Metal3 bus to the right riser alone is
-  about 6.6 ohm),
+  about 5.8 ohm),
 - mutual inductance between the straps, and between the straps and the coils,
 - the risers and the ground sheets, which are one node with the bond wire, the ports and Le's
   return,
