@@ -31,8 +31,9 @@ rload rfout chip 50
 .control
 * every node once settled, for the headroom figure of the post script
 listing expand > netlist.lst
-* the flat extracted core keeps each drawn npn13G2 under its schematic path, with _ for each level
-save all @q.xlna.xcore.xstage1_xq1a.qnpn13g2[ic] @q.xlna.xcore.xstage1_xq1b.qnpn13g2[ic] @q.xlna.xcore.xstage2_xq3.qnpn13g2[ic]
+* the flat extracted core keeps a drawn npn13G2 under its schematic path, with _ for each level,
+* unless LVS merged it with a parallel twin, as it does with the halves of Q1, so stage 1 is read at Q2
+save all @q.xlna.xcore.xstage1_xq2.qnpn13g2[ic] @q.xlna.xcore.xstage2_xq3.qnpn13g2[ic]
 tran 5n 3.99e-6
 set filetype=ascii
 write settle.raw all
@@ -43,7 +44,7 @@ let dc_power_mw = 1e3*(supply_power + reference_power)
 echo "dc_power_mw = $&dc_power_mw"
 
 * stage currents, which gate nothing
-let ic_stage1_ma = 1e3*(@q.xlna.xcore.xstage1_xq1a.qnpn13g2[ic][last] + @q.xlna.xcore.xstage1_xq1b.qnpn13g2[ic][last])
+let ic_stage1_ma = 1e3*@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic][last]
 let ic_stage2_ma = 1e3*@q.xlna.xcore.xstage2_xq3.qnpn13g2[ic][last]
 echo "ic_stage1_ma = $&ic_stage1_ma"
 echo "ic_stage2_ma = $&ic_stage2_ma"

@@ -100,8 +100,8 @@ SPLITS = [
     Split("cas2", "cas2_plate", lambda device: only(device, "cas2", BIAS_NETS)),
 
     # coil returns: each coil lands on its bypass, and only the load rppd lies across the strap
-    Split("vcc1", "vcc1_load", lambda device: only(device, "vcc1", ("c1", "vss"))),
-    Split("vcc2", "vcc2_load", lambda device: only(device, "vcc2", ("c2", "vss"))),
+    Split("vcc1", "vcc1_load", lambda device: device.model != "cap_cmim" and only(device, "vcc1", ("c1", "vss"))),
+    Split("vcc2", "vcc2_load", lambda device: device.model != "cap_cmim" and only(device, "vcc2", ("c2", "vss"))),
 
     # supply bus taps: Rsupply1 with the output cascode's divider, Rsupply2, then Rdamp
     Split("vcc", "vcc_bus1", lambda device: only(device, "vcc", ("vcc1", "cas2"))),
