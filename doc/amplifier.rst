@@ -12,8 +12,8 @@ Input device
 ------------
 
 Q1 has ten emitters, the most that one npn13G2 has, and is drawn as two Nx=5 halves (XQ1a,
-XQ1b) on either side of the input feed's replica, so that their mismatch draws average (see the
-Mismatch document). The table gives the noise parameters of one device at 28 GHz with the
+XQ1b) side by side between two groups of four replica units of the input feed, so that their
+mismatch draws average and the replica's centroid lies on Q1's (see the Mismatch document). The table gives the noise parameters of one device at 28 GHz with the
 emitter current held at the stage's 2.4 mA, from
 ``python3 tools/blockrun.py benches/blocks/input_device.sp --corner tt`` (schematic, tt).
 

@@ -32,9 +32,10 @@ the difference in Vbe is.
 
 Each replica unit and each RF device draws its own area factor in the kit's
 mismatch libraries, so the eight units average the replica's share of the
-stage current's mismatch. They are drawn beside the RF device, and the input
-stage's RF device is two Nx=5 halves on either side of the replica row. The
-Mismatch document gives the spread that remains.
+stage current's mismatch. Four units are drawn on each side of the RF device,
+in its row and orientation, and the input stage's RF device is two Nx=5 halves
+side by side in the middle. The Mismatch document gives the spread that
+remains.
 
 Cc makes ``fb`` the dominant pole of the loop ``fb`` to ``fe`` to ``rep`` and
 back through the replica collector. The second pole is at ``rep``, where the

@@ -79,11 +79,13 @@ Decoupling
 ----------
 
 A common-base stage with an inductive base is unstable at millimetre-wave
-frequencies, so each base is decoupled at the device by four separate
-cap_cmim instances. Each capacitor must be placed next to the base of its
-cascode device with its own short strap to the emitter ground, and the four
-are kept as separate instances for that reason. The 1.55 pF per base (1.39 pF
-at the bcs corner) holds the base impedance to 3.3 to 4.0 ohm at 28 GHz.
+frequencies, so each base is decoupled at the device by four cap_cmim
+instances, 1.55 pF per base (1.39 pF at the bcs corner), which hold the base
+impedance to 3.3 to 4.0 ohm at 28 GHz. In the drawn core the four units share
+one 2 x 2 plate beside their cascode device, and one strap of under 6 um joins
+the plate to the base, about 9.5 pH by Grover's formula. The strap run of the
+Layout document adds that strap and the plate's ground return to the extracted
+core and records K and mu at every corner.
 
 Headroom
 --------
