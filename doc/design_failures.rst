@@ -149,7 +149,10 @@ Once the rows ran on the extracted core, the tran testbench stopped with "no suc
 fe_in" (``signoff sim signoff/raslna28.toml tran --corner tt``). signoff does not rewrite the
 probes of a control block whose path runs through the lna wrapper, and the flat extracted
 core names the net ``xfeed_in_fe``. The testbench now probes the flat names of the two feed
-nets and of the stage devices.
+nets and of the stage devices. Once Q1 was drawn as two halves, the same run failed with "no
+writable vector found", because LVS merges parallel devices and the halves come out of the
+extraction as X67 and X68. The input stage's current is now read at Q2, whose collector
+carries it.
 
 Coil in series with its bypass strap
 ------------------------------------
@@ -169,3 +172,21 @@ than 12 CPU minutes on its zero case. The ground straps close a loop through bot
 risers, so with zero inductance the DC operating point is singular, and ngspice fell back to a
 transient operating point without an error. Each strap now has 1 mohm in series, and the run
 fails on a singular matrix or a transient operating point in the log.
+
+Reference line beside the input base
+------------------------------------
+
+After Cin grew to 3 pF in the redrawn core, the iref1 line on Metal3 ran 1.3 um under Cin's
+bottom plate and added 1.05 fF between iref1 and b1 (``signoff extract
+signoff/lna_core.toml``, extracted). The reference lines and the feed supply were moved below
+the filter arrays and flt's TopMetal1 3 um further from Cin, which brought b1 from 31.97 fF to
+30.91 fF. Most of the rise over the first layout's 21.2 fF is Cin's larger plate.
+
+Parallel units merged by extraction
+-----------------------------------
+
+The extracted netlist holds each feed's eight parallel replica units as one npn13G2 of nx=8,
+which the kit's mismatch library draws once, like a single unit, while the schematic draws
+each unit. Mismatch runs on the extracted core are therefore pessimistic for the replica. The
+project's mismatch rows are judged on the extracted core as it comes, and they hold (the
+Mismatch document).
