@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, with only the
 requirements and the plan in hand. Each fault below was shown on a concrete case and fixed in
 the plan before the circuits were written. A second reading of the plan added the case R2-1.
-The last column names the test or run that covers each case. Rows of ``signoff run`` are named
+Cases 11 to 15 come from a review of the first cut on transistors, with every corner run and
+thirty mismatch samples at each. The last column names the test or run that covers each case. Rows of ``signoff run`` are named
 by the specification's row names in ``signoff/raslna28.limits.toml``.
 
 .. list-table::
@@ -96,8 +97,59 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
      - blocks
      - lna_core has the ports vcc1 and vcc2 for the coil returns. Inside the core the pad
        node vcc carries Cd with Rd, and feeds vcc1 and vcc2 through 10 ohm rppd each. Cb1 and
-       Cb2 sit on vcc1 and vcc2. ``benches/blocks/coil_return.sp`` at tt (schematic) shows
-       the case with both coils moved to the pad node: S21 at 28 GHz rises by 0.4 dB through
-       the shared return and K falls from 2412 to 417.
+       Cb2 sit on vcc1 and vcc2. ``benches/blocks/coil_return.sp`` at tt (schematic, without
+       wire loads) shows the case with both coils moved to the pad node: S21 at 28 GHz rises
+       by 0.36 dB through the shared return and K falls from 2464 to 398.
      - rows ``k_min``, ``mu_min`` and ``s21_band`` at every corner, and the project's goal of
        K at least 500 in ``signoff/raslna28.toml``
+   * - 11
+     - The rf testbench held its source resistor at temp=16.85, which ngspice-45 turns into the
+       noise of 317 K at every corner, so every noise figure read about 0.2 dB high (2.70 dB
+       at tt where a noiseless source gives 2.48 dB), and the feed share's total carried the
+       same excess of source noise.
+     - costs ``nf_band_typ`` and ``nf_band``
+     - The source and load are noiseless, F = 1 + vin^2/(4 k 290 K 50 ohm) from the added
+       input noise, and the feed share is taken over the output noise plus the source's own
+       term at 290 K.
+     - ``tests/test_pad_noise.py``: a matched 6 dB pad run at ss_cold and ff_hot, whose F of
+       1 + 3 T/290 K it must meet within 0.005 (the 317 K error is 0.09 in F); ``tests/test_noise.py``;
+       rows ``nf_band_typ``, ``nf_band`` and ``feed_noise_share``
+   * - 12
+     - The stage currents followed the single area draws of the replica and of Q1, with 7 %
+       sigma at tt and 11.7 % at ff_cold, where beta near 3000 leaves no base-side
+       degeneration. Over thirty samples S11 reached -7.34 dB at ff_cold and S21 10.66 dB at
+       ss_hot.
+     - blocks (yield)
+     - Each replica is eight Nx=1 units and Q1 two Nx=5 halves, drawn in one row with the
+       replica's centroid on the RF device's, and the replica emitter rppds were raised to
+       keep the stage currents. The project's own rows hold S11 at ff_cold and S21 at ss_hot
+       over ten samples.
+     - rows ``s11_band_mismatch_ff_cold`` and ``s21_band_mismatch_ss_hot`` (extracted core),
+       and the thirty-sample record at every corner in the Mismatch document
+   * - 13
+     - Every ground of the rf testbench is one ideal node and extraction gives no inductance,
+       so the ground path between the stages, the pads and the decoupling, and the straps at
+       the cascode bases and the supply bypasses are unseen.
+     - blocks in silicon, unseen
+     - A run outside CI adds Grover estimates of every drawn strap and ground return to a copy
+       of the extracted core. The coils now land on their bypass capacitors' plates, so no
+       strap lies in series with a coil.
+     - ``make straps`` at every corner, recorded in the Layout document
+   * - 14
+     - S21 and NF were worst at 26 GHz and S21 peaked at 33 GHz, so the low band edge set
+       every gain and noise margin.
+     - minor
+     - The passives were recentred (Lc1 from 391 to 541 pH, Lc2 from 640 to 478 pH, Cin 3 pF,
+       Cis 92 fF), and the extracted core was checked rather than retuned, because its S21
+       at tt stays within 0.4 dB over the band with its peak near 28.5 GHz.
+     - rows ``s21_band``, ``s11_band`` and ``nf_band`` at every corner (extracted core)
+   * - 15
+     - During the supply ramp with the references present, the feed replica sits above 1.5 V
+       until the supply passes about 1.1 V, 1.60 V for under 0.26 us with a 100 ns ramp at
+       -40 C. A 10 us ramp makes it worse, 1.69 V for 4 to 5 us, against the review's
+       expectation.
+     - minor
+     - No design fix yet. The operating conditions state the supply ramp and the order of
+       supply and references, and the vce_max row reads settled values.
+     - ``benches/blocks/bias_feed_ramp.sp`` at ss_cold and ff_cold with both ramps
+       (schematic), recorded in the Bias feed document
