@@ -28,42 +28,39 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from one run of
-`signoff run signoff/raslna28.toml` (kind models, every corner, ten fixed-seed mismatch samples
-at tt), made before the core was drawn. No figure in this table comes from an extracted layout,
-and the model rows are not measured. The drawn core's schematic no longer carries the wire
-loads, since its extraction gives the real capacitances.
+Every figure below comes from the extracted core, from one run of
+`signoff run signoff/raslna28.toml` (kind models with the drawn layout, every corner, ten
+fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped models of
+`spice/coil.spice`. The model rows are not measured.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21, worst over 26 to 30 GHz (dB) | at least 10 | 14.44 | 12.94 | 13.48 | 15.37 | 15.06 |
-| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -16.12 | -11.80 | -12.44 | -11.84 | -13.97 |
-| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.41 | 3.87 | 2.36 | 1.56 | 2.64 |
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 14.86 | 12.79 | 13.71 | 15.87 | 15.58 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.30 | -10.87 | -11.27 | -12.36 | -14.21 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.49 | 3.96 | 2.44 | 1.61 | 2.72 |
 | feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.24 | 1.64 |
-| Rollett K, least from 0.1 to 84 GHz | at least 1 | 3902 | 2852 | 3732 | 5005 | 4227 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2296 | 1768 | 2092 | 2869 | 2598 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 14.86 | 12.96 | 13.65 | 16.02 | 15.64 |
-| DC power (mW) | at most 24 at tt | 11.58 | | | | |
-| largest Vce of any npn13G2 (V) | at most 1.5 | 1.250 | 1.264 | 1.275 | 1.392 | 1.396 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 0.83 | 0.00 | 0.31 | 5.24 | 2.24 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.04 | 13.05 | 13.76 | 16.33 | 15.92 |
+| DC power (mW) | at most 24 at tt | 11.61 | | | | |
+| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 1.75 | 0.00 | 0.90 | 7.43 | 3.60 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
-the band lies between 14.24 and 15.07 dB and the worst noise figure between 2.35 and 2.48 dB.
-Over ten samples at ff_cold the worst S11 lies between -13.92 and -11.41 dB, and over ten at
-ss_hot the worst S21 between 12.51 and 13.01 dB. Thirty-sample runs at every corner are recorded
-in `doc/mismatch.rst`. The K and mu columns come from `benches/rf.sp` with a 1 nH bond wire at
-both the supply and the ground pad. Input P1dB, IIP3 and the model's agreement with the
-transistors wait for the Verilog-A model and are listed on `signoff/pending`.
-
-The tran testbench takes about 2 s a corner (about 6,000 time points) and the rf testbench
-about 1.5 s. The whole of `.ci/run` took about 40 s on a clean clone with an empty HOME, of which
-`signoff run` took about 10 s and the Python packages' install most of the rest.
+the band lies between 14.63 and 15.39 dB and the worst noise figure between 2.38 and 2.68 dB.
+Over ten samples at ff_cold the worst S11 lies between -13.82 and -10.63 dB, and over ten at
+ss_hot the worst S21 between 12.50 and 13.33 dB. With the slow HBTs at 125 C and the high
+supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
+at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
+and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
+ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
+estimated. Input P1dB, IIP3 and the model's agreement with the transistors wait for the
+Verilog-A model and are listed on `signoff/pending`.
 
 The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` (kind analog):
 the kit's DRC, LVS, extraction, and the noise figure at tt, ss_hot and ff_cold on the extracted
-core. Its figures and floorplan are in `doc/layout.rst`. The table above still comes from the
-schematic, because `signoff/raslna28.toml` does not name the layout yet.
+core. Its floorplan is in `doc/layout.rst`.
 
 ## Ports
 
@@ -80,6 +77,12 @@ Each reference is 50 uA at 27 C and the typical rppd sheet resistance (260 ohm).
 proportional to absolute temperature and inversely proportional to the rppd sheet resistance,
 as an on-chip Delta-Vbe/R generator delivers, because the feeds' mirror ratio rests on it.
 The testbenches compute it from the corner's temperature and the kit's `rsh_rppd`.
+
+The testbenches ramp VCC from zero in 100 ns with both references present from the start. The
+feed replicas then see up to 1.60 V from collector to emitter for under 0.26 us at -40 C, until
+the supply passes about 1.1 V. A slower ramp holds them there longer and higher (1.69 V for 4
+to 5 us with a 10 us ramp), so the supply must rise within about 100 ns
+(`benches/blocks/bias_feed_ramp.sp`, schematic).
 
 `lna_core` has the ports `in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2`. Lg runs from RFIN to
 `in`, Le from `e1` to ground, Lc1 from `vcc1` to `c1` and Lc2 from `vcc2` to `c2`. The pad node
