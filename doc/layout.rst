@@ -233,14 +233,6 @@ below are not in that run.
      - Length and width
    * - ground risers to the vss label, Metal5
      - up to 444 um, 6 um wide
-   * - c1 to Cis, TopMetal1
-     - 50 um, 2 um wide
-   * - c2 to Cout, TopMetal1
-     - 42 um, 2 um wide
-   * - b1 from Q1's base strips to Cin's bottom plate, Metal5
-     - 23 um, 1 um wide
-   * - b3 from Cis to Q3's base strip and on to the ballast, Metal5
-     - 49 um, 1 um wide
    * - e3 from Q3's emitter to Re3, Metal4
      - 9 um, 1 um wide
 
@@ -276,15 +268,19 @@ strap.
      - the four MIMs and both divider rppds, which leaves the cascode device's base alone
    * - ``vcc1_load``, ``vcc2_load``
      - ``vcc1``, ``vcc2``
-     - Rload and Cb, while the 10 ohm feed stays with the coil's landing
+     - Rload, while Cb and the 10 ohm feed stay with the coil's landing
+   * - ``c1_cis``, ``b3_cis``
+     - ``c1``, ``b3``
+     - Cis, at the far ends of its two lines
+   * - ``b1_cin``, ``c2_cout``
+     - ``b1``, ``c2``
+     - Cin and Cout, at the far ends of their lines
    * - ``vcc_bus1``, ``vcc_bus2``, ``vcc_damp``
      - ``vcc``
      - Rsupply1 with the output cascode's divider, then Rsupply2, then Rd
 
-Note that each coil lands on its bypass's top plate in the drawn core, so only Rload lies
-across the vcc strap. The selection of ``vcc1_load`` and ``vcc2_load`` takes Cb as well,
-because a MIM's other net is vss, and the run therefore places each vcc strap between the coil
-and its bypass.
+Each coil lands on its bypass's top plate in the drawn core, so only Rload lies across the vcc
+strap.
 
 Each inductance is the sum of its segments' partial self-inductances, each a straight bar of
 rectangular section (Grover):
@@ -338,6 +334,22 @@ and kept in one table in the script.
      - ``vcc1``, ``vcc1_load`` and the same for vcc2
      - TopMetal1 from Rload up to the bypass's top plate, 45.9 um at 2 um
      - 33.6 each
+   * - c1_cis
+     - ``c1``, ``c1_cis``
+     - TopMetal1 from Q2's collector landing to Cis's top plate, 50 um at 2 um
+     - 37.5
+   * - b3_cis
+     - ``b3``, ``b3_cis``
+     - Metal5 from Cis's bottom plate to Q3's base strip, 49 um at 1 um
+     - 46.0
+   * - b1_cin
+     - ``b1``, ``b1_cin``
+     - Metal5 from Q1's base strips to Cin's bottom plate, 23 um at 1 um
+     - 18.2
+   * - c2_cout
+     - ``c2``, ``c2_cout``
+     - TopMetal1 from Q4's collector landing to Cout's top plate, 42 um at 2 um
+     - 30.0
    * - bus1
      - ``vcc``, ``vcc_bus1``
      - TopMetal2 bus from the vcc label to Rsupply1, 60 um at 10 um
@@ -379,56 +391,56 @@ and the estimated straps).
      - S11 worst (dB)
      - S11 at zero (dB)
    * - tt
-     - 263 (77.4)
+     - 163 (84)
      - 2295 (33.0)
      - 1.0515
      - 1.0515
-     - 14.72
+     - 15.06
      - 14.86
-     - -12.92
+     - -12.42
      - -13.30
    * - ss_hot
-     - 135 (84)
-     - 1767 (31.4)
+     - 79 (84)
+     - 1767 (31.5)
      - 1.0464
      - 1.0464
-     - 12.39
+     - 12.86
      - 12.79
-     - -10.72
+     - -10.14
      - -10.87
    * - ss_cold
-     - 175 (84)
+     - 105 (84)
      - 2091 (31.8)
      - 1.0472
      - 1.0472
-     - 13.31
+     - 13.77
      - 13.71
-     - -11.04
+     - -10.50
      - -11.27
    * - ff_cold
-     - 510 (67.7)
+     - 370 (70.5)
      - 2868 (34.3)
      - 1.0571
      - 1.0571
-     - 15.92
+     - 16.02
      - 15.87
-     - -11.83
-     - -12.35
+     - -12.61
+     - -12.36
    * - ff_hot
-     - 407 (71.7)
+     - 281 (75.3)
      - 2597 (34.2)
      - 1.0562
      - 1.0562
-     - 15.56
+     - 15.69
      - 15.58
-     - -13.59
+     - -14.52
      - -14.21
 
 K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
-output's own loss sets it, and the straps do not move it. K falls to its least near or at the
-top of the sweep, 135 at ss_hot, and the run says nothing above 84 GHz. The straps move S21
-over the band by -0.40 to +0.05 dB and worsen S11 by 0.15 to 0.62 dB, to -10.72 dB at ss_hot
-against the -8 dB limit.
+output's own loss sets it, and the straps do not move it. K falls to its least at the top of
+the sweep, 79 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
+band by +0.06 to +0.20 dB and move S11 by -0.31 to +0.88 dB, to -10.14 dB at ss_hot against
+the -8 dB limit.
 
 The run leaves out:
 

@@ -58,6 +58,14 @@ STRAPS = {
     "vcc1": ("vcc1", "vcc1_load", [bar("TopMetal1", 45.9, 2.0)]),
     # Rload2's end up TopMetal1 at x 148.0 to Cb2's plate at y 381.9, where Lc2 lands
     "vcc2": ("vcc2", "vcc2_load", [bar("TopMetal1", 45.9, 2.0)]),
+    # signal path: TopMetal1 from Q2's collector landing to Cis's top plate
+    "c1_cis": ("c1", "c1_cis", [bar("TopMetal1", 50.0, 2.0)]),
+    # Metal5 from Cis's bottom plate to Q3's base strip
+    "b3_cis": ("b3", "b3_cis", [bar("Metal5", 49.0, 1.0)]),
+    # Metal5 from Q1's base strips down to Cin's bottom plate
+    "b1_cin": ("b1", "b1_cin", [bar("Metal5", 23.0, 1.0)]),
+    # TopMetal1 from Q4's collector landing to Cout's top plate
+    "c2_cout": ("c2", "c2_cout", [bar("TopMetal1", 42.0, 2.0)]),
     # TopMetal2 bus at y 446 to 456, from the vcc label at x 10 to Rsupply1's vias around x 70
     "bus1": ("vcc", "vcc_bus1", [bar("TopMetal2", 60.0, 10.0)]),
     # the bus on to Rsupply2's vias around x 134
@@ -102,6 +110,12 @@ SPLITS = [
     # coil returns: each coil lands on its bypass, and only the load rppd lies across the strap
     Split("vcc1", "vcc1_load", lambda device: device.model != "cap_cmim" and only(device, "vcc1", ("c1", "vss"))),
     Split("vcc2", "vcc2_load", lambda device: device.model != "cap_cmim" and only(device, "vcc2", ("c2", "vss"))),
+
+    # signal path: the coupling capacitors at the far ends of their lines
+    Split("c1", "c1_cis", lambda device: device.model == "cap_cmim" and "b3" in device.nets),
+    Split("b3", "b3_cis", lambda device: device.model == "cap_cmim"),
+    Split("b1", "b1_cin", lambda device: device.model == "cap_cmim" and "in" in device.nets),
+    Split("c2", "c2_cout", lambda device: device.model == "cap_cmim" and "out" in device.nets),
 
     # supply bus taps: Rsupply1 with the output cascode's divider, Rsupply2, then Rdamp
     Split("vcc", "vcc_bus1", lambda device: only(device, "vcc", ("vcc1", "cas2"))),
