@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -9,7 +8,7 @@ from .errors import MeasurementError
 from .netlist import read_netlist
 from .noise import feed_noise_share, nf_band_max
 from .rawfile import read_plot
-from .rfpost import NOISE_PLOT, s_parameter_figures
+from .rfpost import NOISE_PLOT, report, s_parameter_figures
 from .tranpost import vce_max
 
 FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
@@ -76,23 +75,7 @@ def main(argv=None):
         return 1
     figures, errors = measure(folder, args.core, args.core_path, args.feed)
 
-    for name in FIGURES:
-        if name not in figures:
-            errors.append(f"{name} was not measured")
-            continue
-        value, where = figures[name]
-        if not math.isfinite(value):
-            errors.append(f"{name} is {value}")
-            continue
-        if name == "vce_max_v":
-            print(f"* {name} on {where}")
-        else:
-            print(f"* {name} at {where / 1e9:.6g} GHz")
-        print(f"{name} = {value!r}")
-    for error in errors:
-        print(f"amplifier_post: {error}", file=sys.stderr)
-    return 1 if errors else 0
-
+    return report(figures, FIGURES, errors, "amplifier_post", every=True)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -70,6 +70,30 @@ def measure(core_path, feeds):
     return figures, errors
 
 
+def report(figures, order, errors, program, every=False):
+    """Print the figures in a fixed order, then the errors; the exit code is 1 on any error.
+
+    A figure's second member is its frequency in Hz, or the name of the device it was read on.
+    With every, a figure missing from the order is an error too.
+    """
+    errors = list(errors)
+    for name in order:
+        if name not in figures:
+            if every:
+                errors.append(f"{name} was not measured")
+            continue
+        value, where = figures[name]
+        if not math.isfinite(value):
+            errors.append(f"{name} is {value}")
+            continue
+        print(f"* {name} on {where}" if isinstance(where, str) else f"* {name} at {where / 1e9:.6g} GHz")
+        # full precision, so rounding never carries a figure across its limit
+        print(f"{name} = {value!r}")
+    for error in errors:
+        print(f"{program}: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m raslna28.rfpost")
     parser.add_argument("--core-path", required=True)
@@ -77,21 +101,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     figures, errors = measure(args.core_path, args.feed)
-
-    # figures in a fixed order, errors last
-    for name in FIGURES:
-        if name not in figures:
-            continue
-        value, frequency = figures[name]
-        if not math.isfinite(value):
-            errors.append(f"{name} is {value}")
-            continue
-        print(f"* {name} at {frequency / 1e9:.6g} GHz")
-        # full precision, so rounding never carries a figure across its limit
-        print(f"{name} = {value!r}")
-    for error in errors:
-        print(f"rfpost: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return report(figures, FIGURES, errors, "rfpost")
 
 
 if __name__ == "__main__":
