@@ -70,66 +70,77 @@ The temperature and supply of the two last crossings were chosen from runs
 of the three testbenches below at all four combinations of -40 and 125 C with
 2.25 and 2.75 V, made with
 ``python3 tools/blockrun.py DECK --corner NAME --crossings FILE`` and a file
-of those combinations that is not kept. For both pairings, 125 C at 2.75 V
-gave the largest Vce in the cascode bias and amplifier testbenches, and no
-combination gave a lower S21 or a higher noise figure than the locked ss_hot
-corner. The same runs with all four sections slow showed that 125 C at
-2.75 V loads the cascodes more than -40 C does, which is why ``ss_hot_high``
-stands beside ``ss_cold_high``.
+of those combinations that is not kept. Those runs were made on the
+schematic, with the 4:3 cascode divider and before the amplifier testbench
+took the extracted core. For both pairings, 125 C at 2.75 V gave the largest
+Vce in the cascode bias and amplifier testbenches, and no combination gave a
+lower S21 or a higher noise figure than the locked ss_hot corner. The same
+runs with all four sections slow showed that 125 C at 2.75 V loads the
+cascodes more than -40 C does, which is why ``ss_hot_high`` stands beside
+``ss_cold_high``.
 
 Testbenches
 -----------
 
-``make crossings`` runs each testbench below at every crossing, prints its
-figures and stops with a non-zero status at the first run that fails. A run
-fails when ngspice reports an error, when a testbench prints no figure or a
-figure that is not finite, and when the amplifier's post script cannot read
-one of its files. The whole target takes about 10 s.
+``make crossings`` draws the core, extracts it with
+``signoff extract signoff/lna_core.toml`` into
+``build/extracted/lna_core.spice``, and then runs each testbench below at
+every crossing. It prints the figures and stops with a non-zero status at the
+first run that fails. A run fails when ngspice reports an error, when a
+testbench prints no figure or a figure that is not finite, and when the
+amplifier's post script cannot read one of its files. The whole target took
+about 20 s, most of it the drawing and the extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Testbench
+     - Netlist
      - Figures
    * - bias_feed
      - ``benches/blocks/bias_feed.sp``
+     - schematic, ``spice/bias_feed.spice``
      - stage currents and their ratio error, largest Vce, overshoot and settling, as in the bias feed notes
    * - cascode_bias
      - ``benches/blocks/cascode_bias.sp``
+     - schematic, ``spice/cascode_bias.spice``
      - base voltages, Vce of Q1 to Q4 and the stack, base currents and impedances, as in the cascode bias notes
    * - amplifier
      - ``benches/blocks/amplifier.sp``
+     - extracted core, ``build/extracted/lna_core.spice`` (capacitance only), with the coils of ``spice/lna.spice``
      - the rows of the rf testbench and the largest settled Vce of any npn13G2
 
-The amplifier testbench includes ``spice/lna_core.spice`` and
-``spice/lna.spice`` itself, because the rf and tran testbenches run under
-signoff only at the locked corners. It holds an S-parameter copy and a noise
-copy of the amplifier, each on its own chip ground with a 1 nH bond wire at
-the supply and the ground pad. The supply and the references hold their DC
-values in the ``.sp`` and ``.noise`` runs, and ramp in a 3.99 us transient
-whose last point gives the settled Vce. The noise copy has a noiseless 50 ohm
-source and load, so the noise factor is F = 1 + vin^2/(4 k T0 50 ohm) with
-T0 = 290 K, where vin is the input-referred noise. The feed share is taken
-over the output noise with the source's own term at 290 K added, which is the
+The amplifier testbench includes the extracted core and ``spice/lna.spice``
+itself, because the rf and tran testbenches run under signoff only at the
+locked corners. It holds an S-parameter copy and a noise copy of the
+amplifier, each on its own chip ground with a 1 nH bond wire at the supply
+and the ground pad. The supply and the references hold their DC values in
+the ``.sp`` and ``.noise`` runs, and ramp in a 3.99 us transient whose last
+point gives the settled Vce. The noise copy has a noiseless 50 ohm source and
+load, so the noise factor is F = 1 + vin^2/(4 k T0 50 ohm) with T0 = 290 K,
+where vin is the input-referred noise. The feed share is taken over the
+output noise with the source's own term at 290 K added, which is the
 amplifier's output noise times F/(F-1).
 
 ``python3 -m raslna28.amplifier_post`` reads the run folder that
 ``tools/blockrun.py`` names in ``$BLOCK_DIR`` and computes the figures with
 the package's Touchstone reader, worst-point search, K and mu, feed share
-and Vce code. ``make crossings`` passes it to ``tools/blockrun.py`` with
-``--post``.
+and Vce code. It reads the feeds' devices from the extracted netlist
+(``--core build/extracted/lna_core.spice``). ``make crossings`` passes it to
+``tools/blockrun.py`` with ``--post``.
 
 Results
 -------
 
-Every figure below comes from the schematic (``spice/``, estimated wire
-loads, no extracted parasitics) and was made by ``make crossings``, which
-runs ``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the
-deck named in each table heading. The logs are in
-``build/blocks/<deck>/<crossing>/``.
+Every figure below was made by one run of ``make crossings``, which runs
+``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the deck
+named in each table heading. The bias feed and cascode bias figures come
+from the schematic blocks, with no wire loads. The amplifier figures come
+from the extracted core (capacitance only) with the lumped coils. The logs
+are in ``build/blocks/<deck>/<crossing>/``.
 
-.. list-table:: Bias feed, benches/blocks/bias_feed.sp
+.. list-table:: Bias feed, benches/blocks/bias_feed.sp (schematic)
    :header-rows: 1
 
    * - Crossing
@@ -145,67 +156,68 @@ deck named in each table heading. The logs are in
      - Settling in / out (us)
    * - ss_cold_high
      - 35.31
-     - 1.602
-     - -5.48
-     - 1.455
-     - -6.35
+     - 1.597
+     - -5.78
+     - 1.439
+     - -7.41
      - 112.2
-     - 1.316
-     - 1.608
-     - 0.00 / 0.54
-     - 0.60 / 0.41
+     - 1.300
+     - 1.595
+     - 0.22 / 1.08
+     - 0.62 / 0.54
    * - ss_hot_high
      - 60.30
-     - 2.794
-     - -3.47
-     - 2.553
-     - -3.79
-     - 176.7
+     - 2.825
+     - -2.38
+     - 2.577
+     - -2.85
+     - 177.0
      - 1.300
-     - 1.353
+     - 1.300
      - 0.00 / 0.00
-     - 0.63 / 0.43
+     - 0.71 / 0.53
    * - ff_hot_low
      - 73.69
-     - 3.723
-     - +5.24
-     - 3.442
-     - +6.16
+     - 3.718
+     - +5.10
+     - 3.456
+     - +6.58
      - 194.5
      - 1.300
-     - 1.337
-     - 1.09 / 2.69
-     - 0.42 / 0.34
+     - 1.300
+     - 2.06 / 3.57
+     - 0.64 / 0.46
    * - fast_hbt_slow_passives
      - 60.30
-     - 3.118
-     - +7.72
-     - 2.871
-     - +8.21
-     - 158.7
-     - 1.424
-     - 1.498
-     - 0.33 / 1.76
-     - 0.47 / 0.44
+     - 3.122
+     - +7.89
+     - 2.888
+     - +8.86
+     - 158.8
+     - 1.423
+     - 1.458
+     - 0.53 / 1.71
+     - 0.65 / 0.59
    * - slow_hbt_fast_passives
      - 73.69
-     - 3.339
-     - -5.59
-     - 3.046
-     - -6.07
-     - 216.4
+     - 3.363
+     - -4.92
+     - 3.063
+     - -5.53
+     - 216.7
      - 1.300
-     - 1.368
-     - 0.00 / 0.00
-     - 0.46 / 0.31
+     - 1.300
+     - 0.00 / 0.01
+     - 0.55 / 0.37
 
 The feed works at every crossing. Its ratio error is largest at
-``fast_hbt_slow_passives`` (+8.2 % at the output, against +6.2 % at the
+``fast_hbt_slow_passives`` (+8.9 % at the output, against +6.7 % at the
 locked ff_hot corner in the bias feed notes), and its largest settled Vce
-(1.424 V, the follower) is also found there. The overshoot stays below the
-4.6 % of the locked ff_cold corner.
+(1.423 V, the follower) is also found there. The largest overshoot, 3.57 %
+at ``ff_hot_low``, stays below the 5.27 % of the locked ff_cold corner. The
+1.300 V entries are the collectors held by the testbench.
 
-.. list-table:: Cascode bias, benches/blocks/cascode_bias.sp
+.. list-table:: Cascode bias, benches/blocks/cascode_bias.sp (schematic)
    :header-rows: 1
 
    * - Crossing
@@ -220,75 +232,79 @@ locked ff_hot corner in the bias feed notes), and its largest settled Vce
      - Ib Q2 / Q4 (uA)
      - Z cas1 / cas2 at 28 GHz (ohm)
    * - ss_cold_high
-     - 2.258
-     - 2.261
-     - 1.367
-     - 1.382
-     - 1.381
-     - 1.368
+     - 2.290
+     - 2.293
+     - 1.399
+     - 1.349
+     - 1.413
+     - 1.336
      - 0.828
-     - 51.1
-     - 2.21 / 1.95
-     - 3.31 / 3.30
+     - 52.1
+     - 2.23 / 1.98
+     - 3.31 / 3.31
    * - ss_hot_high
-     - 1.992
-     - 2.013
-     - 1.219
-     - 1.529
-     - 1.258
-     - 1.490
-     - 0.651
-     - 75.6
-     - 12.17 / 10.41
-     - 3.30 / 3.30
-   * - ff_hot_low
-     - 1.788
-     - 1.793
-     - 1.040
-     - 1.209
-     - 1.062
-     - 1.187
-     - 0.629
-     - 56.7
-     - 4.04 / 3.48
-     - 4.03 / 4.02
-   * - fast_hbt_slow_passives
-     - 2.081
-     - 2.087
-     - 1.333
-     - 1.414
-     - 1.355
-     - 1.392
-     - 0.637
-     - 67.4
-     - 3.33 / 2.76
+     - 2.035
+     - 2.056
+     - 1.262
+     - 1.486
+     - 1.300
+     - 1.448
+     - 0.652
+     - 77.9
+     - 12.63 / 10.84
      - 3.31 / 3.30
+   * - ff_hot_low
+     - 1.818
+     - 1.824
+     - 1.070
+     - 1.178
+     - 1.092
+     - 1.157
+     - 0.629
+     - 57.8
+     - 4.06 / 3.50
+     - 4.04 / 4.03
+   * - fast_hbt_slow_passives
+     - 2.123
+     - 2.129
+     - 1.374
+     - 1.373
+     - 1.396
+     - 1.350
+     - 0.637
+     - 69.0
+     - 3.60 / 3.02
+     - 3.32 / 3.31
    * - slow_hbt_fast_passives
-     - 2.021
-     - 2.038
-     - 1.248
-     - 1.500
-     - 1.283
-     - 1.465
-     - 0.659
-     - 88.9
-     - 12.49 / 10.68
-     - 4.02 / 4.01
+     - 2.064
+     - 2.081
+     - 1.291
+     - 1.457
+     - 1.325
+     - 1.422
+     - 0.660
+     - 91.3
+     - 12.87 / 11.04
+     - 4.03 / 4.02
 
 The stack column gives the highest Vce of the four diodes. The cascode bias
-misses the specification's 1.5 V Vce limit in its testbench at two
-crossings, both slow transistors at 125 C and 2.75 V. At ``ss_hot_high`` Q2
-sees 1.529 V, and at ``slow_hbt_fast_passives`` it sees 1.5002 V. At
-``ss_hot_high`` the base current of Q2 (12.2 uA) drops the divider's output
-by 0.12 V through its 10.2 kohm source resistance (``r_cas1`` of the same
-run), and the rest of the high supply lands on Q2. Q1 falls to 1.219 V and
-1.248 V there, below the 1.25 V floor that the cascode bias notes set at
-2.75 V. The testbench forces Q1 to its PTAT current of 3.17 mA at 125 C,
-which is more than the slow feed delivers (2.79 mA in the bias feed table),
-so it is the harsher case of the two. The case stands on
-``signoff/pending`` until the block is changed.
+holds every device under the specification's 1.5 V at every crossing, and at
+the 2.75 V crossings it keeps Q1 to Q4 inside the 1.25 to 1.5 V window of the
+cascode bias notes. The tightest case is Q2 at ``ss_hot_high``, 1.486 V
+(14 mV of margin), with Q1 at 1.262 V (12 mV above the floor). The testbench
+forces Q1 to its PTAT current of 3.18 mA at 125 C, which is more than the
+slow feed delivers (2.83 mA in the bias feed table), so it is the harsher
+case of the two.
 
-.. list-table:: Amplifier, benches/blocks/amplifier.sp
+With the earlier 4:3 divider (k = 0.57) this testbench put Q2 at 1.529 V at
+``ss_hot_high`` and at 1.5002 V at ``slow_hbt_fast_passives``, over the
+1.5 V limit, and Q1 fell to 1.219 V and 1.248 V, under the floor. Slow HBTs
+at 125 C have the lowest beta, and the base current of Q2 (12.2 uA) dropped
+the divider's output by 0.12 V through its 10.2 kohm source resistance, so
+the rest of the high supply landed on Q2. The 3:2 divider (k = 0.6) lifts
+both outputs and gives 1.486 V and 1.457 V on Q2 at these two crossings.
+
+.. list-table:: Amplifier, benches/blocks/amplifier.sp (extracted core)
    :header-rows: 1
 
    * - Crossing
@@ -300,48 +316,66 @@ so it is the harsher case of the two. The case stands on
      - mu, least from 0.1 to 84 GHz
      - Largest settled Vce (V)
    * - ss_cold_high
-     - 12.01
-     - -12.35
+     - 14.05 (30 GHz)
+     - -11.64 (30 GHz)
      - 2.38
-     - 0.87
-     - 2360
+     - 0.93
+     - 2103
      - 1.047
-     - 1.375 (Q1)
+     - 1.407 (a half of Q1)
    * - ss_hot_high
-     - 11.61
-     - -11.84
-     - 3.88
-     - 1.06
-     - 1880
+     - 13.11 (30 GHz)
+     - -11.22 (30 GHz)
+     - 3.89
+     - 1.14
+     - 1828
      - 1.046
-     - 1.460 (Q2)
+     - 1.412 (Q2)
    * - ff_hot_low
-     - 13.66
-     - -13.58
-     - 2.76
-     - 1.51
-     - 2524
+     - 15.30 (26 GHz)
+     - -14.38 (26 GHz)
+     - 2.79
+     - 1.62
+     - 2568
      - 1.056
-     - 1.166 (Q2)
+     - 1.128 (Q2)
    * - fast_hbt_slow_passives
-     - 13.61
-     - -13.34
-     - 2.76
-     - 1.28
-     - 2571
+     - 15.94 (26 GHz)
+     - -14.08 (26 GHz)
+     - 2.70
+     - 1.38
+     - 2159
      - 1.046
-     - 1.411 (input feed follower)
+     - 1.414 (input feed follower)
    * - slow_hbt_fast_passives
-     - 11.80
-     - -15.24
-     - 3.79
-     - 1.26
-     - 1959
+     - 12.75 (30 GHz)
+     - -12.12 (30 GHz)
+     - 3.89
+     - 1.34
+     - 2210
      - 1.056
-     - 1.462 (Q2)
+     - 1.413 (Q2)
 
-The whole amplifier meets every row of the rf testbench and the Vce limit at
-every crossing. S21 is least at 26 GHz everywhere, and mu is least at
-0.1 GHz, where it is set by the output's own loss. The smallest Vce margin
-is 38 mV, on Q2 at ``slow_hbt_fast_passives``, where the block testbench
-above misses the limit.
+The whole amplifier meets every row of the rf testbench (S21 at least 10 dB,
+S11 at most -8 dB, the noise figure at most 4.5 dB, the feed share at most
+3 %, K and mu at least 1) and the 1.5 V Vce limit at every crossing. K stays
+above the project's goal of 500. S21 and S11 are worst at 30 GHz with slow
+transistors and at 26 GHz with fast ones, and the noise figure is worst at
+30 GHz everywhere. K is least between 31.7 and 33.9 GHz, and mu is least at
+0.1 GHz, where the output's own loss sets it. The smallest Vce margin is 86 mV, on the input feed's
+follower at ``fast_hbt_slow_passives``. Q2 sees 1.412 V at ``ss_hot_high``
+in the amplifier against 1.486 V in the cascode bias testbench, because the
+slow feed gives Q1 less current than that testbench forces. The row
+``vce_max_ss_hot_high`` of ``signoff/raslna28.toml`` holds this case at
+signoff with the tran testbench, and reads 1.4125 V (``signoff sim
+signoff/raslna28.toml tran --corner ss_hot --samples 30``, nominal run at
+2.75 V, extracted core).
+
+On the extracted core, ``slow_hbt_fast_passives`` gives the least S21 of
+any corner or crossing, 12.75 dB against 12.79 dB at the locked ss_hot
+corner (the nominal run of ``signoff sim signoff/raslna28.toml rf --corner
+ss_hot --samples 30``, extracted core), 2.75 dB above the limit. Its noise
+figure (3.89 dB) stays under that of ss_hot (3.96 dB).
+
+Every row of the rf testbench and the Vce limit hold at every crossing, and
+neither block testbench misses a limit at any crossing. No row misses.
