@@ -296,13 +296,14 @@ forces Q1 to its PTAT current of 3.18 mA at 125 C, which is more than the
 slow feed delivers (2.83 mA in the bias feed table), so it is the harsher
 case of the two.
 
-With the earlier 4:3 divider (k = 0.57) this testbench put Q2 at 1.529 V at
-``ss_hot_high`` and at 1.5002 V at ``slow_hbt_fast_passives``, over the
-1.5 V limit, and Q1 fell to 1.219 V and 1.248 V, under the floor. Slow HBTs
-at 125 C have the lowest beta, and the base current of Q2 (12.2 uA) dropped
-the divider's output by 0.12 V through its 10.2 kohm source resistance, so
-the rest of the high supply landed on Q2. The 3:2 divider (k = 0.6) lifts
-both outputs and gives 1.486 V and 1.457 V on Q2 at these two crossings.
+In the earlier record of ``make crossings`` (schematic), the 4:3 divider
+(k = 0.57) put Q2 at 1.529 V at ``ss_hot_high`` and at 1.5002 V at
+``slow_hbt_fast_passives``, over the 1.5 V limit, and Q1 fell to 1.219 V and
+1.248 V, under the floor. Slow HBTs at 125 C have the lowest beta, and the
+base current of Q2 (12.2 uA) dropped the divider's output by 0.12 V through
+its 10.2 kohm source resistance, so the rest of the high supply landed on
+Q2. The 3:2 divider (k = 0.6) lifts both outputs and gives 1.486 V and
+1.457 V on Q2 at these two crossings.
 
 .. list-table:: Amplifier, benches/blocks/amplifier.sp (extracted core)
    :header-rows: 1
@@ -362,14 +363,14 @@ S11 at most -8 dB, the noise figure at most 4.5 dB, the feed share at most
 above the project's goal of 500. S21 and S11 are worst at 30 GHz with slow
 transistors and at 26 GHz with fast ones, and the noise figure is worst at
 30 GHz everywhere. K is least between 31.7 and 33.9 GHz, and mu is least at
-0.1 GHz, where the output's own loss sets it. The smallest Vce margin is 86 mV, on the input feed's
-follower at ``fast_hbt_slow_passives``. Q2 sees 1.412 V at ``ss_hot_high``
-in the amplifier against 1.486 V in the cascode bias testbench, because the
-slow feed gives Q1 less current than that testbench forces. The row
-``vce_max_ss_hot_high`` of ``signoff/raslna28.toml`` holds this case at
-signoff with the tran testbench, and reads 1.4125 V (``signoff sim
-signoff/raslna28.toml tran --corner ss_hot --samples 30``, nominal run at
-2.75 V, extracted core).
+0.1 GHz, where the output's own loss sets it. The smallest Vce margin is
+86 mV, on the input feed's follower at ``fast_hbt_slow_passives``. Q2 sees
+1.412 V at ``ss_hot_high`` in the amplifier against 1.486 V in the cascode
+bias testbench, mainly because the slow feed gives Q1 less current than that
+testbench forces. The row ``vce_max_ss_hot_high`` of
+``signoff/raslna28.toml`` holds this case at signoff with the tran
+testbench, and reads 1.4125 V (``signoff sim signoff/raslna28.toml tran
+--corner ss_hot --samples 30``, nominal run at 2.75 V, extracted core).
 
 On the extracted core, ``slow_hbt_fast_passives`` gives the least S21 of
 any corner or crossing, 12.75 dB against 12.79 dB at the locked ss_hot
@@ -378,4 +379,4 @@ ss_hot --samples 30``, extracted core), 2.75 dB above the limit. Its noise
 figure (3.89 dB) stays under that of ss_hot (3.96 dB).
 
 Every row of the rf testbench and the Vce limit hold at every crossing, and
-neither block testbench misses a limit at any crossing. No row misses.
+neither block testbench misses a limit at any crossing.
