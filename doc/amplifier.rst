@@ -125,7 +125,7 @@ Compression
 
 The compression point is a row of the model, which is not built yet. The transistors were run
 for it with ``python3 tools/blockrun.py benches/blocks/lna_compression.sp --corner CORNER``
-(schematic), which reads the gain of a 28 GHz tone in a transient at each input level. The gain
-falls by 1 dB near -19.6 dBm of input at ss_hot and near -20.9 dBm at tt, against the -22 dBm
-that the specification asks of the model at ss_hot. The small-signal gain of the tone is
-12.96 dB at ss_hot and 14.86 dB at tt.
+(schematic, without wire loads), which reads the gain of a 28 GHz tone in a transient at each
+input level. The gain falls by 1 dB near -18.6 dBm of input at ss_hot and near -18.4 dBm at tt,
+against the -22 dBm that the specification asks of the model at ss_hot. The small-signal gain
+of the tone is 12.99 dB at ss_hot and 14.38 dB at tt.

@@ -165,9 +165,9 @@ resistance of each output at 1 kHz and its impedance at 28 GHz:
 Corner  idd   Ib Q2 Ib Q4 R cas1 R cas2 Z cas1 Z cas2
         (uA)  (uA)  (uA)  (kohm) (kohm) (ohm)  (ohm)
 ======= ===== ===== ===== ====== ====== ====== ======
-tt      53.0  3.19  2.80  9.97   9.97   3.63   3.62
-ss_hot  58.4  13.47 11.64 11.18  11.21  3.30   3.29
-ss_cold 30.6  2.30  2.05  11.02  11.02  3.30   3.30
-ff_cold 61.9  0.63  0.55  8.82   8.82   4.03   4.02
-ff_hot  82.6  3.66  3.08  8.80   8.80   4.03   4.02
+tt      53.0  3.19  2.80  9.97   9.97   3.64   3.63
+ss_hot  58.4  13.47 11.64 11.18  11.21  3.31   3.30
+ss_cold 30.6  2.30  2.05  11.02  11.02  3.31   3.31
+ff_cold 61.9  0.63  0.55  8.82   8.82   4.04   4.03
+ff_hot  82.6  3.66  3.08  8.80   8.80   4.04   4.03
 ======= ===== ===== ===== ====== ====== ====== ======

@@ -36,8 +36,14 @@ let replica_in = v(xin.rcol) - v(xin.remit)
 let replica_out = v(xout.rcol) - v(xout.remit)
 meas tran peak_in max replica_in
 meas tran peak_out max replica_out
-meas tran above_until when replica_in=1.5 fall=last
-meas tran supply_then find v(vcc) at=above_until
+* at the hot corners the replica never reaches 1.5 V, and the crossing has no time to report
+if peak_in > 1.5
+  meas tran above_until when replica_in=1.5 fall=last
+  meas tran supply_then find v(vcc) at=above_until
+else
+  let above_until = 0
+  let supply_then = 0
+end
 meas tran settled_in find replica_in at=4.99u
 meas tran settled_out find replica_out at=4.99u
 let above_until_us = 1e6*above_until
@@ -57,8 +63,14 @@ let replica_in = v(xin.rcol) - v(xin.remit)
 let replica_out = v(xout.rcol) - v(xout.remit)
 meas tran peak_in max replica_in
 meas tran peak_out max replica_out
-meas tran above_until when replica_in=1.5 fall=last
-meas tran supply_then find v(vcc) at=above_until
+* at the hot corners the replica never reaches 1.5 V, and the crossing has no time to report
+if peak_in > 1.5
+  meas tran above_until when replica_in=1.5 fall=last
+  meas tran supply_then find v(vcc) at=above_until
+else
+  let above_until = 0
+  let supply_then = 0
+end
 meas tran settled_in find replica_in at=14.99u
 meas tran settled_out find replica_out at=14.99u
 let above_until_us = 1e6*above_until

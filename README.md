@@ -101,7 +101,7 @@ specification that is not met or not built yet.
 | `make sim` | runs the rf and tran testbenches at tt and prints their figures |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
-| `make crossings` | runs the bias feed, cascode bias and amplifier block testbenches at every crossing of `tools/crossings.toml` and prints their figures (outside CI, about 10 s) |
+| `make crossings` | runs the bias feed, cascode bias and amplifier block testbenches at every crossing of `tools/crossings.toml` and prints their figures (outside CI, about 20 s) |
 | `make layout` | draws the core into `build/gds/lna_core.gds` (part of `make all`) |
 | `make plot` | redraws `doc/lna_core_layout.png` from the built layout (outside CI) |
 | `make straps` | adds estimated strap and ground inductances to a copy of the extracted core and prints K, mu, S21 and S11 at every corner, with the straps and at zero (outside CI, about 10 s) |
