@@ -190,3 +190,15 @@ which the kit's mismatch library draws once, like a single unit, while the schem
 each unit. Mismatch runs on the extracted core are therefore pessimistic for the replica. The
 project's mismatch rows are judged on the extracted core as it comes, and they hold (the
 Mismatch document).
+
+Feed loop overshoot on the extracted core
+-----------------------------------------
+
+On the extracted core the input feed overshot by 7.43 % after the 10 % reference step at
+ff_cold, against 5.24 % on the schematic, and by 9.15 % in the worst of thirty mismatch samples
+there (``signoff sim signoff/raslna28.toml tran --corner ff_cold --samples 30``, extracted),
+against the 10 % row. The eight replica units and the wiring tree that joins their bases add
+capacitance at ``rep``, where the loop's second pole sits behind the 480 kohm of N(Rf + Rb). On
+a copy of the extracted netlist with only the input feed's Cc scaled, 40, 44, 45 and 48 pF
+gave 7.43, 5.46, 5.04 and 3.90 % at ff_cold. Cc of the input feed is now 45 pF in six 7.5 pF
+units, below the kit's 8 pF cell limit, and the drawn core gives 5.04 %.

@@ -29,10 +29,12 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=40e-12),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12),
     "xfeed_out": dict(n=44, rb=5e3, rdeg=4060, cc=24e-12),
 }
 FEED_CF = 5e-12
+# the filter arrays stand clear above the compensation arrays
+CF_Y = 158
 
 Q1, Q2, Q3, Q4 = (5, 5), 6, 8, 8
 CIN, CIS, COUT = 45.1, 7.8, 8.9
@@ -291,12 +293,13 @@ def feed(name, xc, units):
 cc_in = FEEDS["xfeed_in"]["cc"] / 6
 cc_out = FEEDS["xfeed_out"]["cc"] / 6
 cc_in_top = mims(6, 6, round(side(cc_in) * 1e6, 3), 3, 2)
-cc_out_top = mims(220, 6, round(side(cc_out) * 1e6, 3), 3, 2)
-cf_in_top = mims(6, 150, round(side(FEED_CF) * 1e6, 3), 2, 1)
-cf_out_top = mims(130, 150, round(side(FEED_CF) * 1e6, 3), 2, 1)
-rect(M5, 208, 40, 221, 100)
-rect(M5, 20, 140, 40, 152)
-rect(M5, 150, 140, 170, 152)
+cc_out_x = cc_in_top[0] + 10
+cc_out_top = mims(cc_out_x, 6, round(side(cc_out) * 1e6, 3), 3, 2)
+cf_in_top = mims(6, CF_Y, round(side(FEED_CF) * 1e6, 3), 2, 1)
+cf_out_top = mims(130, CF_Y, round(side(FEED_CF) * 1e6, 3), 2, 1)
+rect(M5, cc_in_top[0] - 2, 40, cc_out_x + 1, 100)
+rect(M5, 20, 140, 40, CF_Y + 2)
+rect(M5, 150, 140, 170, CF_Y + 2)
 rect(M5, 377, 50, WIDTH - 3, 70)
 
 # ground: risers at both edges, the bus under the rf row into both, and the sheets
@@ -431,13 +434,13 @@ for links, array_top in ((feed_in, cf_in_top), (feed_out, cf_out_top)):
     wire(TM1, 2, (x, y), (x + 3, y), (x + 3, array_top[1]))
 
 x, y = feed_in["fb"]
-wire(M2, 0.6, (x, y), (x, 145.5))
-rect(TM1, x - 1, cc_in_top[1], x + 1, 147)
-via(x, 145.5, M2, TM1)
+wire(M2, 0.6, (x, y), (x, CF_Y - 4.5))
+rect(TM1, x - 1, cc_in_top[1], x + 1, CF_Y - 3)
+via(x, CF_Y - 4.5, M2, TM1)
 x, y = feed_out["fb"]
-wire(M2, 0.6, (x, y), (x, 146), (225, 146), (225, 114))
-rect(TM1, 224, cc_out_top[1], 226, 116)
-via(225, 114, M2, TM1)
+wire(M2, 0.6, (x, y), (x, CF_Y - 4), (cc_out_x + 5, CF_Y - 4), (cc_out_x + 5, cc_out_top[1] + 3.5))
+rect(TM1, cc_out_x + 4, cc_out_top[1], cc_out_x + 6, cc_out_top[1] + 5.5)
+via(cc_out_x + 5, cc_out_top[1] + 3.5, M2, TM1)
 
 # references and supply pass below Cin, so that neither runs under b1
 for links, edge, name in ((feed_in, 0, "iref1"), (feed_out, WIDTH, "iref2")):

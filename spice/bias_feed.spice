@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=40p
+.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=45p
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
