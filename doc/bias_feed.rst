@@ -85,7 +85,7 @@ the amplifier's testbenches probe them.
      - 2203 ohm
      - replica emitter rppd Re
    * - ``cc``
-     - 40 pF
+     - 45 pF
      - 24 pF
      - compensation capacitance on ``fb``, in six equal cap_cmim units
 
@@ -147,7 +147,7 @@ as the model widens it.
      - 8 / 5 kohm, l=15.5 / 9.57 um
      - noise limit at the input, interstage loading at the output
    * - XCC1 to XCC6, Cc
-     - 6 x 6.67 pF (66.7 um) / 6 x 4 pF (51.6 um)
+     - 6 x 7.5 pF, 70.7 um square / 6 x 4 pF, 51.6 um square
      - overshoot at ff_cold, each unit below the 8 pF cell limit
 
 Re was raised by the Vbe that the eight units' lower current density takes
@@ -157,18 +157,19 @@ stay at 2.30 mA and 2.17 mA (``signoff sim signoff/raslna28.toml tran
 and ff_hot, are then nearly equal and opposite. Cc was sized for ff_cold,
 where the replica beta is near 3000. The replica input resistance is then
 far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
-lowest.
+lowest. The input feed's Cc is set on the extracted core, because the drawn
+replica units and the wiring that joins their bases add capacitance at ``rep``
+and lower the second pole (Design failures, Feed loop overshoot on the
+extracted core).
 
 Results
 -------
 
 Every figure below comes from the schematic (spice/bias_feed.spice, with
-no extracted parasitics), run while it still carried estimated wire loads of
-3, 5, 3 and 2 fF on ``fb``, ``fe``, ``flt`` and ``rf``. Each was made by
-``python3 tools/blockrun.py DECK --corner CORNER`` for the deck named in the
-table heading. The testbenches drive ``iref`` with
-50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel with 1 Mohm and
-50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and 0.6 ohm to ground
+no extracted parasitics). Each was made by ``python3 tools/blockrun.py DECK
+--corner CORNER`` for the deck named in the table heading. The testbenches
+drive ``iref`` with 50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel
+with 1 Mohm and 50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and 0.6 ohm to ground
 (input) and an npn13G2 Nx=8 with grounded emitter (output). Both collectors
 are held at 1.3 V by ideal sources in place of the cascode.
 
@@ -178,7 +179,7 @@ references then step up by 10 % at 2.5 us and return at 4 us. Overshoot is
 100*(peak-final)/(final-initial) on ``fe``, and the worse of the step and its
 return is given. Settling is the last time that the stage current is outside
 1 % of its settled value. The feed current counts both references and both
-followers. One transient takes 0.25 s and about 320 time points.
+followers. One run of the deck takes about 0.1 s and 320 time points.
 
 .. list-table:: Block testbench, benches/blocks/bias_feed.sp
    :header-rows: 1
@@ -201,8 +202,8 @@ followers. One transient takes 0.25 s and about 320 time points.
      - +0.69
      - 145.1
      - 1.300
-     - 0.66 / 1.83
-     - 0.57 / 0.49
+     - 0.11 / 1.83
+     - 0.64 / 0.49
    * - ss_hot
      - 60.30
      - 2.825
@@ -211,18 +212,18 @@ followers. One transient takes 0.25 s and about 320 time points.
      - -2.86
      - 177.0
      - 1.300
-     - 0.00 / 0.00
-     - 0.76 / 0.56
+     - 0.01 / 0.00
+     - 0.77 / 0.56
    * - ss_cold
      - 35.31
      - 1.597
      - -5.80
      - 1.438
      - -7.42
-     - 112.2
+     - 112.1
      - 1.300
-     - 0.22 / 1.09
-     - 0.62 / 0.55
+     - 0.01 / 1.09
+     - 0.81 / 0.55
    * - ff_cold
      - 43.15
      - 2.070
@@ -231,8 +232,8 @@ followers. One transient takes 0.25 s and about 320 time points.
      - +2.01
      - 133.1
      - 1.316
-     - 4.83 / 5.27
-     - 0.57 / 0.44
+     - 2.84 / 5.27
+     - 0.63 / 0.45
    * - ff_hot
      - 73.69
      - 3.720
@@ -241,14 +242,17 @@ followers. One transient takes 0.25 s and about 320 time points.
      - +6.68
      - 194.6
      - 1.407
-     - 2.05 / 3.56
-     - 0.62 / 0.45
+     - 0.83 / 3.56
+     - 0.49 / 0.45
 
 The largest settled Vce is 1.300 V from the RF devices at three corners,
 set by the testbench collector sources. At ff_cold and ff_hot it comes from
-the follower. The settling time is set by the
-loop bandwidth, which is lowest at ss_hot. The time constant of the follower
-and filter, (Rf+1/gm)*Cf, is below 50 ns.
+the follower. The output stage settles last at ss_hot, where the loop
+bandwidth is lowest. The input stage settles last at ss_cold, because its
+Cc must first charge from the smallest reference before the replica
+conducts, so its current rises to the settled value from below and without
+overshoot. The time constant of the follower and filter, (Rf+1/gm)*Cf, is
+below 50 ns.
 
 ``benches/blocks/bias_feed_loop.sp`` injects an AC current into ``fb``. The
 replica collector is a near-ideal current source, so the ratio of the
@@ -264,28 +268,28 @@ injected current is the loop gain.
      - Unity gain out (MHz)
      - Phase margin out (deg)
    * - tt
-     - 1.04
-     - 72.9
+     - 0.94
+     - 74.6
      - 1.78
      - 70.9
    * - ss_hot
-     - 0.63
-     - 81.2
+     - 0.57
+     - 82.1
      - 1.17
      - 78.2
    * - ss_cold
-     - 0.88
-     - 74.4
+     - 0.79
+     - 75.9
      - 1.52
      - 72.4
    * - ff_cold
-     - 1.48
-     - 67.8
+     - 1.33
+     - 69.8
      - 2.44
      - 67.3
    * - ff_hot
-     - 1.25
-     - 70.4
+     - 1.12
+     - 72.2
      - 2.09
      - 68.4
 
@@ -312,7 +316,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - Filter at 26 GHz (dB)
      - In vs source noise (%)
    * - tt
-     - 9.35
+     - 8.78
      - 1.447
      - 1.439
      - 11.31
@@ -321,7 +325,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - -70.3
      - 1.92
    * - ss_hot
-     - 9.66
+     - 8.79
      - 1.576
      - 1.567
      - 13.59
@@ -330,7 +334,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - -72.0
      - 2.28
    * - ss_cold
-     - 7.13
+     - 6.61
      - 1.223
      - 1.216
      - 9.14
@@ -339,7 +343,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - -71.8
      - 1.38
    * - ff_cold
-     - 8.40
+     - 8.11
      - 1.348
      - 1.341
      - 9.75
@@ -348,7 +352,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - -68.5
      - 1.67
    * - ff_hot
-     - 11.87
+     - 11.30
      - 1.738
      - 1.730
      - 13.72
@@ -357,9 +361,9 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - -68.6
      - 2.78
 
-At 28 GHz Rb gives 98.8 % or more of the feed's noise power at every
-corner. At 1 MHz the follower, mirror and reference noise is not filtered yet
-and the feed's noise current is six to seven times that of Rb.
+At 28 GHz Rb gives 98.8 % (input, ss_cold) to 99.8 % of the feed's noise
+power. At 1 MHz the follower, mirror and reference noise is not filtered yet
+and the feed's noise current is 5.4 to 6.9 times that of Rb.
 
 Mismatch
 --------
@@ -387,12 +391,12 @@ sheet:
 The phase margin is lowest at ff_cold rather than at 125 C. The loop gain
 follows the replica beta, which is near 3000 at ff_cold, and this outweighs
 the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
-68 to 81 degrees at 125 C.
+68 to 82 degrees at 125 C.
 
 ``benches/blocks/bias_feed_startup.sp`` raises the references with the
 supply instead. Cc then charges from the reference current alone and the
-stage current settles to 1 % in 2.59 us (input) and 1.73 us (output) at
-ss_cold and in 1.77 us and 1.14 us at tt. Until ``fb`` has charged, the
+stage current settles to 1 % in 3.01 us (input) and 1.73 us (output) at
+ss_cold and in 1.86 us and 1.14 us at tt. Until ``fb`` has charged, the
 follower carries almost no current with the full supply across it.
 
 Supply ramp
@@ -416,8 +420,8 @@ benches/blocks/bias_feed_ramp.sp --corner CORNER`` (schematic).
      - Settled in / out (V)
    * - ss_cold
      - 100 ns
-     - 1.590 / 1.599
-     - 0.26
+     - 1.583 / 1.599
+     - 0.28
      - 2.25
      - 1.275 / 1.267
    * - ss_cold
@@ -428,14 +432,14 @@ benches/blocks/bias_feed_ramp.sp --corner CORNER`` (schematic).
      - 1.275 / 1.267
    * - ff_cold
      - 100 ns
-     - 1.582 / 1.597
-     - 0.18
+     - 1.575 / 1.597
+     - 0.19
      - 2.75
      - 1.238 / 1.236
    * - ff_cold
      - 10 us
      - 1.692 / 1.692
-     - 3.99
+     - 4.00
      - 1.10
      - 1.238 / 1.236
 
