@@ -163,8 +163,8 @@ are in ``build/blocks/<deck>/<crossing>/``.
      - 112.2
      - 1.300
      - 1.595
-     - 0.22 / 1.08
-     - 0.62 / 0.54
+     - 0.01 / 1.08
+     - 0.81 / 0.54
    * - ss_hot_high
      - 60.30
      - 2.825
@@ -174,7 +174,7 @@ are in ``build/blocks/<deck>/<crossing>/``.
      - 177.0
      - 1.300
      - 1.300
-     - 0.00 / 0.00
+     - 0.01 / 0.00
      - 0.71 / 0.53
    * - ff_hot_low
      - 73.69
@@ -185,8 +185,8 @@ are in ``build/blocks/<deck>/<crossing>/``.
      - 194.5
      - 1.300
      - 1.300
-     - 2.06 / 3.57
-     - 0.64 / 0.46
+     - 0.83 / 3.57
+     - 0.51 / 0.46
    * - fast_hbt_slow_passives
      - 60.30
      - 3.122
@@ -196,8 +196,8 @@ are in ``build/blocks/<deck>/<crossing>/``.
      - 158.8
      - 1.423
      - 1.458
-     - 0.53 / 1.71
-     - 0.65 / 0.59
+     - 0.06 / 1.71
+     - 0.76 / 0.59
    * - slow_hbt_fast_passives
      - 73.69
      - 3.363
@@ -208,13 +208,14 @@ are in ``build/blocks/<deck>/<crossing>/``.
      - 1.300
      - 1.300
      - 0.00 / 0.01
-     - 0.55 / 0.37
+     - 0.58 / 0.37
 
 The feed works at every crossing. Its ratio error is largest at
 ``fast_hbt_slow_passives`` (+8.9 % at the output, against +6.7 % at the
 locked ff_hot corner in the bias feed notes), and its largest settled Vce
 (1.423 V, the follower) is also found there. The largest overshoot, 3.57 %
-at ``ff_hot_low``, stays below the 5.27 % of the locked ff_cold corner. The
+at ``ff_hot_low`` (the output feed), stays below the 5.27 % of the output feed at the locked
+ff_cold corner in the bias feed notes. The
 1.300 V entries are the collectors held by the testbench.
 
 .. list-table:: Cascode bias, benches/blocks/cascode_bias.sp (schematic)

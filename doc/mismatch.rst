@@ -300,8 +300,9 @@ one replica unit in the matching steps above, as expected from a replica that is
 The output stage's spread, 2.5 to 3.2 %, is close to the 2.4 to 2.8 % of that record, because
 its 40 ohm of degeneration holds it down.
 
-Over the same samples the feed overshoot stays at or below 9.15 % (ff_cold, 7.43 % nominal,
-limit 10 %), the largest settled Vce at or below 1.433 V (ff_cold), K above 1510 and mu above
+Over the same samples the feed overshoot stays at or below 6.43 % (ff_cold, 5.04 % nominal,
+limit 10 %, with the input feed's Cc at 45 pF; the first record, at 40 pF, reached 9.15 %), the
+largest settled Vce at or below 1.433 V (ff_cold), K above 1510 and mu above
 1.045 (ss_hot).
 
 Rows
@@ -317,4 +318,4 @@ S11 at ff_cold is -10.55 dB, 2.55 dB inside -8 dB, with the limit 4.9 sigma from
 worst S21 at ss_hot is 12.50 dB, 2.50 dB above 10 dB, with the limit 11 sigma from the mean. The
 closest figures to a limit lie elsewhere. At ss_hot the worst S11 sample is -9.64 dB (1.64 dB
 inside) and the worst noise figure sample is 4.27 dB, 0.23 dB under the 4.5 dB limit, which no
-mismatch row holds at that corner. At ff_cold the feed overshoot reaches 9.15 % against 10 %.
+mismatch row holds at that corner.
