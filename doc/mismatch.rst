@@ -300,10 +300,11 @@ one replica unit in the matching steps above, as expected from a replica that is
 The output stage's spread, 2.5 to 3.2 %, is close to the 2.4 to 2.8 % of that record, because
 its 40 ohm of degeneration holds it down.
 
-Over the same samples the feed overshoot stays at or below 6.43 % (ff_cold, 5.04 % nominal,
-limit 10 %, with the input feed's Cc at 45 pF; the first record, at 40 pF, reached 9.15 %), the
-largest settled Vce at or below 1.433 V (ff_cold), K above 1510 and mu above
-1.045 (ss_hot).
+Over the same samples the largest settled Vce stays at or below 1.433 V (ff_cold), K above
+1510 and mu above 1.045 (ss_hot). The feed overshoot reached 9.15 % at ff_cold (7.43 %
+nominal) with the input feed's Cc at 40 pF. With Cc at 45 pF, thirty samples of ``signoff sim
+signoff/raslna28.toml tran --corner ff_cold --samples 30`` (extracted) give at most 6.43 %
+(5.04 % nominal) against the 10 % row.
 
 Rows
 ----
