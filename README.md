@@ -41,16 +41,16 @@ fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped
 | feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.24 | 1.64 |
 | Rollett K, least from 0.1 to 84 GHz | at least 1 | 2296 | 1768 | 2092 | 2869 | 2598 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.04 | 13.05 | 13.76 | 16.33 | 15.92 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.03 | 13.05 | 13.76 | 16.33 | 15.92 |
 | DC power (mW) | at most 24 at tt | 11.61 | | | | |
 | largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 1.75 | 0.00 | 0.90 | 7.43 | 3.60 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.66 | 0.00 | 0.18 | 5.04 | 1.93 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
-the band lies between 14.63 and 15.39 dB and the worst noise figure between 2.38 and 2.68 dB.
+the band lies between 14.63 and 15.51 dB and the worst noise figure between 2.39 and 2.69 dB.
 Over ten samples at ff_cold the worst S11 lies between -13.82 and -10.63 dB, and over ten at
-ss_hot the worst S21 between 12.50 and 13.33 dB. With the slow HBTs at 125 C and the high
+ss_hot the worst S21 between 12.54 and 13.37 dB. With the slow HBTs at 125 C and the high
 supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
 at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
