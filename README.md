@@ -106,10 +106,17 @@ specification that is not met or not built yet.
 | `make plot` | redraws `doc/lna_core_layout.png` from the built layout (outside CI) |
 | `make straps` | adds estimated strap and ground inductances to a copy of the extracted core and prints K, mu, S21 and S11 at every corner, with the straps and at zero (outside CI, about 10 s) |
 
-`.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
-`make test`. It needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
-the machine. Every package named by the specification (numpy, scipy, scikit-rf) is served, so
-none is replaced.
+The Makefile makes `build/venv` from `requirements.txt` before anything else, so `make sim` and
+`make test` work on a fresh clone. `.ci/run` installs the system packages it needs (make,
+patch, python3-venv) and runs `make test`, which draws the core from source, runs the Python
+tests and `signoff run` on both configurations, and prints `signoff/pending`. It needs ngspice,
+KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the machine. Every
+package named by the specification (numpy, scipy, scikit-rf) is served, so none is replaced.
+
+On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 64 s: about 15 s for
+`signoff run signoff/lna_core.toml`, about 25 s for `signoff run signoff/raslna28.toml` (both
+with their faults), and most of the rest for the Python packages' install. The tran testbench
+takes about 2 s a corner and the rf testbench about 1.5 s.
 
 ## Files
 
