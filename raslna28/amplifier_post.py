@@ -6,9 +6,7 @@ import sys
 
 from .errors import MeasurementError
 from .netlist import read_netlist
-from .noise import feed_noise_share, nf_band_max
-from .rawfile import read_plot
-from .rfpost import NOISE_PLOT, report, s_parameter_figures
+from .rfpost import report, rf_figures
 from .tranpost import vce_max
 
 FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
@@ -39,22 +37,7 @@ def core_netlist(top, folder):
 
 def measure(folder, core, core_path, feeds):
     folder = pathlib.Path(folder)
-    figures, errors = {}, []
-
-    try:
-        figures.update(s_parameter_figures(folder / "rf.s2p"))
-    except MeasurementError as error:
-        errors.append(str(error))
-
-    try:
-        plot = read_plot(folder / "noise.raw", NOISE_PLOT)
-        figures["nf_band_max_db"] = nf_band_max(plot)
-        netlist = core_netlist(core, folder)
-        share = feed_noise_share(plot, netlist, core_path, feeds)
-        figures["feed_noise_share_pct"] = (share.share_pct, share.frequency)
-    except MeasurementError as error:
-        errors.append(str(error))
-
+    figures, errors = rf_figures(folder, lambda: core_netlist(core, folder), core_path, feeds)
     try:
         figures["vce_max_v"] = vce_max(folder / "netlist.lst", folder / "settle.raw")
     except MeasurementError as error:
@@ -64,7 +47,7 @@ def measure(folder, core, core_path, feeds):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m raslna28.amplifier_post")
-    parser.add_argument("--core", required=True, help="schematic of the core, spice/lna_core.spice")
+    parser.add_argument("--core", required=True, help="netlist of the core, read with the files it includes")
     parser.add_argument("--core-path", required=True)
     parser.add_argument("--feed", action="append", required=True)
     args = parser.parse_args(argv)

@@ -45,29 +45,31 @@ def _from_environment(variable):
     return pathlib.Path(value)
 
 
-def measure(core_path, feeds):
+def rf_figures(folder, load_netlist, core_path, feeds):
+    """Figures of the rf testbench's Touchstone and noise files in folder, with the errors met."""
     figures, errors = {}, []
-
     try:
-        signoff_dir = _from_environment("SIGNOFF_DIR")
-    except MeasurementError as error:
-        return figures, [str(error)]
-
-    try:
-        figures.update(s_parameter_figures(signoff_dir / "rf.s2p"))
+        figures.update(s_parameter_figures(folder / "rf.s2p"))
     except MeasurementError as error:
         errors.append(str(error))
 
     # the noise figure is kept when only the feed share fails
     try:
-        plot = read_plot(signoff_dir / "noise.raw", NOISE_PLOT)
+        plot = read_plot(folder / "noise.raw", NOISE_PLOT)
         figures["nf_band_max_db"] = nf_band_max(plot)
-        netlist = read_netlist(_from_environment("SIGNOFF_NETLIST"))
-        share = feed_noise_share(plot, netlist, core_path, feeds)
+        share = feed_noise_share(plot, load_netlist(), core_path, feeds)
         figures["feed_noise_share_pct"] = (share.share_pct, share.frequency)
     except MeasurementError as error:
         errors.append(str(error))
     return figures, errors
+
+
+def measure(core_path, feeds):
+    try:
+        signoff_dir = _from_environment("SIGNOFF_DIR")
+    except MeasurementError as error:
+        return {}, [str(error)]
+    return rf_figures(signoff_dir, lambda: read_netlist(_from_environment("SIGNOFF_NETLIST")), core_path, feeds)
 
 
 def report(figures, order, errors, program, every=False):
