@@ -76,9 +76,13 @@ at 28 GHz to 15.22 dB at 30 GHz, and the noise figure runs from 2.31 dB to 2.41 
 (``signoff sim signoff/raslna28.toml rf --corner tt``, schematic with estimated wire loads). The
 input match moves with the corner, because Q1's base capacitance and fT do: its best point lies
 near 26 GHz at ss_hot and above 30 GHz at ff_cold. The worst S11 is therefore set at both band
-edges, -11.80 dB at 30 GHz at ss_hot and -11.84 dB at 26 GHz at ff_cold. The extracted core's
-capacitances will replace the estimated wire loads and pull the tanks down, so a last retune
-follows on the extracted core.
+edges, -11.80 dB at 30 GHz at ss_hot and -11.84 dB at 26 GHz at ff_cold.
+
+On the extracted core the tanks came out where the estimated wire loads had put them, so no
+retune followed. At tt S21 runs from 14.86 dB at 26 GHz through 15.3 dB at 28 and 29 GHz to
+15.2 dB at 30 GHz, and the noise figure from 2.32 dB to 2.49 dB. The worst S11 is -10.87 dB at
+30 GHz at ss_hot and -12.36 dB at 26 GHz at ff_cold (``signoff run signoff/raslna28.toml``,
+extracted).
 
 .. list-table::
    :header-rows: 1
