@@ -3,6 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 VENV := build/venv
 CROSSING_DECKS := benches/blocks/bias_feed.sp benches/blocks/cascode_bias.sp benches/blocks/amplifier.sp
+post_input_device := --post "python3 -m raslna28.device_noise"
 post_amplifier := --post "python3 -m raslna28.amplifier_post --core build/extracted/lna_core.spice --core-path xlna.xcore --feed xfeed_in --feed xfeed_out"
 
 # the posts and tests run on the project's own Python environment

@@ -13,9 +13,17 @@ Input device
 
 Q1 has ten emitters, the most that one npn13G2 has, and is drawn as two Nx=5 halves (XQ1a,
 XQ1b) side by side between two groups of four replica units of the input feed, so that their
-mismatch draws average and the replica's centroid lies on Q1's (see the Mismatch document). The table gives the noise parameters of one device at 28 GHz with the
-emitter current held at the stage's 2.4 mA, from
-``python3 tools/blockrun.py benches/blocks/input_device.sp --corner tt`` (schematic, tt).
+mismatch draws average and the replica's centroid lies on Q1's (see the Mismatch document).
+
+The table gives the noise parameters of one device at 28 GHz with the emitter current held at
+the stage's 2.4 mA, from ``python3 tools/blockrun.py benches/blocks/input_device.sp --corner tt
+--post "python3 -m raslna28.device_noise"`` (schematic, tt). The testbench pulls the source
+over nine impedances, 50 to 200 ohm with 40 to 240 ohm of reactance, each a noiseless resistor
+and an ideal coil, and takes F = 1 + vin^2/(4 k 290 K Rs) from the added input noise of each.
+The post fits F = Fmin + Rn/Gs abs(Ys - Yopt)^2 to the nine points and fails when the fit
+misses any point by more than 1e-4. fT is the current gain at 28 GHz with the collector shorted,
+times 28 GHz. ngspice's own two-port noise parameters from ``sp`` give the same Zopt but refer
+the noise to the circuit's temperature, so its NFmin reads about 0.03 dB low at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -26,24 +34,24 @@ emitter current held at the stage's 2.4 mA, from
      - Rn (ohm)
      - fT (GHz)
    * - 4
-     - 0.88
+     - 0.91
      - 250 + j216
-     - 47.2
+     - 48.9
      - 270
    * - 6
-     - 0.82
+     - 0.85
      - 168 + j169
-     - 34.3
+     - 35.5
      - 231
    * - 8
-     - 0.80
+     - 0.82
      - 124 + j138
-     - 27.6
+     - 28.6
      - 203
    * - 10
-     - 0.79
+     - 0.82
      - 96 + j116
-     - 23.4
+     - 24.3
      - 181
 
 NFmin hardly moves with size, while Ropt falls with the emitter count, so the largest device

@@ -27,6 +27,58 @@ def noise_factor(inoise_spectrum, rs=SOURCE_RESISTANCE, t0=T0):
     return 1 + inoise_spectrum ** 2 / (4 * BOLTZMANN * t0 * rs)
 
 
+@dataclasses.dataclass
+class NoiseParameters:
+    fmin: float
+    rn: float
+    yopt: complex
+
+    @property
+    def zopt(self):
+        return 1 / self.yopt
+
+    def factor(self, zs):
+        """F = Fmin + Rn/Gs |Ys - Yopt|^2 at the source impedance zs."""
+        ys = 1 / np.asarray(zs, dtype=complex)
+        return self.fmin + self.rn / ys.real * abs(ys - self.yopt) ** 2
+
+
+def noise_parameters(impedances, factors, residual=1e-4):
+    """Fmin, Rn and Yopt from noise factors at four or more source impedances.
+
+    F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs is linear in A to D, with B = Rn,
+    C = Rn |Yopt|^2, D = -2 Rn Bopt and A = Fmin - 2 Rn Gopt (Lane). A linear two-port
+    fits exactly, so a fit that misses any point by more than residual fails.
+    """
+    zs = np.asarray(impedances, dtype=complex)
+    factors = np.asarray(factors, dtype=float)
+    if zs.ndim != 1 or zs.shape != factors.shape:
+        raise MeasurementError("one noise factor is needed for each source impedance")
+    if zs.size < 4:
+        raise MeasurementError(f"{zs.size} source impedances, and the fit needs four or more")
+    if not (np.isfinite(factors).all() and (factors >= 1).all()):
+        raise MeasurementError("a noise factor below 1 or not finite")
+    ys = 1 / zs
+    gs, bs = ys.real, ys.imag
+    if not (gs > 0).all():
+        raise MeasurementError("a source impedance with no positive real part")
+
+    terms = np.column_stack([np.ones_like(gs), gs + bs ** 2 / gs, 1 / gs, bs / gs])
+    (a, rn, c, d), _, rank, _ = np.linalg.lstsq(terms, factors, rcond=None)
+    if rank < 4:
+        raise MeasurementError("the source impedances do not determine the noise parameters")
+    bopt = -d / (2 * rn) if rn > 0 else float("nan")
+    gopt_squared = c / rn - bopt ** 2 if rn > 0 else float("nan")
+    if not gopt_squared > 0:
+        raise MeasurementError("the fit gives no physical noise parameters")
+    gopt = float(np.sqrt(gopt_squared))
+    fitted = NoiseParameters(float(a + 2 * rn * gopt), float(rn), complex(gopt, bopt))
+    worst = float(np.max(abs(fitted.factor(zs) - factors)))
+    if worst > residual:
+        raise MeasurementError(f"the fit misses a noise factor by {worst:.3g}")
+    return fitted
+
+
 def noise_figure_db(inoise_spectrum, rs=SOURCE_RESISTANCE, t0=T0):
     return 10 * np.log10(noise_factor(inoise_spectrum, rs, t0))
 

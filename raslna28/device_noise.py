@@ -1,0 +1,88 @@
+import argparse
+import collections
+import math
+import os
+import pathlib
+import re
+import sys
+
+from .errors import MeasurementError
+from .noise import noise_factor, noise_parameters
+
+POINT = re.compile(r"^point nx=(\d+) r=(\S+) x=(\S+) vin=(\S*)\s*$")
+TRANSIT = re.compile(r"^ft nx=(\d+) ghz=(\S*)\s*$")
+
+
+def _number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"cannot read a number in '{line}'") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"'{line}' holds {value}")
+    return value
+
+
+def read_points(log):
+    """Source-pull points and fT of each emitter count, from the lines that the deck echoes."""
+    log = pathlib.Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file")
+    points, transit = collections.defaultdict(list), {}
+    for line in log.read_text().splitlines():
+        if line.startswith("point "):
+            match = POINT.match(line)
+            if not match:
+                raise MeasurementError(f"{log}: cannot read '{line}'")
+            emitters, resistance, reactance, vin = match.groups()
+            zs = complex(_number(resistance, line), _number(reactance, line))
+            points[int(emitters)].append((zs, _number(vin, line)))
+        elif line.startswith("ft "):
+            match = TRANSIT.match(line)
+            if not match:
+                raise MeasurementError(f"{log}: cannot read '{line}'")
+            transit[int(match.group(1))] = _number(match.group(2), line)
+    if not points:
+        raise MeasurementError(f"{log}: no source-pull point")
+    if set(points) != set(transit):
+        raise MeasurementError(f"{log}: the emitter counts of the points and of fT differ")
+    return points, transit
+
+
+def device_figures(points):
+    """Noise parameters of each emitter count, F taken from the added noise of a noiseless source."""
+    fitted = {}
+    for emitters, pulled in sorted(points.items()):
+        zs = [z for z, _ in pulled]
+        factors = [float(noise_factor(vin, rs=z.real)) for z, vin in pulled]
+        try:
+            fitted[emitters] = noise_parameters(zs, factors)
+        except MeasurementError as error:
+            raise MeasurementError(f"Nx={emitters}: {error}") from None
+    return fitted
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m raslna28.device_noise")
+    parser.parse_args(argv)
+    folder = os.environ.get("BLOCK_DIR")
+    if not folder:
+        print("device_noise: $BLOCK_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        points, transit = read_points(pathlib.Path(folder) / "run.log")
+        fitted = device_figures(points)
+    except MeasurementError as error:
+        print(f"device_noise: {error}", file=sys.stderr)
+        return 1
+    for emitters, found in fitted.items():
+        print(f"nfmin_db_nx{emitters} = {10 * math.log10(found.fmin)!r}")
+        print(f"ropt_nx{emitters} = {found.zopt.real!r}")
+        print(f"xopt_nx{emitters} = {found.zopt.imag!r}")
+        print(f"rn_nx{emitters} = {found.rn!r}")
+        print(f"ft_ghz_nx{emitters} = {transit[emitters]!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
