@@ -129,7 +129,7 @@ takes about 2 s a corner and the rf testbench about 1.5 s.
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
 | `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, and `straps.py`, the strap inductance run |
-| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, feed share, Vce |
+| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, Vce, strap splitting |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
 | `doc/` | design notes, the mismatch record, design failures and the design review |
