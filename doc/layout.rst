@@ -169,7 +169,7 @@ Checks and figures
 ------------------
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
-violation, an LVS match of 87 devices and 11 ports, and 1009.2 fF of extracted wiring
+violation, an LVS match of 87 devices and 11 ports, and 1012.3 fF of extracted wiring
 capacitance. The DRC took 6 s, the LVS 1 s and the extraction 1 s, as signoff reports them.
 The table gives the rf testbench's figures from that run, on the extracted core (capacitance
 only).
