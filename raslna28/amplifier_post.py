@@ -1,12 +1,12 @@
 import argparse
-import os
 import pathlib
 import re
 import sys
 
 from .errors import MeasurementError
 from .netlist import read_netlist
-from .rfpost import report, rf_figures
+from .report import from_environment, report
+from .rfpost import rf_figures
 from .tranpost import vce_max
 
 FIGURES = ("s21_band_min_db", "s11_band_max_db", "nf_band_max_db",
@@ -52,10 +52,10 @@ def main(argv=None):
     parser.add_argument("--feed", action="append", required=True)
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("BLOCK_DIR")
-    if not folder:
-        print("amplifier_post: $BLOCK_DIR is not set", file=sys.stderr)
-        return 1
+    try:
+        folder = from_environment("BLOCK_DIR")
+    except MeasurementError as error:
+        return report({}, FIGURES, [str(error)], "amplifier_post")
     figures, errors = measure(folder, args.core, args.core_path, args.feed)
 
     return report(figures, FIGURES, errors, "amplifier_post", every=True)

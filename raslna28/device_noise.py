@@ -1,13 +1,13 @@
 import argparse
 import collections
 import math
-import os
 import pathlib
 import re
 import sys
 
 from .errors import MeasurementError
 from .noise import noise_factor, noise_parameters
+from .report import from_environment, report
 
 POINT = re.compile(r"^point nx=(\d+) r=(\S+) x=(\S+) vin=(\S*)\s*$")
 TRANSIT = re.compile(r"^ft nx=(\d+) ghz=(\S*)\s*$")
@@ -65,24 +65,20 @@ def device_figures(points):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m raslna28.device_noise")
     parser.parse_args(argv)
-    folder = os.environ.get("BLOCK_DIR")
-    if not folder:
-        print("device_noise: $BLOCK_DIR is not set", file=sys.stderr)
-        return 1
+    figures, names = {}, []
     try:
-        points, transit = read_points(pathlib.Path(folder) / "run.log")
+        points, transit = read_points(from_environment("BLOCK_DIR") / "run.log")
         fitted = device_figures(points)
     except MeasurementError as error:
-        print(f"device_noise: {error}", file=sys.stderr)
-        return 1
+        return report(figures, names, [str(error)], "device_noise")
     for emitters, found in fitted.items():
-        print(f"nfmin_db_nx{emitters} = {10 * math.log10(found.fmin)!r}")
-        print(f"ropt_nx{emitters} = {found.zopt.real!r}")
-        print(f"xopt_nx{emitters} = {found.zopt.imag!r}")
-        print(f"rn_nx{emitters} = {found.rn!r}")
-        print(f"ft_ghz_nx{emitters} = {transit[emitters]!r}")
-    return 0
-
+        where = f"Nx={emitters}"
+        figures.update({f"nfmin_db_nx{emitters}": (10 * math.log10(found.fmin), where),
+                        f"ropt_nx{emitters}": (found.zopt.real, where),
+                        f"xopt_nx{emitters}": (found.zopt.imag, where),
+                        f"rn_nx{emitters}": (found.rn, where),
+                        f"ft_ghz_nx{emitters}": (transit[emitters], where)})
+    return report(figures, list(figures), [], "device_noise", every=True)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,7 +1,4 @@
 import argparse
-import math
-import os
-import pathlib
 import sys
 
 import numpy as np
@@ -10,6 +7,7 @@ from .errors import MeasurementError
 from .netlist import read_netlist
 from .noise import feed_noise_share, nf_band_max
 from .rawfile import read_plot
+from .report import from_environment, report
 from .stability import k_min, mu_min
 from .sweep import band_worst
 from .touchstone import read_two_port
@@ -38,13 +36,6 @@ def s_parameter_figures(path):
     }
 
 
-def _from_environment(variable):
-    value = os.environ.get(variable)
-    if not value:
-        raise MeasurementError(f"${variable} is not set")
-    return pathlib.Path(value)
-
-
 def rf_figures(folder, load_netlist, core_path, feeds):
     """Figures of the rf testbench's Touchstone and noise files in folder, with the errors met."""
     figures, errors = {}, []
@@ -66,34 +57,10 @@ def rf_figures(folder, load_netlist, core_path, feeds):
 
 def measure(core_path, feeds):
     try:
-        signoff_dir = _from_environment("SIGNOFF_DIR")
+        signoff_dir = from_environment("SIGNOFF_DIR")
     except MeasurementError as error:
         return {}, [str(error)]
-    return rf_figures(signoff_dir, lambda: read_netlist(_from_environment("SIGNOFF_NETLIST")), core_path, feeds)
-
-
-def report(figures, order, errors, program, every=False):
-    """Print the figures in a fixed order, then the errors; the exit code is 1 on any error.
-
-    A figure's second member is its frequency in Hz, or the name of the device it was read on.
-    With every, a figure missing from the order is an error too.
-    """
-    errors = list(errors)
-    for name in order:
-        if name not in figures:
-            if every:
-                errors.append(f"{name} was not measured")
-            continue
-        value, where = figures[name]
-        if not math.isfinite(value):
-            errors.append(f"{name} is {value}")
-            continue
-        print(f"* {name} on {where}" if isinstance(where, str) else f"* {name} at {where / 1e9:.6g} GHz")
-        # full precision, so rounding never carries a figure across its limit
-        print(f"{name} = {value!r}")
-    for error in errors:
-        print(f"{program}: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return rf_figures(signoff_dir, lambda: read_netlist(from_environment("SIGNOFF_NETLIST")), core_path, feeds)
 
 
 def main(argv=None):

@@ -1,12 +1,12 @@
 import argparse
 import math
-import os
 import pathlib
 import re
 import sys
 
 from .errors import MeasurementError
 from .rawfile import read_plot
+from .report import from_environment, report
 
 TRANSIENT = "Transient Analysis"
 LISTED = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s", re.IGNORECASE)
@@ -53,20 +53,12 @@ def vce_max(listing, raw):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m raslna28.tranpost")
     parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tranpost: $SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    folder = pathlib.Path(folder)
     try:
-        value, device = vce_max(folder / "netlist.lst", folder / "settle.raw")
+        folder = from_environment("SIGNOFF_DIR")
+        figures = {"vce_max_v": vce_max(folder / "netlist.lst", folder / "settle.raw")}
     except MeasurementError as error:
-        print(f"tranpost: {error}", file=sys.stderr)
-        return 1
-    print(f"* vce_max_v on {device}")
-    print(f"vce_max_v = {value!r}")
-    return 0
-
+        return report({}, ["vce_max_v"], [str(error)], "tranpost")
+    return report(figures, ["vce_max_v"], [], "tranpost", every=True)
 
 if __name__ == "__main__":
     sys.exit(main())
