@@ -14,9 +14,9 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check layout extract plot sim test signoff blocks crossings straps clean
+.PHONY: all check layout model extract plot sim test signoff blocks crossings straps clean
 
-all: check layout
+all: check layout model
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -28,6 +28,12 @@ check: $(VENV)/ready
 	$(PYTHON) -m compileall -q raslna28 tools
 
 layout: build/gds/lna_core.gds
+
+model: build/lna.osdi
+
+build/lna.osdi: model/lna.va
+	@mkdir -p build
+	openvaf model/lna.va -o $@
 
 build/gds/lna_core.gds: layout/lna_core.py
 	klayout -zz -r layout/lna_core.py
@@ -43,6 +49,7 @@ plot: layout
 sim: all
 	signoff sim $(CONFIG) rf --corner tt
 	signoff sim $(CONFIG) tran --corner tt
+	signoff sim $(CONFIG) model --corner tt
 
 # the pending list is printed whatever the verdict, and the verdict sets the exit code
 test: all

@@ -1,0 +1,45 @@
+raslna28 model fit: a 28 GHz tone at each input level, bias held from the operating point
+.include @header@
+.include @netlist@
+.include spice/lna.spice
+
+.param iref_nominal=50u
+.param pin_dbm=-40
+
+* bias from the operating point, so the run needs no settling
+vsupply board 0 dc {vdd}
+lbond_vcc board vcc 1n
+lbond_gnd chip 0 1n
+biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref1 iref1 chip 1meg
+ciref1 iref1 chip 50f
+biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref2 iref2 chip 1meg
+ciref2 iref2 chip 50f
+
+* tone available from 50 ohm from 0.2 ns
+vtone tone chip dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 28e9 0.2n)
+rsource tone rfin 50
+xlna rfin rfout vcc chip iref1 iref2 lna
+rload rfout chip 50
+
+* straight to gmin stepping: on the schematic a first Newton pass from zero leaves the feed
+* follower's thermal node at NaN, and the transient then stops at its first step
+.option noopiter
+.control
+* one amplifier for every level, because a mismatch sample is kept across alterparam and
+* reset but differs between copies
+foreach level @levels@
+  alterparam pin_dbm = $level
+  reset
+  save v(rfout) v(chip)
+  * steps of 1/286 of a period, because coarser ones overstate the compression: at ss_hot,
+  * 0.25 ps gave 1.57 dB at -20 dBm where 0.125 ps gave 1.47 dB and 0.0625 ps 1.46 dB
+  tran 0.125p 3.2n 0 0.125p
+  let out = v(rfout) - v(chip)
+  set filetype=ascii
+  write amplifier_tone_{$level}.raw out
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,209 @@
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from .errors import MeasurementError
+from .model import Parameters, compression_point, fit_band_pass, fit_oip3, input_intercept
+from .noise import nf_band_max, noise_figure_db, point_near
+from .rawfile import read_plot
+from .report import from_environment, report
+from .tone import dbm, peak_volts, phasors
+from .touchstone import read_two_port
+
+FIGURES = ("ip1db_dbm", "iip3_dbm", "s21_error_db")
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "lna.osdi"
+
+CENTRE = 28e9
+NOISE_PLOT = "Noise Spectral Density Curves"
+
+# transistor tone levels: a small-signal reference and two near compression
+TONE_LEVELS = (-40.0, -24.0, -20.0)
+TONE_WINDOW = (1.2e-9, 3.2e-9)
+
+# model power sweep and two-tone test
+SWEEP_LEVELS = tuple(float(level) for level in np.arange(-40.0, 0.01, 0.5))
+SWEEP_WINDOW = (1e-9, 2e-9)
+TWO_TONE_SPACING = 200e6
+TWO_TONE_LEVEL = -30.0
+TWO_TONE_WINDOW = (1e-9, 11e-9)
+MODEL_STEP = 0.25e-12
+
+TOKEN = re.compile(r"@[a-z]+@")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+def run_ngspice(deck, folder, outputs):
+    """Run one deck in folder; the outputs it must write are removed first."""
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise MeasurementError(f"{deck.name} failed ({detail}), see {log}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise MeasurementError(f"{deck.name} wrote no {', '.join(missing)}, see {log}")
+
+
+def write_deck(template, folder, tokens):
+    text = template.read_text()
+    for token, value in tokens.items():
+        text = text.replace(f"@{token}@", str(value))
+    left = TOKEN.search(text)
+    if left:
+        raise MeasurementError(f"{template.name} keeps the token {left.group(0)}, which was not filled")
+    deck = folder / template.name
+    deck.write_text(text)
+    return deck
+
+
+# transistor runs
+
+def amplifier_runs(folder, header, netlist):
+    tokens = {"header": header, "netlist": netlist, "levels": " ".join(f"{level:g}" for level in TONE_LEVELS)}
+    small = write_deck(DECKS / "amplifier_small.sp", folder, tokens)
+    run_ngspice(small, folder, ["amplifier.s2p", "amplifier_noise.raw"])
+    tone = write_deck(DECKS / "amplifier_tone.sp", folder, tokens)
+    run_ngspice(tone, folder, [tone_file(level) for level in TONE_LEVELS])
+
+
+def transistor_s21(folder):
+    network = read_two_port(folder / "amplifier.s2p")
+    if not np.allclose(network.z0, 50.0):
+        raise MeasurementError("amplifier.s2p is not referred to 50 ohm")
+    return network.f, network.s[:, 1, 0]
+
+
+def tone_file(level):
+    return f"amplifier_tone_{level:g}.raw"
+
+
+def transistor_tones(folder):
+    amplitudes = []
+    for level in TONE_LEVELS:
+        plot = read_plot(folder / tone_file(level))
+        amplitudes.append(abs(phasors(plot["time"], plot["out"], [CENTRE], *TONE_WINDOW)[0]))
+    return np.array(amplitudes)
+
+
+def fit(folder):
+    """Model parameters from the transistor runs in folder, with notes on the fit."""
+    freq, s21 = transistor_s21(folder)
+    band, band_error = fit_band_pass(freq, s21)
+    nf_db, nf_freq = nf_band_max(read_plot(folder / "amplifier_noise.raw", NOISE_PLOT))
+    oip3_dbm, cubic_error = fit_oip3(TONE_LEVELS, transistor_tones(folder))
+    parameters = Parameters(*band, nf_db=nf_db, oip3_dbm=oip3_dbm)
+    notes = [f"band-pass fit within {band_error:.3f} dB over the band",
+             f"noise figure sized from the band's worst, {nf_db:.3f} dB at {nf_freq / 1e9:.6g} GHz",
+             f"cubic fit within {cubic_error:.3f} dB at {', '.join(f'{level:g}' for level in TONE_LEVELS)} dBm"]
+    return parameters, (freq, s21), notes
+
+
+# model runs
+
+def _model_deck(title, parameters, body, control):
+    lines = [title, parameters.card(), *body, ".control", f"pre_osdi {OSDI}", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _model_copy(index, sources):
+    """One model between a source and a load; several sources sit in series."""
+    nodes = ["0"] + [f"source{index}_{count}" for count in range(1, len(sources) + 1)]
+    lines = [f"vsource{index}_{count} {nodes[count]} {nodes[count - 1]} {source}"
+             for count, source in enumerate(sources, 1)]
+    return lines + [f"rsource{index} {nodes[-1]} in{index} 50 noisy=0",
+                    f"nlna{index} in{index} out{index} 0 lnamodel",
+                    f"rload{index} out{index} 0 50 noisy=0"]
+
+
+def model_small(folder, parameters):
+    deck = folder / "model_small.sp"
+    body = _model_copy(1, ["dc 0 ac 1"])
+    control = ["ac lin 3 27.9e9 28.1e9", "let s21 = 2*v(out1)", "set filetype=ascii", "write model_ac.raw s21",
+               "noise v(out1) vsource1_1 lin 3 27.9e9 28.1e9 1", "setplot noise1", "write model_noise.raw inoise_spectrum"]
+    deck.write_text(_model_deck("raslna28 model: small signal around 28 GHz", parameters, body, control))
+    run_ngspice(deck, folder, ["model_ac.raw", "model_noise.raw"])
+    plot = read_plot(folder / "model_ac.raw")
+    noise = read_plot(folder / "model_noise.raw", NOISE_PLOT)
+    return plot["frequency"].real, plot["s21"], noise_figure_db(noise["inoise_spectrum"])
+
+
+def _tran(folder, name, title, parameters, sources, window, outputs):
+    deck = folder / f"{name}.sp"
+    body = [line for index, source in enumerate(sources, 1) for line in _model_copy(index, source)]
+    # the first point kept lies a little past tstart, so the run keeps a few steps more than the window
+    control = [f"tran {MODEL_STEP!r} {window[1]!r} {window[0] - 10 * MODEL_STEP!r} {MODEL_STEP!r}", "set filetype=ascii",
+               f"write {name}.raw " + " ".join(f"v(out{index})" for index in range(1, len(sources) + 1))]
+    deck.write_text(_model_deck(title, parameters, body, control))
+    run_ngspice(deck, folder, [f"{name}.raw"])
+    plot = read_plot(folder / f"{name}.raw")
+    return plot["time"], [plot[f"v(out{index})"] for index in range(1, len(sources) + 1)]
+
+
+def model_sweep(folder, parameters):
+    """Output power of the model at 28 GHz for every level of SWEEP_LEVELS."""
+    sources = [[f"dc 0 sin(0 {2 * peak_volts(level):.10g} {CENTRE:.10g} 0)"] for level in SWEEP_LEVELS]
+    time, outputs = _tran(folder, "model_sweep", "raslna28 model: 28 GHz power sweep", parameters, sources,
+                          SWEEP_WINDOW, None)
+    amplitudes = np.array([abs(phasors(time, output, [CENTRE], *SWEEP_WINDOW)[0]) for output in outputs])
+    return np.array(SWEEP_LEVELS), dbm(amplitudes)
+
+
+def model_two_tone(folder, parameters):
+    """Each tone's output and the two third-order products, in dBm."""
+    low, high = CENTRE - TWO_TONE_SPACING / 2, CENTRE + TWO_TONE_SPACING / 2
+    emf = 2 * peak_volts(TWO_TONE_LEVEL)
+    source = [f"dc 0 sin(0 {emf:.10g} {tone:.10g} 0)" for tone in (low, high)]
+    time, outputs = _tran(folder, "model_two_tone", "raslna28 model: two tones at 28 GHz", parameters, [source],
+                          TWO_TONE_WINDOW, None)
+    tones = phasors(time, outputs[0], [low, high, 2 * low - high, 2 * high - low], *TWO_TONE_WINDOW)
+    return dbm(np.abs(tones))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m raslna28.modelbench")
+    parser.parse_args(argv)
+    figures, errors = {}, []
+    try:
+        folder = from_environment("SIGNOFF_DIR")
+        header, netlist = from_environment("SIGNOFF_HEADER"), from_environment("SIGNOFF_NETLIST")
+        if not OSDI.is_file():
+            raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
+
+        amplifier_runs(folder, header, netlist)
+        parameters, (freq, s21), notes = fit(folder)
+        for note in notes:
+            print(f"* {note}")
+        print(f"* {parameters.card()}")
+
+        model_freq, model_s21, model_nf = model_small(folder, parameters)
+        centre = point_near(freq, CENTRE)
+        model_centre = point_near(model_freq, CENTRE)
+        error = abs(20 * np.log10(abs(model_s21[model_centre])) - 20 * np.log10(abs(s21[centre])))
+        figures["s21_error_db"] = (float(error), CENTRE)
+        print(f"* model noise figure {model_nf[model_centre]:.3f} dB at 28 GHz, given {parameters.nf_db:.3f} dB")
+
+        levels, output = model_sweep(folder, parameters)
+        figures["ip1db_dbm"] = (compression_point(levels, output - levels), CENTRE)
+        (folder / "model_sweep.csv").write_text(
+            "pin_dbm,pout_dbm\n" + "".join(f"{level:g},{power:.4f}\n" for level, power in zip(levels, output)))
+
+        tones = model_two_tone(folder, parameters)
+        linear = TWO_TONE_LEVEL + 20 * np.log10(np.abs(model_s21[[0, 2]]))
+        figures["iip3_dbm"] = (input_intercept(TWO_TONE_LEVEL, linear, tones[2:]), CENTRE)
+    except MeasurementError as error:
+        errors.append(str(error))
+    return report(figures, FIGURES, errors, "modelbench", every=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
