@@ -27,7 +27,8 @@ rsource tone rfin 50
 xlna rfin rfout vcc chip iref1 iref2 lna
 rload rfout chip 50
 
-.option method=gear
+* trapezoidal, because gear's damping at the solver's 1 to 2.5 ps steps read the tone 0.2 to 0.45 dB low
+.option method=trap
 .control
 * every node once settled, for the headroom figure of the post script
 listing expand > netlist.lst

@@ -202,3 +202,45 @@ capacitance at ``rep``, where the loop's second pole sits behind the 480 kohm of
 a copy of the extracted netlist with only the input feed's Cc scaled, 40, 44, 45 and 48 pF
 gave 7.43, 5.46, 5.04 and 3.90 % at ff_cold. Cc of the input feed is now 45 pF in six 7.5 pF
 units, below the kit's 8 pF cell limit, and the drawn core gives 5.04 %.
+
+Tone read low by the solver's damping
+-------------------------------------
+
+The first model fit at ss_hot (``signoff sim signoff/raslna28.toml model --corner ss_hot``,
+extracted) read a small-signal tone gain of 13.04 dB, 0.45 dB under the 13.49 dB of S21 at
+28 GHz from the same run's s-parameters. The transient let the solver choose its steps (1.1 to
+2.5 ps in the tone window) under Gear integration, whose damping lowers a 28 GHz tone at such
+steps. The tran testbench read its gain 0.2 to 0.45 dB low at every corner for the same reason.
+The tran testbench now integrates by the trapezoidal rule, which brings its gain to within
+0.1 dB of S21 (15.32 against 15.33 dB at tt) and leaves its other figures unchanged, and the
+model's tone runs start from the operating point and hold the step to 0.125 ps.
+
+Compression overstated at coarse steps
+--------------------------------------
+
+With the bias taken from the operating point and the step held fixed, the compression of a
+-20 dBm tone at ss_hot (extracted) came out as 1.57 dB with 0.25 ps steps, 1.50 dB with
+0.125 ps and 1.46 dB with 0.0625 ps under Gear integration, and 1.47 dB with 0.125 ps under the
+trapezoidal rule. The model's tone runs use the trapezoidal rule at 0.125 ps, within about
+0.02 dB of the finest run, at 25,600 steps a level.
+
+Tone levels on separate amplifier copies
+----------------------------------------
+
+The first model bench played its three tone levels into three copies of the amplifier in one
+deck. Under mismatch each copy is its own sample, so the gain ratio between the -40 dBm copy
+and the others carried the copies' spread, and ten samples at ss_hot gave input P1dB from
+-23.13 to -20.90 dBm with a sigma of 0.73 dB (``signoff sim signoff/raslna28.toml model
+--corner ss_hot --samples 10``, extracted), though the stage currents varied by 3 % at most.
+The levels now run one after another on one amplifier, through alterparam and reset, which
+keep the sample, and the same ten samples span -21.92 to -21.33 dBm with a sigma of 0.22 dB.
+
+Schematic transient stopped at its first step
+---------------------------------------------
+
+On the schematic at ss_hot the tone runs stopped at their first step with "Timestep too small"
+in the output feed's follower (``signoff sim signoff/raslna28.toml model --corner ss_hot
+--schematic``). The first Newton pass of the operating point from zero sent the follower's
+thermal node to NaN, gmin stepping then found the right operating point, and the transient
+still failed. The tone deck now sets ``noopiter``, which goes straight to gmin stepping, and
+the same run completes. The extracted core never showed the fault.
