@@ -30,7 +30,7 @@ def side(c):
 
 FEEDS = {
     "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12),
-    "xfeed_out": dict(n=44, rb=5e3, rdeg=4060, cc=24e-12),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=4570, cc=24e-12),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays

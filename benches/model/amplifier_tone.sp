@@ -23,9 +23,10 @@ rsource tone rfin 50
 xlna rfin rfout vcc chip iref1 iref2 lna
 rload rfout chip 50
 
-* straight to gmin stepping: on the schematic a first Newton pass from zero leaves the feed
-* follower's thermal node at NaN, and the transient then stops at its first step
-.option noopiter
+* straight to gmin stepping, and 1 Tohm from every node to ground: on the schematic the
+* operating point's Newton passes can leave a feed follower's thermal node at NaN, and the
+* transient then stops at its first step
+.option noopiter rshunt=1e12
 .control
 * one amplifier for every level, because a mismatch sample is kept across alterparam and
 * reset but differs between copies
