@@ -1,5 +1,6 @@
 gain compression of the whole amplifier at 28 GHz, transient
-.include spice/lna_core.spice
+* the core is the extracted layout that make extract writes
+.include build/extracted/lna_core.spice
 .include spice/lna.spice
 
 .param iref_nominal=50u
@@ -25,17 +26,51 @@ rsource tone rfin 50
 xlna rfin rfout vcc chip iref1 iref2 lna
 rload rfout chip 50
 
-.option method=gear
+* gear's own damping at the default trtol took 0.23 dB off the gain of a -40 dBm tone at tt,
+* and 0.3 comes within 0.01 dB of trtol=0.1
+.option method=gear trtol=0.3
 .control
-foreach pin -40 -26 -24 -22 -20 -18 -16
+* input levels (dBm), and the times after the tone's start (ns) at which a reading ends
+set levels = ( -40 -30 -26 -24 -22 -21 -20 -19 -18 -17 -16 -14 -12 )
+set reads = ( 4 )
+
+* the tone stops at the last reading, which also goes to the table
+foreach end $reads
+  let tone_ns = $end
+end
+let stop = 6e-6 + tone_ns*1e-9
+echo "pin_dbm,pout_dbm,gain_db" > compression.csv
+
+foreach pin $levels
   alterparam pin_dbm = $pin
   reset
   save v(rfout) v(chip)
-  tran 5n 6.0047e-6
+  * steps of 5 ns and their tenths fall on the tone's zero crossings and hide it from the
+  * step control, so the step limit is 4.9 ns
+  tran 4.9n $&stop
   let output = v(rfout) - v(chip)
-  meas tran output_pp pp output from=6.0026e-6 to=6.0046e-6
-  let gain = 20*log10(output_pp/(2*sqrt(2*50*1e-3*10^($pin/10))))
-  echo "pin_dbm $pin gain_db = $&gain"
+  let in_phase = output*cos(2*pi*28e9*time)
+  let quadrature = output*sin(2*pi*28e9*time)
+
+  * fundamental over 28 periods (1 ns), so the harmonics integrate to zero
+  foreach end $reads
+    let from = 6e-6 + ($end - 1)*1e-9
+    let to = 6e-6 + $end*1e-9
+    let inside = (time ge from) and (time le to)
+    let points = mean(inside)*length(inside)
+    if points < 560
+      echo "lna_compression: $&points time points in the ns before $end ns, fewer than 20 a period"
+      quit 1
+    end
+    meas tran in_phase_integral integ in_phase from=$&from to=$&to
+    meas tran quadrature_integral integ quadrature from=$&from to=$&to
+    let amplitude = 2e9*sqrt(in_phase_integral^2 + quadrature_integral^2)
+    let pout = 10*log10(amplitude^2/(2*50)/1e-3)
+    let gain = pout - $pin
+    echo "pin_dbm $pin tone_ns $end pout_dbm $&pout gain_db $&gain"
+    unlet in_phase_integral quadrature_integral amplitude inside points
+  end
+  echo "$pin,$&pout,$&gain" >> compression.csv
   destroy all
 end
 .endc
