@@ -14,7 +14,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check layout extract plot sim test signoff blocks crossings straps clean
+.PHONY: all check layout extract plot sim test signoff blocks crossings straps curves clean
 
 all: check layout
 
@@ -71,6 +71,11 @@ crossings: extract
 # estimated strap and ground inductances on a copy of the extracted core, every corner, outside CI
 straps: all
 	$(PYTHON) -u tools/straps.py
+
+# the datasheet's curves in doc/, after signoff run and the compression testbench at ss_hot, outside CI
+# (CURVES_ARGS="--rf DIR --model CSV" takes other inputs)
+curves: check
+	$(PYTHON) tools/curves.py $(CURVES_ARGS)
 
 clean:
 	rm -rf build spec
