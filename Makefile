@@ -4,6 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 VENV := build/venv
 CROSSING_DECKS := benches/blocks/bias_feed.sp benches/blocks/cascode_bias.sp benches/blocks/amplifier.sp
 post_input_device := --post "python3 -m raslna28.device_noise"
+post_lna_compression := --post "python3 -m raslna28.compression"
 post_amplifier := --post "python3 -m raslna28.amplifier_post --core build/extracted/lna_core.spice --core-path xlna.xcore --feed xfeed_in --feed xfeed_out"
 
 # the posts and tests run on the project's own Python environment
@@ -14,7 +15,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check layout model extract plot sim test signoff blocks crossings straps curves clean
+.PHONY: all check layout model extract plot sim test signoff blocks crossings straps long_tone curves clean
 
 all: check layout model
 
@@ -78,6 +79,10 @@ crossings: extract
 # estimated strap and ground inductances on a copy of the extracted core, every corner, outside CI
 straps: all
 	$(PYTHON) -u tools/straps.py
+
+# a -22 dBm tone held for 700 ns at ss_hot, outside CI (about 17 minutes)
+long_tone: extract
+	$(PYTHON) tools/blockrun.py benches/long_tone.sp --corner ss_hot
 
 # the datasheet's curves in doc/, after signoff run and the compression testbench at ss_hot, outside CI
 # (CURVES_ARGS="--rf DIR --model CSV" takes other inputs)

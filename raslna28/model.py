@@ -10,9 +10,6 @@ from .tone import dbm, peak_volts
 # weight of the band's points in the band-pass fit, against the skirts
 BAND_WEIGHT = 3.0
 
-# drop of the gain that defines the compression point, dB
-COMPRESSION_DB = 1.0
-
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
@@ -113,32 +110,6 @@ def fit_oip3(pin_dbm, output_peak_volts):
     oip3 = float(dbm(np.sqrt(4 / (3 * c3))))
     residual_db = 20 * np.log10(output / drive) - 20 * np.log10(gain + slope * drive ** 2)
     return oip3, float(np.abs(residual_db).max())
-
-
-def compression_point(pin_dbm, gain_db, drop=COMPRESSION_DB):
-    """Input level where the gain first falls by drop below its value at the lowest level.
-
-    The voltage gain is interpolated against input power in watts, which is exact for a cubic.
-    """
-    pin_dbm = np.asarray(pin_dbm, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if pin_dbm.ndim != 1 or pin_dbm.shape != gain_db.shape:
-        raise MeasurementError(f"levels {pin_dbm.shape} and gains {gain_db.shape} do not pair up")
-    if not (np.isfinite(pin_dbm).all() and np.isfinite(gain_db).all()):
-        raise MeasurementError("a level or a gain is not finite")
-    order = np.argsort(pin_dbm)
-    pin_dbm, gain_db = pin_dbm[order], gain_db[order]
-    if pin_dbm.size < 2 or (np.diff(pin_dbm) == 0).any():
-        raise MeasurementError("a compression point needs distinct levels")
-    ratio = 10 ** ((gain_db - gain_db[0]) / 20)
-    target = 10 ** (-drop / 20)
-    below = np.nonzero(ratio <= target)[0]
-    if below.size == 0:
-        raise MeasurementError(f"the gain never falls by {drop:g} dB up to {pin_dbm[-1]:g} dBm")
-    index = below[0]
-    power = 10 ** (pin_dbm / 10)
-    fraction = (ratio[index - 1] - target) / (ratio[index - 1] - ratio[index])
-    return float(10 * np.log10(power[index - 1] + fraction * (power[index] - power[index - 1])))
 
 
 def input_intercept(pin_dbm, linear_dbm, im3_dbm):

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from .errors import MeasurementError
-from .model import Parameters, compression_point, fit_band_pass, fit_oip3, input_intercept
+from .compression import compression
+from .model import Parameters, fit_band_pass, fit_oip3, input_intercept
 from .noise import nf_band_max, noise_figure_db, point_near
 from .rawfile import read_plot
 from .report import from_environment, report
@@ -193,7 +194,7 @@ def main(argv=None):
         print(f"* model noise figure {model_nf[model_centre]:.3f} dB at 28 GHz, given {parameters.nf_db:.3f} dB")
 
         levels, output = model_sweep(folder, parameters)
-        figures["ip1db_dbm"] = (compression_point(levels, output - levels), CENTRE)
+        figures["ip1db_dbm"] = (compression(levels, output).ip1db_dbm, CENTRE)
         (folder / "model_sweep.csv").write_text(
             "pin_dbm,pout_dbm\n" + "".join(f"{level:g},{power:.4f}\n" for level, power in zip(levels, output)))
 

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from raslna28 import modelbench
+from raslna28.compression import compression
 from raslna28.errors import MeasurementError
-from raslna28.model import (Parameters, band_pass, compression_point, cubic_coefficient, fit_band_pass,
-                            fit_oip3, input_intercept)
+from raslna28.model import Parameters, band_pass, cubic_coefficient, fit_band_pass, fit_oip3, input_intercept
 from raslna28.rawfile import read_plot
-from raslna28.tone import dbm, peak_volts
+from raslna28.tone import peak_volts
 
 # one resonator's -3 dB offset, f/f0 - f0/f = +-a, for two equal resonators in cascade
 EDGE_OFFSET = np.sqrt(np.sqrt(2) - 1)
@@ -87,7 +87,7 @@ def test_pure_cubic_compresses_9p6_db_below_its_intercept(tmp_path):
     gain = 20 * np.log10(abs(band_pass(28e9, 14.0, 28e9, 2.5, 28e9, 2.5)))
 
     levels, output = modelbench.model_sweep(tmp_path, parameters)
-    p1db = compression_point(levels, output - levels)
+    p1db = compression(levels, output).ip1db_dbm
     tones = modelbench.model_two_tone(tmp_path, parameters)
     freq, s21, _ = modelbench.model_small(tmp_path, parameters)
     linear = modelbench.TWO_TONE_LEVEL + 20 * np.log10(np.abs(s21[[0, 2]]))
@@ -164,28 +164,6 @@ def test_cubic_fit_refuses_expansion_and_bad_input():
         fit_oip3((-40.0, -40.0), [0.01, 0.01])
     with pytest.raises(MeasurementError, match="distinct"):
         fit_oip3((-40.0, -24.0, -24.0), [0.01, 0.1, 0.1])
-
-
-def test_compression_point_of_a_known_cubic_in_both_orders():
-    levels = np.arange(-40.0, -18.0, 0.5)
-    gain = dbm(cubic_outputs(levels, 13.0, 1.3)) - levels
-
-    # 3/4 c3 x^2 = k P, and the gain falls by 1 dB from its value at -40 dBm where 1 - k P = t (1 - k P0)
-    k = 0.75 * cubic_coefficient(1.3) * 10 ** (13.0 / 10) * peak_volts(0.0) ** 2 / 1e-3
-    ratio = 10 ** (-1 / 20)
-    expected = 10 * np.log10((1 - ratio + ratio * k * 1e-7) / k / 1e-3)
-    assert expected == pytest.approx(1.3 - 13.0 - PURE_CUBIC_GAP_DB, abs=0.1)
-    assert compression_point(levels, gain) == pytest.approx(expected, abs=1e-6)
-    assert compression_point(levels[::-1], gain[::-1]) == pytest.approx(expected, abs=1e-6)
-
-
-def test_compression_point_takes_the_first_crossing():
-    levels = np.array([-40.0, -35.0, -30.0, -25.0, -20.0])
-    gain = np.array([13.0, 12.5, 12.0, 13.5, 11.0])
-    assert compression_point(levels, gain) == pytest.approx(-30.0)
-    assert compression_point(levels[::-1], gain[::-1]) == pytest.approx(-30.0)
-    with pytest.raises(MeasurementError, match="never falls"):
-        compression_point(levels, np.array([13.0, 12.9, 12.8, 12.7, 12.6]))
 
 
 def test_intercept_takes_the_lower_side_in_both_orders():

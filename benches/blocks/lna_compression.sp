@@ -7,69 +7,48 @@ gain compression of the whole amplifier at 28 GHz, transient
 .param pin_dbm=-40
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
 
-vsupply board 0 pwl(0 0 100n {vdd})
+* bias from the operating point, as in the model bench's tone runs
+vsupply board 0 dc {vdd}
 lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
-
-* reference ramped after the supply; the last point is a breakpoint for the tone's start
-vshape shape 0 pwl(0 0 100n 0 200n 1 6u 1)
-biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
+biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1 chip 1meg
 ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
+biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref2 iref2 chip 1meg
 ciref2 iref2 chip 50f
 
-* tone available from 50 ohm, after 6 us of settling
-vtone tone chip dc 0 sin(0 {tone_emf} 28e9 6u)
+* tone available from 50 ohm from 0.2 ns
+vtone tone chip dc 0 sin(0 {tone_emf} 28e9 0.2n)
 rsource tone rfin 50
 xlna rfin rfout vcc chip iref1 iref2 lna
 rload rfout chip 50
 
-* gear's own damping at the default trtol took 0.23 dB off the gain of a -40 dBm tone at tt,
-* and 0.3 comes within 0.01 dB of trtol=0.1
-.option method=gear trtol=0.3
+* straight to gmin stepping, and 1 Tohm from every node to ground, because the operating
+* point's Newton passes can leave a feed follower's thermal node at NaN
+.option noopiter rshunt=1e12
 .control
-* input levels (dBm), and the times after the tone's start (ns) at which a reading ends
 set levels = ( -40 -30 -26 -24 -22 -21 -20 -19 -18 -17 -16 -14 -12 )
-set reads = ( 4 )
-
-* the tone stops at the last reading, which also goes to the table
-foreach end $reads
-  let tone_ns = $end
-end
-let stop = 6e-6 + tone_ns*1e-9
 echo "pin_dbm,pout_dbm,gain_db" > compression.csv
 
 foreach pin $levels
   alterparam pin_dbm = $pin
   reset
   save v(rfout) v(chip)
-  * steps of 5 ns and their tenths fall on the tone's zero crossings and hide it from the
-  * step control, so the step limit is 4.9 ns
-  tran 4.9n $&stop
+  * fixed steps of 1/286 of a period, as in the model bench
+  tran 0.125p 3.2n 0 0.125p
   let output = v(rfout) - v(chip)
   let in_phase = output*cos(2*pi*28e9*time)
   let quadrature = output*sin(2*pi*28e9*time)
 
-  * fundamental over 28 periods (1 ns), so the harmonics integrate to zero
-  foreach end $reads
-    let from = 6e-6 + ($end - 1)*1e-9
-    let to = 6e-6 + $end*1e-9
-    let inside = (time ge from) and (time le to)
-    let points = mean(inside)*length(inside)
-    if points < 560
-      echo "lna_compression: $&points time points in the ns before $end ns, fewer than 20 a period"
-      quit 1
-    end
-    meas tran in_phase_integral integ in_phase from=$&from to=$&to
-    meas tran quadrature_integral integ quadrature from=$&from to=$&to
-    let amplitude = 2e9*sqrt(in_phase_integral^2 + quadrature_integral^2)
-    let pout = 10*log10(amplitude^2/(2*50)/1e-3)
-    let gain = pout - $pin
-    echo "pin_dbm $pin tone_ns $end pout_dbm $&pout gain_db $&gain"
-    unlet in_phase_integral quadrature_integral amplitude inside points
-  end
+  * fundamental over 56 periods (2 ns) from 1 ns after the tone's start, so the harmonics
+  * integrate to zero
+  meas tran in_phase_integral integ in_phase from=1.2e-9 to=3.2e-9
+  meas tran quadrature_integral integ quadrature from=1.2e-9 to=3.2e-9
+  let amplitude = 1e9*sqrt(in_phase_integral^2 + quadrature_integral^2)
+  let pout = 10*log10(amplitude^2/(2*50)/1e-3)
+  let gain = pout - $pin
+  echo "pin_dbm $pin pout_dbm $&pout gain_db $&gain"
   echo "$pin,$&pout,$&gain" >> compression.csv
   destroy all
 end

@@ -1,0 +1,455 @@
+raslna28 datasheet
+==================
+
+raslna28 is a 26 to 30 GHz low-noise amplifier, delivered as hard IP for the receive path of a
+point-to-point backhaul transceiver on IHP SG13G2. It has two npn13G2 cascodes. The input stage
+is inductively degenerated and sets the noise figure and the input match, and the output stage
+drives 50 ohm through an L-section. Each stage takes its base bias from a replica mirror with a
+beta-helper follower, which reaches the RF base through an RC filter and an rppd ballast, so
+the bias path's noise is filtered far below the band. The drawn core (``lna_core``) contains
+every device but the four coils, which are placed outside it.
+
+.. code-block:: text
+
+                                    VCC --Rs1-- vcc1 --Cb1          VCC --Rs2-- vcc2 --Cb2
+                                                 |                               |
+                                                Lc1                             Lc2
+                                                 |                               |
+   RFIN --Lg-- in --Cin--+-- Q1/Q2 cascode ----- c1 --Cis--+-- Q3/Q4 cascode -- c2 --Cout-- RFOUT
+                         |        |                        |        |                  |
+                        Rb1      e1                       Rb2      Re3               Rout
+                         |        |                        |        |                  |
+         IREF1 -- feed_in (Rf, Cf)  Le               feed_out (Rf, Cf) -- IREF2       GND
+                                  |
+                                 GND          cascode_bias: bases of Q2 and Q4
+                                              pad decoupling: Cd with damping Rd at VCC
+
+Figures in this document say where they come from. "Extracted" means the drawn core with
+Magic's capacitance extraction and the lumped coils, "schematic" means ``spice/`` as written,
+and "model" means the Verilog-A model with the parameters fitted at that corner. Unless a
+figure names another run, it comes from one run of ``signoff run signoff/raslna28.toml``,
+which simulates the extracted core at every corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - 50 ohm RF input, DC-blocked by Cin. The reference plane is the outer end of Lg.
+   * - RFOUT
+     - output
+     - 50 ohm RF output, DC-blocked by Cout and held at ground by Rout (2 kohm). The reference
+       plane is the core's ``out`` port.
+   * - VCC
+     - supply
+     - 2.5 V +-10 %
+   * - GND
+     - ground
+     - RF ground and substrate (net ``vss`` in the netlists)
+   * - IREF1
+     - input
+     - reference current of the input-stage feed
+   * - IREF2
+     - input
+     - reference current of the output-stage feed
+
+Neither pads nor bond wires are part of the IP, and the S-parameters below are referred to the
+planes above. The testbenches place a 1 nH bond wire at the supply pad and another at the
+ground pad, and refer both RF ports to the chip ground inside them. ``lna_core`` has the ports
+``in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2``. Lg (382 pH) runs from RFIN to ``in``, Le
+(112 pH) from ``e1`` to ground, Lc1 (541 pH) from ``vcc1`` to ``c1`` and Lc2 (478 pH) from
+``vcc2`` to ``c2``. Each coil is modelled with a Q of 12 at 28 GHz.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VCC
+     - 2.25
+     - 2.5
+     - 2.75
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - IREF1, IREF2 at 27 C and 260 ohm rppd sheet resistance
+     -
+     - 50
+     -
+     - uA
+   * - Supply rise time, 0 to VCC
+     -
+     - 100
+     - 100
+     - ns
+
+Each reference current must be proportional to absolute temperature and inversely
+proportional to the rppd sheet resistance, as an on-chip Delta-Vbe/R generator delivers,
+because each feed's mirror ratio rests on it. The testbenches drive each IREF pin with
+50 uA x (T / 300.15 K) x (260 ohm / rsh_rppd) behind 1 Mohm and 50 fF.
+
+During a 100 ns supply ramp at -40 C the feed replicas see up to 1.60 V from collector to
+emitter for under 0.26 us, until the supply passes about 1.1 V, and then settle near 1.3 V. A
+10 us ramp holds them at 1.69 V for 4 to 5 us (``benches/blocks/bias_feed_ramp.sp``,
+schematic). The supply should therefore rise within about 100 ns.
+
+The corners are tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_cold
+(2.75 V, -40 C) and ff_hot (2.75 V, 125 C). Slow corners take the kit's wcs resistors,
+capacitors and HBTs, fast ones bcs.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the five corners and typ is tt. The band is 26 to 30 GHz, and a
+"worst" figure is the worst point of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - S21, worst over the band
+     - 12.79 (ss_hot)
+     - 14.86
+     - 15.87 (ff_cold)
+     - dB
+     - extracted, rf
+   * - S21 at 28 GHz
+     - 13.49 (ss_hot)
+     - 15.33
+     - 16.53 (ff_cold)
+     - dB
+     - extracted, rf
+   * - Peak of S21
+     - 27.2 (ss_hot)
+     - 28.6
+     - 29.8 (ff_cold)
+     - GHz
+     - extracted, rf
+   * - S11, worst over the band
+     - -14.21 (ff_hot)
+     - -13.30
+     - -10.87 (ss_hot)
+     - dB
+     - extracted, rf
+   * - S22, worst over the band
+     - -14.39 (ff_cold)
+     - -12.57
+     - -10.95 (ss_cold)
+     - dB
+     - extracted, rf
+   * - S12, worst from 0.1 to 84 GHz
+     -
+     - -90.4
+     - -85.5 (ss_hot)
+     - dB
+     - extracted, rf
+   * - Noise figure, worst over the band
+     - 1.61 (ff_cold)
+     - 2.49
+     - 3.96 (ss_hot)
+     - dB
+     - extracted, rf
+   * - Noise figure at 28 GHz
+     - 1.56 (ff_cold)
+     - 2.37
+     - 3.72 (ss_hot)
+     - dB
+     - extracted, rf
+   * - Both feeds' share of the output noise at 28 GHz
+     - 0.93 (ss_cold)
+     - 1.23
+     - 1.64 (ff_hot)
+     - %
+     - extracted, rf
+   * - Gain of a -40 dBm tone at 28 GHz
+     - 13.41 (ss_hot)
+     - 15.32
+     - 16.55 (ff_cold)
+     - dB
+     - extracted, tran
+   * - Input 1 dB compression at 28 GHz
+     - -24.60 (ss_cold)
+     - -23.34
+     - -21.20 (ff_hot)
+     - dBm
+     - model
+   * - Input third-order intercept at 28 GHz
+     - -15.07 (ss_cold)
+     - -13.78
+     - -11.60 (ff_hot)
+     - dBm
+     - model
+   * - DC power
+     - 7.01 (ss_cold)
+     - 11.61
+     - 19.96 (ff_hot)
+     - mW
+     - extracted, tran
+   * - Input stage current
+     - 1.51 (ss_cold)
+     - 2.30
+     - 3.72 (ff_hot)
+     - mA
+     - extracted, tran
+   * - Output stage current
+     - 1.48 (ss_cold)
+     - 2.18
+     - 3.33 (ff_hot)
+     - mA
+     - extracted, tran
+   * - Largest Vce of any npn13G2, settled
+     - 1.230 (ss_hot)
+     - 1.235
+     - 1.423 (ff_cold)
+     - V
+     - extracted, tran
+
+The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise
+density of a ``.noise`` run whose source and load are noiseless, so it keeps its definition at
+the hot and cold corners. The feed share sums the ``.noise`` contributions of every device with
+a terminal on a net of either feed, over the output noise plus the source's own term at 290 K.
+The stage currents follow the reference's temperature law, which is why the cold corners run
+with the least current and compress first. With the slow HBTs at 125 C and a 2.75 V supply, a
+combination that the corners leave out, the largest Vce is 1.412 V.
+
+The specification's limits on these figures are S21 at least 10 dB and S11 at most -8 dB over
+the band at every corner, a noise figure at most 3.3 dB at tt and 4.5 dB at every corner, a
+feed share at most 3 %, DC power at most 24 mW at tt, input P1dB at least -22 dBm at ss_hot on
+the model, and Vce at most 1.5 V. S11 at most -12 dB at tt and IIP3 at least -10 dBm are
+stretch rows. The IIP3 stretch row is missed at every corner and stands on ``signoff/pending``.
+
+Compression
+-----------
+
+The input 1 dB compression point is the specification's row on the model at ss_hot, where it
+is -21.49 dBm against the -22 dBm limit. The model takes its cubic term from the transistors'
+compression at the same corner, so the two agree where the fit holds. The table sets the
+model's figure beside the transistors' own at every corner.
+
+COMPRESSION_TABLE
+
+The tone in both runs lasts a few nanoseconds, far shorter than the feeds' filter time
+constants, so the bias is held at its quiescent point. LONG_TONE
+
+Stability
+---------
+
+Rollett's K and the Edwards-Sinsky mu are taken from 0.1 to 84 GHz with a 1 nH bond wire at the
+supply pad and at the ground pad and the on-chip decoupling (20 pF damped by 7 ohm at the pad,
+and 5 pF at each coil's return). The least K is 1768 (ss_hot) and the least mu is 1.046
+(ss_hot), which lies at 0.1 GHz, where the output's own loss sets it (extracted, rf).
+
+Extraction gives capacitance only, so a run outside CI adds inductances estimated from the
+drawn lengths of the ground returns, the cascode-base straps, the supply straps and the signal
+lines to Cin, Cis and Cout to a copy of the extracted core (``make straps``). With them, K falls
+to 79 at ss_hot, at 84 GHz, and mu stays at 1.046. The inductances, and what the run leaves
+out, are listed in the Layout document.
+
+Mismatch
+--------
+
+Ten fixed-seed mismatch samples are part of every sign-off run: at tt the worst S21 over the
+band lies between 14.63 and 15.51 dB and the worst noise figure between 2.39 and 2.69 dB, at
+ff_cold the worst S11 between -13.82 and -10.63 dB, and at ss_hot the worst S21 between 12.54
+and 13.37 dB (extracted, rf). Over ten samples at ss_hot the model's input P1dB lies between
+-21.92 and -21.33 dBm with a sigma of 0.22 dB (``signoff sim signoff/raslna28.toml model
+--corner ss_hot --samples 10``, extracted and model). Thirty-sample runs at every corner are
+recorded in the Mismatch document.
+
+The extracted netlist holds each feed's eight replica units as one device, which the kit's
+mismatch library draws once, so extracted mismatch runs are pessimistic for the stage currents.
+
+Behavioural model
+-----------------
+
+``model/lna.va`` is a Verilog-A model of the whole amplifier between RFIN and RFOUT, which
+OpenVAF compiles into ``build/lna.osdi`` (``make model``). Both ports are 50 ohm. The input is
+a noiseless 50 ohm resistor with a white noise current of density
+
+.. math::
+
+   \overline{i_n^2} = \frac{4 k T_0 (F - 1)}{50\ \Omega}, \qquad T_0 = 290\ \mathrm{K},
+
+which gives the noise figure F with a 50 ohm source. The input voltage passes two band-pass
+resonators of unit peak gain,
+
+.. math::
+
+   H(s) = G \prod_{i=1}^{2} \frac{s\,\omega_i / Q_i}{s^2 + s\,\omega_i / Q_i + \omega_i^2},
+
+each written as two first-order state equations with ``ddt``. The filtered signal x, in volts
+at the load, passes a cubic y = x - c3 x^3 with c3 = 4 / (3 V_IP3^2), where V_IP3 is the peak
+voltage of the output intercept on 50 ohm. Beyond the cubic's turning point, x^2 = 1 / (3 c3),
+the output holds at its peak value. The output is a source of 2y behind 50 ohm, so a matched
+load sees y and S21 is H.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Description
+     - Unit
+   * - ``gain_db``
+     - G, the gain constant of H (the peak of S21 is lower, because the resonators are
+       staggered)
+     - dB
+   * - ``f1``, ``q1_factor``
+     - centre and Q of the first resonator
+     - Hz, 1
+   * - ``f2``, ``q2_factor``
+     - centre and Q of the second resonator
+     - Hz, 1
+   * - ``nf_db``
+     - noise figure, white, sized from the worst of the band
+     - dB
+   * - ``oip3_dbm``
+     - output third-order intercept of the cubic
+     - dBm
+   * - ``z0``
+     - port resistance, 50 by default
+     - ohm
+
+The model bench (``python3 -m raslna28.modelbench``, the bench ``model`` of the sign-off)
+fits the parameters at each corner from three short runs of the extracted amplifier. An
+S-parameter sweep from 18 to 38 GHz gives H, fitted to abs(S21) in dB with the band's points
+weighted three times. A ``.noise`` run over the band gives the worst noise figure. A transient
+with a 28 GHz tone at -40, -24 and -20 dBm, one level after another on the same amplifier,
+gives the gain at each level, and a straight line of gain against the square of the input
+amplitude gives c3. The bench then runs the compiled model for S21 at 28 GHz, for a power sweep
+from -40 to 0 dBm in 0.5 dB steps (the input P1dB) and for two tones at 27.9 and 28.1 GHz of
+-30 dBm each (IIP3), and prints ``ip1db_dbm``, ``iip3_dbm`` and ``s21_error_db``, the
+difference between the model's and the transistors' S21 at 28 GHz. It writes
+``model_sweep.csv`` in its run folder for the compression curve.
+
+.. list-table:: Parameters fitted at each corner (extracted)
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - f1 (GHz)
+     - q1_factor
+     - f2 (GHz)
+     - q2_factor
+     - nf_db
+     - oip3_dbm
+     - S21 error at 28 GHz (dB)
+   * - tt
+     - 17.535
+     - 20.695
+     - 1.106
+     - 30.527
+     - 2.131
+     - 2.492
+     - 1.55
+     - 0.001
+   * - ss_hot
+     - 15.719
+     - 19.894
+     - 1.135
+     - 29.029
+     - 2.217
+     - 3.964
+     - 1.59
+     - 0.005
+   * - ss_cold
+     - 16.385
+     - 20.169
+     - 1.127
+     - 29.594
+     - 2.254
+     - 2.440
+     - -0.91
+     - 0.004
+   * - ff_cold
+     - 18.854
+     - 21.607
+     - 1.085
+     - 31.991
+     - 2.019
+     - 1.613
+     - 1.79
+     - 0.002
+   * - ff_hot
+     - 18.343
+     - 21.308
+     - 1.087
+     - 31.496
+     - 1.991
+     - 2.717
+     - 4.53
+     - 0.001
+
+The band-pass fit lies within 0.011 dB of the transistors over the band at every corner. The
+cubic fits the three tone levels within 0.035 dB at ss_hot and ff_hot, and within 0.12 (tt),
+0.42 (ss_cold) and 0.46 dB (ff_cold) at the corners where the amplifier compresses earliest,
+because there the gain falls faster than a cubic's between -24 and -20 dBm.
+
+To use the model in a system deck, load the compiled model and give it a card of one corner:
+
+.. code-block:: spice
+
+   .model lna_ss_hot lna gain_db=15.7185 f1=19.8944e9 q1_factor=1.13511 f2=29.0293e9
+   + q2_factor=2.21653 nf_db=3.9643 oip3_dbm=1.5865
+   nlna rfin rfout 0 lna_ss_hot
+   .control
+   pre_osdi build/lna.osdi
+   .endc
+
+The instance name must begin with N, and ``pre_osdi`` must run before the circuit is read. The
+model holds for signals around the band. It has no temperature or supply of its own and no DC
+path. Its ports are matched, where the transistors' S11 and S22 reach -11 to -14 dB at their
+worst in the band. Its noise figure is flat across the band, and its cubic is memoryless, so it
+knows nothing of the bias feeds' response to a long, strong tone.
+
+Curves
+------
+
+.. figure:: curves_s_parameters.png
+
+   S21, S11 and S22 at the five corners (extracted, rf).
+
+.. figure:: curves_noise.png
+
+   Noise figure over the band at the five corners (extracted, rf).
+
+.. figure:: curves_compression.png
+
+   Output against input power at 28 GHz at ss_hot, the model and the transistors (extracted).
+
+.. figure:: lna_core_layout.png
+
+   The drawn core.
+
+The curves are drawn by ``make curves`` (``tools/curves.py``) from the run folders of
+``signoff run signoff/raslna28.toml`` and of the compression testbench at ss_hot.
+
+Not run
+-------
+
+- Harmonic balance and a periodic steady state. Compression and intercept come from transients
+  and from the model.
+- The transistors' own IIP3 in a two-tone transient. The model's IIP3 follows from its cubic.
+- Inductance in the extraction, other than the estimated straps of ``make straps``. Mutual
+  inductance, metal resistance of the straps and the substrate's resistance are left out.
+- The coils and the pads as drawn. The coils are lumped with a Q of 12.
+- The second receive band and a power-down mode, which are later work.

@@ -31,7 +31,8 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 Every figure below comes from the extracted core, from one run of
 `signoff run signoff/raslna28.toml` (kind models with the drawn layout, every corner, ten
 fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped models of
-`spice/coil.spice`. The model rows are not measured.
+`spice/coil.spice`. The last three rows come from the Verilog-A model with its parameters fitted
+at each corner from the extracted amplifier (the bench `model`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -41,10 +42,13 @@ fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped
 | feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.24 | 1.64 |
 | Rollett K, least from 0.1 to 84 GHz | at least 1 | 2296 | 1768 | 2092 | 2869 | 2598 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.03 | 13.05 | 13.76 | 16.33 | 15.92 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.32 | 13.41 | 14.04 | 16.55 | 16.16 |
 | DC power (mW) | at most 24 at tt | 11.61 | | | | |
 | largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 0.66 | 0.00 | 0.18 | 5.04 | 1.93 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.65 | 0.00 | 0.18 | 5.01 | 1.92 |
+| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -23.34 | -21.49 | -24.60 | -24.26 | -21.20 |
+| IIP3 at 28 GHz, model (dBm) | at least -10 (stretch) | -13.78 | -11.90 | -15.07 | -14.73 | -11.60 |
+| model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.001 | 0.005 | 0.004 | 0.002 | 0.001 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
@@ -55,8 +59,9 @@ supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirt
 at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
 ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
-estimated. Input P1dB, IIP3 and the model's agreement with the transistors wait for the
-Verilog-A model and are listed on `signoff/pending`.
+estimated. The IIP3 stretch row is missed at every corner and stands on `signoff/pending`. The
+datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the
+model and its parameters at each corner, and the main curves.
 
 The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` (kind analog):
 the kit's DRC, LVS, extraction, and the noise figure at tt, ss_hot and ff_cold on the extracted
@@ -98,7 +103,8 @@ specification that is not met or not built yet.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the rf and tran testbenches at tt and prints their figures |
+| `make sim` | runs the rf, tran and model benches at tt and prints their figures |
+| `make model` | compiles `model/lna.va` with OpenVAF into `build/lna.osdi` (part of `make all`) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
 | `make crossings` | runs the bias feed, cascode bias and amplifier block testbenches at every crossing of `tools/crossings.toml` and prints their figures (outside CI, about 20 s) |
@@ -110,7 +116,8 @@ The Makefile makes `build/venv` from `requirements.txt` before anything else, so
 `make test` work on a fresh clone. `.ci/run` installs the system packages it needs (make,
 patch, python3-venv) and runs `make test`, which draws the core from source, runs the Python
 tests and `signoff run` on both configurations, and prints `signoff/pending`. It needs ngspice,
-KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the machine. Every
+OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the
+machine. Every
 package named by the specification (numpy, scipy, scikit-rf) is served, so none is replaced.
 
 On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 64 s: about 15 s for
@@ -126,10 +133,12 @@ takes about 2 s a corner and the rf testbench about 1.5 s.
 | `layout/` | the script that draws `lna_core` with the kit's PCells, and the one that pictures it |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
+| `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, and a 28 GHz tone at three levels |
+| `model/` | the Verilog-A model of the amplifier |
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
 | `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, and `straps.py`, the strap inductance run |
-| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, Vce, strap splitting |
+| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, Vce, strap splitting, tone phasors, and the model's equations, fit and bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
-| `doc/` | design notes, the mismatch record, design failures and the design review |
+| `doc/` | the datasheet, design notes, the mismatch record, the measurement code, design failures and the design review |
