@@ -3,12 +3,16 @@ import dataclasses
 import numpy as np
 from scipy.optimize import least_squares
 
+from .compression import compression
 from .errors import MeasurementError
 from .sweep import BAND, worst
 from .tone import dbm, peak_volts
 
 # weight of the band's points in the band-pass fit, against the skirts
 BAND_WEIGHT = 3.0
+
+# drop of the gain that defines the compression point, dB
+COMPRESSION_DB = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -87,28 +91,32 @@ def fit_band_pass(freq, s21, band=BAND):
 
 
 def fit_oip3(pin_dbm, output_peak_volts):
-    """Output intercept of the cubic that fits a tone's compression at several input levels.
+    """Output intercept of the cubic that compresses by 1 dB where the transistors do.
 
-    With a the input and x = g a the output that the small-signal gain g would give, the
-    fundamental of y = x - c3 x^3 is a (g - 3/4 c3 g^3 a^2), so the gain is a straight line
-    in a^2, fitted over every level.
+    The transistors' 1 dB point a1 is interpolated between the levels, and x1 = g a1 is the
+    output that the small-signal gain g would give there. The fundamental of y = x - c3 x^3 is
+    x (1 - 3/4 c3 x^2), so c3 = (1 - 10^(-1/20)) / (3/4 x1^2). Returns the intercept and the
+    worst difference between the cubic's gain and the transistors' at the levels up to the
+    first one past the 1 dB point.
     """
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     output = np.asarray(output_peak_volts, dtype=float)
     if pin_dbm.ndim != 1 or pin_dbm.shape != output.shape:
         raise MeasurementError(f"levels {pin_dbm.shape} and outputs {output.shape} do not pair up")
-    if np.unique(pin_dbm).size < 2 or np.unique(pin_dbm).size != pin_dbm.size:
-        raise MeasurementError("the cubic needs at least two distinct levels")
     if not (np.isfinite(output).all() and (output > 0).all()):
         raise MeasurementError("an output amplitude is zero or not finite")
 
-    drive = peak_volts(pin_dbm)
-    slope, gain = np.polyfit(drive ** 2, output / drive, 1)
-    c3 = float(-slope / (0.75 * gain ** 3))
-    if not c3 > 0:
-        raise MeasurementError(f"the gain does not fall with level (c3 = {c3:.4g}), so no compressive cubic fits")
+    point = compression(pin_dbm, dbm(output))
+    gain = 10 ** (point.gain_small_signal_db / 20)
+    linear_at_point = gain * peak_volts(point.ip1db_dbm)
+    c3 = float((1 - 10 ** (-COMPRESSION_DB / 20)) / (0.75 * linear_at_point ** 2))
     oip3 = float(dbm(np.sqrt(4 / (3 * c3))))
-    residual_db = 20 * np.log10(output / drive) - 20 * np.log10(gain + slope * drive ** 2)
+
+    order = np.argsort(pin_dbm)
+    levels, measured = pin_dbm[order], output[order]
+    judged = levels <= levels[levels > point.ip1db_dbm].min()
+    linear = gain * peak_volts(levels[judged])
+    residual_db = 20 * np.log10(measured[judged] / (linear * (1 - 0.75 * c3 * linear ** 2)))
     return oip3, float(np.abs(residual_db).max())
 
 

@@ -23,8 +23,8 @@ OSDI = ROOT / "build" / "lna.osdi"
 CENTRE = 28e9
 NOISE_PLOT = "Noise Spectral Density Curves"
 
-# transistor tone levels: a small-signal reference and two near compression
-TONE_LEVELS = (-40.0, -24.0, -20.0)
+# transistor tone levels: a small-signal reference, then 2 dB steps across every corner's 1 dB point
+TONE_LEVELS = (-40.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0)
 TONE_WINDOW = (1.2e-9, 3.2e-9)
 
 # model power sweep and two-tone test
@@ -105,7 +105,7 @@ def fit(folder):
     parameters = Parameters(*band, nf_db=nf_db, oip3_dbm=oip3_dbm)
     notes = [f"band-pass fit within {band_error:.3f} dB over the band",
              f"noise figure sized from the band's worst, {nf_db:.3f} dB at {nf_freq / 1e9:.6g} GHz",
-             f"cubic fit within {cubic_error:.3f} dB at {', '.join(f'{level:g}' for level in TONE_LEVELS)} dBm"]
+             f"cubic within {cubic_error:.3f} dB of the tone's gain up to the first level past its 1 dB point"]
     return parameters, (freq, s21), notes
 
 

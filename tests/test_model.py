@@ -143,26 +143,26 @@ def cubic_outputs(levels, gain_db, oip3_dbm):
     return linear * (1 - 0.75 * cubic_coefficient(oip3_dbm) * linear ** 2)
 
 
-@pytest.mark.parametrize("levels", [(-40.0, -24.0, -20.0), (-20.0, -40.0, -24.0), (-24.0, -20.0, -40.0)])
-def test_cubic_fit_recovers_the_intercept_in_any_order(levels):
+@pytest.mark.parametrize("order", [1, -1, 3])
+def test_cubic_fit_recovers_the_intercept_in_any_order(order):
+    # 2 dB steps between the levels cost up to 0.05 dB in the interpolated 1 dB point
+    levels = np.roll(modelbench.TONE_LEVELS[::np.sign(order)], abs(order) - 1)
     oip3, error = fit_oip3(levels, cubic_outputs(levels, 13.0, 1.3))
-    assert oip3 == pytest.approx(1.3, abs=1e-6)
-    assert error < 1e-6
+    assert oip3 == pytest.approx(1.3, abs=0.05)
+    assert error < 0.05
 
 
 def test_cubic_fit_refuses_expansion_and_bad_input():
     levels = (-40.0, -24.0, -20.0)
     expanding = cubic_outputs(levels, 13.0, 1.3)
     expanding[1:] *= 1.2
-    with pytest.raises(MeasurementError, match="does not fall"):
+    with pytest.raises(MeasurementError, match="stays within 1 dB"):
         fit_oip3(levels, expanding)
     with pytest.raises(MeasurementError, match="do not pair up"):
         fit_oip3(levels, expanding[:2])
     with pytest.raises(MeasurementError, match="zero or not finite"):
         fit_oip3(levels, [0.01, np.nan, 0.1])
-    with pytest.raises(MeasurementError, match="distinct"):
-        fit_oip3((-40.0, -40.0), [0.01, 0.01])
-    with pytest.raises(MeasurementError, match="distinct"):
+    with pytest.raises(MeasurementError, match="appears twice"):
         fit_oip3((-40.0, -24.0, -24.0), [0.01, 0.1, 0.1])
 
 

@@ -56,11 +56,12 @@ def test_fit_recovers_a_synthetic_amplifier(tmp_path):
     assert [parameters.f1, parameters.f2] == pytest.approx([AMPLIFIER[1], AMPLIFIER[3]], rel=0.005)
     assert [parameters.q1_factor, parameters.q2_factor] == pytest.approx([AMPLIFIER[2], AMPLIFIER[4]], rel=0.02)
     assert parameters.nf_db == pytest.approx(3.9, abs=1e-6)
-    assert parameters.oip3_dbm == pytest.approx(OIP3_DBM, abs=0.01)
+    # the 1 dB point is interpolated in dB between levels 2 dB apart
+    assert parameters.oip3_dbm == pytest.approx(OIP3_DBM, abs=0.1)
     assert len(freq) == 81 and len(notes) == 3
 
 
-@pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-24.raw"])
+@pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-23.raw"])
 def test_missing_transistor_output_fails(tmp_path, name):
     write_amplifier(tmp_path)
     (tmp_path / name).unlink()
@@ -72,7 +73,7 @@ def test_missing_transistor_output_fails(tmp_path, name):
     ("amplifier.s2p", "# Hz S RI R 50", "# Hz S RI R 75"),
     ("amplifier_noise.raw", "\t0\tfrequency", "\t0\tfreq"),
     ("amplifier_tone_-40.raw", "Flags: real", "Flags: complex"),
-    ("amplifier_tone_-20.raw", "\tout\t", "\toutput\t"),
+    ("amplifier_tone_-21.raw", "\tout\t", "\toutput\t"),
 ])
 def test_garbled_transistor_output_fails(tmp_path, name, old, new):
     write_amplifier(tmp_path)
@@ -84,7 +85,7 @@ def test_garbled_transistor_output_fails(tmp_path, name, old, new):
 
 def test_truncated_tone_fails(tmp_path):
     write_amplifier(tmp_path)
-    path = tmp_path / "amplifier_tone_-20.raw"
+    path = tmp_path / "amplifier_tone_-21.raw"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(MeasurementError):
