@@ -29,8 +29,8 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=4570, cc=24e-12),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=4570, cc=24e-12, rc=20e3),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -225,7 +225,7 @@ def feed(name, xc, units):
     fx = xc + 8.3
     fy = TOP - 3.5
     _, fol_b, _ = npn(fx + 11, fy, 1)
-    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (27e3, 0), (1e3, 0)))
+    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (sizes["rc"], 0), (1e3, 0)))
     rd = rppd(fx + 4, TOP - ld, 0.5, ld)
     rl = rppd(fx + 6.68, TOP, 0.5, ll, b=1, turn=180)
     rc = rppd(fx + 15, TOP - lc, 0.5, lc)

@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=45p
+.subckt bias_feed iref rf vcc vss n=48 rb=8k rdeg=2135 cc=45p rc=27k
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
@@ -14,7 +14,7 @@ XRI iref fb vss rppd w={wr} l={(1e3 - rcont)*sq}
 
 * follower
 XQF fcol fb fe vss npn13G2 Nx=1
-XRC vcc fcol vss rppd w={wr} l={(27e3 - rcont)*sq}
+XRC vcc fcol vss rppd w={wr} l={(rc - rcont)*sq}
 XRL fe vss vss rppd w={wr} l={((43e3 - rcont)*sq - bend)/2} b=1
 
 * replica: eight units, whose area draws average, drawn beside the RF device
