@@ -136,20 +136,27 @@ Compression
 -----------
 
 The input 1 dB compression point at ss_hot is a row of the model. The transistors are run for it
-by ``benches/blocks/lna_compression.sp`` on the extracted core. A 28 GHz tone is applied from
-50 ohm after 6 us of bias settling, at each of 13 levels from -40 to -12 dBm, and the output's
-fundamental is read over the tone's fourth nanosecond from the integrals of the output times the
-cosine and the sine of the tone. The window holds 28 periods, so the harmonics integrate to zero
-and only the fundamental is counted. The gain is the fundamental's power in the 50 ohm load over
-the available input power. The testbench prints one line for each level and writes
-``pin_dbm,pout_dbm,gain_db`` to ``compression.csv`` in its run folder. The small-signal gain is the
-gain at -40 dBm, and the 1 dB point is interpolated linearly between the two levels on either
-side of it (``raslna28.compression``).
+by ``benches/blocks/lna_compression.sp`` on the extracted core. The bias comes from the
+operating point, and a 28 GHz tone is applied from 50 ohm at 0.2 ns, at each of 13 levels from
+-40 to -12 dBm, one after another on the same amplifier. The output's fundamental is read over
+the 2 ns that start 1 ns after the tone, from the integrals of the output times the cosine and
+the sine of the tone. The window holds 56 periods, so the harmonics integrate to zero. The
+gain is the fundamental's power in the 50 ohm load over the available input power. The
+testbench prints one line for each level and writes ``pin_dbm,pout_dbm,gain_db`` to
+``compression.csv`` in its run folder. The small-signal gain is the gain at -40 dBm, and the
+1 dB point is interpolated linearly in dB between the two levels around it
+(``raslna28.compression``).
+
+The step is held at 0.125 ps, 1/286 of a period, under the trapezoidal rule, as in the model
+bench. Coarser steps overstate the compression, and the solver's own steps under Gear
+integration read the small-signal gain up to 0.45 dB low (Design failures document). At
+-40 dBm the testbench reads within 0.03 dB of S21 at 28 GHz at every corner.
 
 The table comes from ``python3 tools/blockrun.py benches/blocks/lna_compression.sp --corner
-CORNER --post "python3 -m raslna28.compression"`` (extracted). S21 at 28 GHz is read from the rf
-testbench's ``rf.s2p`` at the same corner (``signoff sim signoff/raslna28.toml rf --corner
-CORNER``, extracted).
+CORNER --post "python3 -m raslna28.compression"`` (extracted), with the output stage at 54
+times its reference. S21 at 28 GHz is read from the model bench's S-parameter run at the same
+corner (``signoff sim signoff/raslna28.toml model --corner CORNER``, extracted), and the
+model's 1 dB point comes from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -157,89 +164,56 @@ CORNER``, extracted).
    * - Corner
      - Gain of a -40 dBm tone (dB)
      - S21 at 28 GHz (dB)
-     - Input P1dB (dBm)
-     - Output P1dB (dBm)
+     - Input P1dB, transistors (dBm)
+     - Output P1dB, transistors (dBm)
+     - Input P1dB, model (dBm)
    * - tt
-     - 15.30
-     - 15.33
-     - -24.56
-     - -10.26
+     - 15.70
+     - 15.72
+     - -22.95
+     - -8.25
+     - -22.84
    * - ss_hot
-     - 13.44
-     - 13.49
-     - -21.82
-     - -9.38
+     - 13.90
+     - 13.91
+     - -20.37
+     - -7.46
+     - -20.41
    * - ss_cold
-     - 14.10
-     - 14.17
-     - -27.05
-     - -13.95
+     - 14.57
+     - 14.60
+     - -25.31
+     - -11.73
+     - -25.15
    * - ff_cold
-     - 16.49
-     - 16.53
-     - -27.00
-     - -11.51
+     - 16.86
+     - 16.88
+     - -25.34
+     - -9.48
+     - -25.21
    * - ff_hot
-     - 16.13
-     - 16.14
-     - -21.64
-     - -6.51
+     - 16.48
+     - 16.49
+     - -20.05
+     - -4.57
+     - -20.13
 
-At ss_hot the transistors compress at -21.82 dBm, 0.18 dB above the -22 dBm that the
-specification asks of the model there, so the model's own error must stay below that. The cold
-corners compress about 5 dB lower while their gain holds. There the PTAT references leave the
-stages the least current (1.6 mA in the input stage at ss_cold against 2.8 mA at ss_hot, Bias
-feed document, schematic).
+The output stage compresses first. At -20 dBm and ss_hot, with the output feed at 44 times its
+reference, the current in Q3's 40 ohm degeneration swung 3.5 mA peak against 2.9 mA of bias
+(schematic probe), while the first stage's collector compressed by 0.19 dB. The cold corners
+compress about 5 dB lower while their gain holds, because there the PTAT references leave the
+output stage the least current (1.78 mA at ss_cold against 3.19 mA at ss_hot, ``signoff sim
+signoff/raslna28.toml tran --corner CORNER``, extracted). The specification holds the 1 dB
+point at ss_hot alone, and the datasheet gives it at every corner.
 
-The testbench runs gear integration with trtol=0.3. At the default trtol, gear's own damping of
-the tanks took 0.23 dB off the gain of a -40 dBm tone at tt, and at 0.3 the gain comes within
-0.01 dB of a run with trtol=0.1 (copies of the testbench at -40 and -20 dBm, not kept). The
-step limit is 4.9 ns, because steps of 5 ns and its tenths land on the tone's zero crossings, so
-the step control never sees the tone. The testbench stops when a reading window holds fewer than
-20 time points a period.
+Held tone
+---------
 
-The 4 ns tone is far shorter than the time constants of the feeds' filters and loops, so the
-bias does not follow it. One run outside CI holds a -22 dBm tone, near the 1 dB level, for
-700 ns at ss_hot and reads the fundamental over the nanosecond that ends at each time in the
-table (extracted). It runs on a copy of the testbench made by::
+The tone above lasts about 3 ns, far shorter than the time constants of the feeds' filters and
+loops, so the bias does not follow it. ``make long_tone`` holds a -22 dBm tone for 700 ns at
+ss_hot after 6 us of bias settling (``benches/long_tone.sp``, extracted) and reads the
+fundamental over the nanosecond that ends at each time in the table. It runs Gear integration
+with trtol=1 on the solver's own steps, which keeps it near 17 minutes of CPU, so its gain
+reads about 0.3 dB under the fixed-step testbench's, and only the change with time is used.
 
-   sed -e 's/^set levels = .*/set levels = ( -22 )/' \
-       -e 's/^set reads = .*/set reads = ( 4 10 30 100 200 300 500 700 )/' \
-       -e 's/trtol=0.3/trtol=1/' benches/blocks/lna_compression.sp > build/lna_long_tone.sp
-   python3 tools/blockrun.py build/lna_long_tone.sp --corner ss_hot
-
-trtol=1 keeps the run to 17 minutes of CPU. It reads 0.04 dB below trtol=0.3 (12.45 against
-12.49 dB at 4 ns), and the difference holds within 0.002 dB over the first 30 ns (a copy with
-trtol=0.3 and a 30 ns tone, not kept).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Time after the tone's start (ns)
-     - Gain at -22 dBm (dB)
-   * - 4
-     - 12.450
-   * - 10
-     - 12.415
-   * - 30
-     - 12.363
-   * - 100
-     - 12.334
-   * - 200
-     - 12.336
-   * - 300
-     - 12.341
-   * - 500
-     - 12.344
-   * - 700
-     - 12.346
-
-The gain falls by 0.12 dB in the first 100 ns, the time scale of the base filters (Rf with Cf,
-Rb with Cin) and of the devices' self-heating, whose thermal time constant in the kit's model is
-near 5 ns. It then rises by 0.012 dB over the next 600 ns, the time scale of the feed loops. The
-rate of that rise halves about every 200 ns, so the settled gain lies within 0.002 dB of the
-700 ns reading and 0.10 dB below the 4 ns reading. The lower levels compress less and lose less.
-With a loss between zero and 0.10 dB at -24 dBm, a held tone moves the 1 dB point at ss_hot from
--21.82 dBm to between -22.2 and -22.3 dBm, below the -22 dBm that the specification asks of the
-model. A model fitted to the 4 ns readings therefore places the held-tone 1 dB point at ss_hot
-0.4 to 0.5 dB too high.
+LONG_TONE_TABLE

@@ -333,13 +333,13 @@ The model bench (``python3 -m raslna28.modelbench``, the bench ``model`` of the 
 fits the parameters at each corner from three short runs of the extracted amplifier. An
 S-parameter sweep from 18 to 38 GHz gives H, fitted to abs(S21) in dB with the band's points
 weighted three times. A ``.noise`` run over the band gives the worst noise figure. A transient
-with a 28 GHz tone at -40, -24 and -20 dBm, one level after another on the same amplifier,
-gives the gain at each level, and a straight line of gain against the square of the input
-amplitude gives c3. The bench then runs the compiled model for S21 at 28 GHz, for a power sweep
-from -40 to 0 dBm in 0.5 dB steps (the input P1dB) and for two tones at 27.9 and 28.1 GHz of
--30 dBm each (IIP3), and prints ``ip1db_dbm``, ``iip3_dbm`` and ``s21_error_db``, the
-difference between the model's and the transistors' S21 at 28 GHz. It writes
-``model_sweep.csv`` in its run folder for the compression curve.
+with a 28 GHz tone at -40 dBm and from -27 to -17 dBm in 2 dB steps, one level after another on
+the same amplifier, gives the transistors' 1 dB point, and c3 is sized so that the cubic
+compresses by 1 dB at that input level. The bench then runs the compiled model for S21 at
+28 GHz, for a power sweep from -40 to 0 dBm in 0.5 dB steps (the input P1dB) and for two tones
+at 27.9 and 28.1 GHz of -30 dBm each (IIP3), and prints ``ip1db_dbm``, ``iip3_dbm`` and
+``s21_error_db``, the difference between the model's and the transistors' S21 at 28 GHz. It
+writes ``model_sweep.csv`` in its run folder for the compression curve.
 
 .. list-table:: Parameters fitted at each corner (extracted)
    :header-rows: 1
