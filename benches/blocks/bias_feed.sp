@@ -25,7 +25,7 @@ lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage
-xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
 xqout cout rfout 0 0 npn13G2 Nx=8
 
 .control
@@ -43,7 +43,7 @@ meas tran ref_in find i(vrefin) at=2.49u
 meas tran ref_out find i(vrefout) at=2.49u
 meas tran feed_current find supply at=2.49u
 let deviation_in = 100*(ic_in/(48*ref_in) - 1)
-let deviation_out = 100*(ic_out/(44*ref_out) - 1)
+let deviation_out = 100*(ic_out/(54*ref_out) - 1)
 
 * collector to emitter voltages
 let vce_rf_in = v(cin) - v(ein)

@@ -25,7 +25,7 @@ cshortin rfin shortin 1u
 vshortin shortin 0 0
 hsensein noisein 0 vshortin 1
 
-xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
 lbout rfout bout 1
 xqout cout bout 0 0 npn13G2 Nx=8
 cshortout rfout shortout 1u

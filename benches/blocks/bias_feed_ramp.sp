@@ -22,7 +22,7 @@ lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage
-xout irefout rfout vcc 0 bias_feed n=44 rb=5k rdeg=2203 cc=24p
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
 xqout cout rfout 0 0 npn13G2 Nx=8
 
 .control
