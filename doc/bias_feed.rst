@@ -74,7 +74,7 @@ the amplifier's testbenches probe them.
      - Function
    * - ``n``
      - 48
-     - 44
+     - 54
      - mirror ratio, scales the replica base rppd to n*(2 kohm + rb)
    * - ``rb``
      - 8 kohm
@@ -82,7 +82,7 @@ the amplifier's testbenches probe them.
      - ballast Rb
    * - ``rdeg``
      - 2135 ohm
-     - 2203 ohm
+     - 2350 ohm
      - replica emitter rppd Re
    * - ``cc``
      - 45 pF
@@ -90,10 +90,12 @@ the amplifier's testbenches probe them.
      - compensation capacitance on ``fb``, in six equal cap_cmim units
 
 The figures above hold for an output device with its emitter on ground, as in the
-block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
-degeneration, so the output feed's ``rdeg`` there is 4060 ohm. That is the 2203 ohm
-above, plus N times the 39.7 ohm of the degeneration rppd, plus 110 ohm that brings Q3 to
-2.17 mA at tt in the whole amplifier.
+block testbench, where 2350 ohm puts the output device at 54 times IREF at tt. In
+``lna_core`` the output device Q3 has 40 ohm of emitter degeneration, so the output feed's
+``rdeg`` there is 4570 ohm. That is the 2350 ohm above, plus N times the 39.7 ohm of the
+degeneration rppd (2144 ohm), plus 76 ohm. Q3 then carries 2.62 mA at tt in the whole
+amplifier, about 3 % below 54 times the reference (``signoff sim signoff/raslna28.toml tran
+--corner tt``, extracted).
 
 Sizes
 -----
@@ -114,13 +116,14 @@ as the model widens it.
    * - XQR1 to XQR8, replica
      - 8 x npn13G2 Nx=1
      - eight independent area draws average, and the current density ratio to
-       the RF device is 38 (input) and 44 (output)
+       the RF device is 38 (input) and 54 (output)
    * - XRI
      - 1 kohm, l=1.69 um
      - separates the port from ``fb``
    * - XRC, follower collector
      - 27 kohm, l=52.9 um
-     - keeps the follower at 1.41 V at ff_hot and at 0.51 V at ss_hot
+     - keeps the followers at 1.39 V or less at ff_hot and 0.48 V or more at
+       ss_hot in the block testbench
    * - XRL, bleed
      - 43 kohm, l=41.8 um, b=1
      - follower idle current near 20 uA
@@ -128,12 +131,12 @@ as the model widens it.
      - 10 kohm, l=19.4 um
      - keeps the replica at 1.28 V or less at -40 C and out of saturation at 125 C
    * - XRE, Re
-     - 2135 / 2203 ohm, w=2 um, l=16.25 / 16.78 um
+     - 2135 / 2350 ohm, w=2 um, l=16.25 / 17.91 um
      - the 2 um width cuts the contact share of Re to under 2 %, because the
        contacts have neither the sheet spread nor the body temperature
        coefficient that the reference compensates
    * - XRN, replica base
-     - 480 / 308 kohm, l=93.8 / 60.0 um per segment, b=9
+     - 480 / 378 kohm, l=93.8 / 73.8 um per segment, b=9
      - N*(Rf+Rb)
    * - XRF, Rf
      - 2 kohm, l=3.66 um
@@ -151,10 +154,12 @@ as the model widens it.
      - overshoot at ff_cold, each unit below the 8 pF cell limit
 
 Re was raised by the Vbe that the eight units' lower current density takes
-off the replica, and then set so that the amplifier's stage currents at tt
-stay at 2.30 mA and 2.17 mA (``signoff sim signoff/raslna28.toml tran
---corner tt``, schematic). The largest deviations from N*IREF, at ss_cold
-and ff_hot, are then nearly equal and opposite. Cc was sized for ff_cold,
+off the replica. The input feed's Re was then set so that the input stage
+runs 2.30 mA at tt in the whole amplifier (``signoff sim
+signoff/raslna28.toml tran --corner tt``, extracted), and its largest
+deviations from N*IREF, at ss_cold and ff_hot, are nearly equal and
+opposite. The output feed's Re puts the block testbench's output device at
+54 times IREF at tt. Cc was sized for ff_cold,
 where the replica beta is near 3000. The replica input resistance is then
 far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
 lowest. The input feed's Cc is set on the extracted core, because the drawn
@@ -166,8 +171,9 @@ Results
 -------
 
 Every figure below comes from the schematic (spice/bias_feed.spice, with
-no extracted parasitics). Each was made by ``python3 tools/blockrun.py DECK
---corner CORNER`` for the deck named in the table heading. The testbenches
+no extracted parasitics), unless a run of the extracted amplifier is named.
+Each was made by ``python3 tools/blockrun.py DECK --corner CORNER`` for the
+deck named in the table heading. The testbenches
 drive ``iref`` with 50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel
 with 1 Mohm and 50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and 0.6 ohm to ground
 (input) and an npn13G2 Nx=8 with grounded emitter (output). Both collectors
@@ -189,7 +195,7 @@ followers. One run of the deck takes about 0.1 s and 320 time points.
      - Ic in (mA)
      - Ic in vs 48*IREF (%)
      - Ic out (mA)
-     - Ic out vs 44*IREF (%)
+     - Ic out vs 54*IREF (%)
      - Feed current (uA)
      - Largest Vce (V)
      - Overshoot in / out (%)
@@ -198,61 +204,71 @@ followers. One run of the deck takes about 0.1 s and 320 time points.
      - 50.00
      - 2.425
      - +1.04
-     - 2.215
-     - +0.69
-     - 145.1
+     - 2.703
+     - +0.12
+     - 146.1
      - 1.300
-     - 0.11 / 1.83
-     - 0.64 / 0.49
+     - 0.11 / 2.72
+     - 0.64 / 0.54
    * - ss_hot
      - 60.30
      - 2.825
      - -2.38
-     - 2.577
-     - -2.86
-     - 177.0
+     - 3.099
+     - -4.82
+     - 179.9
      - 1.300
      - 0.01 / 0.00
-     - 0.77 / 0.56
+     - 0.77 / 0.58
    * - ss_cold
      - 35.31
      - 1.597
      - -5.80
-     - 1.438
-     - -7.42
-     - 112.1
+     - 1.761
+     - -7.62
+     - 112.7
      - 1.300
-     - 0.01 / 1.09
-     - 0.81 / 0.55
+     - 0.01 / 1.82
+     - 0.81 / 0.58
    * - ff_cold
      - 43.15
      - 2.070
      - -0.05
-     - 1.937
-     - +2.01
-     - 133.1
+     - 2.394
+     - +2.72
+     - 133.4
      - 1.316
-     - 2.84 / 5.27
-     - 0.63 / 0.45
+     - 2.84 / 7.66
+     - 0.63 / 0.51
    * - ff_hot
      - 73.69
      - 3.720
      - +5.17
-     - 3.459
-     - +6.68
-     - 194.6
-     - 1.407
-     - 0.83 / 3.56
-     - 0.49 / 0.45
+     - 4.177
+     - +4.97
+     - 196.0
+     - 1.389
+     - 0.83 / 4.63
+     - 0.49 / 0.48
 
 The largest settled Vce is 1.300 V from the RF devices at three corners,
 set by the testbench collector sources. At ff_cold and ff_hot it comes from
-the follower. The output stage settles last at ss_hot, where the loop
-bandwidth is lowest. The input stage settles last at ss_cold, because its
+the follower. The output stage settles last at the two slow corners, ss_hot
+with the lowest loop bandwidth and ss_cold with the smallest reference. The
+input stage settles last at ss_cold, because its
 Cc must first charge from the smallest reference before the replica
 conducts, so its current rises to the settled value from below and without
 overshoot. The time constant of the follower and filter, (Rf+1/gm)*Cf, is
 below 50 ns.
+
+The output overshoot of 7.66 % at ff_cold holds for a device with its
+emitter on ground. In the amplifier the output replica's Re of 4570 ohm
+lowers its transconductance and with it the loop gain. A copy of the loop
+testbench with that Re and 39.7 ohm under the output device (not kept) gives
+4.5 dB less loop gain at 100 kHz and 76.5 degrees of phase margin at
+ff_cold, and in the amplifier the output feed overshoots by 0.11 % at
+ff_cold (the ``fe_out`` line in the run log of ``signoff sim
+signoff/raslna28.toml tran --corner ff_cold``, extracted).
 
 ``benches/blocks/bias_feed_loop.sp`` injects an AC current into ``fb``. The
 replica collector is a near-ideal current source, so the ratio of the
@@ -270,28 +286,28 @@ injected current is the loop gain.
    * - tt
      - 0.94
      - 74.6
-     - 1.78
-     - 70.9
+     - 1.64
+     - 69.8
    * - ss_hot
      - 0.57
      - 82.1
-     - 1.17
+     - 1.06
      - 78.2
    * - ss_cold
      - 0.79
      - 75.9
-     - 1.52
-     - 72.4
+     - 1.40
+     - 71.2
    * - ff_cold
      - 1.33
      - 69.8
-     - 2.44
-     - 67.3
+     - 2.26
+     - 65.2
    * - ff_hot
      - 1.12
      - 72.2
-     - 2.09
-     - 68.4
+     - 1.93
+     - 67.4
 
 ``benches/blocks/bias_feed_noise.sp`` holds each RF device through a 1 H choke
 and shorts ``rf`` for AC through a sensed 1 uF capacitor, so the output is
@@ -319,7 +335,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.78
      - 1.447
      - 1.439
-     - 11.31
+     - 12.87
      - 1.823
      - 1.821
      - -70.3
@@ -328,7 +344,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.79
      - 1.576
      - 1.567
-     - 13.59
+     - 15.47
      - 1.987
      - 1.985
      - -72.0
@@ -337,7 +353,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 6.61
      - 1.223
      - 1.216
-     - 9.14
+     - 10.34
      - 1.540
      - 1.538
      - -71.8
@@ -346,7 +362,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.11
      - 1.348
      - 1.341
-     - 9.75
+     - 10.94
      - 1.697
      - 1.695
      - -68.5
@@ -355,7 +371,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 11.30
      - 1.738
      - 1.730
-     - 13.72
+     - 15.65
      - 2.191
      - 2.189
      - -68.6
@@ -363,7 +379,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
 
 At 28 GHz Rb gives 98.8 % (input, ss_cold) to 99.8 % of the feed's noise
 power. At 1 MHz the follower, mirror and reference noise is not filtered yet
-and the feed's noise current is 5.4 to 6.9 times that of Rb.
+and the feed's noise current is 5.4 to 7.8 times that of Rb.
 
 Mismatch
 --------
@@ -377,7 +393,7 @@ of a kit subcircuit.
 Limits of the design
 --------------------
 
-The ratio moves by about 11 % (input) and 14 % (output) from the slow to the
+The ratio moves by about 11 % (input) and 13 % (output) from the slow to the
 fast corners. Three terms
 escape the reference's compensation because they do not scale with the rppd
 sheet:
@@ -391,12 +407,21 @@ sheet:
 The phase margin is lowest at ff_cold rather than at 125 C. The loop gain
 follows the replica beta, which is near 3000 at ff_cold, and this outweighs
 the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
-68 to 82 degrees at 125 C.
+67 to 82 degrees at 125 C.
+
+The output follower has the least headroom in the amplifier at ss_hot. There
+the replica's Re of 4570 ohm lifts ``fe`` to 1.00 V, 0.17 V above the block
+testbench, and the follower carries the larger base current of Q3 at 54
+times the reference. Its Vce falls to 0.22 V with the base-collector junction
+forward-biased by 0.44 V, against 0.38 V on the core drawn with the feed at
+44 times (``signoff sim signoff/raslna28.toml tran --corner ss_hot``,
+extracted, read from ``settle.raw``). The loop still holds Q3 at 3.19 mA
+there, 2 % below 54 times the reference.
 
 ``benches/blocks/bias_feed_startup.sp`` raises the references with the
 supply instead. Cc then charges from the reference current alone and the
-stage current settles to 1 % in 3.01 us (input) and 1.73 us (output) at
-ss_cold and in 1.86 us and 1.14 us at tt. Until ``fb`` has charged, the
+stage current settles to 1 % in 3.01 us (input) and 1.77 us (output) at
+ss_cold and in 1.86 us and 1.17 us at tt. Until ``fb`` has charged, the
 follower carries almost no current with the full supply across it.
 
 Supply ramp
@@ -420,28 +445,28 @@ benches/blocks/bias_feed_ramp.sp --corner CORNER`` (schematic).
      - Settled in / out (V)
    * - ss_cold
      - 100 ns
-     - 1.583 / 1.599
+     - 1.583 / 1.609
      - 0.28
      - 2.25
-     - 1.275 / 1.267
+     - 1.275 / 1.270
    * - ss_cold
      - 10 us
-     - 1.686 / 1.685
+     - 1.686 / 1.686
      - 5.08
      - 1.14
-     - 1.275 / 1.267
+     - 1.275 / 1.270
    * - ff_cold
      - 100 ns
-     - 1.575 / 1.597
+     - 1.575 / 1.607
      - 0.19
      - 2.75
-     - 1.238 / 1.236
+     - 1.238 / 1.237
    * - ff_cold
      - 10 us
      - 1.692 / 1.692
      - 4.00
      - 1.10
-     - 1.238 / 1.236
+     - 1.238 / 1.237
 
 The slower ramp does not lower the peak. The replica's Vce is above 1.5 V
 from the start of the run, because the reference, present at zero supply,
