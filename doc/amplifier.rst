@@ -56,13 +56,14 @@ the noise to the circuit's temperature, so its NFmin reads about 0.03 dB low at 
 
 NFmin hardly moves with size, while Ropt falls with the emitter count, so the largest device
 comes closest to the 50 ohm that the degeneration presents. The two halves act as one Nx=10
-device: at ff_cold the worst noise figure of the amplifier is 1.563 dB with the halves and
-1.561 dB with one device (``signoff sim signoff/raslna28.toml rf --corner ff_cold``, schematic,
-the second on a copy of the netlist that is not kept). With Lg supplying the reactive part,
-a 50 + j116 ohm source costs 0.16 dB against NFmin (F = Fmin + Rn/Gs |Ys - Yopt|^2). Two Nx=10 devices
-in parallel would bring Ropt near 48 ohm, but at 0.12 mA per emitter their fT and the stage's
-gain fall. In the tuning runs, made with an ideal bias and not kept in the project, two devices
-gave a worst noise figure of 2.89 dB over the band against 2.74 dB for one.
+device: at ff_cold the worst noise figure of the amplifier is 1.745 dB with the halves and
+1.748 dB with one device (``signoff sim signoff/raslna28.toml rf --corner ff_cold --samples 0
+--schematic``, the second on a copy of the netlist that is not kept). With Lg supplying the
+reactive part, a 50 + j116 ohm source costs 0.16 dB against NFmin
+(F = Fmin + Rn/Gs |Ys - Yopt|^2). Two Nx=10 devices in parallel would bring Ropt near 48 ohm,
+but at 0.12 mA per emitter their fT and the stage's gain fall. In the tuning runs, made with an
+ideal bias and not kept in the project, two devices gave a worst noise figure of 2.89 dB over
+the band against 2.74 dB for one.
 
 Q2 has six emitters. The cascode node's capacitance sets how much of Q2's own noise reaches the
 output at 28 GHz, and a smaller device keeps that node light.
@@ -81,16 +82,20 @@ rppd across each coil sets the bandwidth of its tank.
 Lc1 sets the centre of the gain. At 391 pH, S21 at tt peaked at 33 GHz and was worst at the
 26 GHz edge. At 541 pH it peaks at 29.6 GHz and runs from 14.44 dB at 26 GHz through 15.06 dB
 at 28 GHz to 15.22 dB at 30 GHz, and the noise figure runs from 2.31 dB to 2.41 dB
-(``signoff sim signoff/raslna28.toml rf --corner tt``, schematic with estimated wire loads). The
-input match moves with the corner, because Q1's base capacitance and fT do: its best point lies
-near 26 GHz at ss_hot and above 30 GHz at ff_cold. The worst S11 is therefore set at both band
-edges, -11.80 dB at 30 GHz at ss_hot and -11.84 dB at 26 GHz at ff_cold.
+(``signoff sim signoff/raslna28.toml rf --corner tt``, schematic with estimated wire loads and
+the output feed at 44 times its reference). The input match moves with the corner, because Q1's
+base capacitance and fT do: its best point lies near 26 GHz at ss_hot and above 30 GHz at
+ff_cold. The worst S11 is therefore set at both band edges, -11.80 dB at 30 GHz at ss_hot and
+-11.84 dB at 26 GHz at ff_cold.
 
 On the extracted core the tanks came out where the estimated wire loads had put them, so no
-retune followed. At tt S21 runs from 14.86 dB at 26 GHz through 15.3 dB at 28 and 29 GHz to
-15.2 dB at 30 GHz, and the noise figure from 2.32 dB to 2.49 dB. The worst S11 is -10.87 dB at
-30 GHz at ss_hot and -12.36 dB at 26 GHz at ff_cold (``signoff run signoff/raslna28.toml``,
-extracted).
+retune followed. With the output feed at 54 times its reference, S21 at tt runs from 15.22 dB
+at 26 GHz through 15.7 dB at 28 and 29 GHz to 15.6 dB at 30 GHz, and the noise figure from
+2.31 dB to 2.48 dB. The worst S11 is -10.86 dB at 30 GHz at ss_hot and -12.35 dB at 26 GHz at
+ff_cold (``signoff sim signoff/raslna28.toml rf --corner CORNER --samples 0``, extracted). The
+output stage's 2.62 mA at tt, against 2.18 mA at 44 times, adds 0.36 dB to S21 at 26 GHz and
+0.42 dB at 30 GHz (the same run at tt on the core drawn with the earlier feed, and ``signoff
+sim signoff/raslna28.toml tran --corner tt`` on both, extracted).
 
 .. list-table::
    :header-rows: 1
