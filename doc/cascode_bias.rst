@@ -4,7 +4,7 @@ Cascode base bias
 The cascode_bias block sets the bases of the two common-base devices of the
 amplifier. Q2 (npn13G2, Nx=6) is stacked on the input device Q1 (two Nx=5
 halves, 2.4 mA at 27 C) and Q4 (Nx=8) on the second stage device Q3 (Nx=8,
-2.2 mA at 27 C).
+2.7 mA at 27 C).
 Both stage currents are proportional to absolute temperature and are set
 outside this block. The collectors of Q2 and Q4 reach the supply through coils
 with no DC drop, and the emitters of Q1 and Q3 sit at ground, so each cascode
@@ -107,11 +107,13 @@ Testbench
 benches/blocks/cascode_bias.sp loads the block with both cascodes. The supply
 ramps from 0 to vdd in 100 ns. Q1 and Q3 are forced to their PTAT currents,
 2.4 mA and 2.2 mA times T/300.15 K, by current sources from their emitters to
-ground. A diode-connected replica carrying the same current drives each base
-through a unity-gain buffer, so the emitters sit within a few millivolts of
-ground. The idle figures are read at the end of a 1 us transient, and the
-impedance of each output comes from AC runs at 1 kHz and 28 GHz with a 1 A
-probe at that output alone. The testbench uses gear integration, because the
+ground. The 2.2 mA in Q3 is the output stage's current when its feed copied
+44 times the reference, and the testbench keeps it. A diode-connected
+replica carrying the same current drives each base through a unity-gain
+buffer, so the emitters sit within a few millivolts of ground. The idle
+figures are read at the end of a 1 us transient, and the impedance of each
+output comes from AC runs at 1 kHz and 28 GHz with a 1 A probe at that
+output alone. The testbench uses gear integration, because the
 trapezoidal rule stalls in the stack diodes during the ramp at ss_hot.
 
 The testbench prints one ``name = number`` line per figure:
@@ -150,13 +152,15 @@ ff_hot  2.135  2.140  1.386  1.361  1.407  1.340  0.645
 ======= ====== ====== ====== ====== ====== ====== ======
 
 In the amplifier Q3 also carries 40 ohm of emitter degeneration, which this
-testbench leaves out, so Q3 sees about 90 mV less there. The amplifier's own
-transient testbench reports the largest Vce over every npn13G2.
+testbench leaves out, so Q3 sees about 105 mV less there at its 2.62 mA at tt
+(``signoff sim signoff/raslna28.toml tran --corner tt``, extracted). The
+amplifier's own transient testbench reports the largest Vce over every
+npn13G2.
 
 At 2.75 V the four cascode devices lie between 1.310 and 1.438 V, at least
 60 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
-1.438 V (Q3 at ff_cold). The runs at the crossings of the supply, temperature
-and process ranges are in the crossings document.
+1.438 V (Q3 at ff_cold). The runs at the crossings of the supply,
+temperature and process ranges are in the crossings document.
 
 The same runs give the supply current, the base currents, the source
 resistance of each output at 1 kHz and its impedance at 28 GHz:
@@ -171,3 +175,11 @@ ss_cold 30.6  2.30  2.05  11.02  11.02  3.31   3.31
 ff_cold 61.9  0.63  0.55  8.82   8.82   4.04   4.03
 ff_hot  82.6  3.66  3.08  8.80   8.80   4.04   4.03
 ======= ===== ===== ===== ====== ====== ====== ======
+
+With the output feed at 54 times the reference, Q3 carries 2.7 mA times
+T/300.15 K. A copy of the testbench with that current in Q3 and its replica
+(not kept, same command and seed) moves only the output stage. Q4's base
+current rises by about a quarter (3.51 uA at tt, 14.66 uA at ss_hot), cas2
+falls by 1 to 35 mV, and Q3 gives up 6 to 44 mV of Vce to Q4, the most at
+ss_hot, where Q3 sees 0.933 V and Q4 1.316 V. At 2.75 V the four cascode
+devices then lie between 1.316 and 1.432 V.
