@@ -244,3 +244,18 @@ in the output feed's follower (``signoff sim signoff/raslna28.toml model --corne
 thermal node to NaN, gmin stepping then found the right operating point, and the transient
 still failed. The tone deck now sets ``noopiter``, which goes straight to gmin stepping, and
 the same run completes. The extracted core never showed the fault.
+
+Compression headroom at ss_hot
+------------------------------
+
+On the extracted core with the output feed at 44 times its reference, the model's input P1dB at
+ss_hot was -21.49 dBm, 0.49 dB above the -22 dBm limit (``signoff sim signoff/raslna28.toml
+model --corner ss_hot``, extracted and model). A tone held for 700 ns at ss_hot lost another
+0.10 dB of gain as the bias followed it, which moves a held tone's 1 dB point 0.4 to 0.5 dB
+lower, to about -22 dBm. The output stage compresses first. At -20 dBm the current in Q3's
+40 ohm degeneration swings 3.5 mA peak against 2.9 mA of bias (a probe on the schematic at
+ss_hot), so the stage's current sets the point. On copies of the schematic at ss_hot, with the
+earlier measurement method, 60 ohm of degeneration gave 0.8 dB more P1dB for 1.9 dB of gain, and a
+70 fF Cis gave 0.8 dB for 0.9 dB of S21. The current at 54 times the reference gave 1.3 dB with
+0.4 dB more gain, for 1.1 mW at tt (schematic). The output feed now copies 54 times its
+reference, and the same run gives a P1dB of -20.43 dBm at ss_hot (extracted and model).
