@@ -255,7 +255,7 @@ model --corner ss_hot``, extracted and model). A tone held for 700 ns at ss_hot 
 lower, to about -22 dBm. The output stage compresses first. At -20 dBm the current in Q3's
 40 ohm degeneration swings 3.5 mA peak against 2.9 mA of bias (a probe on the schematic at
 ss_hot), so the stage's current sets the point. On copies of the schematic at ss_hot, with the
-earlier measurement method, 60 ohm of degeneration gave 0.8 dB more P1dB for 1.9 dB of gain, and a
-70 fF Cis gave 0.8 dB for 0.9 dB of S21. The current at 54 times the reference gave 1.3 dB with
-0.4 dB more gain, for 1.1 mW at tt (schematic). The output feed now copies 54 times its
-reference, and the same run gives a P1dB of -20.43 dBm at ss_hot (extracted and model).
+earlier measurement method, 60 ohm of degeneration gave 0.8 dB more P1dB for 1.9 dB of gain,
+and a 70 fF Cis gave 0.8 dB for 0.9 dB of S21. The current at 54 times the reference gave
+1.3 dB with 0.4 dB more gain, for 1.1 mW at tt (schematic). The output feed now copies 54 times
+its reference, and the same run gives a P1dB of -20.43 dBm at ss_hot (extracted and model).
