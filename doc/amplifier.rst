@@ -60,7 +60,7 @@ device: at ff_cold the worst noise figure of the amplifier is 1.745 dB with the 
 1.748 dB with one device (``signoff sim signoff/raslna28.toml rf --corner ff_cold --samples 0
 --schematic``, the second on a copy of the netlist that is not kept). With Lg supplying the
 reactive part, a 50 + j116 ohm source costs 0.16 dB against NFmin
-(F = Fmin + Rn/Gs |Ys - Yopt|^2). Two Nx=10 devices in parallel would bring Ropt near 48 ohm,
+(F = Fmin + Rn/Gs abs(Ys - Yopt)^2). Two Nx=10 devices in parallel would bring Ropt near 48 ohm,
 but at 0.12 mA per emitter their fT and the stage's gain fall. In the tuning runs, made with an
 ideal bias and not kept in the project, two devices gave a worst noise figure of 2.89 dB over
 the band against 2.74 dB for one.
