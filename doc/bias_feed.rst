@@ -90,9 +90,8 @@ the amplifier's testbenches probe them.
      - compensation capacitance on ``fb``, in six equal cap_cmim units
 
 The figures above hold for an output device with its emitter on ground, as in the
-block testbench, where 2350 ohm puts the output device at 54 times IREF at tt. In
-``lna_core`` the output device Q3 has 40 ohm of emitter degeneration, so the output feed's
-``rdeg`` there is 4570 ohm. That is the 2350 ohm above, plus N times the 39.7 ohm of the
+block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
+degeneration, so the output feed's ``rdeg`` there is 4570 ohm. That is the 2350 ohm above, plus N times the 39.7 ohm of the
 degeneration rppd (2144 ohm), plus 76 ohm. Q3 then carries 2.62 mA at tt in the whole
 amplifier, about 3 % below 54 times the reference (``signoff sim signoff/raslna28.toml tran
 --corner tt``, extracted).
@@ -159,8 +158,8 @@ runs 2.30 mA at tt in the whole amplifier (``signoff sim
 signoff/raslna28.toml tran --corner tt``, extracted), and its largest
 deviations from N*IREF, at ss_cold and ff_hot, are nearly equal and
 opposite. The output feed's Re puts the block testbench's output device at
-54 times IREF at tt. Cc was sized for ff_cold,
-where the replica beta is near 3000. The replica input resistance is then
+54 times IREF at tt. Cc was sized for ff_cold, where the replica beta is near
+3000. The replica input resistance is then
 far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
 lowest. The input feed's Cc is set on the extracted core, because the drawn
 replica units and the wiring that joins their bases add capacitance at ``rep``
