@@ -88,6 +88,10 @@ the amplifier's testbenches probe them.
      - 45 pF
      - 24 pF
      - compensation capacitance on ``fb``, in six equal cap_cmim units
+   * - ``rc``
+     - 27 kohm
+     - 27 kohm (20 kohm in ``lna_core``)
+     - follower collector rppd
 
 The figures above hold for an output device with its emitter on ground, as in the
 block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
@@ -120,7 +124,7 @@ as the model widens it.
      - 1 kohm, l=1.69 um
      - separates the port from ``fb``
    * - XRC, follower collector
-     - 27 kohm, l=52.9 um
+     - 27 kohm, l=52.9 um (``rc``; 20 kohm in the output feed of ``lna_core``)
      - keeps the followers at 1.39 V or less at ff_hot and 0.48 V or more at
        ss_hot in the block testbench
    * - XRL, bleed
@@ -408,14 +412,16 @@ follows the replica beta, which is near 3000 at ff_cold, and this outweighs
 the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
 67 to 82 degrees at 125 C.
 
-The output follower has the least headroom in the amplifier at ss_hot. There
-the replica's Re of 4570 ohm lifts ``fe`` to 1.00 V, 0.17 V above the block
-testbench, and the follower carries the larger base current of Q3 at 54
-times the reference. Its Vce falls to 0.22 V with the base-collector junction
-forward-biased by 0.44 V, against 0.38 V on the core drawn with the feed at
-44 times (``signoff sim signoff/raslna28.toml tran --corner ss_hot``,
-extracted, read from ``settle.raw``). The loop still holds Q3 at 3.19 mA
-there, 2 % below 54 times the reference.
+In the amplifier the output feed's Re of 4570 ohm lifts ``fe`` to 1.00 V at ss_hot, 0.17 V
+above the block testbench, and the follower carries the larger base current of Q3 at 54 times
+the reference. With the 27 kohm collector rppd of the input feed its Vce fell to 0.22 V at
+ss_hot, with the base-collector junction forward-biased by 0.44 V. The output feed's
+instance therefore sets ``rc`` to 20 kohm, which gives 0.49 V at ss_hot (0.17 V on the
+base-collector junction, against 0.14 V in the input feed) and 1.33 V at most, at ff_cold
+(``signoff sim signoff/raslna28.toml tran --corner CORNER``, extracted, read from
+``settle.raw``). The loop holds Q3 at 3.19 mA at ss_hot, 2 % below 54 times the reference.
+The block testbenches keep the default 27 kohm, because their output device has no
+degeneration and their ``fe`` sits lower.
 
 ``benches/blocks/bias_feed_startup.sp`` raises the references with the
 supply instead. Cc then charges from the reference current alone and the
