@@ -259,3 +259,13 @@ earlier measurement method, 60 ohm of degeneration gave 0.8 dB more P1dB for 1.9
 and a 70 fF Cis gave 0.8 dB for 0.9 dB of S21. The current at 54 times the reference gave
 1.3 dB with 0.4 dB more gain, for 1.1 mW at tt (schematic). The output feed now copies 54 times
 its reference, and the same run gives a P1dB of -20.43 dBm at ss_hot (extracted and model).
+
+Output follower saturated at 54 times
+-------------------------------------
+
+With the output feed at 54 times its reference, its follower fell to a Vce of 0.22 V at ss_hot,
+with its base-collector junction forward-biased by 0.44 V (``signoff sim signoff/raslna28.toml
+tran --corner ss_hot``, extracted, read from ``settle.raw``). The larger Re lifts ``fe`` by
+0.17 V over the block testbench, and the follower's 27 kohm collector rppd drops 1.03 V with
+Q3's larger base current. The bias feed now takes the collector rppd as a parameter, and the
+output feed's is 20 kohm, which gives 0.49 V at ss_hot and 1.33 V at most (ff_cold).
