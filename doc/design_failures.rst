@@ -242,8 +242,10 @@ On the schematic at ss_hot the tone runs stopped at their first step with "Times
 in the output feed's follower (``signoff sim signoff/raslna28.toml model --corner ss_hot
 --schematic``). The first Newton pass of the operating point from zero sent the follower's
 thermal node to NaN, gmin stepping then found the right operating point, and the transient
-still failed. The tone deck now sets ``noopiter``, which goes straight to gmin stepping, and
-the same run completes. The extracted core never showed the fault.
+still failed. ``noopiter``, which goes straight to gmin stepping, cured it until the output
+feed ran at 54 times its reference, when the same failure came back. The tone decks now set
+``noopiter`` and ``rshunt=1e12`` (1 Tohm from every node to ground), with which both versions
+of the schematic run. The extracted core never showed the fault.
 
 Compression headroom at ss_hot
 ------------------------------
