@@ -26,12 +26,16 @@ that the replica's centroid falls on the RF device's. The input row reads
 R R R R Q1a Q1b R R R R, with the two halves side by side, and the output row reads
 R R R R Q3 R R R R. The eight units run at a lower current density than one, so the replica
 emitter rppd was raised by the difference in Vbe, to 2135 ohm (input) and 4060 ohm (output),
-which keeps the stage currents at tt at 2.30 mA and 2.17 mA.
+which kept the stage currents at tt at 2.30 mA and 2.17 mA. The output feed has since been
+raised from 44 to 54 times its reference, with its emitter rppd at 4570 ohm, for more
+compression headroom at ss_hot. The output stage then runs 2.62 mA at tt (extracted core, the
+nominal tran run of the record below).
 
 The table below is a schematic record. It was made before the core was drawn, while the
-schematic still carried estimated wire loads, and compares the matching steps at ff_cold. Each
-line is thirty fixed-seed samples of ``signoff sim signoff/raslna28.toml rf --corner ff_cold
---samples 30`` and of the same command for ``tran``. The first two lines were run on copies of
+schematic still carried estimated wire loads and the output feed copied 44 times its
+reference, and compares the matching steps at ff_cold. Each line is thirty fixed-seed samples
+of ``signoff sim signoff/raslna28.toml rf --corner ff_cold --samples 30`` and of the same
+command for ``tran``. The first two lines were run on copies of
 the netlist that are not kept in the project: the first with one replica unit, rdeg at 1010 ohm
 and 2927 ohm and Q1 as one Nx=10 device, the second with Q1 as one Nx=10 device.
 
@@ -108,10 +112,12 @@ stage's current at Q3 (``ic_stage2_ma``).
 Thirty-sample record
 --------------------
 
-Every figure below comes from the extracted core (capacitance only) with thirty fixed-seed
-samples at each corner, from ``signoff sim signoff/raslna28.toml rf --corner CORNER --samples
-30`` and ``signoff sim signoff/raslna28.toml tran --corner CORNER --samples 30``, read from each
-sample's run folder under ``build/signoff/raslna28.sim.rf/`` and
+The record is of the design with the output feed at 54 times its reference and the tran
+testbench integrating by the trapezoidal rule. Every figure below comes from the extracted core
+(capacitance only) with thirty fixed-seed samples at each corner, from ``signoff sim
+signoff/raslna28.toml rf --corner CORNER --samples 30 -j 2`` and ``signoff sim
+signoff/raslna28.toml tran --corner CORNER --samples 30 -j 2``, read from each sample's run
+folder under ``build/signoff/raslna28.sim.rf/`` and
 ``build/signoff/raslna28.sim.tran/``. Nominal is the corner without mismatch, and sigma is the
 sample standard deviation over the thirty samples. The rf testbench holds one copy of the
 amplifier for the S-parameters and another for noise. Each copy draws its own mismatch, so a
@@ -126,29 +132,29 @@ sample's noise figure does not come from the same draw as its S-parameters.
      - Best sample
      - Sigma
    * - tt
-     - -13.30
-     - -12.17
-     - -14.18
+     - -13.29
+     - -12.24
+     - -14.20
      - 0.53
    * - ss_hot
-     - -10.87
-     - -9.64
-     - -12.48
+     - -10.86
+     - -9.68
+     - -12.50
      - 0.73
    * - ss_cold
-     - -11.27
-     - -10.22
-     - -12.45
+     - -11.25
+     - -10.28
+     - -12.49
      - 0.60
    * - ff_cold
      - -12.35
-     - -10.55
-     - -13.82
+     - -10.54
+     - -13.81
      - 0.88
    * - ff_hot
      - -14.21
      - -12.20
-     - -15.36
+     - -15.45
      - 0.86
 
 .. list-table:: Worst S21 over 26 to 30 GHz (dB), limit 10 (extracted)
@@ -160,30 +166,30 @@ sample's noise figure does not come from the same draw as its S-parameters.
      - Best sample
      - Sigma
    * - tt
-     - 14.86
-     - 14.27
-     - 15.53
-     - 0.34
-   * - ss_hot
-     - 12.79
-     - 12.50
-     - 13.41
+     - 15.22
+     - 14.73
+     - 15.75
      - 0.26
+   * - ss_hot
+     - 13.24
+     - 12.66
+     - 13.72
+     - 0.27
    * - ss_cold
-     - 13.71
-     - 13.25
-     - 14.23
-     - 0.25
+     - 14.19
+     - 13.70
+     - 14.51
+     - 0.20
    * - ff_cold
-     - 15.87
-     - 15.23
-     - 16.82
-     - 0.39
-   * - ff_hot
+     - 16.20
      - 15.58
-     - 15.00
-     - 16.23
-     - 0.33
+     - 16.81
+     - 0.30
+   * - ff_hot
+     - 15.91
+     - 15.47
+     - 16.40
+     - 0.24
 
 .. list-table:: Worst noise figure over 26 to 30 GHz (dB), limit 3.3 at tt and 4.5 elsewhere (extracted)
    :header-rows: 1
@@ -194,34 +200,36 @@ sample's noise figure does not come from the same draw as its S-parameters.
      - Best sample
      - Sigma
    * - tt
-     - 2.49
-     - 2.68
-     - 2.38
-     - 0.066
+     - 2.48
+     - 2.67
+     - 2.37
+     - 0.064
    * - ss_hot
-     - 3.96
-     - 4.27
-     - 3.78
-     - 0.111
+     - 3.95
+     - 4.25
+     - 3.75
+     - 0.107
    * - ss_cold
-     - 2.44
-     - 2.66
-     - 2.30
-     - 0.081
+     - 2.43
+     - 2.65
+     - 2.29
+     - 0.078
    * - ff_cold
      - 1.61
-     - 1.71
-     - 1.54
-     - 0.041
+     - 1.70
+     - 1.53
+     - 0.039
    * - ff_hot
-     - 2.72
+     - 2.71
      - 2.86
-     - 2.63
-     - 0.053
+     - 2.61
+     - 0.052
 
-S11 is worst at 30 GHz at tt and at the slow corners and at 26 GHz at the fast corners. S21 is
-worst at 26 GHz except at ss_hot and ss_cold, where most samples are worst at 30 GHz. The noise figure is worst at 30 GHz
-at every corner.
+In the nominal runs S11 is worst at 30 GHz at tt and at the slow corners and at 26 GHz at the
+fast corners. A few samples turn the other way (3 of 30 at tt, 6 of 30 at ff_hot). S21 is
+worst at 26 GHz except at ss_hot and ss_cold, where the nominal run is worst at 30 GHz, with 29
+of 30 samples at ss_hot and 17 of 30 at ss_cold. The noise figure is worst at 30 GHz in every
+run.
 
 .. list-table:: Feed share of the output noise at 28 GHz (%), limit 3 (extracted)
    :header-rows: 1
@@ -230,20 +238,20 @@ at every corner.
      - Nominal
      - Worst sample
    * - tt
-     - 1.230
-     - 1.260
+     - 1.233
+     - 1.257
    * - ss_hot
-     - 1.129
-     - 1.168
+     - 1.133
+     - 1.166
    * - ss_cold
-     - 0.928
-     - 0.954
+     - 0.931
+     - 0.952
    * - ff_cold
-     - 1.244
-     - 1.266
+     - 1.246
+     - 1.269
    * - ff_hot
-     - 1.637
-     - 1.673
+     - 1.640
+     - 1.669
 
 The tran testbench prints each stage's settled collector current (``ic_stage1_ma`` at Q2 and
 ``ic_stage2_ma`` at Q3) before the reference step. The figures gate nothing.
@@ -260,51 +268,50 @@ The tran testbench prints each stage's settled collector current (``ic_stage1_ma
      - Output sigma
    * - tt
      - 2.304
-     - 2.327
-     - 0.157 (6.7 %)
-     - 2.176
-     - 2.181
-     - 0.066 (3.0 %)
+     - 2.333
+     - 0.156 (6.7 %)
+     - 2.618
+     - 2.623
+     - 0.072 (2.8 %)
    * - ss_hot
      - 2.714
-     - 2.724
-     - 0.100 (3.7 %)
-     - 2.658
-     - 2.662
-     - 0.067 (2.5 %)
+     - 2.728
+     - 0.099 (3.6 %)
+     - 3.191
+     - 3.194
+     - 0.075 (2.4 %)
    * - ss_cold
      - 1.510
-     - 1.527
+     - 1.531
      - 0.110 (7.2 %)
-     - 1.477
-     - 1.482
-     - 0.047 (3.2 %)
+     - 1.782
+     - 1.786
+     - 0.052 (2.9 %)
    * - ff_cold
      - 2.051
-     - 2.092
-     - 0.223 (10.6 %)
-     - 1.815
-     - 1.821
-     - 0.059 (3.2 %)
+     - 2.100
+     - 0.221 (10.5 %)
+     - 2.179
+     - 2.185
+     - 0.064 (2.9 %)
    * - ff_hot
      - 3.720
-     - 3.754
-     - 0.250 (6.7 %)
-     - 3.327
-     - 3.335
-     - 0.099 (3.0 %)
+     - 3.765
+     - 0.249 (6.6 %)
+     - 3.975
+     - 3.983
+     - 0.108 (2.7 %)
 
-The input stage current spreads by 6.7 % at tt and 10.6 % at ff_cold, against 4.2 % and 6.2 %
+The input stage current spreads by 6.7 % at tt and 10.5 % at ff_cold, against 4.2 % and 6.2 %
 in the earlier schematic record of eight separately drawn units. That is close to the 11.7 % of
 one replica unit in the matching steps above, as expected from a replica that is drawn once.
-The output stage's spread, 2.5 to 3.2 %, is close to the 2.4 to 2.8 % of that record, because
-its 40 ohm of degeneration holds it down.
+The output stage's spread, 2.4 to 2.9 %, is close to the 2.4 to 2.8 % of that record (made at
+44 times the reference), because its 40 ohm of degeneration holds it down.
 
-Over the same samples the largest settled Vce stays at or below 1.433 V (ff_cold), K above
-1510 and mu above 1.045 (ss_hot). The feed overshoot reached 9.15 % at ff_cold (7.43 %
-nominal) with the input feed's Cc at 40 pF. With Cc at 45 pF, thirty samples of ``signoff sim
-signoff/raslna28.toml tran --corner ff_cold --samples 30`` (extracted) give at most 6.43 %
-(5.04 % nominal) against the 10 % row.
+Over the same samples the largest settled Vce stays at or below 1.434 V (ff_cold), K above
+1447 and mu above 1.044 (ss_hot). The feed overshoot reached 9.15 % at ff_cold (7.43 %
+nominal) with the input feed's Cc at 40 pF. With Cc at 45 pF, the thirty ff_cold samples of
+this record give at most 6.40 % (5.01 % nominal) against the 10 % row.
 
 Rows
 ----
@@ -315,8 +322,8 @@ to a limit, each over ten fixed-seed samples: ``s11_band_mismatch_ff_cold`` (wor
 specification's own mismatch rows hold S21 and the noise figure over ten samples at tt.
 
 Neither project row is close to its limit on the extracted core. Over thirty samples the worst
-S11 at ff_cold is -10.55 dB, 2.55 dB inside -8 dB, with the limit 4.9 sigma from the mean. The
-worst S21 at ss_hot is 12.50 dB, 2.50 dB above 10 dB, with the limit 11 sigma from the mean. The
-closest figures to a limit lie elsewhere. At ss_hot the worst S11 sample is -9.64 dB (1.64 dB
-inside) and the worst noise figure sample is 4.27 dB, 0.23 dB under the 4.5 dB limit, which no
-mismatch row holds at that corner.
+S11 at ff_cold is -10.54 dB, 2.54 dB inside -8 dB, with the limit 4.9 sigma from the mean. The
+worst S21 at ss_hot is 12.66 dB, 2.66 dB above 10 dB, with the limit 12 sigma from the mean. The
+closest figures to a limit lie elsewhere. At ss_hot the worst S11 sample is -9.68 dB (1.68 dB
+inside, 4.0 sigma from the mean) and the worst noise figure sample is 4.25 dB, 0.25 dB under the
+4.5 dB limit, which no mismatch row holds at that corner.
