@@ -96,7 +96,7 @@ neighbours is 0.4 um, which keeps each salicide block 0.2 um from the next rppd'
 (rule Sal.d). At the kit's own segment spacing of 0.18 um the salicide block of a long rppd
 covered the contact head of the short Rf next to it, and Magic then read Rf as 4.12 um long
 instead of 3.66 um. One pSD and one EXTBlock rectangle cover the whole group, so unequal lengths
-leave no notch in either layer. Re is 16.25 um long in the input feed and 31.15 um in the
+leave no notch in either layer. Re is 16.25 um long in the input feed and 35.095 um in the
 output feed, and its ground end is taken up over its own body to the bus.
 
 Signoff's extracted netlist merges parallel devices of one size. In the run of the next
@@ -169,8 +169,9 @@ Checks and figures
 ------------------
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
-violation, an LVS match of 87 devices and 11 ports, and 1012.3 fF of extracted wiring
-capacitance. The DRC took 6 s, the LVS 1 s and the extraction 1 s, as signoff reports them.
+violation, an LVS match of 87 devices and 11 ports, and 1023.2 fF of extracted wiring
+capacitance, with the output feed at 54 times its reference. The DRC took 11 s, the LVS 1 s and
+the extraction 1 s, as signoff reports them (``signoff run signoff/lna_core.toml -j 2``).
 The table gives the rf testbench's figures from that run, on the extracted core (capacitance
 only).
 
@@ -182,25 +183,25 @@ only).
      - ss_hot
      - ff_cold
    * - NF, worst over 26 to 30 GHz (dB)
-     - 2.49
-     - 3.96
+     - 2.48
+     - 3.95
      - 1.61
    * - S21, worst over the band (dB)
-     - 14.86
-     - 12.79
-     - 15.87
+     - 15.22
+     - 13.24
+     - 16.20
    * - S11, worst over the band (dB)
-     - -13.30
-     - -10.87
+     - -13.29
+     - -10.86
      - -12.35
    * - feed share of output noise at 28 GHz (%)
      - 1.23
      - 1.13
-     - 1.24
+     - 1.25
    * - Rollett K, least from 0.1 to 84 GHz
-     - 2296
-     - 1768
-     - 2869
+     - 2184
+     - 1669
+     - 2748
    * - mu, least from 0.1 to 84 GHz
      - 1.051
      - 1.046
@@ -210,7 +211,7 @@ Only the noise figure is a row of this configuration. The other figures are prin
 testbench and are judged in ``signoff/raslna28.toml``.
 
 In the same extraction, b1 carries 30.9 fF of wiring capacitance, most of it the bottom plate
-of Cin to the substrate. xstage1_mid carries 9.0 fF, e1 8.7 fF, c1 12.1 fF and b3 9.0 fF
+of Cin to the substrate. xstage1_mid carries 9.0 fF, e1 8.7 fF, c1 12.0 fF and b3 9.0 fF
 (``signoff extract signoff/lna_core.toml``, summed over ``build/extracted/lna_core.spice``).
 
 The planted layout fault ``ballast_half_length`` draws each feed's ballast for half its
@@ -374,8 +375,8 @@ loop of inductors leaves the operating point singular.
 ``tools/blockrun.py`` at every corner, once with the estimated inductances and once with them
 at zero, and measures with ``raslna28.rfpost`` (K and mu from ``raslna28.stability``, the
 band's worst points from ``raslna28.sweep``). With the straps at zero, the copy gives at tt
-what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2296.1 there, 2294.9
-here, S21 14.86 dB in both). The table comes from ``make straps`` (extracted core, capacitance
+what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2183.8 there, 2182.9
+here, S21 15.22 dB in both). The table comes from ``make straps`` (extracted core, capacitance
 and the estimated straps).
 
 .. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
@@ -391,55 +392,55 @@ and the estimated straps).
      - S11 worst (dB)
      - S11 at zero (dB)
    * - tt
-     - 163 (84)
-     - 2295 (33.0)
+     - 169 (84)
+     - 2183 (33.1)
      - 1.0515
      - 1.0515
-     - 15.06
-     - 14.86
-     - -12.42
-     - -13.30
+     - 15.37
+     - 15.22
+     - -12.39
+     - -13.29
    * - ss_hot
-     - 79 (84)
-     - 1767 (31.5)
+     - 80 (84)
+     - 1668 (31.5)
      - 1.0464
      - 1.0464
-     - 12.86
-     - 12.79
-     - -10.14
-     - -10.87
+     - 13.27
+     - 13.24
+     - -10.12
+     - -10.86
    * - ss_cold
-     - 105 (84)
-     - 2091 (31.8)
+     - 109 (84)
+     - 1972 (32.0)
      - 1.0472
      - 1.0472
-     - 13.77
-     - 13.71
-     - -10.50
-     - -11.27
+     - 14.22
+     - 14.19
+     - -10.48
+     - -11.25
    * - ff_cold
-     - 370 (70.5)
-     - 2868 (34.3)
+     - 392 (68.6)
+     - 2747 (34.4)
      - 1.0571
      - 1.0571
-     - 16.02
-     - 15.87
-     - -12.61
-     - -12.36
+     - 16.31
+     - 16.20
+     - -12.60
+     - -12.35
    * - ff_hot
-     - 281 (75.3)
-     - 2597 (34.2)
+     - 298 (73.8)
+     - 2489 (34.3)
      - 1.0562
      - 1.0562
-     - 15.69
-     - 15.58
-     - -14.52
+     - 15.98
+     - 15.91
+     - -14.51
      - -14.21
 
 K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
 output's own loss sets it, and the straps do not move it. K falls to its least at the top of
-the sweep, 79 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
-band by +0.06 to +0.20 dB and move S11 by -0.31 to +0.88 dB, to -10.14 dB at ss_hot against
+the sweep, 80 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
+band by +0.02 to +0.15 dB and move S11 by -0.30 to +0.90 dB, to -10.12 dB at ss_hot against
 the -8 dB limit.
 
 The run leaves out:
