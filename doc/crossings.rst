@@ -133,12 +133,17 @@ and Vce code. It reads the feeds' devices from the extracted netlist
 Results
 -------
 
-Every figure below was made by one run of ``make crossings``, which runs
+The cascode bias and amplifier figures below were made with the output
+feed at 54 times its reference, by
 ``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the deck
-named in each table heading. The bias feed and cascode bias figures come
-from the schematic blocks, with no wire loads. The amplifier figures come
-from the extracted core (capacitance only) with the lumped coils. The logs
-are in ``build/blocks/<deck>/<crossing>/``.
+named in each table heading, with the amplifier's post script as
+``make crossings`` passes it. The bias feed figures come from an earlier run
+of ``make crossings``. They are of the block testbench's own feed, whose
+output copies 44 times its reference, and are rerun with that testbench. The
+bias feed and cascode bias figures come from the schematic blocks, with no
+wire loads. The amplifier figures come from the extracted core (capacitance
+only) with the lumped coils. The logs are in
+``build/blocks/<deck>/<crossing>/``.
 
 .. list-table:: Bias feed, benches/blocks/bias_feed.sp (schematic)
    :header-rows: 1
@@ -295,7 +300,11 @@ cascode bias notes. The tightest case is Q2 at ``ss_hot_high``, 1.486 V
 (14 mV of margin), with Q1 at 1.262 V (12 mV above the floor). The testbench
 forces Q1 to its PTAT current of 3.18 mA at 125 C, which is more than the
 slow feed delivers (2.83 mA in the bias feed table), so it is the harsher
-case of the two.
+case of the two. Q3 is forced to 2.2 mA PTAT (2.92 mA at 125 C), the output
+stage's current at 44 times the reference. The output feed at 54 times gives
+Q3 3.20 mA at ss_hot with 2.75 V (``signoff sim signoff/raslna28.toml tran
+--corner ss_hot --samples 30 -j 2``, extracted core), which only the
+amplifier testbench below carries.
 
 In the earlier record of ``make crossings`` (schematic), the 4:3 divider
 (k = 0.57) put Q2 at 1.529 V at ``ss_hot_high`` and at 1.5002 V at
@@ -318,66 +327,68 @@ Q2. The 3:2 divider (k = 0.6) lifts both outputs and gives 1.486 V and
      - mu, least from 0.1 to 84 GHz
      - Largest settled Vce (V)
    * - ss_cold_high
-     - 14.05 (30 GHz)
-     - -11.64 (30 GHz)
-     - 2.38
-     - 0.93
-     - 2103
+     - 14.46 (26 GHz)
+     - -11.63 (30 GHz)
+     - 2.36
+     - 0.94
+     - 1987
      - 1.047
      - 1.407 (a half of Q1)
    * - ss_hot_high
-     - 13.11 (30 GHz)
-     - -11.22 (30 GHz)
-     - 3.89
+     - 13.56 (30 GHz)
+     - -11.21 (30 GHz)
+     - 3.88
      - 1.14
-     - 1828
+     - 1728
      - 1.046
-     - 1.412 (Q2)
+     - 1.416 (Q4)
    * - ff_hot_low
-     - 15.30 (26 GHz)
-     - -14.38 (26 GHz)
-     - 2.79
-     - 1.62
-     - 2568
+     - 15.65 (26 GHz)
+     - -14.37 (26 GHz)
+     - 2.78
+     - 1.63
+     - 2454
      - 1.056
      - 1.128 (Q2)
    * - fast_hbt_slow_passives
-     - 15.94 (26 GHz)
+     - 16.27 (26 GHz)
      - -14.08 (26 GHz)
-     - 2.70
+     - 2.69
      - 1.38
-     - 2159
+     - 2067
      - 1.046
      - 1.414 (input feed follower)
    * - slow_hbt_fast_passives
-     - 12.75 (30 GHz)
-     - -12.12 (30 GHz)
-     - 3.89
-     - 1.34
-     - 2210
+     - 13.16 (30 GHz)
+     - -12.11 (30 GHz)
+     - 3.88
+     - 1.35
+     - 2100
      - 1.056
-     - 1.413 (Q2)
+     - 1.413 (Q4)
 
 The whole amplifier meets every row of the rf testbench (S21 at least 10 dB,
 S11 at most -8 dB, the noise figure at most 4.5 dB, the feed share at most
 3 %, K and mu at least 1) and the 1.5 V Vce limit at every crossing. K stays
-above the project's goal of 500. S21 and S11 are worst at 30 GHz with slow
-transistors and at 26 GHz with fast ones, and the noise figure is worst at
-30 GHz everywhere. K is least between 31.7 and 33.9 GHz, and mu is least at
+above the project's goal of 500. S11 is worst at 30 GHz with slow
+transistors and at 26 GHz with fast ones, and so is S21 except at
+``ss_cold_high``, where it is worst at 26 GHz. The noise figure is worst at
+30 GHz everywhere. K is least between 31.8 and 34.0 GHz, and mu is least at
 0.1 GHz, where the output's own loss sets it. The smallest Vce margin is
-86 mV, on the input feed's follower at ``fast_hbt_slow_passives``. Q2 sees
-1.412 V at ``ss_hot_high`` in the amplifier against 1.486 V in the cascode
-bias testbench, mainly because the slow feed gives Q1 less current than that
-testbench forces. The row ``vce_max_ss_hot_high`` of
-``signoff/raslna28.toml`` holds this case at signoff with the tran
-testbench, and reads 1.4125 V (``signoff sim signoff/raslna28.toml tran
---corner ss_hot --samples 30``, nominal run at 2.75 V, extracted core).
+84 mV, on Q4 at ``ss_hot_high``, which carries the output stage's 3.20 mA
+there. At that crossing Q2 sees 1.412 V in the amplifier against 1.486 V in
+the cascode bias testbench, mainly because the slow feed gives Q1 less
+current than that testbench forces, and Q4 sees 1.416 V against 1.448 V. The
+row ``vce_max_ss_hot_high`` of ``signoff/raslna28.toml`` holds this case at
+signoff with the tran testbench, and reads 1.4157 V on Q4 (``signoff sim
+signoff/raslna28.toml tran --corner ss_hot --samples 30 -j 2``, nominal run
+at 2.75 V, extracted core).
 
 On the extracted core, ``slow_hbt_fast_passives`` gives the least S21 of
-any corner or crossing, 12.75 dB against 12.79 dB at the locked ss_hot
+any corner or crossing, 13.16 dB against 13.24 dB at the locked ss_hot
 corner (the nominal run of ``signoff sim signoff/raslna28.toml rf --corner
-ss_hot --samples 30``, extracted core), 2.75 dB above the limit. Its noise
-figure (3.89 dB) stays under that of ss_hot (3.96 dB).
+ss_hot --samples 30 -j 2``, extracted core), 3.16 dB above the limit. Its
+noise figure (3.88 dB) stays under that of ss_hot (3.95 dB).
 
 Every row of the rf testbench and the Vce limit hold at every crossing, and
 neither block testbench misses a limit at any crossing.
