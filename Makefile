@@ -36,8 +36,10 @@ build/lna.osdi: model/lna.va
 	@mkdir -p build
 	openvaf model/lna.va -o $@
 
+# the kit's PCell library writes its preprocessed modules under TMPDIR, which two layouts built at
+# once (the faults) would share, so each run gets its own
 build/gds/lna_core.gds: layout/lna_core.py
-	klayout -zz -r layout/lna_core.py
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/lna_core.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # the flat extracted core that the amplifier's block testbench includes
 extract: all
@@ -45,7 +47,7 @@ extract: all
 
 # the committed picture of the drawn core, outside CI
 plot: layout
-	klayout -zz -r layout/plot.py
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/plot.py; status=$$?; rm -rf $$scratch; exit $$status
 
 sim: all
 	signoff sim $(CONFIG) rf --corner tt

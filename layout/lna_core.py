@@ -52,6 +52,10 @@ RCASCODE = (0.5, 15.4)
 PITCH = 1.85
 STEP = 7.35
 
+# the kit's autorun prints its own errors and carries on, so stop here if the library is missing
+if db.Library.library_by_name("SG13_dev") is None:
+    sys.exit("the kit's PCell library SG13_dev did not load: is KLAYOUT_PATH set to the kit?")
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
