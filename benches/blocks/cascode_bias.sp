@@ -26,9 +26,9 @@ ebase1 b1 0 r1 0 1
 vbase4 cas2 base4 0
 xq4 vcc base4 c3 0 npn13G2 Nx=8
 xq3 c3 b3 e3 0 npn13G2 Nx=8
-bemitter3 e3 0 i = 2.2m * ptat * min(max(v(vcc) / vdd, 0), 1)
+bemitter3 e3 0 i = 2.7m * ptat * min(max(v(vcc) / vdd, 0), 1)
 xreplica3 r3 r3 0 0 npn13G2 Nx=8
-breplica3 0 r3 i = 2.2m * ptat * min(max(v(vcc) / vdd, 0), 1)
+breplica3 0 r3 i = 2.7m * ptat * min(max(v(vcc) / vdd, 0), 1)
 ebase3 b3 0 r3 0 1
 
 * impedance probes
