@@ -58,7 +58,7 @@ A 4:3 divider (k = 0.57) was used first. It put Q2 at 1.529 V in this
 testbench with slow HBTs at 125 C and the high supply, a crossing that the
 five corners leave out, because there the base current of Q2 drops the output
 by 0.12 V and the rest of the supply lands on Q2. The 3:2 divider holds Q2 at
-1.486 V there.
+1.486 V there, and Q4 at 1.487 V.
 
 =================== ============= ======================== =====================================================
 Instance            Device        Size                     Reason
@@ -96,19 +96,22 @@ and 1.5 V at the 2.75 V supply. The stack diodes sit at one Vbe (0.63 to
 0.82 V).
 
 The cascode base current moves with beta. At ss_hot the wcs HBT models and
-the 125 C temperature bring beta down to about 250, the base current of Q2
-rises to 13.5 uA and the outputs drop by about 0.15 V. Q1 then sees 0.94 V and
-Q2 1.31 V, inside the limits of the 2.25 V supply. At the fast corners beta is
-high and the base current shift stays below 30 mV.
+the 125 C temperature bring beta down to about 250, the base currents of Q2
+and Q4 rise to 13.5 and 14.7 uA, and the outputs drop by 0.15 and 0.16 V. Q1
+then sees 0.94 V and Q2 1.31 V, Q3 0.93 V and Q4 1.32 V, inside the limits of
+the 2.25 V supply. At the fast corners beta is high and the base currents
+pull the outputs down by at most 34 mV (cas2 at ff_hot).
 
 Testbench
 ---------
 
 benches/blocks/cascode_bias.sp loads the block with both cascodes. The supply
 ramps from 0 to vdd in 100 ns. Q1 and Q3 are forced to their PTAT currents,
-2.4 mA and 2.2 mA times T/300.15 K, by current sources from their emitters to
-ground. The 2.2 mA in Q3 is the output stage's current when its feed copied
-44 times the reference, and the testbench keeps it. A diode-connected
+2.4 mA and 2.7 mA times T/300.15 K, by current sources from their emitters to
+ground. The 2.7 mA in Q3 is the output stage's current with its feed at 54
+times the reference. In the amplifier Q3 carries a little less (2.62 mA at
+tt, from the tran run named under Results), so the testbench is the harsher
+case for Q4. A diode-connected
 replica carrying the same current drives each base through a unity-gain
 buffer, so the emitters sit within a few millivolts of ground. The idle
 figures are read at the end of a 1 us transient, and the impedance of each
@@ -133,8 +136,7 @@ z_cas1, z_cas2                 output impedance at 28 GHz (ohm)
 Results
 -------
 
-Every figure comes from the schematic, while it still carried estimated wire
-loads of 4 fF on each base and 3 fF on the supply, and was made by
+Every figure comes from the schematic, with no wire loads, and was made by
 ``python3 tools/blockrun.py benches/blocks/cascode_bias.sp --corner <corner>``
 at seed 1, one run per corner, with the log in
 build/blocks/cascode_bias/<corner>/run.log. The stack column gives the highest
@@ -144,11 +146,11 @@ Vce of the four diodes.
 Corner  cas1   cas2   Q1     Q2     Q3     Q4     stack
         (V)    (V)    (V)    (V)    (V)    (V)    (V)
 ======= ====== ====== ====== ====== ====== ====== ======
-tt      2.070  2.074  1.235  1.263  1.252  1.246  0.750
-ss_hot  1.711  1.732  0.938  1.311  0.977  1.272  0.634
-ss_cold 1.979  1.982  1.088  1.161  1.102  1.147  0.816
-ff_cold 2.303  2.304  1.429  1.320  1.438  1.310  0.822
-ff_hot  2.135  2.140  1.386  1.361  1.407  1.340  0.645
+tt      2.070  2.067  1.235  1.263  1.238  1.260  0.750
+ss_hot  1.711  1.697  0.938  1.311  0.933  1.316  0.633
+ss_cold 1.979  1.976  1.088  1.161  1.091  1.159  0.816
+ff_cold 2.303  2.303  1.429  1.320  1.432  1.316  0.822
+ff_hot  2.135  2.132  1.386  1.361  1.390  1.356  0.644
 ======= ====== ====== ====== ====== ====== ====== ======
 
 In the amplifier Q3 also carries 40 ohm of emitter degeneration, which this
@@ -157,9 +159,9 @@ testbench leaves out, so Q3 sees about 105 mV less there at its 2.62 mA at tt
 amplifier's own transient testbench reports the largest Vce over every
 npn13G2.
 
-At 2.75 V the four cascode devices lie between 1.310 and 1.438 V, at least
-60 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
-1.438 V (Q3 at ff_cold). The runs at the crossings of the supply,
+At 2.75 V the four cascode devices lie between 1.316 and 1.432 V, at least
+66 mV inside the 1.25 to 1.5 V window. The highest Vce at any corner is
+1.432 V (Q3 at ff_cold). The runs at the crossings of the supply,
 temperature and process ranges are in the crossings document.
 
 The same runs give the supply current, the base currents, the source
@@ -169,17 +171,14 @@ resistance of each output at 1 kHz and its impedance at 28 GHz:
 Corner  idd   Ib Q2 Ib Q4 R cas1 R cas2 Z cas1 Z cas2
         (uA)  (uA)  (uA)  (kohm) (kohm) (ohm)  (ohm)
 ======= ===== ===== ===== ====== ====== ====== ======
-tt      53.0  3.19  2.80  9.97   9.97   3.64   3.63
-ss_hot  58.4  13.47 11.64 11.18  11.21  3.31   3.30
-ss_cold 30.6  2.30  2.05  11.02  11.02  3.31   3.31
-ff_cold 61.9  0.63  0.55  8.82   8.82   4.04   4.03
-ff_hot  82.6  3.66  3.08  8.80   8.80   4.04   4.03
+tt      53.5  3.19  3.51  9.97   9.96   3.64   3.63
+ss_hot  60.3  13.47 14.66 11.18  11.09  3.31   3.30
+ss_cold 31.0  2.30  2.55  11.02  11.02  3.31   3.31
+ff_cold 62.0  0.63  0.69  8.82   8.81   4.04   4.03
+ff_hot  83.2  3.66  3.92  8.80   8.71   4.04   4.03
 ======= ===== ===== ===== ====== ====== ====== ======
 
-With the output feed at 54 times the reference, Q3 carries 2.7 mA times
-T/300.15 K. A copy of the testbench with that current in Q3 and its replica
-(not kept, same command and seed) moves only the output stage. Q4's base
-current rises by about a quarter (3.51 uA at tt, 14.66 uA at ss_hot), cas2
-falls by 1 to 35 mV, and Q3 gives up 6 to 44 mV of Vce to Q4, the most at
-ss_hot, where Q3 sees 0.933 V and Q4 1.316 V. At 2.75 V the four cascode
-devices then lie between 1.316 and 1.432 V.
+Against the 2.2 mA that Q3 carried before the output feed went to 54 times
+the reference, only the output stage moves. Q4's base current rises by about
+a quarter, cas2 falls by 1 to 35 mV, and Q3 gives up 6 to 44 mV of Vce to Q4,
+the most at ss_hot.
