@@ -133,8 +133,9 @@ and Vce code. It reads the feeds' devices from the extracted netlist
 Results
 -------
 
-The cascode bias and amplifier figures below were made with the output
-feed at 54 times its reference, by
+The amplifier figures below were made with the output feed at 54 times its
+reference, and the cascode bias figures with Q3 forced to the matching
+2.7 mA PTAT, by
 ``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the deck
 named in each table heading, with the amplifier's post script as
 ``make crossings`` passes it. The bias feed figures come from an earlier run
@@ -239,72 +240,73 @@ ff_cold corner in the bias feed notes. The
      - Z cas1 / cas2 at 28 GHz (ohm)
    * - ss_cold_high
      - 2.290
-     - 2.293
+     - 2.288
      - 1.399
      - 1.349
-     - 1.413
-     - 1.336
+     - 1.402
+     - 1.347
      - 0.828
-     - 52.1
-     - 2.23 / 1.98
+     - 52.4
+     - 2.23 / 2.47
      - 3.31 / 3.31
    * - ss_hot_high
      - 2.035
-     - 2.056
+     - 2.025
      - 1.262
      - 1.486
-     - 1.300
-     - 1.448
-     - 0.652
-     - 77.9
-     - 12.63 / 10.84
+     - 1.260
+     - 1.487
+     - 0.651
+     - 79.5
+     - 12.63 / 13.53
      - 3.31 / 3.30
    * - ff_hot_low
      - 1.818
-     - 1.824
+     - 1.815
      - 1.070
      - 1.178
-     - 1.092
-     - 1.157
+     - 1.074
+     - 1.174
      - 0.629
-     - 57.8
-     - 4.06 / 3.50
+     - 58.4
+     - 4.06 / 4.43
      - 4.04 / 4.03
    * - fast_hbt_slow_passives
      - 2.123
-     - 2.129
+     - 2.120
      - 1.374
      - 1.373
-     - 1.396
-     - 1.350
+     - 1.378
+     - 1.368
      - 0.637
-     - 69.0
-     - 3.60 / 3.02
+     - 69.5
+     - 3.60 / 3.84
      - 3.32 / 3.31
    * - slow_hbt_fast_passives
      - 2.064
-     - 2.081
+     - 2.055
      - 1.291
      - 1.457
-     - 1.325
-     - 1.422
-     - 0.660
-     - 91.3
-     - 12.87 / 11.04
+     - 1.290
+     - 1.458
+     - 0.659
+     - 93.1
+     - 12.87 / 13.86
      - 4.03 / 4.02
 
 The stack column gives the highest Vce of the four diodes. The cascode bias
 holds every device under the specification's 1.5 V at every crossing, and at
 the 2.75 V crossings it keeps Q1 to Q4 inside the 1.25 to 1.5 V window of the
-cascode bias notes. The tightest case is Q2 at ``ss_hot_high``, 1.486 V
-(14 mV of margin), with Q1 at 1.262 V (12 mV above the floor). The testbench
-forces Q1 to its PTAT current of 3.18 mA at 125 C, which is more than the
-slow feed delivers (2.83 mA in the bias feed table), so it is the harsher
-case of the two. Q3 is forced to 2.2 mA PTAT (2.92 mA at 125 C), the output
-stage's current at 44 times the reference. The output feed at 54 times gives
-Q3 3.20 mA at ss_hot with 2.75 V (``signoff sim signoff/raslna28.toml tran
---corner ss_hot --samples 30 -j 2``, extracted core), which only the
-amplifier testbench below carries.
+cascode bias notes. The tightest case is ``ss_hot_high``, where Q4 sees
+1.487 V (13 mV of margin) and Q2 1.486 V (14 mV), with Q3 at 1.260 V and Q1
+at 1.262 V (10 and 12 mV above the floor). Q4 and Q2 also come within 43 mV
+of the limit at ``slow_hbt_fast_passives`` (1.458 and 1.457 V). The
+testbench forces Q1 to its PTAT current of 3.18 mA at 125 C, which is more
+than the slow feed delivers (2.83 mA in the bias feed table), and Q3 to
+3.58 mA at 125 C, where the output feed gives Q3 3.20 mA at ss_hot with
+2.75 V (``signoff sim signoff/raslna28.toml tran --corner ss_hot --samples
+30 -j 2``, extracted core). Both stages are therefore loaded harder here than
+in the amplifier.
 
 In the earlier record of ``make crossings`` (schematic), the 4:3 divider
 (k = 0.57) put Q2 at 1.529 V at ``ss_hot_high`` and at 1.5002 V at
@@ -378,7 +380,9 @@ transistors and at 26 GHz with fast ones, and so is S21 except at
 84 mV, on Q4 at ``ss_hot_high``, which carries the output stage's 3.20 mA
 there. At that crossing Q2 sees 1.412 V in the amplifier against 1.486 V in
 the cascode bias testbench, mainly because the slow feed gives Q1 less
-current than that testbench forces, and Q4 sees 1.416 V against 1.448 V. The
+current than that testbench forces. Q4 sees 1.416 V against 1.487 V,
+because that testbench forces more current into Q3 and leaves out the 10 ohm
+supply resistor and the series loss of Lc2 ahead of Q4's collector. The
 row ``vce_max_ss_hot_high`` of ``signoff/raslna28.toml`` holds this case at
 signoff with the tran testbench, and reads 1.4157 V on Q4 (``signoff sim
 signoff/raslna28.toml tran --corner ss_hot --samples 30 -j 2``, nominal run
