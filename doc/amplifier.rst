@@ -201,7 +201,7 @@ model's 1 dB point comes from the same run.
      - 16.49
      - -20.05
      - -4.57
-     - -20.13
+     - -20.12
 
 The output stage compresses first. At -20 dBm and ss_hot, with the output feed at 44 times its
 reference, the current in Q3's 40 ohm degeneration swung 3.5 mA peak against 2.9 mA of bias
@@ -219,6 +219,38 @@ loops, so the bias does not follow it. ``make long_tone`` holds a -22 dBm tone f
 ss_hot after 6 us of bias settling (``benches/long_tone.sp``, extracted) and reads the
 fundamental over the nanosecond that ends at each time in the table. It runs Gear integration
 with trtol=1 on the solver's own steps, which keeps it near 17 minutes of CPU, so its gain
-reads about 0.3 dB under the fixed-step testbench's, and only the change with time is used.
+reads 0.17 dB under the fixed-step testbench's at 4 ns (13.13 against 13.31 dB), and only the
+change with time is used.
 
-LONG_TONE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the tone's start (ns)
+     - Gain at -22 dBm (dB)
+   * - 4
+     - 13.134
+   * - 10
+     - 13.101
+   * - 30
+     - 13.053
+   * - 100
+     - 13.033
+   * - 200
+     - 13.034
+   * - 300
+     - 13.036
+   * - 500
+     - 13.039
+   * - 700
+     - 13.040
+
+The gain falls by 0.10 dB in the first 100 ns, the time scale of the base filters (Rf with Cf,
+Rb with the base capacitance) and of the devices' self-heating, and then rises by 0.007 dB over
+the next 600 ns, the time scale of the feed loops, at a rate that halves about every 200 ns. The
+settled gain therefore lies about 0.09 dB below the reading at 4 ns. The loss grows with the
+tone's power, and at -22 dBm the short tone is already compressed by 0.60 dB, so near the 1 dB
+point a held tone loses about 0.13 dB more than the short one. With the short tone's slope of
+about 0.35 dB of compression for each dB of input there, a held tone's 1 dB point at ss_hot lies
+near -20.8 dBm, 0.4 dB below the short tone's -20.37 dBm and 1.2 dB above the -22 dBm that the
+specification asks of the model. The last figure is an estimate from these runs, not a held
+tone at the 1 dB point.

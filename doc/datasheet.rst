@@ -103,8 +103,8 @@ proportional to the rppd sheet resistance, as an on-chip Delta-Vbe/R generator d
 because each feed's mirror ratio rests on it. The testbenches drive each IREF pin with
 50 uA x (T / 300.15 K) x (260 ohm / rsh_rppd) behind 1 Mohm and 50 fF.
 
-During a 100 ns supply ramp at -40 C the feed replicas see up to 1.60 V from collector to
-emitter for under 0.26 us, until the supply passes about 1.1 V, and then settle near 1.3 V. A
+During a 100 ns supply ramp at -40 C the feed replicas see up to 1.61 V from collector to
+emitter for under 0.3 us, until the supply passes about 1.1 V, and then settle near 1.3 V. A
 10 us ramp holds them at 1.69 V for 4 to 5 us (``benches/blocks/bias_feed_ramp.sp``,
 schematic). The supply should therefore rise within about 100 ns.
 
@@ -116,7 +116,9 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the five corners and typ is tt. The band is 26 to 30 GHz, and a
-"worst" figure is the worst point of the band.
+"worst" figure is the worst point of the band. The source names the testbench: rf, tran and
+model are benches of the sign-off run, and lna_compression is ``python3 tools/blockrun.py
+benches/blocks/lna_compression.sp --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -128,51 +130,51 @@ Min and max are taken over the five corners and typ is tt. The band is 26 to 30 
      - Unit
      - Source
    * - S21, worst over the band
-     - 12.79 (ss_hot)
-     - 14.86
-     - 15.87 (ff_cold)
+     - 13.24 (ss_hot)
+     - 15.22
+     - 16.20 (ff_cold)
      - dB
      - extracted, rf
    * - S21 at 28 GHz
-     - 13.49 (ss_hot)
-     - 15.33
-     - 16.53 (ff_cold)
+     - 13.91 (ss_hot)
+     - 15.72
+     - 16.88 (ff_cold)
      - dB
      - extracted, rf
    * - Peak of S21
-     - 27.2 (ss_hot)
-     - 28.6
-     - 29.8 (ff_cold)
+     - 27.3 (ss_hot)
+     - 28.7
+     - 29.9 (ff_cold)
      - GHz
      - extracted, rf
    * - S11, worst over the band
      - -14.21 (ff_hot)
-     - -13.30
-     - -10.87 (ss_hot)
+     - -13.29
+     - -10.86 (ss_hot)
      - dB
      - extracted, rf
    * - S22, worst over the band
      - -14.39 (ff_cold)
-     - -12.57
+     - -12.56
      - -10.95 (ss_cold)
      - dB
      - extracted, rf
    * - S12, worst from 0.1 to 84 GHz
-     -
-     - -90.4
-     - -85.5 (ss_hot)
+     - -89.9 (ff_cold)
+     - -84.2
+     - -78.1 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure, worst over the band
      - 1.61 (ff_cold)
-     - 2.49
-     - 3.96 (ss_hot)
+     - 2.48
+     - 3.95 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure at 28 GHz
-     - 1.56 (ff_cold)
-     - 2.37
-     - 3.72 (ss_hot)
+     - 1.55 (ff_cold)
+     - 2.36
+     - 3.70 (ss_hot)
      - dB
      - extracted, rf
    * - Both feeds' share of the output noise at 28 GHz
@@ -182,27 +184,33 @@ Min and max are taken over the five corners and typ is tt. The band is 26 to 30 
      - %
      - extracted, rf
    * - Gain of a -40 dBm tone at 28 GHz
-     - 13.41 (ss_hot)
-     - 15.32
-     - 16.55 (ff_cold)
+     - 13.84 (ss_hot)
+     - 15.71
+     - 16.91 (ff_cold)
      - dB
      - extracted, tran
    * - Input 1 dB compression at 28 GHz
-     - -24.60 (ss_cold)
-     - -23.34
-     - -21.20 (ff_hot)
+     - -25.34 (ff_cold)
+     - -22.95
+     - -20.05 (ff_hot)
+     - dBm
+     - extracted, lna_compression
+   * - Input 1 dB compression at 28 GHz
+     - -25.21 (ff_cold)
+     - -22.84
+     - -20.12 (ff_hot)
      - dBm
      - model
    * - Input third-order intercept at 28 GHz
-     - -15.07 (ss_cold)
-     - -13.78
-     - -11.60 (ff_hot)
+     - -15.69 (ff_cold)
+     - -13.27
+     - -10.52 (ff_hot)
      - dBm
      - model
    * - DC power
-     - 7.01 (ss_cold)
-     - 11.61
-     - 19.96 (ff_hot)
+     - 7.70 (ss_cold)
+     - 12.72
+     - 21.75 (ff_hot)
      - mW
      - extracted, tran
    * - Input stage current
@@ -212,13 +220,13 @@ Min and max are taken over the five corners and typ is tt. The band is 26 to 30 
      - mA
      - extracted, tran
    * - Output stage current
-     - 1.48 (ss_cold)
-     - 2.18
-     - 3.33 (ff_hot)
+     - 1.78 (ss_cold)
+     - 2.62
+     - 3.98 (ff_hot)
      - mA
      - extracted, tran
    * - Largest Vce of any npn13G2, settled
-     - 1.230 (ss_hot)
+     - 1.235 (tt)
      - 1.235
      - 1.423 (ff_cold)
      - V
@@ -230,7 +238,7 @@ the hot and cold corners. The feed share sums the ``.noise`` contributions of ev
 a terminal on a net of either feed, over the output noise plus the source's own term at 290 K.
 The stage currents follow the reference's temperature law, which is why the cold corners run
 with the least current and compress first. With the slow HBTs at 125 C and a 2.75 V supply, a
-combination that the corners leave out, the largest Vce is 1.412 V.
+combination that the corners leave out, the largest Vce is 1.416 V.
 
 The specification's limits on these figures are S21 at least 10 dB and S11 at most -8 dB over
 the band at every corner, a noise figure at most 3.3 dB at tt and 4.5 dB at every corner, a
@@ -242,37 +250,80 @@ Compression
 -----------
 
 The input 1 dB compression point is the specification's row on the model at ss_hot, where it
-is -21.49 dBm against the -22 dBm limit. The model takes its cubic term from the transistors'
-compression at the same corner, so the two agree where the fit holds. The table sets the
-model's figure beside the transistors' own at every corner.
+is -20.41 dBm against the -22 dBm limit. The model takes its cubic from the transistors' own
+1 dB point at the same corner, so the two agree within the interpolation between tone levels
+2 dB apart. The table sets both beside each other. The transistors' figures come from the
+compression testbench, whose levels lie 1 dB apart near the 1 dB point.
 
-COMPRESSION_TABLE
+.. list-table::
+   :header-rows: 1
 
-The tone in both runs lasts a few nanoseconds, far shorter than the feeds' filter time
-constants, so the bias is held at its quiescent point. LONG_TONE
+   * - Corner
+     - Small-signal gain at 28 GHz (dB)
+     - Input P1dB, transistors (dBm)
+     - Output P1dB, transistors (dBm)
+     - Input P1dB, model (dBm)
+     - IIP3, model (dBm)
+   * - tt
+     - 15.70
+     - -22.95
+     - -8.25
+     - -22.84
+     - -13.27
+   * - ss_hot
+     - 13.90
+     - -20.37
+     - -7.46
+     - -20.41
+     - -10.80
+   * - ss_cold
+     - 14.57
+     - -25.31
+     - -11.73
+     - -25.15
+     - -15.63
+   * - ff_cold
+     - 16.86
+     - -25.34
+     - -9.48
+     - -25.21
+     - -15.69
+   * - ff_hot
+     - 16.48
+     - -20.05
+     - -4.57
+     - -20.12
+     - -10.52
+
+The output stage compresses first, and its current follows the reference's temperature law,
+so the cold corners compress about 5 dB below the hot ones. The tone in both runs lasts about
+3 ns, far shorter than the feeds' filter time constants, so the bias is held at its quiescent
+point. A -22 dBm tone held for 700 ns at ss_hot loses another 0.09 dB of gain as the bias follows
+it (``make long_tone``, extracted), which puts a held tone's 1 dB point at ss_hot near
+-20.8 dBm, an estimate worked out in the Amplifier document.
 
 Stability
 ---------
 
 Rollett's K and the Edwards-Sinsky mu are taken from 0.1 to 84 GHz with a 1 nH bond wire at the
 supply pad and at the ground pad and the on-chip decoupling (20 pF damped by 7 ohm at the pad,
-and 5 pF at each coil's return). The least K is 1768 (ss_hot) and the least mu is 1.046
+and 5 pF at each coil's return). The least K is 1669 (ss_hot) and the least mu is 1.046
 (ss_hot), which lies at 0.1 GHz, where the output's own loss sets it (extracted, rf).
 
 Extraction gives capacitance only, so a run outside CI adds inductances estimated from the
 drawn lengths of the ground returns, the cascode-base straps, the supply straps and the signal
 lines to Cin, Cis and Cout to a copy of the extracted core (``make straps``). With them, K falls
-to 79 at ss_hot, at 84 GHz, and mu stays at 1.046. The inductances, and what the run leaves
+to 80 at ss_hot, at 84 GHz, and mu stays at 1.046. The inductances, and what the run leaves
 out, are listed in the Layout document.
 
 Mismatch
 --------
 
 Ten fixed-seed mismatch samples are part of every sign-off run: at tt the worst S21 over the
-band lies between 14.63 and 15.51 dB and the worst noise figure between 2.39 and 2.69 dB, at
-ff_cold the worst S11 between -13.82 and -10.63 dB, and at ss_hot the worst S21 between 12.54
-and 13.37 dB (extracted, rf). Over ten samples at ss_hot the model's input P1dB lies between
--21.92 and -21.33 dBm with a sigma of 0.22 dB (``signoff sim signoff/raslna28.toml model
+band lies between 15.05 and 15.54 dB and the worst noise figure between 2.37 and 2.67 dB, at
+ff_cold the worst S11 between -13.81 and -10.63 dB, and at ss_hot the worst S21 between 12.90
+and 13.60 dB (extracted, rf). Over ten samples at ss_hot the model's input P1dB lies between
+-20.70 and -20.08 dBm with a sigma of 0.22 dB (``signoff sim signoff/raslna28.toml model
 --corner ss_hot --samples 10``, extracted and model). Thirty-sample runs at every corner are
 recorded in the Mismatch document.
 
@@ -354,62 +405,61 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - oip3_dbm
      - S21 error at 28 GHz (dB)
    * - tt
-     - 17.535
-     - 20.695
-     - 1.106
-     - 30.527
-     - 2.131
-     - 2.492
-     - 1.55
+     - 17.962
+     - 20.697
+     - 1.104
+     - 30.642
+     - 2.138
+     - 2.482
+     - 2.44
      - 0.001
    * - ss_hot
-     - 15.719
-     - 19.894
-     - 1.135
-     - 29.029
-     - 2.217
-     - 3.964
-     - 1.59
+     - 16.143
+     - 19.899
+     - 1.132
+     - 29.099
+     - 2.228
+     - 3.951
+     - 3.11
      - 0.005
    * - ss_cold
-     - 16.385
-     - 20.169
-     - 1.127
-     - 29.594
-     - 2.254
-     - 2.440
-     - -0.91
-     - 0.004
+     - 16.853
+     - 20.170
+     - 1.124
+     - 29.725
+     - 2.265
+     - 2.426
+     - -1.04
+     - 0.003
    * - ff_cold
-     - 18.854
-     - 21.607
-     - 1.085
-     - 31.991
-     - 2.019
-     - 1.613
-     - 1.79
+     - 19.258
+     - 21.609
+     - 1.083
+     - 32.111
+     - 2.021
+     - 1.606
+     - 1.18
      - 0.002
    * - ff_hot
-     - 18.343
-     - 21.308
-     - 1.087
-     - 31.496
-     - 1.991
-     - 2.717
-     - 4.53
+     - 18.729
+     - 21.311
+     - 1.085
+     - 31.586
+     - 1.994
+     - 2.708
+     - 5.96
      - 0.001
 
-The band-pass fit lies within 0.011 dB of the transistors over the band at every corner. The
-cubic fits the three tone levels within 0.035 dB at ss_hot and ff_hot, and within 0.12 (tt),
-0.42 (ss_cold) and 0.46 dB (ff_cold) at the corners where the amplifier compresses earliest,
-because there the gain falls faster than a cubic's between -24 and -20 dBm.
+The band-pass fit lies within 0.010 dB of the transistors over the band at every corner, and the
+cubic comes within 0.09 dB of the transistors' gain at every tone level up to the first one
+past the 1 dB point. Above that the transistors compress faster than a cubic.
 
 To use the model in a system deck, load the compiled model and give it a card of one corner:
 
 .. code-block:: spice
 
-   .model lna_ss_hot lna gain_db=15.7185 f1=19.8944e9 q1_factor=1.13511 f2=29.0293e9
-   + q2_factor=2.21653 nf_db=3.9643 oip3_dbm=1.5865
+   .model lna_ss_hot lna gain_db=16.1428 f1=19.8992e9 q1_factor=1.13206 f2=29.0994e9
+   + q2_factor=2.22791 nf_db=3.9508 oip3_dbm=3.1069
    nlna rfin rfout 0 lna_ss_hot
    .control
    pre_osdi build/lna.osdi

@@ -36,26 +36,26 @@ at each corner from the extracted amplifier (the bench `model`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21, worst over 26 to 30 GHz (dB) | at least 10 | 14.86 | 12.79 | 13.71 | 15.87 | 15.58 |
-| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.30 | -10.87 | -11.27 | -12.36 | -14.21 |
-| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.49 | 3.96 | 2.44 | 1.61 | 2.72 |
-| feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.24 | 1.64 |
-| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2296 | 1768 | 2092 | 2869 | 2598 |
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 15.22 | 13.24 | 14.19 | 16.20 | 15.91 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.29 | -10.86 | -11.25 | -12.35 | -14.21 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.48 | 3.95 | 2.43 | 1.61 | 2.71 |
+| feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.25 | 1.64 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2184 | 1669 | 1973 | 2748 | 2489 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.32 | 13.41 | 14.04 | 16.55 | 16.16 |
-| DC power (mW) | at most 24 at tt | 11.61 | | | | |
-| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.71 | 13.84 | 14.51 | 16.91 | 16.52 |
+| DC power (mW) | at most 24 at tt | 12.72 | | | | |
+| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.238 | 1.275 | 1.423 | 1.399 |
 | feed overshoot after a 10 % reference step (%) | at most 10 | 0.65 | 0.00 | 0.18 | 5.01 | 1.92 |
-| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -23.34 | -21.49 | -24.60 | -24.26 | -21.20 |
-| IIP3 at 28 GHz, model (dBm) | at least -10 (stretch) | -13.78 | -11.90 | -15.07 | -14.73 | -11.60 |
-| model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.001 | 0.005 | 0.004 | 0.002 | 0.001 |
+| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -22.84 | -20.41 | -25.15 | -25.21 | -20.12 |
+| IIP3 at 28 GHz, model (dBm) | at least -10 (stretch) | -13.27 | -10.80 | -15.63 | -15.69 | -10.52 |
+| model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.001 | 0.005 | 0.003 | 0.002 | 0.001 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
-the band lies between 14.63 and 15.51 dB and the worst noise figure between 2.39 and 2.69 dB.
-Over ten samples at ff_cold the worst S11 lies between -13.82 and -10.63 dB, and over ten at
-ss_hot the worst S21 between 12.54 and 13.37 dB. With the slow HBTs at 125 C and the high
-supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
+the band lies between 15.05 and 15.54 dB and the worst noise figure between 2.37 and 2.67 dB.
+Over ten samples at ff_cold the worst S11 lies between -13.81 and -10.63 dB, and over ten at
+ss_hot the worst S21 between 12.90 and 13.60 dB. With the slow HBTs at 125 C and the high
+supply, a crossing that the corners leave out, the largest Vce is 1.416 V. Thirty-sample runs
 at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
 ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
@@ -84,7 +84,7 @@ as an on-chip Delta-Vbe/R generator delivers, because the feeds' mirror ratio re
 The testbenches compute it from the corner's temperature and the kit's `rsh_rppd`.
 
 The testbenches ramp VCC from zero in 100 ns with both references present from the start. The
-feed replicas then see up to 1.60 V from collector to emitter for under 0.26 us at -40 C, until
+feed replicas then see up to 1.61 V from collector to emitter for under 0.3 us at -40 C, until
 the supply passes about 1.1 V. A slower ramp holds them there longer and higher (1.69 V for 4
 to 5 us with a 10 us ramp), so the supply must rise within about 100 ns
 (`benches/blocks/bias_feed_ramp.sp`, schematic).
@@ -111,6 +111,8 @@ specification that is not met or not built yet.
 | `make layout` | draws the core into `build/gds/lna_core.gds` (part of `make all`) |
 | `make plot` | redraws `doc/lna_core_layout.png` from the built layout (outside CI) |
 | `make straps` | adds estimated strap and ground inductances to a copy of the extracted core and prints K, mu, S21 and S11 at every corner, with the straps and at zero (outside CI, about 10 s) |
+| `make long_tone` | holds a -22 dBm tone for 700 ns at ss_hot on the extracted core and prints the gain at eight times (outside CI, about 17 minutes) |
+| `make curves` | draws the datasheet's curves into `doc/` from the run folders of `signoff run signoff/raslna28.toml` and of the compression testbench at ss_hot (outside CI) |
 
 The Makefile makes `build/venv` from `requirements.txt` before anything else, so `make sim` and
 `make test` work on a fresh clone. `.ci/run` installs the system packages it needs (make,
@@ -133,11 +135,12 @@ takes about 2 s a corner and the rf testbench about 1.5 s.
 | `layout/` | the script that draws `lna_core` with the kit's PCells, and the one that pictures it |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
+| `benches/long_tone.sp` | a -22 dBm tone held for 700 ns after the bias has settled |
 | `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, and a 28 GHz tone at three levels |
 | `model/` | the Verilog-A model of the amplifier |
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
-| `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, and `straps.py`, the strap inductance run |
+| `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, `straps.py`, the strap inductance run, and `curves.py`, which draws the datasheet's curves |
 | `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, Vce, strap splitting, tone phasors, and the model's equations, fit and bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
