@@ -122,10 +122,11 @@ OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
 machine. Every
 package named by the specification (numpy, scipy, scikit-rf) is served, so none is replaced.
 
-On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 64 s: about 15 s for
-`signoff run signoff/lna_core.toml`, about 25 s for `signoff run signoff/raslna28.toml` (both
-with their faults), and most of the rest for the Python packages' install. The tran testbench
-takes about 2 s a corner and the rf testbench about 1.5 s.
+On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 198 s: about 15 s for
+`signoff run signoff/lna_core.toml`, about 155 s for `signoff run signoff/raslna28.toml` (81 s
+for its rows and 71 s for its faults), and most of the rest for the Python packages' install.
+The model bench takes about 100 s a corner, most of it in the seven tone levels on the
+extracted core, the tran testbench about 2 s a corner and the rf testbench about 1.5 s.
 
 ## Files
 
