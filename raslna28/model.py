@@ -28,7 +28,7 @@ class Parameters:
     oip3_dbm: float
 
     def card(self, name="lnamodel"):
-        values = " ".join(f"{key}={value!r}" for key, value in dataclasses.asdict(self).items())
+        values = " ".join(f"{key}={float(value)!r}" for key, value in dataclasses.asdict(self).items())
         return f".model {name} lna {values}"
 
 

@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from .errors import MeasurementError
 from .compression import compression
+from .errors import MeasurementError
 from .model import Parameters, fit_band_pass, fit_oip3, input_intercept
 from .noise import nf_band_max, noise_figure_db, point_near
 from .rawfile import read_plot
@@ -138,7 +138,7 @@ def model_small(folder, parameters):
     return plot["frequency"].real, plot["s21"], noise_figure_db(noise["inoise_spectrum"])
 
 
-def _tran(folder, name, title, parameters, sources, window, outputs):
+def _tran(folder, name, title, parameters, sources, window):
     deck = folder / f"{name}.sp"
     body = [line for index, source in enumerate(sources, 1) for line in _model_copy(index, source)]
     # the first point kept lies a little past tstart, so the run keeps a few steps more than the window
@@ -154,7 +154,7 @@ def model_sweep(folder, parameters):
     """Output power of the model at 28 GHz for every level of SWEEP_LEVELS."""
     sources = [[f"dc 0 sin(0 {2 * peak_volts(level):.10g} {CENTRE:.10g} 0)"] for level in SWEEP_LEVELS]
     time, outputs = _tran(folder, "model_sweep", "raslna28 model: 28 GHz power sweep", parameters, sources,
-                          SWEEP_WINDOW, None)
+                          SWEEP_WINDOW)
     amplitudes = np.array([abs(phasors(time, output, [CENTRE], *SWEEP_WINDOW)[0]) for output in outputs])
     return np.array(SWEEP_LEVELS), dbm(amplitudes)
 
@@ -165,7 +165,7 @@ def model_two_tone(folder, parameters):
     emf = 2 * peak_volts(TWO_TONE_LEVEL)
     source = [f"dc 0 sin(0 {emf:.10g} {tone:.10g} 0)" for tone in (low, high)]
     time, outputs = _tran(folder, "model_two_tone", "raslna28 model: two tones at 28 GHz", parameters, [source],
-                          TWO_TONE_WINDOW, None)
+                          TWO_TONE_WINDOW)
     tones = phasors(time, outputs[0], [low, high, 2 * low - high, 2 * high - low], *TWO_TONE_WINDOW)
     return dbm(np.abs(tones))
 
