@@ -20,6 +20,12 @@ vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 
 .csparam Rbase=50
 
+* straight to gmin stepping, because the plain Newton pass starts every self-heated npn13G2 at its
+* junction's critical voltage and its thermal node then swings by thousands of kelvin. At ss_hot
+* that pass drove the nodes to 1e5 V, where the rppd bodies stop conducting, and left
+* xfeed_in_flt singular. The operating point after gmin stepping matches a settled transient.
+.option noopiter
+
 .control
 sp lin 840 0.1e9 84e9 0
 wrs2p rf.s2p
