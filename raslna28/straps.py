@@ -3,13 +3,16 @@ import math
 import pathlib
 from collections.abc import Callable
 
-from .errors import NetlistError
+from .errors import MeasurementError, NetlistError
 from .netlist import TOP, read_netlist
 
 # substrate terminal of the kit's devices that have one
 BODY = {"npn13g2": 3, "rppd": 2}
 
 MU0_OVER_2PI = 2e-7
+
+# ngspice signs of an operating point that no clean solve produced
+SOLVER_TROUBLE = ("singular matrix", "stepping failed", "Transient op started")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -159,3 +162,13 @@ def split_netlist(path, splits, straps, top=TOP, series=1e-3):
     groups = {split.new_net: sorted({name for (name, _), net in moved.items() if net == split.new_net})
               for split in splits}
     return "\n".join(lines) + "\n", groups
+
+
+def solver_trouble(log):
+    """The first sign in an ngspice log that its operating point is not to be trusted, or None."""
+    if not log.strip():
+        raise MeasurementError("the ngspice log is empty")
+    for sign in SOLVER_TROUBLE:
+        if sign in log:
+            return sign
+    return None

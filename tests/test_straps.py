@@ -1,7 +1,7 @@
 import pytest
 
-from raslna28.errors import NetlistError
-from raslna28.straps import Split, Strap, bar_inductance, split_netlist
+from raslna28.errors import MeasurementError, NetlistError
+from raslna28.straps import Split, Strap, bar_inductance, solver_trouble, split_netlist
 
 
 def plate(device):
@@ -78,3 +78,28 @@ def test_bar_inductance():
     assert bar_inductance(1e-3, 10e-6, 10e-6) == pytest.approx(1022.47e-12, rel=1e-5)
     with pytest.raises(ValueError):
         bar_inductance(1e-3, 0, 1e-6)
+
+
+def test_gmin_stepping_that_completes_is_accepted(cases):
+    # the thermal limiter's NaN notice comes from an early gmin step and leaves the final point alone
+    assert solver_trouble((cases / "straps_gmin.log").read_text()) is None
+
+
+def test_singular_matrix_is_refused(cases):
+    assert solver_trouble((cases / "straps_singular.log").read_text()) == "singular matrix"
+
+
+@pytest.mark.parametrize("line, sign", [
+    ("Warning: Dynamic gmin stepping failed", "stepping failed"),
+    ("Warning: source stepping failed", "stepping failed"),
+    ("Note: Transient op started", "Transient op started"),
+])
+def test_failed_stepping_and_transient_op_are_refused(cases, line, sign):
+    text = (cases / "straps_gmin.log").read_text()
+    assert solver_trouble(text + line + "\n") == sign
+    assert solver_trouble(line + "\n" + text) == sign
+
+
+def test_empty_log_fails():
+    with pytest.raises(MeasurementError, match="empty"):
+        solver_trouble(" \n")

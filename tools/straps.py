@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from raslna28.errors import MeasurementError
 from raslna28.rfpost import s_parameter_figures
-from raslna28.straps import Split, Strap, bar_inductance, split_netlist
+from raslna28.straps import Split, Strap, bar_inductance, solver_trouble, split_netlist
 
 CONFIG = "signoff/lna_core.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
@@ -205,10 +205,12 @@ def run(deck, corner):
         sys.exit(f"straps: blockrun failed on {deck.name} at {corner}")
 
     # ngspice falls back to a transient operating point without an error, which can leave nodes unsettled
-    log = (folder / "run.log").read_text()
-    for sign in ("singular matrix", "stepping failed", "Transient op started"):
-        if sign in log:
-            sys.exit(f"straps: {deck.name} at {corner}: '{sign}' in {folder / 'run.log'}")
+    try:
+        sign = solver_trouble((folder / "run.log").read_text())
+    except (OSError, MeasurementError) as error:
+        sys.exit(f"straps: {deck.name} at {corner}: {error}")
+    if sign:
+        sys.exit(f"straps: {deck.name} at {corner}: '{sign}' in {folder / 'run.log'}")
     touchstone = folder / "rf.s2p"
     try:
         return s_parameter_figures(touchstone)
