@@ -271,3 +271,31 @@ tran --corner ss_hot``, extracted, read from ``settle.raw``). The larger Re lift
 0.17 V over the block testbench, and the follower's 27 kohm collector rppd drops 1.03 V with
 Q3's larger base current. The bias feed now takes the collector rppd as a parameter, and the
 output feed's is 20 kohm, which gives 0.49 V at ss_hot and 1.33 V at most (ff_cold).
+
+Strap run singular at ss_hot
+----------------------------
+
+``make straps`` stopped at ss_hot, because the log of ``benches/straps.sp`` held "singular
+matrix: check node xlna.xcore.xfeed_in_flt" and the script refuses such a run. The straps were
+not the cause. ngspice's first Newton pass for the operating point starts every npn13G2 at its
+junction's critical voltage, where the self-heated model dissipates enough to lift each thermal
+node by 245 to 293 K in the first iterate at ss_hot. The next iterates swung those nodes by
+thousands of kelvin of either sign, and the node voltages followed to about 1e5 V (a copy of the
+extracted core with a Verilog-A probe printing each thermal node and the feed's nets at every
+iteration). At the last iterate's voltages XRF and XRB together conduct 6.4e-15 S at
+``xfeed_in_flt`` against 5.6e-4 S at zero bias (a unit deck of the two rppd at ss_hot). The
+filter MIMs give that node no other DC path, so its row of the matrix was empty. With
+``selft=0`` on every npn13G2 the same pass converges and the log is clean, and any one device
+left self-heated brings the NaN notice back. The pass diverges at tt and ff_hot as well, where
+it ends in gmin stepping without a singular matrix, and converges at ss_cold and ff_cold.
+
+Gmin stepping then found the right operating point. A transient with a 100 ns supply ramp,
+settled for 4 us, agrees with it within 1.2 uV on each of the 306 nets with a DC path and within
+0.2 mK on the thermal nodes (ss_hot, extracted core with the estimated straps). The strap deck
+now sets ``noopiter``, which goes straight to gmin stepping and gives the same operating point,
+and every corner passes. The script still refuses a singular matrix, a failed stepping and a
+transient operating point, and a net without a DC path is still reported as singular under
+``noopiter``. The thermal limiter's NaN notice stays in every log. It comes from an early gmin
+step, whose NaN the limiter replaces by zero, so the script does not refuse it. The rf testbench
+and the model's small-signal deck show the same singular matrix at ss_hot, from the same pass,
+and copies of them given ``noopiter`` run without it and give the same S-parameters.

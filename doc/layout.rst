@@ -376,8 +376,10 @@ loop of inductors leaves the operating point singular.
 at zero, and measures with ``raslna28.rfpost`` (K and mu from ``raslna28.stability``, the
 band's worst points from ``raslna28.sweep``). With the straps at zero, the copy gives at tt
 what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2183.8 there, 2182.9
-here, S21 15.22 dB in both). The table comes from ``make straps`` (extracted core, capacitance
-and the estimated straps).
+here, S21 15.22 dB in both). The deck goes straight to gmin stepping (``noopiter``), and the
+script refuses a run whose log holds a singular matrix, a failed stepping or a transient
+operating point. The table comes from one run of ``make straps`` at every corner (extracted
+core, capacitance and the estimated straps).
 
 .. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
    :header-rows: 1
@@ -392,7 +394,7 @@ and the estimated straps).
      - S11 worst (dB)
      - S11 at zero (dB)
    * - tt
-     - 169 (84)
+     - 164 (84)
      - 2183 (33.1)
      - 1.0515
      - 1.0515
@@ -401,7 +403,7 @@ and the estimated straps).
      - -12.39
      - -13.29
    * - ss_hot
-     - 80 (84)
+     - 78 (84)
      - 1668 (31.5)
      - 1.0464
      - 1.0464
@@ -410,7 +412,7 @@ and the estimated straps).
      - -10.12
      - -10.86
    * - ss_cold
-     - 109 (84)
+     - 106 (84)
      - 1972 (32.0)
      - 1.0472
      - 1.0472
@@ -419,16 +421,16 @@ and the estimated straps).
      - -10.48
      - -11.25
    * - ff_cold
-     - 392 (68.6)
+     - 391 (69.2)
      - 2747 (34.4)
      - 1.0571
      - 1.0571
-     - 16.31
+     - 16.32
      - 16.20
      - -12.60
      - -12.35
    * - ff_hot
-     - 298 (73.8)
+     - 287 (84)
      - 2489 (34.3)
      - 1.0562
      - 1.0562
@@ -438,10 +440,10 @@ and the estimated straps).
      - -14.21
 
 K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
-output's own loss sets it, and the straps do not move it. K falls to its least at the top of
-the sweep, 80 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
-band by +0.02 to +0.15 dB and move S11 by -0.30 to +0.90 dB, to -10.12 dB at ss_hot against
-the -8 dB limit.
+output's own loss sets it, and the straps do not move it. K falls to its least near the top of
+the sweep (69 to 84 GHz), 78 at ss_hot, and the run says nothing above 84 GHz. The straps move
+S21 over the band by +0.03 to +0.15 dB and move S11 by -0.30 to +0.90 dB, to -10.12 dB at
+ss_hot against the -8 dB limit.
 
 The run leaves out:
 
