@@ -36,6 +36,10 @@ rload rfout_nz chip_nz 50 noisy=0
 
 .csparam Rbase=50
 
+* straight to gmin stepping, because the plain Newton pass from every self-heated npn13G2's
+* critical voltage diverges and left xfeed_in_flt singular at ss_hot
+.option noopiter
+
 .control
 sp lin 840 0.1e9 84e9 0
 wrs2p rf.s2p

@@ -297,5 +297,6 @@ and every corner passes. The script still refuses a singular matrix, a failed st
 transient operating point, and a net without a DC path is still reported as singular under
 ``noopiter``. The thermal limiter's NaN notice stays in every log. It comes from an early gmin
 step, whose NaN the limiter replaces by zero, so the script does not refuse it. The rf testbench
-and the model's small-signal deck show the same singular matrix at ss_hot, from the same pass,
-and copies of them given ``noopiter`` run without it and give the same S-parameters.
+and the model's small-signal deck showed the same singular matrix at ss_hot, from the same pass.
+Given ``noopiter``, they run without it and give the same S-parameters within 1e-7, so both now
+set it too.

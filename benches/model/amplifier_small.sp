@@ -36,6 +36,10 @@ rload rfout_nz chip_nz 50 noisy=0
 
 .csparam Rbase=50
 
+* straight to gmin stepping, because the plain Newton pass from every self-heated npn13G2's
+* critical voltage diverges and left xfeed_in_flt singular at ss_hot
+.option noopiter
+
 .control
 * 18 to 38 GHz in 250 MHz steps, 28 GHz on the grid
 sp lin 81 18e9 38e9 0
