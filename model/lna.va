@@ -12,10 +12,11 @@ module lna(in, out, gnd);
     parameter real f2 = 31e9 from (0:inf);
     parameter real q2_factor = 2.0 from (0:inf);
     parameter real nf_db = 2.5 from [0:inf);
-    parameter real oip3_dbm = 10.0;
+    parameter real c3 = 10.0 from (0:inf);
+    parameter real c5 = 0.0;
     parameter real z0 = 50.0 from (0:inf);
 
-    real w1, w2, gain, vip3, c3, vlimit, x, y, t0;
+    real w1, w2, gain, discriminant, xlimit, x, y, t0;
 
     analog begin
         w1 = 2 * `M_PI * f1;
@@ -23,10 +24,13 @@ module lna(in, out, gnd);
         gain = pow(10, gain_db / 20);
         t0 = 290;
 
-        // output intercept as a peak voltage on the load, y = x - c3 x^3
-        vip3 = sqrt(2 * z0 * 1e-3 * pow(10, oip3_dbm / 10));
-        c3 = 4 / (3 * vip3 * vip3);
-        vlimit = 1 / sqrt(3 * c3);
+        // first turning point of y = x - c3 x^3 - c5 x^5, where 1 - 3 c3 x^2 - 5 c5 x^4 = 0;
+        // a negative c5 can leave none, and the input is then held where the slope is back at 1
+        discriminant = 9 * c3 * c3 + 20 * c5;
+        if (discriminant >= 0)
+            xlimit = sqrt(2 / (3 * c3 + sqrt(discriminant)));
+        else
+            xlimit = sqrt(-3 * c3 / (5 * c5));
 
         // matched input, noiseless, with the added noise as a current of temperature (F - 1) T0
         I(in, gnd) <+ V(in, gnd) / z0;
@@ -38,12 +42,9 @@ module lna(in, out, gnd);
         I(y2) <+ ddt(V(y2)) / w2 + V(y2) / q2_factor + V(q2) - V(y1) / q2_factor;
         I(q2) <+ ddt(V(q2)) / w2 - V(y2);
 
-        // cubic up to its turning point, flat beyond it
-        x = gain * V(y2);
-        if (abs(x) < vlimit)
-            y = x - c3 * x * x * x;
-        else
-            y = (x > 0 ? 1 : -1) * 2 * vlimit / 3;
+        // odd polynomial up to its limit, flat beyond it
+        x = min(max(gain * V(y2), -xlimit), xlimit);
+        y = x * (1 - c3 * x * x - c5 * x * x * x * x);
 
         // Thevenin output, 2 y behind z0, so the matched load sees y
         I(out, gnd) <+ (V(out, gnd) - 2 * y) / z0;

@@ -14,6 +14,12 @@ BAND_WEIGHT = 3.0
 # drop of the gain that defines the compression point, dB
 COMPRESSION_DB = 1.0
 
+# products of a two-tone test must rise 3 dB for each dB of the tones, to this much
+SLOPE_TOLERANCE = 0.1
+
+# phases over one cycle of the polynomial's describing function
+PHASES = 4096
+
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
@@ -25,7 +31,8 @@ class Parameters:
     f2: float
     q2_factor: float
     nf_db: float
-    oip3_dbm: float
+    c3: float
+    c5: float
 
     def card(self, name="lnamodel"):
         values = " ".join(f"{key}={float(value)!r}" for key, value in dataclasses.asdict(self).items())
@@ -43,9 +50,48 @@ def band_pass(freq, gain_db, f1, q1_factor, f2, q2_factor):
     return 10 ** (gain_db / 20) * resonator(freq, f1, q1_factor) * resonator(freq, f2, q2_factor)
 
 
-def cubic_coefficient(oip3_dbm):
-    """c3 of y = x - c3 x^3, where x and y are peak volts on the load."""
-    return 4 / (3 * peak_volts(oip3_dbm) ** 2)
+def cubic_coefficient(iip3_dbm, gain_low, gain_high):
+    """c3 of y = x - c3 x^3 - c5 x^5 that puts the model's two-tone intercept at iip3_dbm.
+
+    x and y are peak volts on the load, and the gains are abs(S21) of the band-pass at the two
+    tones. Each product is 3/4 c3 x1 x2 times its neighbouring tone at the output, so both sides
+    meet at an input of peak voltage v with 3/4 c3 g1 g2 v^2 = 1.
+    """
+    return float(4 / (3 * gain_low * gain_high * peak_volts(iip3_dbm) ** 2))
+
+
+def fifth_coefficient(c3, at_point, at_reference):
+    """c5 that makes the model's gain at a tone of peak at_point 1 dB lower than at at_reference.
+
+    Both are peak volts of the linear output, x in y = x - c3 x^3 - c5 x^5, and a tone of peak x
+    comes out as x (1 - 3/4 c3 x^2 - 5/8 c5 x^4). The reference is the sweep's lowest level,
+    whose gain the 1 dB point is counted from.
+    """
+    drop = 10 ** (-COMPRESSION_DB / 20)
+    u, v = at_point ** 2, at_reference ** 2
+    return float((1 - 0.75 * c3 * u - drop * (1 - 0.75 * c3 * v)) / (0.625 * (u * u - drop * v * v)))
+
+
+def input_limit(c3, c5):
+    """Peak x beyond which the model's output holds, as in model/lna.va."""
+    discriminant = 9 * c3 * c3 + 20 * c5
+    if discriminant >= 0:
+        return float(np.sqrt(2 / (3 * c3 + np.sqrt(discriminant))))
+    return float(np.sqrt(-3 * c3 / (5 * c5)))
+
+
+def polynomial(x, c3, c5):
+    """The model's output for an input x, both in peak volts on the load."""
+    limit = input_limit(c3, c5)
+    x = np.clip(np.asarray(x, dtype=float), -limit, limit)
+    return x * (1 - c3 * x ** 2 - c5 * x ** 4)
+
+
+def fundamental(amplitude, c3, c5):
+    """Peak output at the tone's frequency for a tone of this peak amplitude at x."""
+    phase = 2 * np.pi * np.arange(PHASES) / PHASES
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    return np.array([2 * np.mean(polynomial(a * np.sin(phase), c3, c5) * np.sin(phase)) for a in amplitude])
 
 
 def _band_response_db(values, freq):
@@ -90,14 +136,64 @@ def fit_band_pass(freq, s21, band=BAND):
     return values, float(error)
 
 
-def fit_oip3(pin_dbm, output_peak_volts):
-    """Output intercept of the cubic that compresses by 1 dB where the transistors do.
+def intercept_sides(pin_dbm, tones_dbm, products_dbm):
+    """Input third-order intercept of each side of a two-tone test.
 
-    The transistors' 1 dB point a1 is interpolated between the levels, and x1 = g a1 is the
-    output that the small-signal gain g would give there. The fundamental of y = x - c3 x^3 is
-    x (1 - 3/4 c3 x^2), so c3 = (1 - 10^(-1/20)) / (3/4 x1^2). Returns the intercept and the
-    worst difference between the cubic's gain and the transistors' at the levels up to the
-    first one past the 1 dB point.
+    pin_dbm is each tone's input power, tones_dbm the output of each tone, and products_dbm
+    the products at 2 f1 - f2 and 2 f2 - f1, in that order, so each product goes with the tone
+    beside it.
+    """
+    tones_dbm = np.asarray(tones_dbm, dtype=float)
+    products_dbm = np.asarray(products_dbm, dtype=float)
+    if tones_dbm.shape != (2,) or products_dbm.shape != (2,):
+        raise MeasurementError("a two-tone intercept needs two tones and two products")
+    if not (np.isfinite(pin_dbm) and np.isfinite(tones_dbm).all() and np.isfinite(products_dbm).all()):
+        raise MeasurementError("a tone or a product is not finite")
+    return pin_dbm + (tones_dbm - products_dbm) / 2
+
+
+def input_intercept(pin_dbm, tones_dbm, products_dbm):
+    """Input third-order intercept of a two-tone test, the lower of its two sides."""
+    return float(intercept_sides(pin_dbm, tones_dbm, products_dbm).min())
+
+
+def third_order_slopes(levels_dbm, products_dbm):
+    """Rise of each product per dB of the tones between two levels.
+
+    products_dbm holds a row of the two products at each level. Products that do not rise
+    3 dB a dB sit on the simulation's floor or carry compression, and are refused.
+    """
+    levels_dbm = np.asarray(levels_dbm, dtype=float)
+    products_dbm = np.asarray(products_dbm, dtype=float)
+    if levels_dbm.shape != (2,) or products_dbm.shape != (2, 2):
+        raise MeasurementError("the slope needs two products at each of two levels")
+    if not (np.isfinite(levels_dbm).all() and np.isfinite(products_dbm).all()):
+        raise MeasurementError("a level or a product is not finite")
+    if levels_dbm[0] == levels_dbm[1]:
+        raise MeasurementError(f"both levels are {levels_dbm[0]:g} dBm")
+    slopes = (products_dbm[1] - products_dbm[0]) / (levels_dbm[1] - levels_dbm[0])
+    if (np.abs(slopes - 3) > SLOPE_TOLERANCE).any():
+        raise MeasurementError(f"the products rise {slopes[0]:.3f} and {slopes[1]:.3f} dB a dB between "
+                               f"{levels_dbm[0]:g} and {levels_dbm[1]:g} dBm, not 3")
+    return slopes
+
+
+@dataclasses.dataclass(frozen=True)
+class Nonlinearity:
+    c3: float
+    c5: float
+    ip1db_dbm: float
+    residual_db: float
+
+
+def fit_nonlinearity(iip3_dbm, tone_gains, pin_dbm, output_peak_volts, centre_gain):
+    """c3 from the transistors' two-tone intercept and c5 from their 1 dB point at the centre.
+
+    tone_gains are the model's abs(S21) at the two tones and centre_gain at the compression
+    tone. The transistors' 1 dB point a1 is interpolated between the tone levels, and c5 sets
+    the model's own 1 dB point there. Returns the coefficients, a1, and the worst difference
+    between the model's gain and the transistors', each against its gain at the lowest level,
+    at the levels up to the first one past a1.
     """
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     output = np.asarray(output_peak_volts, dtype=float)
@@ -105,32 +201,26 @@ def fit_oip3(pin_dbm, output_peak_volts):
         raise MeasurementError(f"levels {pin_dbm.shape} and outputs {output.shape} do not pair up")
     if not (np.isfinite(output).all() and (output > 0).all()):
         raise MeasurementError("an output amplitude is zero or not finite")
-
-    point = compression(pin_dbm, dbm(output))
-    gain = 10 ** (point.gain_small_signal_db / 20)
-    linear_at_point = gain * peak_volts(point.ip1db_dbm)
-    c3 = float((1 - 10 ** (-COMPRESSION_DB / 20)) / (0.75 * linear_at_point ** 2))
-    oip3 = float(dbm(np.sqrt(4 / (3 * c3))))
+    gains = np.array([*np.ravel(tone_gains), centre_gain], dtype=float)
+    if gains.shape != (3,) or not (np.isfinite(gains).all() and (gains > 0).all()):
+        raise MeasurementError("the model's gains at the two tones and the centre must be positive")
+    if not np.isfinite(iip3_dbm):
+        raise MeasurementError("the two-tone intercept is not finite")
 
     order = np.argsort(pin_dbm)
     levels, measured = pin_dbm[order], output[order]
+    point = compression(levels, dbm(measured))
+    c3 = cubic_coefficient(iip3_dbm, gains[0], gains[1])
+    at_point = centre_gain * peak_volts(point.ip1db_dbm)
+    c5 = fifth_coefficient(c3, at_point, centre_gain * peak_volts(levels[0]))
+    if input_limit(c3, c5) < at_point:
+        raise MeasurementError(
+            f"the two-tone intercept {iip3_dbm:.2f} dBm lies only {iip3_dbm - point.ip1db_dbm:.2f} dB above "
+            f"the 1 dB point {point.ip1db_dbm:.2f} dBm, where y = x - c3 x^3 - c5 x^5 is held before it")
+
     judged = levels <= levels[levels > point.ip1db_dbm].min()
-    linear = gain * peak_volts(levels[judged])
-    residual_db = 20 * np.log10(measured[judged] / (linear * (1 - 0.75 * c3 * linear ** 2)))
-    return oip3, float(np.abs(residual_db).max())
-
-
-def input_intercept(pin_dbm, linear_dbm, im3_dbm):
-    """Input third-order intercept of a two-tone test, the lower of its two sides.
-
-    pin_dbm is each tone's input power, linear_dbm the output of each tone extrapolated
-    from small signal, and im3_dbm the products at 2 f1 - f2 and 2 f2 - f1, in that order.
-    """
-    linear_dbm = np.asarray(linear_dbm, dtype=float)
-    im3_dbm = np.asarray(im3_dbm, dtype=float)
-    if linear_dbm.shape != (2,) or im3_dbm.shape != (2,):
-        raise MeasurementError("a two-tone intercept needs two tones and two products")
-    if not (np.isfinite(linear_dbm).all() and np.isfinite(im3_dbm).all()):
-        raise MeasurementError("a tone or a product is not finite")
-    sides = pin_dbm + (linear_dbm - im3_dbm) / 2
-    return float(sides.min())
+    transistors = measured[judged] / peak_volts(levels[judged])
+    linear = centre_gain * peak_volts(levels[judged])
+    model = fundamental(linear, c3, c5) / linear
+    residual_db = 20 * np.log10((transistors / transistors[0]) / (model / model[0]))
+    return Nonlinearity(c3, c5, point.ip1db_dbm, float(np.abs(residual_db).max()))

@@ -8,14 +8,14 @@ import numpy as np
 
 from .compression import compression
 from .errors import MeasurementError
-from .model import Parameters, fit_band_pass, fit_oip3, input_intercept
+from .model import Parameters, band_pass, fit_band_pass, fit_nonlinearity, input_intercept, intercept_sides, third_order_slopes
 from .noise import nf_band_max, noise_figure_db, point_near
 from .rawfile import read_plot
 from .report import from_environment, report
-from .tone import dbm, peak_volts, phasors
+from .tone import dbm, peak_volts, phasors, two_tone
 from .touchstone import read_two_port
 
-FIGURES = ("ip1db_dbm", "iip3_dbm", "s21_error_db")
+FIGURES = ("ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "iip3_error_db", "s21_error_db")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "lna.osdi"
@@ -27,12 +27,17 @@ NOISE_PLOT = "Noise Spectral Density Curves"
 TONE_LEVELS = (-40.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0)
 TONE_WINDOW = (1.2e-9, 3.2e-9)
 
-# model power sweep and two-tone test
+# two tones around 28 GHz on the transistors and the model, the intercept read at the first level.
+# On the extracted core the products rose 3.00 to 3.04 dB a dB between -55 and -45 dBm at tt,
+# ss_cold and ff_cold, while at -35 dBm compression pulled the intercept 0.4 to 0.7 dB lower.
+# Every run checks the rise to the second level.
+TWO_TONES = (27.5e9, 28.5e9)
+TWO_TONE_LEVELS = (-50.0, -45.0)
+TWO_TONE_WINDOW = (1.2e-9, 3.2e-9)
+
+# model power sweep
 SWEEP_LEVELS = tuple(float(level) for level in np.arange(-40.0, 0.01, 0.5))
 SWEEP_WINDOW = (1e-9, 2e-9)
-TWO_TONE_SPACING = 200e6
-TWO_TONE_LEVEL = -30.0
-TWO_TONE_WINDOW = (1e-9, 11e-9)
 MODEL_STEP = 0.25e-12
 
 TOKEN = re.compile(r"@[a-z]+@")
@@ -69,12 +74,19 @@ def write_deck(template, folder, tokens):
 
 # transistor runs
 
+def levels_token(levels):
+    return " ".join(f"{level:g}" for level in levels)
+
+
 def amplifier_runs(folder, header, netlist):
-    tokens = {"header": header, "netlist": netlist, "levels": " ".join(f"{level:g}" for level in TONE_LEVELS)}
+    tokens = {"header": header, "netlist": netlist, "levels": levels_token(TONE_LEVELS)}
     small = write_deck(DECKS / "amplifier_small.sp", folder, tokens)
     run_ngspice(small, folder, ["amplifier.s2p", "amplifier_noise.raw"])
     tone = write_deck(DECKS / "amplifier_tone.sp", folder, tokens)
     run_ngspice(tone, folder, [tone_file(level) for level in TONE_LEVELS])
+    tokens["levels"] = levels_token(TWO_TONE_LEVELS)
+    pair = write_deck(DECKS / "amplifier_two_tone.sp", folder, tokens)
+    run_ngspice(pair, folder, [two_tone_file(level) for level in TWO_TONE_LEVELS])
 
 
 def transistor_s21(folder):
@@ -96,17 +108,50 @@ def transistor_tones(folder):
     return np.array(amplitudes)
 
 
+def two_tone_file(level):
+    return f"amplifier_two_tone_{level:g}.raw"
+
+
+def transistor_two_tone(folder):
+    """Tones and products in dBm, a row for each level of TWO_TONE_LEVELS."""
+    rows = []
+    for level in TWO_TONE_LEVELS:
+        plot = read_plot(folder / two_tone_file(level))
+        rows.append(two_tone(plot["time"], plot["out"], *TWO_TONES, *TWO_TONE_WINDOW))
+    return np.array(rows)
+
+
+def transistor_intercept(powers):
+    """Two-tone intercept on each side at the first level."""
+    return intercept_sides(TWO_TONE_LEVELS[0], powers[0, :2], powers[0, 2:])
+
+
 def fit(folder):
-    """Model parameters from the transistor runs in folder, with notes on the fit."""
+    """Model parameters from the transistor runs in folder.
+
+    Returns the parameters, the transistors' S21, their tones and products at each two-tone
+    level and notes on the fit.
+    """
     freq, s21 = transistor_s21(folder)
     band, band_error = fit_band_pass(freq, s21)
     nf_db, nf_freq = nf_band_max(read_plot(folder / "amplifier_noise.raw", NOISE_PLOT))
-    oip3_dbm, cubic_error = fit_oip3(TONE_LEVELS, transistor_tones(folder))
-    parameters = Parameters(*band, nf_db=nf_db, oip3_dbm=oip3_dbm)
+
+    powers = transistor_two_tone(folder)
+    slopes = third_order_slopes(TWO_TONE_LEVELS, powers[:, 2:])
+    sides = transistor_intercept(powers)
+    products = (2 * TWO_TONES[0] - TWO_TONES[1], 2 * TWO_TONES[1] - TWO_TONES[0])
+    gains = np.abs(band_pass([*TWO_TONES, CENTRE], *band))
+    nonlinearity = fit_nonlinearity(sides.min(), gains[:2], TONE_LEVELS, transistor_tones(folder), gains[2])
+
+    parameters = Parameters(*band, nf_db=nf_db, c3=nonlinearity.c3, c5=nonlinearity.c5)
     notes = [f"band-pass fit within {band_error:.3f} dB over the band",
              f"noise figure sized from the band's worst, {nf_db:.3f} dB at {nf_freq / 1e9:.6g} GHz",
-             f"cubic within {cubic_error:.3f} dB of the tone's gain up to the first level past its 1 dB point"]
-    return parameters, (freq, s21), notes
+             f"transistors' two-tone intercept {sides[0]:.3f} dBm from the product at {products[0] / 1e9:g} GHz and "
+             f"{sides[1]:.3f} dBm from the one at {products[1] / 1e9:g} GHz, which rise {slopes[0]:.3f} and "
+             f"{slopes[1]:.3f} dB a dB",
+             f"transistors' 1 dB point {nonlinearity.ip1db_dbm:.3f} dBm from the tone levels",
+             f"model gain within {nonlinearity.residual_db:.3f} dB of the tone's up to the first level past its 1 dB point"]
+    return parameters, (freq, s21), powers, notes
 
 
 # model runs
@@ -160,14 +205,51 @@ def model_sweep(folder, parameters):
 
 
 def model_two_tone(folder, parameters):
-    """Each tone's output and the two third-order products, in dBm."""
-    low, high = CENTRE - TWO_TONE_SPACING / 2, CENTRE + TWO_TONE_SPACING / 2
-    emf = 2 * peak_volts(TWO_TONE_LEVEL)
-    source = [f"dc 0 sin(0 {emf:.10g} {tone:.10g} 0)" for tone in (low, high)]
+    """Each tone's output and the two third-order products at the first two-tone level, in dBm."""
+    emf = 2 * peak_volts(TWO_TONE_LEVELS[0])
+    source = [f"dc 0 sin(0 {emf:.10g} {tone:.10g} 0)" for tone in TWO_TONES]
     time, outputs = _tran(folder, "model_two_tone", "raslna28 model: two tones at 28 GHz", parameters, [source],
                           TWO_TONE_WINDOW)
-    tones = phasors(time, outputs[0], [low, high, 2 * low - high, 2 * high - low], *TWO_TONE_WINDOW)
-    return dbm(np.abs(tones))
+    return two_tone(time, outputs[0], *TWO_TONES, *TWO_TONE_WINDOW)
+
+
+TWO_TONE_COLUMNS = ("run", "pin_dbm", "tone_low_dbm", "tone_high_dbm", "product_low_dbm", "product_high_dbm")
+TWO_TONE_RUNS = ("transistors", "model")
+
+
+def write_two_tone(path, transistors, model):
+    rows = [("transistors", level, powers) for level, powers in zip(TWO_TONE_LEVELS, transistors)]
+    rows.append(("model", TWO_TONE_LEVELS[0], model))
+    path.write_text(",".join(TWO_TONE_COLUMNS) + "\n" + "".join(
+        f"{run},{level:g}," + ",".join(f"{power:.4f}" for power in powers) + "\n" for run, level, powers in rows))
+
+
+def read_two_tone(path):
+    """The two-tone table of the bench's run folder: for each run, its lowest level and the
+    tones and products there in dBm."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(name.strip() for name in lines[0].split(",")) != TWO_TONE_COLUMNS:
+        raise MeasurementError(f"{path}: the header is not {','.join(TWO_TONE_COLUMNS)}")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(TWO_TONE_COLUMNS) or fields[0] not in TWO_TONE_RUNS:
+            raise MeasurementError(f"{path}, line {number}: unreadable row {line}")
+        try:
+            values = np.array([float(field) for field in fields[1:]])
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: unreadable number in {line}") from None
+        if not np.isfinite(values).all():
+            raise MeasurementError(f"{path}, line {number}: a value is not finite")
+        if fields[0] not in table or values[0] < table[fields[0]][0]:
+            table[fields[0]] = (float(values[0]), values[1:])
+    missing = [run for run in TWO_TONE_RUNS if run not in table]
+    if missing:
+        raise MeasurementError(f"{path}: no row of {', '.join(missing)}")
+    return table
 
 
 def main(argv=None):
@@ -181,7 +263,7 @@ def main(argv=None):
             raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
 
         amplifier_runs(folder, header, netlist)
-        parameters, (freq, s21), notes = fit(folder)
+        parameters, (freq, s21), transistor_powers, notes = fit(folder)
         for note in notes:
             print(f"* {note}")
         print(f"* {parameters.card()}")
@@ -198,9 +280,13 @@ def main(argv=None):
         (folder / "model_sweep.csv").write_text(
             "pin_dbm,pout_dbm\n" + "".join(f"{level:g},{power:.4f}\n" for level, power in zip(levels, output)))
 
-        tones = model_two_tone(folder, parameters)
-        linear = TWO_TONE_LEVEL + 20 * np.log10(np.abs(model_s21[[0, 2]]))
-        figures["iip3_dbm"] = (input_intercept(TWO_TONE_LEVEL, linear, tones[2:]), CENTRE)
+        model_powers = model_two_tone(folder, parameters)
+        model_iip3 = input_intercept(TWO_TONE_LEVELS[0], model_powers[:2], model_powers[2:])
+        figures["iip3_dbm"] = (model_iip3, CENTRE)
+        transistor_iip3 = float(transistor_intercept(transistor_powers).min())
+        figures["iip3_transistor_dbm"] = (transistor_iip3, CENTRE)
+        figures["iip3_error_db"] = (abs(model_iip3 - transistor_iip3), CENTRE)
+        write_two_tone(folder / "two_tone.csv", transistor_powers, model_powers)
     except MeasurementError as error:
         errors.append(str(error))
     return report(figures, FIGURES, errors, "modelbench", every=True)

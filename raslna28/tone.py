@@ -50,3 +50,14 @@ def dbm(peak_volts, z0=Z0):
 def peak_volts(power_dbm, z0=Z0):
     """Peak voltage of a sine of this power on z0."""
     return np.sqrt(2 * z0 * 1e-3 * 10 ** (np.asarray(power_dbm, dtype=float) / 10))
+
+
+def two_tone(time, signal, first, second, start, stop):
+    """Power in dBm of the tones at first and second and of the products at 2 first - second
+    and 2 second - first, in that order."""
+    if first == second:
+        raise MeasurementError(f"both tones are at {first:g} Hz")
+    frequencies = [first, second, 2 * first - second, 2 * second - first]
+    if min(frequencies) <= 0:
+        raise MeasurementError(f"tones at {first:g} and {second:g} Hz put a product at or below zero")
+    return dbm(np.abs(phasors(time, signal, frequencies, start, stop)))

@@ -3,13 +3,13 @@ import pytest
 
 from raslna28 import modelbench
 from raslna28.errors import MeasurementError
-from raslna28.model import band_pass, cubic_coefficient
+from raslna28.model import band_pass, input_intercept, polynomial
 from raslna28.noise import SOURCE_RESISTANCE, T0
-from raslna28.tone import peak_volts
+from raslna28.tone import dbm, peak_volts
 
 BOLTZMANN = 1.380649e-23
 AMPLIFIER = (15.7, 19.9e9, 1.15, 29.0e9, 2.2)
-OIP3_DBM = 1.3
+C3, C5 = 8.0, -40.0
 NF_DB = {26e9: 3.5, 27e9: 3.8, 28e9: 3.6, 29e9: 3.7, 30e9: 3.9}
 
 
@@ -39,29 +39,54 @@ def write_amplifier(folder):
     write_raw(folder / "amplifier_noise.raw", modelbench.NOISE_PLOT,
               ["frequency", "inoise_spectrum", "onoise_spectrum"], [noise_freq, inoise, 5 * inoise])
 
-    # uncompressed output from the small-signal gain at 28 GHz, compressed by the cubic
-    gain = abs(band_pass(28e9, *AMPLIFIER))
-    c3 = cubic_coefficient(OIP3_DBM)
+    # uncompressed output from the small-signal gain at each tone, through the polynomial
+    gains = np.abs(band_pass([28e9, *modelbench.TWO_TONES], *AMPLIFIER))
     time = np.arange(0.0, 3.2e-9 + 1e-13, 0.25e-12)
     for level in modelbench.TONE_LEVELS:
-        linear = gain * peak_volts(level) * np.sin(2 * np.pi * 28e9 * time)
+        linear = gains[0] * peak_volts(level) * np.sin(2 * np.pi * 28e9 * time)
         write_raw(folder / modelbench.tone_file(level), "Transient Analysis", ["time", "out"],
-                  [time, linear - c3 * linear ** 3])
+                  [time, polynomial(linear, C3, C5)])
+    for level in modelbench.TWO_TONE_LEVELS:
+        linear = sum(gain * peak_volts(level) * np.sin(2 * np.pi * tone * time)
+                     for gain, tone in zip(gains[1:], modelbench.TWO_TONES))
+        write_raw(folder / modelbench.two_tone_file(level), "Transient Analysis", ["time", "out"],
+                  [time, polynomial(linear, C3, C5)])
+
+
+def synthetic_intercept():
+    # each product is 3/4 c3 x1 x2 times its tone while the fifth order is small
+    gains = np.abs(band_pass(modelbench.TWO_TONES, *AMPLIFIER))
+    return dbm(np.sqrt(4 / (3 * C3 * gains[0] * gains[1])))
 
 
 def test_fit_recovers_a_synthetic_amplifier(tmp_path):
     write_amplifier(tmp_path)
-    parameters, (freq, s21), notes = modelbench.fit(tmp_path)
+    parameters, (freq, s21), powers, notes = modelbench.fit(tmp_path)
     assert parameters.gain_db == pytest.approx(AMPLIFIER[0], abs=0.05)
     assert [parameters.f1, parameters.f2] == pytest.approx([AMPLIFIER[1], AMPLIFIER[3]], rel=0.005)
     assert [parameters.q1_factor, parameters.q2_factor] == pytest.approx([AMPLIFIER[2], AMPLIFIER[4]], rel=0.02)
     assert parameters.nf_db == pytest.approx(3.9, abs=1e-6)
-    # the 1 dB point is interpolated in dB between levels 2 dB apart
-    assert parameters.oip3_dbm == pytest.approx(OIP3_DBM, abs=0.1)
-    assert len(freq) == 81 and len(notes) == 3
+
+    # -50 dBm tones carry the fifth order's 0.01 dB, and the 1 dB point is interpolated
+    # between levels 2 dB apart
+    sides = modelbench.transistor_intercept(powers)
+    assert sides.min() == pytest.approx(synthetic_intercept(), abs=0.05)
+    assert parameters.c3 == pytest.approx(C3, rel=0.02)
+    assert parameters.c5 == pytest.approx(C5, abs=10)
+    assert len(freq) == 81 and len(notes) == 5
 
 
-@pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-23.raw"])
+def test_intercept_takes_the_lower_side(tmp_path):
+    write_amplifier(tmp_path)
+    _, _, powers, _ = modelbench.fit(tmp_path)
+    sides = modelbench.transistor_intercept(powers)
+    # the upper tone has the more gain, and its product the more power beside it
+    assert sides[1] < sides[0]
+    assert input_intercept(modelbench.TWO_TONE_LEVELS[0], powers[0, :2], powers[0, 2:]) == sides[1]
+
+
+@pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-23.raw",
+                                  "amplifier_two_tone_-50.raw", "amplifier_two_tone_-45.raw"])
 def test_missing_transistor_output_fails(tmp_path, name):
     write_amplifier(tmp_path)
     (tmp_path / name).unlink()
@@ -74,6 +99,9 @@ def test_missing_transistor_output_fails(tmp_path, name):
     ("amplifier_noise.raw", "\t0\tfrequency", "\t0\tfreq"),
     ("amplifier_tone_-40.raw", "Flags: real", "Flags: complex"),
     ("amplifier_tone_-21.raw", "\tout\t", "\toutput\t"),
+    ("amplifier_two_tone_-50.raw", "Flags: real", "Flags: complex"),
+    ("amplifier_two_tone_-45.raw", "\tout\t", "\toutput\t"),
+    ("amplifier_two_tone_-50.raw", "No. Points: ", "No. Points: 1"),
 ])
 def test_garbled_transistor_output_fails(tmp_path, name, old, new):
     write_amplifier(tmp_path)
@@ -83,12 +111,29 @@ def test_garbled_transistor_output_fails(tmp_path, name, old, new):
         modelbench.fit(tmp_path)
 
 
-def test_truncated_tone_fails(tmp_path):
+@pytest.mark.parametrize("name", ["amplifier_tone_-21.raw", "amplifier_two_tone_-50.raw"])
+def test_truncated_tone_fails(tmp_path, name):
     write_amplifier(tmp_path)
-    path = tmp_path / "amplifier_tone_-21.raw"
+    path = tmp_path / name
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(MeasurementError):
+        modelbench.fit(tmp_path)
+
+
+def test_two_tone_without_products_fails(tmp_path):
+    # a linear amplifier leaves only the floor, and so does a level whose products match the other's
+    write_amplifier(tmp_path)
+    plot = tmp_path / modelbench.two_tone_file(-50)
+    time = np.arange(0.0, 3.2e-9 + 1e-13, 0.25e-12)
+    linear = sum(0.01 * np.sin(2 * np.pi * tone * time) for tone in modelbench.TWO_TONES)
+    write_raw(plot, "Transient Analysis", ["time", "out"], [time, linear])
+    with pytest.raises(MeasurementError, match="not 3"):
+        modelbench.fit(tmp_path)
+
+    write_amplifier(tmp_path)
+    (tmp_path / modelbench.two_tone_file(-45)).write_text(plot.read_text())
+    with pytest.raises(MeasurementError, match="not 3"):
         modelbench.fit(tmp_path)
 
 
@@ -106,3 +151,46 @@ def test_bench_exits_non_zero_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modelbench.main([]) == 1
     assert "$SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_bench_exits_non_zero_without_a_two_tone_run(tmp_path, monkeypatch, capsys):
+    def runs(folder, header, netlist):
+        write_amplifier(folder)
+        (folder / modelbench.two_tone_file(-45)).unlink()
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(modelbench, "amplifier_runs", runs)
+    assert modelbench.main([]) == 1
+    captured = capsys.readouterr()
+    assert "amplifier_two_tone_-45.raw" in captured.err
+    assert " = " not in captured.out
+
+
+def test_two_tone_table_round_trip(tmp_path):
+    path = tmp_path / "two_tone.csv"
+    transistors = [[-34.36, -34.25, -108.34, -106.76], [-29.37, -29.26, -93.15, -91.59]]
+    modelbench.write_two_tone(path, transistors, [-34.36, -34.25, -106.89, -106.78])
+    table = modelbench.read_two_tone(path)
+    assert table["transistors"][0] == -50.0
+    assert table["transistors"][1] == pytest.approx(transistors[0])
+    assert table["model"][1] == pytest.approx([-34.36, -34.25, -106.89, -106.78])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("product_low_dbm", "product_dbm", "header"),
+    ("model,-50,-34.3600,-34.2500,-106.8900,-106.7800\n", "", "no row of model"),
+    ("-106.8900", "x", "unreadable number"),
+    ("-106.8900", "nan", "not finite"),
+    ("model,", "models,", "unreadable row"),
+])
+def test_garbled_two_tone_table_fails(tmp_path, old, new, message):
+    path = tmp_path / "two_tone.csv"
+    modelbench.write_two_tone(path, [[-34.36, -34.25, -108.34, -106.76], [-29.37, -29.26, -93.15, -91.59]],
+                              [-34.36, -34.25, -106.89, -106.78])
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasurementError, match=message):
+        modelbench.read_two_tone(path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        modelbench.read_two_tone(tmp_path / "none.csv")

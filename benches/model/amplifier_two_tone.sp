@@ -1,0 +1,46 @@
+raslna28 model fit: two tones at 27.5 and 28.5 GHz, bias held from the operating point
+.include @header@
+.include @netlist@
+.include spice/lna.spice
+
+.param iref_nominal=50u
+.param pin_dbm=-40
+
+* bias from the operating point, so the run needs no settling
+vsupply board 0 dc {vdd}
+lbond_vcc board vcc 1n
+lbond_gnd chip 0 1n
+biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref1 iref1 chip 1meg
+ciref1 iref1 chip 50f
+biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+riref2 iref2 chip 1meg
+ciref2 iref2 chip 50f
+
+* each tone available from 50 ohm at pin_dbm from 0.2 ns
+vlow tone_low chip dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 27.5e9 0.2n)
+vhigh tone tone_low dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 28.5e9 0.2n)
+rsource tone rfin 50
+xlna rfin rfout vcc chip iref1 iref2 lna
+rload rfout chip 50
+
+* straight to gmin stepping, and 1 Tohm from every node to ground: on the schematic the
+* operating point's Newton passes can leave a feed follower's thermal node at NaN, and the
+* transient then stops at its first step
+.option noopiter rshunt=1e12
+.control
+* one amplifier for every level, because a mismatch sample is kept across alterparam and
+* reset but differs between copies
+foreach level @levels@
+  alterparam pin_dbm = $level
+  reset
+  save v(rfout) v(chip)
+  * steps as in the tone deck: 0.25 ps moved the products by up to 0.5 dB at tt
+  tran 0.125p 3.2n 0 0.125p
+  let out = v(rfout) - v(chip)
+  set filetype=ascii
+  write amplifier_two_tone_{$level}.raw out
+  destroy all
+end
+.endc
+.end
