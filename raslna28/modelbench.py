@@ -28,11 +28,13 @@ TONE_LEVELS = (-40.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0)
 TONE_WINDOW = (1.2e-9, 3.2e-9)
 
 # two tones around 28 GHz on the transistors and the model, the intercept read at the first level.
-# On the extracted core the products rose 3.00 to 3.04 dB a dB between -55 and -45 dBm at tt,
-# ss_cold and ff_cold, while at -35 dBm compression pulled the intercept 0.4 to 0.7 dB lower.
-# Every run checks the rise to the second level.
+# On the extracted core the products rose 3.00 to 3.03 dB a dB from -55 to -50 dBm at every
+# corner, while at -35 dBm compression pulled the intercept 0.4 to 0.7 dB lower (tt, ss_cold,
+# ff_cold). Every run checks the rise from the second level. It is taken below the level read,
+# because with the output stage's degeneration left out the products rose only 2.84 dB a dB
+# from -50 to -45 dBm at ss_hot.
 TWO_TONES = (27.5e9, 28.5e9)
-TWO_TONE_LEVELS = (-50.0, -45.0)
+TWO_TONE_LEVELS = (-50.0, -55.0)
 TWO_TONE_WINDOW = (1.2e-9, 3.2e-9)
 
 # model power sweep
@@ -225,8 +227,8 @@ def write_two_tone(path, transistors, model):
 
 
 def read_two_tone(path):
-    """The two-tone table of the bench's run folder: for each run, its lowest level and the
-    tones and products there in dBm."""
+    """The two-tone table of the bench's run folder: for each run, the level its intercept is
+    read at, which is its first row, and the tones and products there in dBm."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -244,8 +246,7 @@ def read_two_tone(path):
             raise MeasurementError(f"{path}, line {number}: unreadable number in {line}") from None
         if not np.isfinite(values).all():
             raise MeasurementError(f"{path}, line {number}: a value is not finite")
-        if fields[0] not in table or values[0] < table[fields[0]][0]:
-            table[fields[0]] = (float(values[0]), values[1:])
+        table.setdefault(fields[0], (float(values[0]), values[1:]))
     missing = [run for run in TWO_TONE_RUNS if run not in table]
     if missing:
         raise MeasurementError(f"{path}: no row of {', '.join(missing)}")

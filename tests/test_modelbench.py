@@ -86,7 +86,7 @@ def test_intercept_takes_the_lower_side(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-23.raw",
-                                  "amplifier_two_tone_-50.raw", "amplifier_two_tone_-45.raw"])
+                                  "amplifier_two_tone_-50.raw", "amplifier_two_tone_-55.raw"])
 def test_missing_transistor_output_fails(tmp_path, name):
     write_amplifier(tmp_path)
     (tmp_path / name).unlink()
@@ -100,7 +100,7 @@ def test_missing_transistor_output_fails(tmp_path, name):
     ("amplifier_tone_-40.raw", "Flags: real", "Flags: complex"),
     ("amplifier_tone_-21.raw", "\tout\t", "\toutput\t"),
     ("amplifier_two_tone_-50.raw", "Flags: real", "Flags: complex"),
-    ("amplifier_two_tone_-45.raw", "\tout\t", "\toutput\t"),
+    ("amplifier_two_tone_-55.raw", "\tout\t", "\toutput\t"),
     ("amplifier_two_tone_-50.raw", "No. Points: ", "No. Points: 1"),
 ])
 def test_garbled_transistor_output_fails(tmp_path, name, old, new):
@@ -132,7 +132,7 @@ def test_two_tone_without_products_fails(tmp_path):
         modelbench.fit(tmp_path)
 
     write_amplifier(tmp_path)
-    (tmp_path / modelbench.two_tone_file(-45)).write_text(plot.read_text())
+    (tmp_path / modelbench.two_tone_file(-55)).write_text(plot.read_text())
     with pytest.raises(MeasurementError, match="not 3"):
         modelbench.fit(tmp_path)
 
@@ -156,7 +156,7 @@ def test_bench_exits_non_zero_without_its_folder(monkeypatch, capsys):
 def test_bench_exits_non_zero_without_a_two_tone_run(tmp_path, monkeypatch, capsys):
     def runs(folder, header, netlist):
         write_amplifier(folder)
-        (folder / modelbench.two_tone_file(-45)).unlink()
+        (folder / modelbench.two_tone_file(-55)).unlink()
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -164,13 +164,13 @@ def test_bench_exits_non_zero_without_a_two_tone_run(tmp_path, monkeypatch, caps
     monkeypatch.setattr(modelbench, "amplifier_runs", runs)
     assert modelbench.main([]) == 1
     captured = capsys.readouterr()
-    assert "amplifier_two_tone_-45.raw" in captured.err
+    assert "amplifier_two_tone_-55.raw" in captured.err
     assert " = " not in captured.out
 
 
 def test_two_tone_table_round_trip(tmp_path):
     path = tmp_path / "two_tone.csv"
-    transistors = [[-34.36, -34.25, -108.34, -106.76], [-29.37, -29.26, -93.15, -91.59]]
+    transistors = [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78]]
     modelbench.write_two_tone(path, transistors, [-34.36, -34.25, -106.89, -106.78])
     table = modelbench.read_two_tone(path)
     assert table["transistors"][0] == -50.0
@@ -187,7 +187,7 @@ def test_two_tone_table_round_trip(tmp_path):
 ])
 def test_garbled_two_tone_table_fails(tmp_path, old, new, message):
     path = tmp_path / "two_tone.csv"
-    modelbench.write_two_tone(path, [[-34.36, -34.25, -108.34, -106.76], [-29.37, -29.26, -93.15, -91.59]],
+    modelbench.write_two_tone(path, [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78]],
                               [-34.36, -34.25, -106.89, -106.78])
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(MeasurementError, match=message):
