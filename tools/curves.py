@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's curves from the rf bench's runs and the compression sweeps at 28 GHz."""
+"""Draw the datasheet's curves from the rf bench's runs, the compression sweeps at 28 GHz and the
+model bench's two-tone runs."""
 import argparse
 import io
 import pathlib
@@ -18,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from raslna28.compression import compression, read_sweep
 from raslna28.errors import MeasurementError
+from raslna28.model import intercept_sides
+from raslna28.modelbench import read_two_tone
 from raslna28.noise import noise_figure_db
 from raslna28.rawfile import read_plot
 from raslna28.rfpost import NOISE_PLOT
@@ -28,6 +31,7 @@ LIMITS = ROOT / "signoff" / "raslna28.limits.toml"
 SPEC = ROOT / "build" / "signoff" / "raslna28" / "spec"
 RF = SPEC / "rf"
 MODEL = SPEC / "model" / "ss_hot" / "model_sweep.csv"
+TWO_TONE = SPEC / "model" / "ss_hot" / "two_tone.csv"
 EXTRACTED = ROOT / "build" / "blocks" / "lna_compression" / "ss_hot" / "compression.csv"
 OUTPUT = ROOT / "doc"
 
@@ -113,31 +117,55 @@ def noise_curves(folder, corners, limits):
     return figure
 
 
-def compression_curves(extracted, model, limit):
+def intercept_lines(axes, two_tone):
+    """Each run's lower intercept, drawn as its tone and product extrapolated from the lowest level."""
+    table = read_two_tone(two_tone)
+    labels = {"transistors": ("extracted core (transistors), model bench's two-tone run", "tab:blue", "s", 10),
+              "model": ("model, model bench's two-tone run", "tab:purple", "D", 6)}
+    for run, (text, colour, marker, size) in labels.items():
+        level, powers = table[run]
+        sides = intercept_sides(level, powers[:2], powers[2:])
+        side = int(np.argmin(sides))
+        tone, product = powers[side], powers[2 + side]
+        iip3 = float(sides[side])
+        oip3 = iip3 + tone - level
+        pin = np.array([level, iip3])
+        axes.plot(pin, oip3 + (pin - iip3), color=colour, linestyle="--", linewidth=1)
+        axes.plot(pin, oip3 + 3 * (pin - iip3), color=colour, linestyle=":", linewidth=1)
+        axes.plot(iip3, oip3, marker=marker, markersize=size, color=colour, markerfacecolor="none", linestyle="none",
+                  label=f"IIP3 {iip3:.1f} dBm, {text}")
+    axes.plot([], [], color="0.4", linestyle="--", linewidth=1, label="each tone of a two-tone run, extrapolated")
+    axes.plot([], [], color="0.4", linestyle=":", linewidth=1, label="its neighbouring product, extrapolated")
+
+
+def compression_curves(extracted, model, two_tone, limit):
     figure, axes = plt.subplots(figsize=SIZE)
-    for label, sweep, colour in (("extracted core (transistors)", extracted, "tab:blue"),
-                                 ("model", model, "tab:purple")):
+    for label, sweep, colour in (("extracted core (transistors), compression testbench", extracted, "tab:blue"),
+                                 ("model, model bench's sweep", model, "tab:purple")):
         pin, pout = read_sweep(sweep)
         order = np.argsort(pin)
         try:
             point = compression(pin, pout)
         except MeasurementError as error:
             raise MeasurementError(f"{sweep}: {error}") from None
-        axes.plot(pin[order], pout[order], color=colour, marker=".", label=label)
+        axes.plot(pin[order], pout[order], color=colour, marker=".", label=f"28 GHz tone, {label}")
         axes.plot(point.ip1db_dbm, point.op1db_dbm, marker="o", markersize=8, color=colour,
                   markerfacecolor="none")
         axes.annotate(f"P1dB {point.ip1db_dbm:.1f} dBm in", (point.ip1db_dbm, point.op1db_dbm),
                       xytext=(6, -12), textcoords="offset points", fontsize=7, color=colour)
+    intercept_lines(axes, two_tone)
     axes.axvline(limit, color="tab:green", linewidth=2)
     axes.annotate(f"input P1dB at least {limit:g} dBm, model", (limit, 0), xycoords=("data", "axes fraction"),
                   xytext=(-4, 6), textcoords="offset points", rotation=90, ha="right", fontsize=7,
                   color="tab:green")
 
-    axes.set_xlabel("input power (dBm)")
-    axes.set_ylabel("output power at 28 GHz (dBm)")
-    axes.set_title("Output power at 28 GHz, ss_hot: extracted core (transistors) and model", fontsize=10)
+    # the products of the two-tone runs lie near -110 dBm, far below the rest
+    axes.set_ylim(-60, 35)
+    axes.set_xlabel("input power, each tone of a two-tone run (dBm)")
+    axes.set_ylabel("output power (dBm)")
+    axes.set_title("Compression and two-tone IIP3 at 28 GHz, ss_hot", fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=6, loc="upper left")
     return figure
 
 
@@ -159,6 +187,8 @@ def main(argv=None):
                         help="compression sweep of the extracted core at ss_hot")
     parser.add_argument("--model", type=pathlib.Path, default=MODEL,
                         help="compression sweep of the model at ss_hot")
+    parser.add_argument("--two-tone", type=pathlib.Path, default=TWO_TONE,
+                        help="two-tone table of the model bench at ss_hot, transistors and model")
     parser.add_argument("--output", type=pathlib.Path, default=OUTPUT, help="folder of the PNGs")
     args = parser.parse_args(argv)
 
@@ -169,7 +199,7 @@ def main(argv=None):
 
     # every input is looked for before any curve is drawn
     inputs = [args.rf / corner / name for corner in corners for name in ("rf.s2p", "noise.raw")]
-    inputs += [args.extracted, args.model]
+    inputs += [args.extracted, args.model, args.two_tone]
     missing = [str(path) for path in inputs if not path.is_file()]
     if missing:
         sys.exit("curves: missing " + ", ".join(missing))
@@ -181,7 +211,7 @@ def main(argv=None):
         figures = {
             "s_parameters": s_parameter_curves(args.rf, corners, limits),
             "noise": noise_curves(args.rf, corners, limits),
-            "compression": compression_curves(args.extracted, args.model, limits["ip1db_model"]),
+            "compression": compression_curves(args.extracted, args.model, args.two_tone, limits["ip1db_model"]),
         }
     except MeasurementError as error:
         sys.exit(f"curves: {error}")
