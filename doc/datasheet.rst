@@ -196,15 +196,21 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - dBm
      - extracted, lna_compression
    * - Input 1 dB compression at 28 GHz
-     - -25.21 (ff_cold)
-     - -22.84
-     - -20.12 (ff_hot)
+     - -25.31 (ff_cold)
+     - -22.90
+     - -20.16 (ff_hot)
      - dBm
      - model
-   * - Input third-order intercept at 28 GHz
-     - -15.69 (ff_cold)
-     - -13.27
-     - -10.52 (ff_hot)
+   * - Input third-order intercept at 28 GHz, two tones
+     - -16.51 (ss_cold)
+     - -13.74
+     - -10.53 (ff_hot)
+     - dBm
+     - extracted, model bench
+   * - Input third-order intercept at 28 GHz, two tones
+     - -16.50 (ss_cold)
+     - -13.74
+     - -10.53 (ff_hot)
      - dBm
      - model
    * - DC power
@@ -232,6 +238,8 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - V
      - extracted, tran
 
+The two intercept rows and the model's compression row come from ``signoff sim
+signoff/raslna28.toml model --corner CORNER`` at each corner, on the same extracted core.
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise
 density of a ``.noise`` run whose source and load are noiseless, so it keeps its definition at
 the hot and cold corners. The feed share sums the ``.noise`` contributions of every device with
@@ -250,10 +258,12 @@ Compression
 -----------
 
 The input 1 dB compression point is the specification's row on the model at ss_hot, where it
-is -20.41 dBm against the -22 dBm limit. The model takes its cubic from the transistors' own
-1 dB point at the same corner, so the two agree within the interpolation between tone levels
-2 dB apart. The table sets both beside each other. The transistors' figures come from the
-compression testbench, whose levels lie 1 dB apart near the 1 dB point.
+is -20.43 dBm against the -22 dBm limit. The model's fifth-order term puts its 1 dB point on
+the transistors' own at the same corner, interpolated between tone levels 2 dB apart, and its
+third-order term puts its IIP3 on the transistors' two-tone IIP3. The table sets them beside
+each other. The transistors' 1 dB points come from the compression testbench, whose levels
+lie 1 dB apart near the 1 dB point, and their IIP3 from the model bench's two-tone run. The
+model's figures come from ``signoff sim signoff/raslna28.toml model --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -262,38 +272,50 @@ compression testbench, whose levels lie 1 dB apart near the 1 dB point.
      - Small-signal gain at 28 GHz (dB)
      - Input P1dB, transistors (dBm)
      - Output P1dB, transistors (dBm)
+     - IIP3, transistors (dBm)
      - Input P1dB, model (dBm)
      - IIP3, model (dBm)
    * - tt
      - 15.70
      - -22.95
      - -8.25
-     - -22.84
-     - -13.27
+     - -13.74
+     - -22.90
+     - -13.74
    * - ss_hot
      - 13.90
      - -20.37
      - -7.46
-     - -20.41
-     - -10.80
+     - -10.99
+     - -20.43
+     - -10.99
    * - ss_cold
      - 14.57
      - -25.31
      - -11.73
-     - -25.15
-     - -15.63
+     - -16.51
+     - -25.25
+     - -16.50
    * - ff_cold
      - 16.86
      - -25.34
      - -9.48
-     - -25.21
-     - -15.69
+     - -16.16
+     - -25.31
+     - -16.15
    * - ff_hot
      - 16.48
      - -20.05
      - -4.57
-     - -20.12
-     - -10.52
+     - -10.53
+     - -20.16
+     - -10.53
+
+The transistors' IIP3 lies 8.7 (ss_cold) to 9.6 dB (ff_hot) above their 1 dB point from the
+tone levels, where a pure cubic would put it 9.6 dB above, so c5 is negative at four corners
+and near zero at ff_hot. Each side of the two-tone test gives its own intercept, and the one
+from the product at 29.5 GHz lies 0.6 to 0.7 dB below the one from 26.5 GHz at every corner.
+The lower is the figure.
 
 The output stage compresses first, and its current follows the reference's temperature law,
 so the cold corners compress about 5 dB below the hot ones. The tone in both runs lasts about
@@ -348,11 +370,20 @@ resonators of unit peak gain,
 
    H(s) = G \prod_{i=1}^{2} \frac{s\,\omega_i / Q_i}{s^2 + s\,\omega_i / Q_i + \omega_i^2},
 
-each written as two first-order state equations with ``ddt``. The filtered signal x, in volts
-at the load, passes a cubic y = x - c3 x^3 with c3 = 4 / (3 V_IP3^2), where V_IP3 is the peak
-voltage of the output intercept on 50 ohm. Beyond the cubic's turning point, x^2 = 1 / (3 c3),
-the output holds at its peak value. The output is a source of 2y behind 50 ohm, so a matched
-load sees y and S21 is H.
+each written as two first-order state equations with ``ddt``. The filtered signal x, in peak
+volts at the load, passes an odd polynomial
+
+.. math::
+
+   y = x - c_3 x^3 - c_5 x^5 .
+
+Two tones of peak x1 and x2 at the load give products of 3/4 c3 x1^2 x2 and 3/4 c3 x1 x2^2, so
+c3 sets the two-tone intercept, and c5, which adds little to a small product, sets the 1 dB
+point. The input is held at the polynomial's first turning point, where
+1 - 3 c3 x^2 - 5 c5 x^4 = 0, and the output with it. A negative c5 can leave no turning point,
+and the input is then held where the slope has climbed back to 1, at x^2 = -3 c3 / (5 c5).
+Either way the output never falls as the input rises and stays bounded. The output is a source
+of 2y behind 50 ohm, so a matched load sees y and S21 is H.
 
 .. list-table:: Model parameters
    :header-rows: 1
@@ -373,24 +404,41 @@ load sees y and S21 is H.
    * - ``nf_db``
      - noise figure, white, sized from the worst of the band
      - dB
-   * - ``oip3_dbm``
-     - output third-order intercept of the cubic
-     - dBm
+   * - ``c3``
+     - third-order coefficient, positive
+     - 1/V^2
+   * - ``c5``
+     - fifth-order coefficient, of either sign
+     - 1/V^4
    * - ``z0``
      - port resistance, 50 by default
      - ohm
 
 The model bench (``python3 -m raslna28.modelbench``, the bench ``model`` of the sign-off)
-fits the parameters at each corner from three short runs of the extracted amplifier. An
+fits the parameters at each corner from four short runs of the extracted amplifier. An
 S-parameter sweep from 18 to 38 GHz gives H, fitted to abs(S21) in dB with the band's points
 weighted three times. A ``.noise`` run over the band gives the worst noise figure. A transient
 with a 28 GHz tone at -40 dBm and from -27 to -17 dBm in 2 dB steps, one level after another on
-the same amplifier, gives the transistors' 1 dB point, and c3 is sized so that the cubic
-compresses by 1 dB at that input level. The bench then runs the compiled model for S21 at
-28 GHz, for a power sweep from -40 to 0 dBm in 0.5 dB steps (the input P1dB) and for two tones
-at 27.9 and 28.1 GHz of -30 dBm each (IIP3), and prints ``ip1db_dbm``, ``iip3_dbm`` and
-``s21_error_db``, the difference between the model's and the transistors' S21 at 28 GHz. It
-writes ``model_sweep.csv`` in its run folder for the compression curve.
+the same amplifier, gives the transistors' 1 dB point, counted from the gain at -40 dBm. A
+transient with two tones at 27.5 and 28.5 GHz gives their IIP3, read from the products at 26.5
+and 29.5 GHz over 1.2 to 3.2 ns at -50 dBm a tone. The same run at -55 dBm must show both
+products rising 3 dB a dB to within 0.1 dB, or the bench fails, because a product on the
+simulation's floor or in compression would rise otherwise.
+
+c3 is sized so that the model's two-tone intercept equals the transistors' lower side,
+c3 = 4 / (3 g1 g2 v^2), where g1 and g2 are abs(H) at the two tones and v is the peak voltage of
+the intercept's input power on 50 ohm. c5 is then sized so that the model's gain at the
+transistors' 1 dB point lies 1 dB below its gain at -40 dBm. The fit fails when the
+transistors' IIP3 lies less than about 6.5 dB above their 1 dB point, because the polynomial
+would then be held before it reaches the 1 dB point.
+
+The bench then runs the compiled model for S21 at 28 GHz, for a power sweep from -40 to 0 dBm
+in 0.5 dB steps (the input P1dB) and for the same two tones at -50 dBm (IIP3). It prints
+``ip1db_dbm`` and ``iip3_dbm`` of the model, ``iip3_transistor_dbm``, the transistors' two-tone
+IIP3, ``iip3_error_db``, the difference between the two, and ``s21_error_db``, the difference
+between the model's and the transistors' S21 at 28 GHz. It writes ``model_sweep.csv`` and
+``two_tone.csv`` in its run folder for the compression curve. The two-tone runs add about 14 s
+a corner on the extracted core.
 
 .. list-table:: Parameters fitted at each corner (extracted)
    :header-rows: 1
@@ -402,8 +450,10 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - f2 (GHz)
      - q2_factor
      - nf_db
-     - oip3_dbm
+     - c3 (1/V^2)
+     - c5 (1/V^4)
      - S21 error at 28 GHz (dB)
+     - IIP3 error (dB)
    * - tt
      - 17.962
      - 20.697
@@ -411,8 +461,10 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - 30.642
      - 2.138
      - 2.482
-     - 2.44
+     - 8.50
+     - -48.9
      - 0.001
+     - 0.008
    * - ss_hot
      - 16.143
      - 19.899
@@ -420,8 +472,10 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - 29.099
      - 2.228
      - 3.951
-     - 3.11
+     - 6.84
+     - -14.8
      - 0.005
+     - 0.008
    * - ss_cold
      - 16.853
      - 20.170
@@ -429,8 +483,10 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - 29.725
      - 2.265
      - 2.426
-     - -1.04
+     - 20.80
+     - -468.2
      - 0.003
+     - 0.014
    * - ff_cold
      - 19.258
      - 21.609
@@ -438,8 +494,10 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - 32.111
      - 2.021
      - 1.606
-     - 1.18
+     - 11.33
+     - -73.9
      - 0.002
+     - 0.007
    * - ff_hot
      - 18.729
      - 21.311
@@ -447,19 +505,22 @@ writes ``model_sweep.csv`` in its run folder for the compression curve.
      - 31.586
      - 1.994
      - 2.708
-     - 5.96
+     - 3.40
+     - 0.2
      - 0.001
+     - 0.006
 
 The band-pass fit lies within 0.010 dB of the transistors over the band at every corner, and the
-cubic comes within 0.09 dB of the transistors' gain at every tone level up to the first one
-past the 1 dB point. Above that the transistors compress faster than a cubic.
+model's gain comes within 0.10 dB of the transistors' at every tone level up to the first one
+past the 1 dB point, each counted from its gain at -40 dBm. The project's row
+``model_iip3_agreement`` holds the IIP3 error to 1 dB at every corner.
 
 To use the model in a system deck, load the compiled model and give it a card of one corner:
 
 .. code-block:: spice
 
    .model lna_ss_hot lna gain_db=16.1428 f1=19.8992e9 q1_factor=1.13206 f2=29.0994e9
-   + q2_factor=2.22791 nf_db=3.9508 oip3_dbm=3.1069
+   + q2_factor=2.22791 nf_db=3.9508 c3=6.8416 c5=-14.785
    nlna rfin rfout 0 lna_ss_hot
    .control
    pre_osdi build/lna.osdi
@@ -468,8 +529,9 @@ To use the model in a system deck, load the compiled model and give it a card of
 The instance name must begin with N, and ``pre_osdi`` must run before the circuit is read. The
 model holds for signals around the band. It has no temperature or supply of its own and no DC
 path. Its ports are matched, where the transistors' S11 and S22 reach -11 to -14 dB at their
-worst in the band. Its noise figure is flat across the band, and its cubic is memoryless, so it
-knows nothing of the bias feeds' response to a long, strong tone.
+worst in the band. Its noise figure is flat across the band, and its polynomial is memoryless,
+so it knows nothing of the bias feeds' response to a long, strong tone, and its two intercept
+sides are equal where the transistors' differ by 0.6 to 0.7 dB.
 
 Curves
 ------
@@ -484,21 +546,24 @@ Curves
 
 .. figure:: curves_compression.png
 
-   Output against input power at 28 GHz at ss_hot, the model and the transistors (extracted).
+   Output against input power at 28 GHz at ss_hot, the model and the transistors (extracted),
+   with each one's two-tone IIP3 from the model bench.
 
 .. figure:: lna_core_layout.png
 
    The drawn core.
 
 The curves are drawn by ``make curves`` (``tools/curves.py``) from the run folders of
-``signoff run signoff/raslna28.toml`` and of the compression testbench at ss_hot.
+``signoff run signoff/raslna28.toml`` (``two_tone.csv`` and ``model_sweep.csv`` of the model
+bench) and of the compression testbench at ss_hot.
 
 Not run
 -------
 
 - Harmonic balance and a periodic steady state. Compression and intercept come from transients
   and from the model.
-- The transistors' own IIP3 in a two-tone transient. The model's IIP3 follows from its cubic.
+- Two-tone runs of the transistors at other spacings, or swept in level. The model bench reads
+  the IIP3 at 27.5 and 28.5 GHz and -50 dBm a tone only.
 - Inductance in the extraction, other than the estimated straps of ``make straps``. Mutual
   inductance, metal resistance of the straps and the substrate's resistance are left out.
 - The coils and the pads as drawn. The coils are lumped with a Q of 12.

@@ -271,3 +271,24 @@ tran --corner ss_hot``, extracted, read from ``settle.raw``). The larger Re lift
 0.17 V over the block testbench, and the follower's 27 kohm collector rppd drops 1.03 V with
 Q3's larger base current. The bias feed now takes the collector rppd as a parameter, and the
 output feed's is 20 kohm, which gives 0.49 V at ss_hot and 1.33 V at most (ff_cold).
+
+Model's 1 dB point counted from small signal
+--------------------------------------------
+
+The first fit of c5 set the model's gain at the 1 dB point 1 dB below its small-signal gain,
+while the sweep counts the 1 dB point from the gain at -40 dBm, where a cubic as strong as the
+cold corners' has already lost 0.03 dB. With an intercept of -16.5 dBm and a 1 dB point of
+-25.15 dBm, as at ss_cold, the compiled model's sweep put its 1 dB point at -24.94 dBm
+(``modelbench.model_sweep`` on the band-pass fitted at tt, model). c5 is now sized against the
+model's gain at -40 dBm, and the fit's tests compare the two points in the sweep's own terms.
+
+Two-tone check above the level read
+-----------------------------------
+
+The model bench first checked the products' slope from -50 to -45 dBm. With the output stage's
+degeneration left out (the planted fault ``degeneration_left_out``) the products rose only 2.84
+and 2.93 dB a dB there at ss_hot, so the bench failed and printed no figure, where the fault
+must move the model's P1dB (``signoff sim signoff/raslna28.toml model --corner ss_hot`` on a
+patched copy, extracted). From -55 to -50 dBm they rose 3.01 dB a dB. The check now runs from
+-55 dBm, below the level read, and the same run gives a model P1dB of -25.69 dBm, which the
+row ``ip1db_model`` refuses.

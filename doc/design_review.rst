@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
 requirements and the plan in hand. Each fault below was shown on a concrete case and fixed in
 the plan before the circuits were written. A second reading of the plan added the case R2-1.
 Cases 11 to 15 come from a review of the first cut on transistors, with every corner run and
-thirty mismatch samples at each. The last column names the test or run that covers each case. Rows of ``signoff run`` are named
+thirty mismatch samples at each, and case 18 from a review of the drawn core and the model. The last column names the test or run that covers each case. Rows of ``signoff run`` are named
 by the specification's row names in ``signoff/raslna28.limits.toml``.
 
 .. list-table::
@@ -153,3 +153,13 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
        supply and references, and the vce_max row reads settled values.
      - ``benches/blocks/bias_feed_ramp.sp`` at ss_cold and ff_cold with both ramps
        (schematic), recorded in the Bias feed document
+   * - 18
+     - The model's cubic was sized from the transistors' 1 dB point, so its IIP3 sat 9.6 dB
+       above its P1dB by construction, and the IIP3 figures measured nothing of the circuit's
+       third order.
+     - costs the model's IIP3
+     - The model bench runs two tones at 27.5 and 28.5 GHz on the extracted core, sets c3
+       from their products and carries compression in a separate fifth-order term c5, so the
+       model's P1dB and IIP3 both come from transistor runs at the same corner.
+     - the project's row ``model_iip3_agreement`` (model IIP3 within 1 dB of the transistors'
+       two-tone IIP3) at every corner; ``tests/test_model.py`` and ``tests/test_modelbench.py``

@@ -31,8 +31,10 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 Every figure below comes from the extracted core, from one run of
 `signoff run signoff/raslna28.toml` (kind models with the drawn layout, every corner, ten
 fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped models of
-`spice/coil.spice`. The last three rows come from the Verilog-A model with its parameters fitted
-at each corner from the extracted amplifier (the bench `model`).
+`spice/coil.spice`. The last five rows come from the bench `model`, which fits the Verilog-A
+model at each corner to runs of the extracted amplifier and then runs the model. They were
+taken with `signoff sim signoff/raslna28.toml model --corner CORNER` on the same extracted
+core.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -46,8 +48,10 @@ at each corner from the extracted amplifier (the bench `model`).
 | DC power (mW) | at most 24 at tt | 12.72 | | | | |
 | largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.238 | 1.275 | 1.423 | 1.399 |
 | feed overshoot after a 10 % reference step (%) | at most 10 | 0.65 | 0.00 | 0.18 | 5.01 | 1.92 |
-| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -22.84 | -20.41 | -25.15 | -25.21 | -20.12 |
-| IIP3 at 28 GHz, model (dBm) | at least -10 (stretch) | -13.27 | -10.80 | -15.63 | -15.69 | -10.52 |
+| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -22.90 | -20.43 | -25.25 | -25.31 | -20.16 |
+| IIP3 at 28 GHz, two tones, transistors (dBm) | | -13.74 | -10.99 | -16.51 | -16.16 | -10.53 |
+| IIP3 at 28 GHz, two tones, model (dBm) | at least -10 (stretch) | -13.74 | -10.99 | -16.50 | -16.15 | -10.53 |
+| model IIP3 against the transistors (dB) | at most 1 | 0.008 | 0.008 | 0.014 | 0.007 | 0.006 |
 | model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.001 | 0.005 | 0.003 | 0.002 | 0.001 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
@@ -125,8 +129,10 @@ package named by the specification (numpy, scipy, scikit-rf) is served, so none 
 On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 198 s: about 15 s for
 `signoff run signoff/lna_core.toml`, about 155 s for `signoff run signoff/raslna28.toml` (81 s
 for its rows and 71 s for its faults), and most of the rest for the Python packages' install.
-The model bench takes about 100 s a corner, most of it in the seven tone levels on the
-extracted core, the tran testbench about 2 s a corner and the rf testbench about 1.5 s.
+The model bench takes about 80 s a corner, most of it in the seven tone levels (about 55 s)
+and the two-tone runs at two levels (about 14 s) on the extracted core, the tran testbench
+about 2 s a corner and the rf testbench about 1.5 s. The `.ci/run` time above was taken
+before the two-tone runs were added.
 
 ## Files
 
@@ -137,7 +143,7 @@ extracted core, the tran testbench about 2 s a corner and the rf testbench about
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
 | `benches/long_tone.sp` | a -22 dBm tone held for 700 ns after the bias has settled |
-| `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, and a 28 GHz tone at three levels |
+| `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, a 28 GHz tone at seven levels, and two tones at 27.5 and 28.5 GHz at two levels |
 | `model/` | the Verilog-A model of the amplifier |
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
