@@ -35,7 +35,8 @@ foreach level @levels@
   alterparam pin_dbm = $level
   reset
   save v(rfout) v(chip)
-  * steps as in the tone deck: 0.25 ps moved the products by up to 0.5 dB at tt
+  * steps as in the tone deck: at tt, 0.25 ps moved the products by up to 0.5 dB, and 0.0625 ps
+  * moved the intercept by under 0.1 dB
   tran 0.125p 3.2n 0 0.125p
   let out = v(rfout) - v(chip)
   set filetype=ascii
