@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
 requirements and the plan in hand. Each fault below was shown on a concrete case and fixed in
 the plan before the circuits were written. A second reading of the plan added the case R2-1.
 Cases 11 to 15 come from a review of the first cut on transistors, with every corner run and
-thirty mismatch samples at each, and case 18 from a review of the drawn core and the model. The last column names the test or run that covers each case. Rows of ``signoff run`` are named
-by the specification's row names in ``signoff/raslna28.limits.toml``.
+thirty mismatch samples at each, and cases 16 to 19 from a review of the drawn core and the
+model, run from a clean clone at every corner. The last column names the test or run that
+covers each case. Rows of ``signoff run`` are named by the specification's row names in
+``signoff/raslna28.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +165,15 @@ by the specification's row names in ``signoff/raslna28.limits.toml``.
        model's P1dB and IIP3 both come from transistor runs at the same corner.
      - the project's row ``model_iip3_agreement`` (model IIP3 within 1 dB of the transistors'
        two-tone IIP3) at every corner; ``tests/test_model.py`` and ``tests/test_modelbench.py``
+   * - 19
+     - ``make straps`` stopped at ss_hot on a clean clone, because its log held a singular
+       matrix at ``xfeed_in_flt``. The first Newton pass of the operating point diverged
+       through the npn13G2 self-heating, and at its last iterate the two rppd around that node
+       no longer conducted.
+     - minor
+     - The strap deck, the rf testbench and the model's small-signal deck go straight to gmin
+       stepping (``noopiter``), whose operating point matches a settled transient. The strap
+       script still refuses a singular matrix, a failed stepping and a transient operating
+       point.
+     - ``make straps`` at every corner (extracted core), recorded in the Layout document;
+       ``tests/test_straps.py`` on a logged singular and a logged gmin-stepped run
