@@ -16,7 +16,7 @@ vshape shape 0 pwl(0 0 100n 0 200n 1 6u 1)
 biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
 riref1 iref1 chip 1meg
 ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
+biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
 riref2 iref2 chip 1meg
 ciref2 iref2 chip 50f
 

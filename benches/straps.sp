@@ -12,7 +12,7 @@ xlna rfin rfout vcc_chip chip iref1 iref2 lna
 biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1 chip 1meg
 ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2 iref2 chip 1meg
 ciref2 iref2 chip 50f
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50

@@ -10,13 +10,14 @@ vsupply board 0 pwl(0 0 100n {vdd})
 lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
 
-* reference: PTAT law, ramped after the supply, then a 10 % step and its return
+* references ramped after the supply, then a 10 % step and its return
+* IREF1 is PTAT, and IREF2 is 15 % PTAT and 85 % constant over temperature
 vshape shape 0 pwl(0 0 100n 0 200n 1 {t_step} 1 {t_step+10n} 1.1 {t_return} 1.1 {t_return+10n} 1 {t_tone} 1)
 biref1 chip sense1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
 vsense1 sense1 iref1 0
 riref1 iref1 chip 1meg
 ciref1 iref1 chip 50f
-biref2 chip sense2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
+biref2 chip sense2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
 vsense2 sense2 iref2 0
 riref2 iref2 chip 1meg
 ciref2 iref2 chip 50f

@@ -30,7 +30,7 @@ def side(c):
 
 FEEDS = {
     "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=4570, cc=24e-12, rc=20e3),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -42,7 +42,7 @@ CBASE = 16.0
 CBYPASS = 58.0
 RLOAD1 = (1.0, 0.79)
 RLOAD2 = (2.0, 0.83)
-RE3 = (5.0, 0.52)
+RE3 = (5.0, 0.715)
 ROUT = (0.5, 3.65)
 RSUPPLY = (20.0, 0.5)
 RDAMP = (30.0, 0.54)

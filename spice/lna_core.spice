@@ -16,9 +16,12 @@ xstage1 b1 e1 c1 cas1 vss input_stage
 XRload1 c1 vcc1 vss rppd w=1u l=0.79u
 * 92 fF taps the first tank lightly, so the first stage keeps its gain
 XCis c1 b3 cap_cmim w=7.8u l=7.8u
-* rdeg carries 54 times the 40 ohm of Q3 on top of the replica's Delta-Vbe part, which lifts the
-* follower's emitter, so its collector rppd is 20 kohm to keep it out of saturation at ss_hot
-xfeed_out iref2 b3 vcc vss bias_feed n=54 rb=5k rdeg=4570 cc=24p rc=20k
+* rdeg is 54 times the 51 ohm of Q3 plus 2646 ohm for the replica's Delta-Vbe at 54:1. IREF2 is
+* 85 % constant over temperature while the Delta-Vbe part stays PTAT, so Q3's current falls by
+* about 11 % from -40 to 125 C, where a PTAT reference would almost double it
+* the drop on rdeg lifts the follower's emitter, so its collector rppd is 20 kohm to keep it out
+* of saturation at ss_hot
+xfeed_out iref2 b3 vcc vss bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage

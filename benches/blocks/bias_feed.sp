@@ -12,7 +12,7 @@ bin 0 srcin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(step)
 vrefin srcin irefin 0
 rrefin irefin 0 1meg
 crefin irefin 0 50f
-bout 0 srcout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(step)
+bout 0 srcout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)*v(step)
 vrefout srcout irefout 0
 rrefout irefout 0 1meg
 crefout irefout 0 50f
@@ -24,12 +24,13 @@ xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
-* output stage
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
-xqout cout rfout 0 0 npn13G2 Nx=8
+* output stage, with the degeneration and the feed sizes of lna_core
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xqout cout rfout eout 0 npn13G2 Nx=8
+xreout eout 0 0 rppd w=5u l=0.715u
 
 .control
-save i(vcc) i(vcin) i(vcout) i(vrefin) i(vrefout) v(cin) v(cout) v(ein) v(xin.fe) v(xout.fe)
+save i(vcc) i(vcin) i(vcout) i(vrefin) i(vrefout) v(cin) v(cout) v(ein) v(eout) v(xin.fe) v(xout.fe)
 + v(xin.fcol) v(xin.rcol) v(xin.remit) v(xout.fcol) v(xout.rcol) v(xout.remit)
 tran 10n 5.5u 0 20n
 
@@ -49,7 +50,7 @@ let deviation_out = 100*(ic_out/(54*ref_out) - 1)
 let vce_rf_in = v(cin) - v(ein)
 let vce_follower_in = v(xin.fcol) - v(xin.fe)
 let vce_replica_in = v(xin.rcol) - v(xin.remit)
-let vce_rf_out = v(cout)
+let vce_rf_out = v(cout) - v(eout)
 let vce_follower_out = v(xout.fcol) - v(xout.fe)
 let vce_replica_out = v(xout.rcol) - v(xout.remit)
 meas tran settled_rf_in find vce_rf_in at=2.49u

@@ -10,7 +10,7 @@ btemp kelvin 0 v = temper + 273.15
 bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
 rrefin irefin 0 1meg
 crefin irefin 0 50f
-bout 0 irefout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
 rrefout irefout 0 1meg
 crefout irefout 0 50f
 
@@ -25,9 +25,10 @@ cshortin rfin shortin 1u
 vshortin shortin 0 0
 hsensein noisein 0 vshortin 1
 
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
 lbout rfout bout 1
-xqout cout bout 0 0 npn13G2 Nx=8
+xqout cout bout eout 0 npn13G2 Nx=8
+xreout eout 0 0 rppd w=5u l=0.715u
 cshortout rfout shortout 1u
 vshortout shortout 0 0
 hsenseout noiseout 0 vshortout 1

@@ -10,7 +10,7 @@ vcout cout 0 pwl(0 0 {t_ramp} 1.3)
 bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
 rrefin irefin 0 1meg
 crefin irefin 0 50f
-bout 0 irefout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
+bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
 rrefout irefout 0 1meg
 crefout irefout 0 50f
 
@@ -21,9 +21,10 @@ xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
-* output stage
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
-xqout cout rfout 0 0 npn13G2 Nx=8
+* output stage, with the degeneration and the feed sizes of lna_core
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xqout cout rfout eout 0 npn13G2 Nx=8
+xreout eout 0 0 rppd w=5u l=0.715u
 
 .control
 save v(vcc) v(xin.rcol) v(xin.remit) v(xout.rcol) v(xout.remit)

@@ -10,7 +10,7 @@ vramp ramp 0 pwl(0 0 100n 1)
 bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(ramp)
 rrefin irefin 0 1meg
 crefin irefin 0 50f
-bout 0 irefout i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(ramp)
+bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)*v(ramp)
 rrefout irefout 0 1meg
 crefout irefout 0 50f
 
@@ -20,11 +20,12 @@ xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=2350 cc=24p
-xqout cout rfout 0 0 npn13G2 Nx=8
+xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xqout cout rfout eout 0 npn13G2 Nx=8
+xreout eout 0 0 rppd w=5u l=0.715u
 
 .control
-save i(vcin) i(vcout) v(cin) v(cout) v(ein) v(xin.fe) v(xout.fe)
+save i(vcin) i(vcout) v(cin) v(cout) v(ein) v(eout) v(xin.fe) v(xout.fe)
 + v(xin.fcol) v(xin.rcol) v(xin.remit) v(xout.fcol) v(xout.rcol) v(xout.remit)
 tran 10n 6u 0 20n
 
@@ -43,12 +44,13 @@ let vce_replica_in = v(xin.rcol) - v(xin.remit)
 let vce_follower_out = v(xout.fcol) - v(xout.fe)
 let vce_replica_out = v(xout.rcol) - v(xout.remit)
 let vce_rf_in = v(cin) - v(ein)
+let vce_rf_out = v(cout) - v(eout)
 meas tran peak_follower_in max vce_follower_in
 meas tran peak_replica_in max vce_replica_in
 meas tran peak_follower_out max vce_follower_out
 meas tran peak_replica_out max vce_replica_out
 meas tran peak_rf_in max vce_rf_in
-meas tran peak_rf_out max v(cout)
+meas tran peak_rf_out max vce_rf_out
 compose peaks values $&peak_follower_in $&peak_replica_in $&peak_follower_out $&peak_replica_out $&peak_rf_in $&peak_rf_out
 let vce_peak = vecmax(peaks)
 

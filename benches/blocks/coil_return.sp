@@ -20,7 +20,7 @@ lbond_gnd chip 0 1n
 xlna rfin rfout vcc chip iref1 iref2 lna
 biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1 chip 1meg
-biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2 iref2 chip 1meg
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
@@ -31,7 +31,7 @@ lbond_gnd_pad chip_pad 0 1n
 xpad rfin_pad rfout_pad vcc_pad chip_pad iref1_pad iref2_pad lna_pad_return
 biref1_pad chip_pad iref1_pad i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1_pad iref1_pad chip_pad 1meg
-biref2_pad chip_pad iref2_pad i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2_pad chip_pad iref2_pad i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2_pad iref2_pad chip_pad 1meg
 vport1_pad rfin_pad chip_pad dc 0 ac 0 portnum 3 z0 50
 vport2_pad rfout_pad chip_pad dc 0 ac 0 portnum 4 z0 50

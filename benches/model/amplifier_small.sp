@@ -14,7 +14,7 @@ xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp lna
 biref1_sp chip_sp iref1_sp i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1_sp iref1_sp chip_sp 1meg
 ciref1_sp iref1_sp chip_sp 50f
-biref2_sp chip_sp iref2_sp i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2_sp chip_sp iref2_sp i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2_sp iref2_sp chip_sp 1meg
 ciref2_sp iref2_sp chip_sp 50f
 vport1 rfin_sp chip_sp dc 0 ac 1 portnum 1 z0 50
@@ -27,7 +27,7 @@ xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
 biref1 chip_nz iref1_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1_nz chip_nz 1meg
 ciref1 iref1_nz chip_nz 50f
-biref2 chip_nz iref2_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2 chip_nz iref2_nz i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2 iref2_nz chip_nz 1meg
 ciref2 iref2_nz chip_nz 50f
 vsource source chip_nz dc 0 ac 1

@@ -13,7 +13,7 @@ lbond_gnd chip 0 1n
 biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1 chip 1meg
 ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
+biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 riref2 iref2 chip 1meg
 ciref2 iref2 chip 50f
 
