@@ -76,7 +76,7 @@ matched mirror in place, for the lowest worst S11 over the corners and the lowes
 at tt and ss_hot, with S21 at least 13 dB everywhere. The gain at 28 GHz at ss_hot was held
 within 1 dB of the earlier tuning to keep the compression point. The first stage keeps most of
 the gain, so the second stage's noise stays small: Cis taps the first tank lightly, and Q3's
-40 ohm of emitter degeneration holds the second stage's gain down and its linearity up. The load
+51 ohm of emitter degeneration holds the second stage's gain down and its linearity up. The load
 rppd across each coil sets the bandwidth of its tank.
 
 Lc1 sets the centre of the gain. At 391 pH, S21 at tt peaked at 33 GHz and was worst at the
@@ -89,13 +89,15 @@ ff_cold. The worst S11 is therefore set at both band edges, -11.80 dB at 30 GHz 
 -11.84 dB at 26 GHz at ff_cold.
 
 On the extracted core the tanks came out where the estimated wire loads had put them, so no
-retune followed. With the output feed at 54 times its reference, S21 at tt runs from 15.22 dB
-at 26 GHz through 15.7 dB at 28 and 29 GHz to 15.6 dB at 30 GHz, and the noise figure from
-2.31 dB to 2.48 dB. The worst S11 is -10.86 dB at 30 GHz at ss_hot and -12.35 dB at 26 GHz at
-ff_cold (``signoff sim signoff/raslna28.toml rf --corner CORNER --samples 0``, extracted). The
-output stage's 2.62 mA at tt, against 2.18 mA at 44 times, adds 0.36 dB to S21 at 26 GHz and
-0.42 dB at 30 GHz (the same run at tt on the core drawn with the earlier feed, and ``signoff
-sim signoff/raslna28.toml tran --corner tt`` on both, extracted).
+retune followed. With Q3's degeneration at 51 ohm and the output stage at 2.79 mA, S21 at tt
+runs from 13.95 dB at 26 GHz to 14.51 dB at 28 and 30 GHz, and the worst noise figure over the
+band is 2.53 dB. The least S21 of any corner is 11.49 dB at 30 GHz at ss_hot. The worst S11 is
+-10.85 dB at 30 GHz at ss_hot and -12.33 dB at 26 GHz at ff_cold (``signoff sim
+signoff/raslna28.toml rf tran --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4``, extracted).
+The degeneration was raised from 40 ohm for the compression point (see Compression below),
+which cost 1.2 dB of S21 at tt and 1.75 dB at ss_hot. The noise figure at ss_hot rose from
+3.95 dB to 4.05 dB, because the larger degeneration and the lower current there raise the
+second stage's own noise.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +121,7 @@ sim signoff/raslna28.toml tran --corner tt`` on both, extracted).
      - 92 fF (cap_cmim 7.8 um square)
      - interstage coupling
    * - Re3
-     - 40 ohm (rppd)
+     - 51 ohm (rppd, 5 um by 0.715 um)
      - second stage degeneration
    * - Lc2, Rload2
      - 478 pH (coil), 140 ohm (rppd)
@@ -140,7 +142,8 @@ sim signoff/raslna28.toml tran --corner tt`` on both, extracted).
 Compression
 -----------
 
-The input 1 dB compression point at ss_hot is a row of the model. The transistors are run for it
+The input 1 dB compression point must be at least -22 dBm at every corner, on the transistors and
+on the model, and at ss_hot it is a row of the model. The transistors are run for it
 by ``benches/blocks/lna_compression.sp`` on the extracted core. The bias comes from the
 operating point, and a 28 GHz tone is applied from 50 ohm at 0.2 ns, at each of 13 levels from
 -40 to -12 dBm, one after another on the same amplifier. The output's fundamental is read over
@@ -158,8 +161,7 @@ integration read the small-signal gain up to 0.45 dB low (Design failures docume
 -40 dBm the testbench reads within 0.03 dB of S21 at 28 GHz at every corner.
 
 The table comes from ``python3 tools/blockrun.py benches/blocks/lna_compression.sp --corner
-CORNER --post "python3 -m raslna28.compression"`` (extracted), with the output stage at 54
-times its reference. S21 at 28 GHz is read from the model bench's S-parameter run at the same
+CORNER --post "python3 -m raslna28.compression"`` (extracted). S21 at 28 GHz is read from the model bench's S-parameter run at the same
 corner (``signoff sim signoff/raslna28.toml model --corner CORNER``, extracted), and the
 model's 1 dB point comes from the same run.
 
@@ -173,43 +175,93 @@ model's 1 dB point comes from the same run.
      - Output P1dB, transistors (dBm)
      - Input P1dB, model (dBm)
    * - tt
-     - 15.70
-     - 15.72
-     - -22.95
-     - -8.25
-     - -22.84
+     - 14.50
+     - 14.51
+     - -21.24
+     - -7.73
+     - -21.25
    * - ss_hot
-     - 13.90
-     - 13.91
-     - -20.37
-     - -7.46
-     - -20.41
+     - 12.06
+     - 12.07
+     - -20.95
+     - -9.89
+     - -20.92
    * - ss_cold
-     - 14.57
-     - 14.60
-     - -25.31
-     - -11.73
-     - -25.15
+     - 13.94
+     - 13.95
+     - -21.29
+     - -8.35
+     - -21.31
    * - ff_cold
-     - 16.86
-     - 16.88
-     - -25.34
-     - -9.48
-     - -25.21
+     - 16.09
+     - 16.09
+     - -21.15
+     - -6.07
+     - -21.13
    * - ff_hot
-     - 16.48
-     - 16.49
-     - -20.05
-     - -4.57
-     - -20.12
+     - 14.59
+     - 14.60
+     - -20.91
+     - -7.32
+     - -20.88
 
-The output stage compresses first. At -20 dBm and ss_hot, with the output feed at 44 times its
-reference, the current in Q3's 40 ohm degeneration swung 3.5 mA peak against 2.9 mA of bias
-(schematic probe), while the first stage's collector compressed by 0.19 dB. The cold corners
-compress about 5 dB lower while their gain holds, because there the PTAT references leave the
-output stage the least current (1.78 mA at ss_cold against 3.19 mA at ss_hot, ``signoff sim
-signoff/raslna28.toml tran --corner CORNER``, extracted). The specification holds the 1 dB
-point at ss_hot alone, and the datasheet gives it at every corner.
+The output stage compresses first. At -20 dBm and ss_hot, with Q3 at 40 ohm and the output feed
+at 44 times its reference, the current in Q3's degeneration swung 3.5 mA peak against 2.9 mA of
+bias (schematic probe), while the first stage's collector compressed by 0.19 dB. The 1 dB point
+is therefore set by Q3's current and by the gain up to Q3's base. In the runs behind the table
+below, S21 at 28 GHz plus the input 1 dB point stayed within about 0.2 dB of a value that
+rises by 20 log of Q3's current at each corner. Raising Re3 at constant current lowers the gain
+and raises the input 1 dB point about dB for dB. A larger load rppd raises S21 but leaves the
+input 1 dB point where it was (-22.95 dBm at tt with 142 and with 250 ohm), and it costs the
+output match: 180 ohm took S22 at ss_hot from -11.0 dB to -8.8 dB.
+
+Output stage current
+~~~~~~~~~~~~~~~~~~~~
+
+With Re3 at 40 ohm and a PTAT IREF2, Q3 carried 1.78 mA at ss_cold and 3.19 mA at ss_hot, while
+the gain at the cold corners was higher. The input 1 dB point was -25.15 dBm at ss_cold,
+-25.21 dBm at ff_cold and -22.84 dBm at tt (model, extracted). To hold the 1 dB point at every
+corner, Q3's current must instead stay nearly constant over temperature and follow the fast
+corners' higher gain, which the 1/rsh_rppd scaling of the reference does. IREF2 is therefore
+15 % PTAT and 85 % constant over temperature, both parts inversely proportional to the rppd
+sheet resistance (50 uA at 27 C and the typical sheet). Bias feed document, Output feed and its
+reference, gives the mirror with this law. Q3 then carries 2.79 mA at tt, 2.38 mA at ss_hot,
+2.67 mA at ss_cold, 3.29 mA at ff_cold and 2.92 mA at ff_hot (``signoff sim
+signoff/raslna28.toml tran --corner CORNER``, extracted).
+
+Re3 and the current at tt were chosen together. The least S21 is at ss_hot, and it must stay
+near 11.5 dB, because the ten-sample mismatch row there reads about 0.3 dB below the nominal
+run. Runs of the compression testbench on copies of the extracted core (not kept) gave the
+worst corner and S21 at ss_hot below for three designs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Re3 (ohm)
+     - IREF2, PTAT share
+     - Q3 at tt (mA)
+     - Worst input P1dB (dBm)
+     - Least S21 at ss_hot (dB)
+   * - 49.5
+     - 20 %
+     - 2.66
+     - -21.90 (ss_cold)
+     - 11.59
+   * - 51
+     - 15 %
+     - 2.80
+     - -21.29 (ss_cold)
+     - 11.50
+   * - 52
+     - 15 %
+     - 2.84
+     - -21.08 (ss_cold)
+     - 11.44
+
+At the earlier 2.62 mA the worst corner comes to about -22 dBm, with no margin for the
+mismatch samples (sigma 0.22 dB at ss_hot in the Design failures document). The design takes
+the second row, which places the output stage 0.17 mA above its earlier current and 0.59 mA
+above the specification's budget of 2.2 mA, for 0.44 mW more at tt (13.16 mW in all).
 
 Held tone
 ---------

@@ -25,10 +25,12 @@ the same drop as beta moves with temperature and process.
 
 The emitter areas give a ratio of 1.25 at the input (ten emitters against
 eight) and 1 at the output. The rest of N comes from the difference in Vbe
-across the replica emitter rppd Re. The reference is proportional to
-absolute temperature and inversely proportional to the rppd sheet
-resistance, so the voltage on Re is proportional to kT/q at every corner, as
-the difference in Vbe is.
+across the replica emitter rppd Re. The input feed's reference IREF1 is
+proportional to absolute temperature and inversely proportional to the rppd
+sheet resistance, so the voltage on Re is proportional to kT/q at every
+corner, as the difference in Vbe is, and the ratio holds. The output feed's
+reference IREF2 follows another law, given in Output feed and its reference
+below.
 
 Each replica unit and each RF device draws its own area factor in the kit's
 mismatch libraries, so the eight units average the replica's share of the
@@ -51,7 +53,7 @@ Cf lies outside the loop.
      - Function
    * - ``iref``
      - input
-     - reference current, 50 uA at 27 C and typical sheet resistance
+     - reference current, 50 uA at 27 C and typical sheet resistance (IREF1 PTAT, IREF2 15 % PTAT and 85 % constant)
    * - ``rf``
      - output
      - base feed of the RF device
@@ -82,7 +84,7 @@ the amplifier's testbenches probe them.
      - ballast Rb
    * - ``rdeg``
      - 2135 ohm
-     - 2350 ohm
+     - 5400 ohm
      - replica emitter rppd Re
    * - ``cc``
      - 45 pF
@@ -90,17 +92,40 @@ the amplifier's testbenches probe them.
      - compensation capacitance on ``fb``, in six equal cap_cmim units
    * - ``rc``
      - 27 kohm
-     - 27 kohm (20 kohm in ``lna_core``)
+     - 20 kohm
      - follower collector rppd
 
-The figures above hold for an output device with its emitter on ground, as in the
-block testbench. In ``lna_core`` the output device Q3 has 40 ohm of emitter
-degeneration, so the output feed's ``rdeg`` there is 4570 ohm. That is the 2350 ohm above, plus N times the 39.7 ohm of the
-degeneration rppd (2144 ohm), plus 76 ohm. Q3 then carries 2.62 mA at tt in the whole
-amplifier, about 3 % below 54 times the reference (``signoff sim signoff/raslna28.toml tran
---corner tt``, extracted).
+Output feed and its reference
+-----------------------------
+
+The output feed biases Q3, which has 51 ohm of emitter degeneration (Re3). The
+replica's Re then carries N times Re3's drop on top of the difference in Vbe
+of the 54:1 current density:
+
+IREF2 * Re = VT * ln(IQ3 / IREF2) + IQ3 * Re3 + offsets
+
+With a PTAT reference every term is PTAT and IQ3 stays at N times IREF2. That
+gave Q3 1.78 mA at ss_cold and 3.19 mA at ss_hot, and the cold corners
+compressed 5 dB earlier than the hot ones (Amplifier document, Compression).
+IREF2 is therefore 15 % PTAT and 85 % constant over temperature:
+
+IREF2 = 50 uA * (0.15 * T / 300.15 K + 0.85) * 260 ohm / rsh_rppd
+
+The drop on Re is then nearly constant over temperature, while the Vbe
+difference (about 104 mV at 27 C) stays PTAT, so IQ3 * Re3 falls as the
+temperature rises. Re is 5400 ohm: 54 times Re3 (2754 ohm) plus 2646 ohm for
+the difference in Vbe and the offsets, which sets Q3 at 2.79 mA at tt in the
+whole amplifier. Q3 then falls by about 11 % from -40 to 125 C at each
+process corner (2.67 mA at ss_cold, 2.38 mA at ss_hot), and follows
+1/rsh_rppd from corner to corner (``signoff sim signoff/raslna28.toml tran
+--corner CORNER``, extracted). The PTAT share sets the slope: on a copy of
+the extracted core (not kept), 25 % left Q3 3 % lower at ss_cold and 5 %
+higher at ss_hot, and 30 % made it nearly flat. The mirror ratio IQ3/IREF2 is
+no longer a constant, and it runs from 49.8 at ff_hot to 61.0 at ff_cold in
+the block testbench.
 
 Sizes
+-----Sizes
 -----
 
 Every rppd is 0.5 um wide except Re, and every length is computed in the
@@ -124,7 +149,7 @@ as the model widens it.
      - 1 kohm, l=1.69 um
      - separates the port from ``fb``
    * - XRC, follower collector
-     - 27 kohm, l=52.9 um (``rc``; 20 kohm in the output feed of ``lna_core``)
+     - 27 / 20 kohm, l=52.9 / 39.1 um (``rc``)
      - keeps the followers at 1.39 V or less at ff_hot and 0.48 V or more at
        ss_hot in the block testbench
    * - XRL, bleed
@@ -134,7 +159,7 @@ as the model widens it.
      - 10 kohm, l=19.4 um
      - keeps the replica at 1.28 V or less at -40 C and out of saturation at 125 C
    * - XRE, Re
-     - 2135 / 2350 ohm, w=2 um, l=16.25 / 17.91 um
+     - 2135 / 5400 ohm, w=2 um, l=16.25 / 41.52 um
      - the 2 um width cuts the contact share of Re to under 2 %, because the
        contacts have neither the sheet spread nor the body temperature
        coefficient that the reference compensates
@@ -161,8 +186,8 @@ off the replica. The input feed's Re was then set so that the input stage
 runs 2.30 mA at tt in the whole amplifier (``signoff sim
 signoff/raslna28.toml tran --corner tt``, extracted), and its largest
 deviations from N*IREF, at ss_cold and ff_hot, are nearly equal and
-opposite. The output feed's Re puts the block testbench's output device at
-54 times IREF at tt. Cc was sized for ff_cold, where the replica beta is near
+opposite. The output feed's Re is sized in Output feed and its reference
+above. Cc was sized for ff_cold, where the replica beta is near
 3000. The replica input resistance is then
 far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
 lowest. The input feed's Cc is set on the extracted core, because the drawn
@@ -177,10 +202,12 @@ Every figure below comes from the schematic (spice/bias_feed.spice, with
 no extracted parasitics), unless a run of the extracted amplifier is named.
 Each was made by ``python3 tools/blockrun.py DECK --corner CORNER`` for the
 deck named in the table heading. The testbenches
-drive ``iref`` with 50uA*((temper+273.15)/300.15)*(260/rsh_rppd) in parallel
-with 1 Mohm and 50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and 0.6 ohm to ground
-(input) and an npn13G2 Nx=8 with grounded emitter (output). Both collectors
-are held at 1.3 V by ideal sources in place of the cascode.
+drive the input feed's ``iref`` with 50uA*((temper+273.15)/300.15)*(260/rsh_rppd)
+and the output feed's with 50uA*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd),
+each in parallel with 1 Mohm and 50 fF. The RF devices are two npn13G2 Nx=5 with 40 pH and
+0.6 ohm to ground (input) and an npn13G2 Nx=8 with Q3's 51 ohm rppd to ground (output), and
+the output feed has the sizes of ``lna_core``. Both collectors are held at 1.3 V by ideal
+sources in place of the cascode.
 
 ``benches/blocks/bias_feed.sp`` ramps VCC from 0 to vdd in 100 ns with the
 references present from the start. All values are taken at 2.49 us. The
@@ -194,84 +221,84 @@ followers. One run of the deck takes about 0.1 s and 320 time points.
    :header-rows: 1
 
    * - Corner
-     - IREF (uA)
+     - IREF1 / IREF2 (uA)
      - Ic in (mA)
-     - Ic in vs 48*IREF (%)
+     - Ic in vs 48*IREF1 (%)
      - Ic out (mA)
-     - Ic out vs 54*IREF (%)
+     - Ic out / IREF2
      - Feed current (uA)
      - Largest Vce (V)
      - Overshoot in / out (%)
      - Settling in / out (us)
    * - tt
-     - 50.00
+     - 50.00 / 50.00
      - 2.425
      - +1.04
-     - 2.703
-     - +0.12
-     - 146.1
-     - 1.300
-     - 0.11 / 2.72
-     - 0.64 / 0.54
+     - 2.798
+     - 56.0
+     - 149.7
+     - 1.299
+     - 0.11 / 0.00
+     - 0.64 / 0.63
    * - ss_hot
-     - 60.30
+     - 60.30 / 47.68
      - 2.825
      - -2.38
-     - 3.099
-     - -4.82
-     - 179.9
-     - 1.300
+     - 2.392
+     - 50.2
+     - 166.2
+     - 1.298
      - 0.01 / 0.00
-     - 0.77 / 0.58
+     - 0.77 / 0.90
    * - ss_cold
-     - 35.31
+     - 35.31 / 43.93
      - 1.597
      - -5.80
-     - 1.761
-     - -7.62
-     - 112.7
-     - 1.300
-     - 0.01 / 1.82
-     - 0.81 / 0.58
+     - 2.676
+     - 60.9
+     - 126.3
+     - 1.299
+     - 0.01 / 0.00
+     - 0.82 / 0.85
    * - ff_cold
-     - 43.15
+     - 43.15 / 53.70
      - 2.070
      - -0.05
-     - 2.394
-     - +2.72
-     - 133.4
+     - 3.276
+     - 61.0
+     - 148.8
      - 1.316
-     - 2.84 / 7.66
-     - 0.63 / 0.51
+     - 2.84 / 0.00
+     - 0.63 / 0.50
    * - ff_hot
-     - 73.69
+     - 73.69 / 58.28
      - 3.720
      - +5.17
-     - 4.177
-     - +4.97
-     - 196.0
+     - 2.902
+     - 49.8
+     - 181.8
      - 1.389
-     - 0.83 / 4.63
-     - 0.49 / 0.48
+     - 0.83 / 0.00
+     - 0.49 / 0.36
 
-The largest settled Vce is 1.300 V from the RF devices at three corners,
-set by the testbench collector sources. At ff_cold and ff_hot it comes from
-the follower. The output stage settles last at the two slow corners, ss_hot
-with the lowest loop bandwidth and ss_cold with the smallest reference. The
+The largest settled Vce comes from the input RF device at three corners,
+set by the testbench collector sources less the emitter's drop. At ff_cold
+and ff_hot it comes from the follower. The output stage settles last at
+ss_hot, where its loop bandwidth is lowest. The
 input stage settles last at ss_cold, because its
 Cc must first charge from the smallest reference before the replica
 conducts, so its current rises to the settled value from below and without
 overshoot. The time constant of the follower and filter, (Rf+1/gm)*Cf, is
 below 50 ns.
 
-The output overshoot of 7.66 % at ff_cold holds for a device with its
-emitter on ground. In the amplifier the output replica's Re of 4570 ohm
-lowers its transconductance and with it the loop gain. A copy of the loop
-testbench with that Re and 39.7 ohm under the output device (not kept) gives
-4.5 dB less loop gain at 100 kHz and 76.5 degrees of phase margin at
-ff_cold, and in the amplifier the output feed overshoots by 0.11 % at
-ff_cold (the ``fe_out`` line in the run log of ``signoff sim
-signoff/raslna28.toml tran --corner ff_cold``, extracted).
+The output feed does not overshoot at any corner. Its Re of 5400 ohm lowers the
+replica's transconductance and with it the loop gain, so its phase margin is
+above 78 degrees everywhere (table below). The earlier testbench, with the
+output device's emitter on ground and an Re of 2350 ohm, gave 7.66 % at
+ff_cold. In the amplifier the output feed does not overshoot either, and the
+input feed's 5.01 % at ff_cold is the largest (the ``fe_in`` and ``fe_out``
+lines in the run log of ``signoff sim signoff/raslna28.toml tran --corner
+ff_cold``, extracted).
 
 ``benches/blocks/bias_feed_loop.sp`` injects an AC current into ``fb``. The
 replica collector is a near-ideal current source, so the ratio of the
@@ -289,28 +316,28 @@ injected current is the loop gain.
    * - tt
      - 0.94
      - 74.6
-     - 1.64
-     - 69.8
+     - 0.96
+     - 80.2
    * - ss_hot
      - 0.57
      - 82.1
-     - 1.06
-     - 78.2
+     - 0.65
+     - 83.3
    * - ss_cold
      - 0.79
      - 75.9
-     - 1.40
-     - 71.2
+     - 0.82
+     - 81.2
    * - ff_cold
      - 1.33
      - 69.8
-     - 2.26
-     - 65.2
+     - 1.29
+     - 78.6
    * - ff_hot
      - 1.12
      - 72.2
-     - 1.93
-     - 67.4
+     - 1.12
+     - 78.5
 
 ``benches/blocks/bias_feed_noise.sp`` holds each RF device through a 1 H choke
 and shorts ``rf`` for AC through a sensed 1 uF capacitor, so the output is
@@ -338,7 +365,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.78
      - 1.447
      - 1.439
-     - 12.87
+     - 9.85
      - 1.823
      - 1.821
      - -70.3
@@ -347,7 +374,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.79
      - 1.576
      - 1.567
-     - 15.47
+     - 10.03
      - 1.987
      - 1.985
      - -72.0
@@ -356,7 +383,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 6.61
      - 1.223
      - 1.216
-     - 10.34
+     - 7.93
      - 1.540
      - 1.538
      - -71.8
@@ -365,7 +392,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 8.11
      - 1.348
      - 1.341
-     - 10.94
+     - 9.38
      - 1.697
      - 1.695
      - -68.5
@@ -374,7 +401,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
      - 11.30
      - 1.738
      - 1.730
-     - 15.65
+     - 11.92
      - 2.191
      - 2.189
      - -68.6
@@ -382,7 +409,7 @@ v(flt)/v(fe) at 26 GHz and is the same for both feeds within 0.001 dB.
 
 At 28 GHz Rb gives 98.8 % (input, ss_cold) to 99.8 % of the feed's noise
 power. At 1 MHz the follower, mirror and reference noise is not filtered yet
-and the feed's noise current is 5.4 to 7.8 times that of Rb.
+and the feed's noise current is 5.1 to 6.5 times that of Rb.
 
 Mismatch
 --------
@@ -396,9 +423,8 @@ of a kit subcircuit.
 Limits of the design
 --------------------
 
-The ratio moves by about 11 % (input) and 13 % (output) from the slow to the
-fast corners. Three terms
-escape the reference's compensation because they do not scale with the rppd
+The input feed's ratio moves by about 11 % from the slow to the fast
+corners. Three terms escape the reference's compensation because they do not scale with the rppd
 sheet:
 
 * the emitter resistance of the RF device (vbic_re runs from 0.73 to 1.27),
@@ -410,23 +436,23 @@ sheet:
 The phase margin is lowest at ff_cold rather than at 125 C. The loop gain
 follows the replica beta, which is near 3000 at ff_cold, and this outweighs
 the slower follower at 125 C. Sizing Cc for the overshoot at ff_cold leaves
-67 to 82 degrees at 125 C.
+72 to 83 degrees at 125 C.
 
-In the amplifier the output feed's Re of 4570 ohm lifts ``fe`` to 1.00 V at ss_hot, 0.17 V
-above the block testbench, and the follower carries the larger base current of Q3 at 54 times
-the reference. With the 27 kohm collector rppd of the input feed its Vce fell to 0.22 V at
-ss_hot, with the base-collector junction forward-biased by 0.44 V. The output feed's
-instance therefore sets ``rc`` to 20 kohm, which gives 0.49 V at ss_hot (0.17 V on the
-base-collector junction, against 0.14 V in the input feed) and 1.33 V at most, at ff_cold
-(``signoff sim signoff/raslna28.toml tran --corner CORNER``, extracted, read from
-``settle.raw``). The loop holds Q3 at 3.19 mA at ss_hot, 2 % below 54 times the reference.
-The block testbenches keep the default 27 kohm, because their output device has no
-degeneration and their ``fe`` sits lower.
+The output feed's Re lifts ``fe`` by its drop, and the follower carries Q3's
+base current at up to 61 times its reference. With the 27 kohm collector rppd
+of the input feed, and the earlier Re of 4570 ohm and PTAT reference, the
+follower's Vce fell to 0.22 V at ss_hot, with the base-collector junction
+forward-biased by 0.44 V. The output feed therefore sets ``rc`` to 20 kohm.
+In the amplifier ``fe`` now sits at 0.95 V at ss_hot and 1.07 V at ss_cold,
+and the follower sees 0.65 V at ss_hot and 0.62 V at ss_cold (0.01 V and
+0.22 V on the base-collector junction) and 1.39 V at most, at ff_hot
+(``signoff sim signoff/raslna28.toml tran --corner CORNER``, extracted, read
+from ``settle.raw``).
 
 ``benches/blocks/bias_feed_startup.sp`` raises the references with the
 supply instead. Cc then charges from the reference current alone and the
-stage current settles to 1 % in 3.01 us (input) and 1.77 us (output) at
-ss_cold and in 1.86 us and 1.17 us at tt. Until ``fb`` has charged, the
+stage current settles to 1 % in 3.01 us (input) and 1.82 us (output) at
+ss_cold and in 1.86 us and 1.41 us at tt. Until ``fb`` has charged, the
 follower carries almost no current with the full supply across it.
 
 Supply ramp
@@ -450,34 +476,38 @@ benches/blocks/bias_feed_ramp.sp --corner CORNER`` (schematic).
      - Settled in / out (V)
    * - ss_cold
      - 100 ns
-     - 1.583 / 1.609
+     - 1.583 / 1.632
      - 0.28
      - 2.25
-     - 1.275 / 1.270
+     - 1.275 / 1.193
    * - ss_cold
      - 10 us
-     - 1.686 / 1.686
+     - 1.686 / 1.692
      - 5.08
      - 1.14
-     - 1.275 / 1.270
+     - 1.275 / 1.193
    * - ff_cold
      - 100 ns
-     - 1.575 / 1.607
+     - 1.575 / 1.631
      - 0.19
      - 2.75
-     - 1.238 / 1.237
+     - 1.238 / 1.155
    * - ff_cold
      - 10 us
-     - 1.692 / 1.692
+     - 1.692 / 1.698
      - 4.00
      - 1.10
-     - 1.238 / 1.237
+     - 1.238 / 1.155
 
 The slower ramp does not lower the peak. The replica's Vce is above 1.5 V
 from the start of the run, because the reference, present at zero supply,
 lifts ``fb`` and the idle replica's collector while the loop cannot close yet.
 The state ends once the supply passes about 1.1 V. With the 100 ns ramp that
 is within 0.3 us, just after the ramp, and with the 10 us ramp it lasts 4 to
-5 us and peaks near 1.69 V. The ``vce_max`` row reads settled values only,
+5 us and peaks near 1.70 V. The output replica peaks 0.02 V higher with the
+100 ns ramp than with a PTAT IREF2 (1.632 V against 1.609 V at ss_cold),
+because its reference at -40 C is larger and its Re longer, and it stays
+above 1.5 V until 0.17 us at ss_cold (a copy of the testbench that measures
+it, not kept). The ``vce_max`` row reads settled values only,
 so the datasheet must state the supply ramp, the order of supply and
 references, and this peak.

@@ -108,10 +108,11 @@ Testbench
 benches/blocks/cascode_bias.sp loads the block with both cascodes. The supply
 ramps from 0 to vdd in 100 ns. Q1 and Q3 are forced to their PTAT currents,
 2.4 mA and 2.7 mA times T/300.15 K, by current sources from their emitters to
-ground. The 2.7 mA in Q3 is the output stage's current with its feed at 54
-times the reference. In the amplifier Q3 carries a little less (2.62 mA at
-tt, from the tran run named under Results), so the testbench is the harsher
-case for Q4. A diode-connected
+ground. The 2.7 mA in Q3 was the output stage's current with a PTAT IREF2.
+IREF2 is now 85 % constant over temperature, and in the amplifier Q3 carries
+2.79 mA at tt, 2.38 mA at ss_hot and 3.29 mA at ff_cold (the tran run named
+under Results), so the testbench loads Q4 harder at 125 C and less at -40 C,
+where the amplifier's own transient testbench holds the Vce limit. A diode-connected
 replica carrying the same current drives each base through a unity-gain
 buffer, so the emitters sit within a few millivolts of ground. The idle
 figures are read at the end of a 1 us transient, and the impedance of each
@@ -153,8 +154,8 @@ ff_cold 2.303  2.303  1.429  1.320  1.432  1.316  0.822
 ff_hot  2.135  2.132  1.386  1.361  1.390  1.356  0.644
 ======= ====== ====== ====== ====== ====== ====== ======
 
-In the amplifier Q3 also carries 40 ohm of emitter degeneration, which this
-testbench leaves out, so Q3 sees about 105 mV less there at its 2.62 mA at tt
+In the amplifier Q3 also carries 51 ohm of emitter degeneration, which this
+testbench leaves out, so Q3 sees about 143 mV less there at its 2.79 mA at tt
 (``signoff sim signoff/raslna28.toml tran --corner tt``, extracted). The
 amplifier's own transient testbench reports the largest Vce over every
 npn13G2.

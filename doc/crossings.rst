@@ -13,7 +13,8 @@ The crossings are defined in ``tools/crossings.toml`` with the keys of a
 the locked corners, so ``python3 tools/blockrun.py DECK --corner NAME`` takes a
 crossing by name, and a name that is already a locked corner is refused.
 Each reference current follows the corner's temperature and the kit's
-``rsh_rppd``, as at the locked corners.
+``rsh_rppd`` by its own law (IREF1 PTAT, IREF2 15 % PTAT and 85 % constant),
+as at the locked corners.
 
 Crossings
 ---------
@@ -133,9 +134,9 @@ and Vce code. It reads the feeds' devices from the extracted netlist
 Results
 -------
 
-The amplifier figures below were made with the output feed at 54 times its
-reference, and the cascode bias figures with Q3 forced to the matching
-2.7 mA PTAT, by
+The amplifier figures below were made with Q3's degeneration at 51 ohm and
+IREF2 15 % PTAT, and the cascode bias figures with Q3 forced to 2.7 mA PTAT,
+by
 ``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the deck
 named in each table heading, with the amplifier's post script as
 ``make crossings`` passes it. The bias feed figures come from an earlier run
@@ -329,45 +330,45 @@ Q2. The 3:2 divider (k = 0.6) lifts both outputs and gives 1.486 V and
      - mu, least from 0.1 to 84 GHz
      - Largest settled Vce (V)
    * - ss_cold_high
-     - 14.46 (26 GHz)
-     - -11.63 (30 GHz)
-     - 2.36
-     - 0.94
-     - 1987
+     - 13.63 (26 GHz)
+     - -11.59 (30 GHz)
+     - 2.39
+     - 0.93
+     - 1965
      - 1.047
      - 1.407 (a half of Q1)
    * - ss_hot_high
-     - 13.56 (30 GHz)
-     - -11.21 (30 GHz)
-     - 3.88
-     - 1.14
-     - 1728
+     - 11.78 (30 GHz)
+     - -11.20 (30 GHz)
+     - 3.97
+     - 1.12
+     - 1996
      - 1.046
-     - 1.416 (Q4)
+     - 1.412 (Q2)
    * - ff_hot_low
-     - 15.65 (26 GHz)
+     - 13.74 (26 GHz)
      - -14.37 (26 GHz)
-     - 2.78
-     - 1.63
-     - 2454
+     - 2.85
+     - 1.60
+     - 2865
      - 1.056
      - 1.128 (Q2)
    * - fast_hbt_slow_passives
-     - 16.27 (26 GHz)
+     - 14.22 (26 GHz)
      - -14.08 (26 GHz)
-     - 2.69
-     - 1.38
-     - 2067
+     - 2.76
+     - 1.35
+     - 2415
      - 1.046
      - 1.414 (input feed follower)
    * - slow_hbt_fast_passives
-     - 13.16 (30 GHz)
+     - 11.51 (30 GHz)
      - -12.11 (30 GHz)
-     - 3.88
-     - 1.35
-     - 2100
+     - 3.97
+     - 1.32
+     - 2403
      - 1.056
-     - 1.413 (Q4)
+     - 1.413 (Q2)
 
 The whole amplifier meets every row of the rf testbench (S21 at least 10 dB,
 S11 at most -8 dB, the noise figure at most 4.5 dB, the feed share at most
@@ -375,24 +376,22 @@ S11 at most -8 dB, the noise figure at most 4.5 dB, the feed share at most
 above the project's goal of 500. S11 is worst at 30 GHz with slow
 transistors and at 26 GHz with fast ones, and so is S21 except at
 ``ss_cold_high``, where it is worst at 26 GHz. The noise figure is worst at
-30 GHz everywhere. K is least between 31.8 and 34.0 GHz, and mu is least at
+30 GHz everywhere. K is least between 32.2 and 34.4 GHz, and mu is least at
 0.1 GHz, where the output's own loss sets it. The smallest Vce margin is
-84 mV, on Q4 at ``ss_hot_high``, which carries the output stage's 3.20 mA
-there. At that crossing Q2 sees 1.412 V in the amplifier against 1.486 V in
-the cascode bias testbench, mainly because the slow feed gives Q1 less
-current than that testbench forces. Q4 sees 1.416 V against 1.487 V,
-because that testbench forces more current into Q3 and leaves out the 10 ohm
-supply resistor and the series loss of Lc2 ahead of Q4's collector. The
-row ``vce_max_ss_hot_high`` of ``signoff/raslna28.toml`` holds this case at
-signoff with the tran testbench, and reads 1.4157 V on Q4 (``signoff sim
-signoff/raslna28.toml tran --corner ss_hot --samples 30 -j 2``, nominal run
-at 2.75 V, extracted core).
+86 mV, on the input feed's follower at ``fast_hbt_slow_passives``. At
+``ss_hot_high`` Q2 sees 1.412 V in the amplifier against 1.486 V in the
+cascode bias testbench, mainly because the slow feed gives Q1 less current
+than that testbench forces. The row ``vce_max_ss_hot_high`` of
+``signoff/raslna28.toml`` holds this case at signoff with the tran
+testbench, and reads 1.4125 V (``signoff sim signoff/raslna28.toml tran
+--corner ss_hot``, nominal run at 2.75 V, extracted core).
 
-On the extracted core, ``slow_hbt_fast_passives`` gives the least S21 of
-any corner or crossing, 13.16 dB against 13.24 dB at the locked ss_hot
-corner (the nominal run of ``signoff sim signoff/raslna28.toml rf --corner
-ss_hot --samples 30 -j 2``, extracted core), 3.16 dB above the limit. Its
-noise figure (3.88 dB) stays under that of ss_hot (3.95 dB).
+On the extracted core, ``slow_hbt_fast_passives`` gives 11.51 dB of S21, next
+to the 11.49 dB of the locked ss_hot corner (``signoff sim
+signoff/raslna28.toml rf --corner ss_hot``, extracted core), and its noise
+figure (3.97 dB) stays under that of ss_hot (4.05 dB). The amplifier figures
+above come from ``make crossings`` on the current design, and the bias feed
+and cascode bias tables were made before its change of Re3 and IREF2.
 
 Every row of the rf testbench and the Vce limit hold at every crossing, and
 neither block testbench misses a limit at any crossing.

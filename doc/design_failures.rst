@@ -271,3 +271,16 @@ tran --corner ss_hot``, extracted, read from ``settle.raw``). The larger Re lift
 0.17 V over the block testbench, and the follower's 27 kohm collector rppd drops 1.03 V with
 Q3's larger base current. The bias feed now takes the collector rppd as a parameter, and the
 output feed's is 20 kohm, which gives 0.49 V at ss_hot and 1.33 V at most (ff_cold).
+
+Compression at the cold corners
+-------------------------------
+
+With a PTAT IREF2 the model's input P1dB was -25.15 dBm at ss_cold, -25.21 dBm at ff_cold and
+-22.84 dBm at tt, against -20.41 dBm at ss_hot (``signoff sim signoff/raslna28.toml model
+--corner CORNER``, extracted and model). Q3 carried 1.78 mA at ss_cold and 3.19 mA at ss_hot,
+while the gain was higher at the cold corners. IREF2 is now 15 % PTAT and 85 % constant over
+temperature, the output feed's Re is 5400 ohm and Q3's degeneration 51 ohm, so Q3 runs 2.38 to
+3.29 mA over the corners and the worst input P1dB is -21.31 dBm at ss_cold. With the output
+stage held at its earlier 2.62 mA at tt, no degeneration and PTAT share kept S21 at ss_hot near
+11.5 dB with the worst corner above about -22 dBm, so the stage now runs 2.79 mA at tt
+(Amplifier document, Compression).

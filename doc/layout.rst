@@ -96,7 +96,7 @@ neighbours is 0.4 um, which keeps each salicide block 0.2 um from the next rppd'
 (rule Sal.d). At the kit's own segment spacing of 0.18 um the salicide block of a long rppd
 covered the contact head of the short Rf next to it, and Magic then read Rf as 4.12 um long
 instead of 3.66 um. One pSD and one EXTBlock rectangle cover the whole group, so unequal lengths
-leave no notch in either layer. Re is 16.25 um long in the input feed and 35.095 um in the
+leave no notch in either layer. Re is 16.25 um long in the input feed and 41.515 um in the
 output feed, and its ground end is taken up over its own body to the bus.
 
 Signoff's extracted netlist merges parallel devices of one size. In the run of the next
@@ -169,9 +169,10 @@ Checks and figures
 ------------------
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
-violation, an LVS match of 87 devices and 11 ports, and 1023.2 fF of extracted wiring
-capacitance, with the output feed at 54 times its reference. The DRC took 11 s, the LVS 1 s and
-the extraction 1 s, as signoff reports them (``signoff run signoff/lna_core.toml -j 2``).
+violation, an LVS match of 87 devices and 11 ports, and 1024.8 fF of extracted wiring
+capacitance, with Q3's degeneration at 51 ohm and the output feed's Re at 5400 ohm. The DRC took
+7 s, the LVS 1 s and the extraction 1 s, as signoff reports them (``signoff run
+signoff/lna_core.toml -j 3``).
 The table gives the rf testbench's figures from that run, on the extracted core (capacitance
 only).
 
@@ -183,25 +184,25 @@ only).
      - ss_hot
      - ff_cold
    * - NF, worst over 26 to 30 GHz (dB)
-     - 2.48
-     - 3.95
-     - 1.61
+     - 2.53
+     - 4.05
+     - 1.63
    * - S21, worst over the band (dB)
-     - 15.22
-     - 13.24
-     - 16.20
+     - 13.95
+     - 11.49
+     - 15.37
    * - S11, worst over the band (dB)
-     - -13.29
-     - -10.86
-     - -12.35
+     - -13.27
+     - -10.85
+     - -12.33
    * - feed share of output noise at 28 GHz (%)
-     - 1.23
-     - 1.13
-     - 1.25
+     - 1.22
+     - 1.11
+     - 1.24
    * - Rollett K, least from 0.1 to 84 GHz
-     - 2184
-     - 1669
-     - 2748
+     - 2330
+     - 1931
+     - 2827
    * - mu, least from 0.1 to 84 GHz
      - 1.051
      - 1.046
@@ -375,8 +376,8 @@ loop of inductors leaves the operating point singular.
 ``tools/blockrun.py`` at every corner, once with the estimated inductances and once with them
 at zero, and measures with ``raslna28.rfpost`` (K and mu from ``raslna28.stability``, the
 band's worst points from ``raslna28.sweep``). With the straps at zero, the copy gives at tt
-what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2183.8 there, 2182.9
-here, S21 15.22 dB in both). The table comes from ``make straps`` (extracted core, capacitance
+what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2329.9 there, 2328.9
+here, S21 13.95 dB in both). The table comes from ``make straps`` (extracted core, capacitance
 and the estimated straps).
 
 .. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
@@ -392,56 +393,56 @@ and the estimated straps).
      - S11 worst (dB)
      - S11 at zero (dB)
    * - tt
-     - 169 (84)
-     - 2183 (33.1)
+     - 181 (84)
+     - 2329 (33.7)
      - 1.0515
      - 1.0515
-     - 15.37
-     - 15.22
-     - -12.39
-     - -13.29
+     - 14.29
+     - 13.95
+     - -12.42
+     - -13.27
    * - ss_hot
-     - 80 (84)
-     - 1668 (31.5)
+     - 85 (84)
+     - 1930 (31.9)
      - 1.0464
      - 1.0464
-     - 13.27
-     - 13.24
-     - -10.12
-     - -10.86
+     - 11.80
+     - 11.49
+     - -10.15
+     - -10.85
    * - ss_cold
-     - 109 (84)
-     - 1972 (32.0)
+     - 117 (84)
+     - 1943 (32.6)
      - 1.0472
      - 1.0472
-     - 14.22
-     - 14.19
-     - -10.48
-     - -11.25
+     - 13.83
+     - 13.44
+     - -10.47
+     - -11.21
    * - ff_cold
-     - 392 (68.6)
-     - 2747 (34.4)
+     - 433 (67.4)
+     - 2826 (35.1)
      - 1.0571
      - 1.0571
-     - 16.31
-     - 16.20
+     - 15.61
+     - 15.37
      - -12.60
-     - -12.35
+     - -12.33
    * - ff_hot
-     - 298 (73.8)
-     - 2489 (34.3)
+     - 288 (74.9)
+     - 2897 (34.7)
      - 1.0562
      - 1.0562
-     - 15.98
-     - 15.91
-     - -14.51
-     - -14.21
+     - 14.33
+     - 14.01
+     - -14.56
+     - -14.20
 
 K and mu stay above 1 at every corner. The least mu lies at 0.1 GHz in both cases, where the
 output's own loss sets it, and the straps do not move it. K falls to its least at the top of
-the sweep, 80 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
-band by +0.02 to +0.15 dB and move S11 by -0.30 to +0.90 dB, to -10.12 dB at ss_hot against
-the -8 dB limit.
+the sweep, 85 at ss_hot, and the run says nothing above 84 GHz. The straps move S21 over the
+band by +0.24 to +0.39 dB and move S11 by -0.36 to +0.74 dB, to -10.15 dB at ss_hot against
+the -8 dB limit. With Q3's degeneration at 40 ohm the same run gave +0.02 to +0.15 dB on S21.
 
 The run leaves out:
 

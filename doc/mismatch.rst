@@ -11,7 +11,8 @@ length (10 nm sigma each).
 A difference dVbe moves the RF device's current by gm dVbe/(1 + gm Rdeg), where Rdeg is the
 degeneration on the RF side: the device's emitter resistance, the coil's loss and (Rf + Rb)/beta.
 The replica's emitter rppd does not enter, because the loop holds the replica at the reference
-current. Q3 has 40 ohm of emitter degeneration, and the output stage current moves by about 3 %.
+current. Q3 has 51 ohm of emitter degeneration (40 ohm in the records below), and the output
+stage current moved by about 3 %.
 Q1 has only its coil, and at ff_cold, where beta is near 3000, (Rf + Rb)/beta is a few ohms, so
 the input stage current moved by 12 % with one replica unit and one Q1. Q1's own draw also moves
 its junction capacitances, and S11 follows both through the real part of the input impedance.
@@ -28,8 +29,13 @@ R R R R Q3 R R R R. The eight units run at a lower current density than one, so 
 emitter rppd was raised by the difference in Vbe, to 2135 ohm (input) and 4060 ohm (output),
 which kept the stage currents at tt at 2.30 mA and 2.17 mA. The output feed has since been
 raised from 44 to 54 times its reference, with its emitter rppd at 4570 ohm, for more
-compression headroom at ss_hot. The output stage then runs 2.62 mA at tt (extracted core, the
-nominal tran run of the record below).
+compression headroom at ss_hot. The output stage then ran 2.62 mA at tt (extracted core, the
+nominal tran run of the record below). Its degeneration is now 51 ohm and its reference 85 %
+constant over temperature, with the emitter rppd at 5400 ohm, and it runs 2.79 mA at tt. The
+records below were made before that change. After it, ten fixed-seed samples at each corner
+gave a worst S21 over the band from 11.26 to 11.98 dB at ss_hot, a worst S11 from -13.81 to
+-10.63 dB at ff_cold and a worst noise figure from 2.43 to 2.72 dB at tt (``signoff sim
+signoff/raslna28.toml rf tran --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4``, extracted).
 
 The table below is a schematic record. It was made before the core was drawn, while the
 schematic still carried estimated wire loads and the output feed copied 44 times its
