@@ -281,6 +281,6 @@ With a PTAT IREF2 the model's input P1dB was -25.15 dBm at ss_cold, -25.21 dBm a
 while the gain was higher at the cold corners. IREF2 is now 15 % PTAT and 85 % constant over
 temperature, the output feed's Re is 5400 ohm and Q3's degeneration 51 ohm, so Q3 runs 2.38 to
 3.29 mA over the corners and the worst input P1dB is -21.31 dBm at ss_cold. With the output
-stage held at its earlier 2.62 mA at tt, no degeneration and PTAT share kept S21 at ss_hot near
-11.5 dB with the worst corner above about -22 dBm, so the stage now runs 2.79 mA at tt
+stage held at its earlier 2.62 mA at tt, the degeneration and PTAT share that kept S21 at ss_hot
+near 11.5 dB left the worst corner near -22 dBm, so the stage now runs 2.79 mA at tt
 (Amplifier document, Compression).
