@@ -139,10 +139,9 @@ IREF2 15 % PTAT, and the cascode bias figures with Q3 forced to 2.7 mA PTAT,
 by
 ``python3 tools/blockrun.py DECK --corner CROSSING --figures`` for the deck
 named in each table heading, with the amplifier's post script as
-``make crossings`` passes it. The bias feed figures come from an earlier run
-of ``make crossings``. They are of the block testbench's own feed, whose
-output copies 44 times its reference, and are rerun with that testbench. The
-bias feed and cascode bias figures come from the schematic blocks, with no
+``make crossings`` passes it. The bias feed figures come from the same run
+of ``make crossings``, with the output feed and Q3's degeneration as in
+``lna_core``. The bias feed and cascode bias figures come from the schematic blocks, with no
 wire loads. The amplifier figures come from the extracted core (capacitance
 only) with the lumped coils. The logs are in
 ``build/blocks/<deck>/<crossing>/``.
@@ -151,79 +150,82 @@ only) with the lumped coils. The logs are in
    :header-rows: 1
 
    * - Crossing
-     - IREF (uA)
+     - IREF1 / IREF2 (uA)
      - Ic in (mA)
-     - Ic in vs 48*IREF (%)
+     - Ic in vs 48*IREF1 (%)
      - Ic out (mA)
-     - Ic out vs 44*IREF (%)
+     - Ic out / IREF2
      - Feed current (uA)
      - Largest Vce (V)
      - Vce peak in the ramp (V)
      - Overshoot in / out (%)
      - Settling in / out (us)
    * - ss_cold_high
-     - 35.31
+     - 35.31 / 43.93
      - 1.597
      - -5.78
-     - 1.439
-     - -7.41
-     - 112.2
-     - 1.300
-     - 1.595
-     - 0.01 / 1.08
-     - 0.81 / 0.54
+     - 2.676
+     - 60.9
+     - 126.3
+     - 1.299
+     - 1.625
+     - 0.01 / 0.00
+     - 0.81 / 0.84
    * - ss_hot_high
-     - 60.30
+     - 60.30 / 47.68
      - 2.825
      - -2.38
-     - 2.577
-     - -2.85
-     - 177.0
-     - 1.300
-     - 1.300
+     - 2.392
+     - 50.2
+     - 166.2
+     - 1.298
+     - 1.313
      - 0.01 / 0.00
-     - 0.71 / 0.53
+     - 0.71 / 0.90
    * - ff_hot_low
-     - 73.69
+     - 73.69 / 58.28
      - 3.718
      - +5.10
-     - 3.456
-     - +6.58
-     - 194.5
-     - 1.300
-     - 1.300
-     - 0.83 / 3.57
-     - 0.51 / 0.46
+     - 2.900
+     - 49.8
+     - 181.7
+     - 1.298
+     - 1.315
+     - 0.83 / 0.00
+     - 0.51 / 0.41
    * - fast_hbt_slow_passives
-     - 60.30
+     - 60.30 / 47.68
      - 3.122
      - +7.89
-     - 2.888
-     - +8.86
-     - 158.8
-     - 1.423
-     - 1.458
-     - 0.06 / 1.71
-     - 0.76 / 0.59
+     - 2.453
+     - 51.5
+     - 148.4
+     - 1.404
+     - 1.406
+     - 0.06 / 0.00
+     - 0.76 / 0.46
    * - slow_hbt_fast_passives
-     - 73.69
+     - 73.69 / 58.28
      - 3.363
      - -4.92
-     - 3.063
-     - -5.53
-     - 216.7
-     - 1.300
-     - 1.300
-     - 0.00 / 0.01
-     - 0.58 / 0.37
+     - 2.828
+     - 48.5
+     - 203.4
+     - 1.298
+     - 1.329
+     - 0.00 / 0.00
+     - 0.58 / 0.57
 
-The feed works at every crossing. Its ratio error is largest at
-``fast_hbt_slow_passives`` (+8.9 % at the output, against +6.7 % at the
-locked ff_hot corner in the bias feed notes), and its largest settled Vce
-(1.423 V, the follower) is also found there. The largest overshoot, 3.57 %
-at ``ff_hot_low`` (the output feed), stays below the 5.27 % of the output feed at the locked
-ff_cold corner in the bias feed notes. The
-1.300 V entries are the collectors held by the testbench.
+The feed works at every crossing. The input feed's ratio error is largest at
+``fast_hbt_slow_passives`` (+7.9 %, against +5.2 % at the locked ff_hot
+corner in the bias feed notes), and its largest settled Vce (1.404 V, the
+follower) is also found there. The output feed's ratio follows IREF2's law
+and moves with temperature by design, and Q3's current stays between 2.39 and
+2.90 mA. The largest overshoot, 0.83 % at ``ff_hot_low`` (the input feed),
+stays below the 2.84 % of the input feed at the locked ff_cold corner. The
+ramp peak of 1.625 V at ``ss_cold_high`` is the output replica's, as in the
+bias feed notes' Supply ramp. The entries near 1.30 V are the input device's
+collector held by the testbench.
 
 .. list-table:: Cascode bias, benches/blocks/cascode_bias.sp (schematic)
    :header-rows: 1
@@ -390,8 +392,9 @@ On the extracted core, ``slow_hbt_fast_passives`` gives 11.51 dB of S21, next
 to the 11.49 dB of the locked ss_hot corner (``signoff sim
 signoff/raslna28.toml rf --corner ss_hot``, extracted core), and its noise
 figure (3.97 dB) stays under that of ss_hot (4.05 dB). The amplifier figures
-above come from ``make crossings`` on the current design, and the bias feed
-and cascode bias tables were made before its change of Re3 and IREF2.
+above come from ``make crossings`` on the current design. The cascode bias
+testbench forces its own currents, so the change of Re3 and IREF2 leaves its
+table as it was.
 
 Every row of the rf testbench and the Vce limit hold at every crossing, and
 neither block testbench misses a limit at any crossing.
