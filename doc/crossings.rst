@@ -219,7 +219,7 @@ only) with the lumped coils. The logs are in
 The feed works at every crossing. The input feed's ratio error is largest at
 ``fast_hbt_slow_passives`` (+7.9 %, against +5.2 % at the locked ff_hot
 corner in the bias feed notes), and its largest settled Vce (1.404 V, the
-follower) is also found there. The output feed's ratio follows IREF2's law
+input feed's follower) is also found there. The output feed's ratio follows IREF2's law
 and moves with temperature by design, and Q3's current stays between 2.39 and
 2.90 mA. The largest overshoot, 0.83 % at ``ff_hot_low`` (the input feed),
 stays below the 2.84 % of the input feed at the locked ff_cold corner. The
