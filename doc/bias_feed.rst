@@ -150,8 +150,8 @@ as the model widens it.
      - separates the port from ``fb``
    * - XRC, follower collector
      - 27 / 20 kohm, l=52.9 / 39.1 um (``rc``)
-     - keeps the followers at 1.39 V or less at ff_hot and 0.48 V or more at
-       ss_hot in the block testbench
+     - keeps the followers at 1.39 V or less at ff_hot and 0.50 V or more at
+       ss_hot in the block testbench, the output one at 0.61 V or more
    * - XRL, bleed
      - 43 kohm, l=41.8 um, b=1
      - follower idle current near 20 uA
