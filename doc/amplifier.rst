@@ -229,9 +229,9 @@ reference, gives the mirror with this law. Q3 then carries 2.79 mA at tt, 2.38 m
 2.67 mA at ss_cold, 3.29 mA at ff_cold and 2.92 mA at ff_hot (``signoff sim
 signoff/raslna28.toml tran --corner CORNER``, extracted).
 
-Re3 and the current at tt were chosen together. The least S21 is at ss_hot, and it must stay
-near 11.5 dB, because the ten-sample mismatch row there reads about 0.3 dB below the nominal
-run. Runs of the compression testbench on copies of the extracted core (not kept) gave the
+Re3 and the current at tt were chosen together. The least S21 is at ss_hot, and it is held
+near 11.5 dB, because the ten-sample mismatch row there reads up to 0.25 dB below the nominal
+run (11.26 against 11.49 dB). Runs of the compression testbench on copies of the extracted core (not kept) gave the
 worst corner and S21 at ss_hot below for three designs:
 
 .. list-table::
