@@ -271,7 +271,7 @@ loops, so the bias does not follow it. ``make long_tone`` holds a -22 dBm tone f
 ss_hot after 6 us of bias settling (``benches/long_tone.sp``, extracted) and reads the
 fundamental over the nanosecond that ends at each time in the table. It runs Gear integration
 with trtol=1 on the solver's own steps, which keeps it near 17 minutes of CPU, so its gain
-reads 0.17 dB under the fixed-step testbench's at 4 ns (13.13 against 13.31 dB), and only the
+reads 0.16 dB under the fixed-step testbench's at 4 ns (11.15 against 11.31 dB), and only the
 change with time is used.
 
 .. list-table::
@@ -280,29 +280,30 @@ change with time is used.
    * - Time after the tone's start (ns)
      - Gain at -22 dBm (dB)
    * - 4
-     - 13.134
+     - 11.145
    * - 10
-     - 13.101
+     - 11.111
    * - 30
-     - 13.053
+     - 11.063
    * - 100
-     - 13.033
+     - 11.038
    * - 200
-     - 13.034
+     - 11.039
    * - 300
-     - 13.036
+     - 11.043
    * - 500
-     - 13.039
+     - 11.046
    * - 700
-     - 13.040
+     - 11.048
 
-The gain falls by 0.10 dB in the first 100 ns, the time scale of the base filters (Rf with Cf,
-Rb with the base capacitance) and of the devices' self-heating, and then rises by 0.007 dB over
-the next 600 ns, the time scale of the feed loops, at a rate that halves about every 200 ns. The
-settled gain therefore lies about 0.09 dB below the reading at 4 ns. The loss grows with the
-tone's power, and at -22 dBm the short tone is already compressed by 0.60 dB, so near the 1 dB
-point a held tone loses about 0.13 dB more than the short one. With the short tone's slope of
-about 0.35 dB of compression for each dB of input there, a held tone's 1 dB point at ss_hot lies
-near -20.8 dBm, 0.4 dB below the short tone's -20.37 dBm and 1.2 dB above the -22 dBm that the
+The gain falls by 0.11 dB in the first 100 ns, the time scale of the base filters (Rf with Cf,
+Rb with the base capacitance) and of the devices' self-heating, and then rises by 0.01 dB over
+the next 600 ns, the time scale of the feed loops. The settled gain therefore lies about
+0.10 dB below the reading at 4 ns. The loss grows with the tone's power, and at -22 dBm the
+short tone is already compressed by 0.75 dB. With the short tone's slope of about 0.27 dB of
+compression for each dB of input between -22 and -20 dBm, and a held tone losing about 0.13 dB
+more than the short one near the 1 dB point, a held tone's 1 dB point at ss_hot lies near
+-21.4 dBm, 0.5 dB below the short tone's -20.95 dBm and 0.6 dB above the -22 dBm that the
 specification asks of the model. The last figure is an estimate from these runs, not a held
-tone at the 1 dB point.
+tone at the 1 dB point. The figures above were made with Q3's degeneration at 51 ohm and the
+IREF2 law of Output stage current.
