@@ -321,3 +321,16 @@ must move the model's P1dB (``signoff sim signoff/raslna28.toml model --corner s
 patched copy, extracted). From -55 to -50 dBm they rose 3.01 dB a dB. The check now runs from
 -55 dBm, below the level read, and the same run gives a model P1dB of -25.69 dBm, which the
 row ``ip1db_model`` refuses.
+
+Compression at the cold corners
+-------------------------------
+
+With a PTAT IREF2 the model's input P1dB was -25.15 dBm at ss_cold, -25.21 dBm at ff_cold and
+-22.84 dBm at tt, against -20.41 dBm at ss_hot (``signoff sim signoff/raslna28.toml model
+--corner CORNER``, extracted and model). Q3 carried 1.78 mA at ss_cold and 3.19 mA at ss_hot,
+while the gain was higher at the cold corners. IREF2 is now 15 % PTAT and 85 % constant over
+temperature, the output feed's Re is 5400 ohm and Q3's degeneration 51 ohm, so Q3 runs 2.38 to
+3.29 mA over the corners and the worst input P1dB is -21.31 dBm at ss_cold. With the output
+stage held at its earlier 2.62 mA at tt, the degeneration and PTAT share that kept S21 at ss_hot
+near 11.5 dB left the worst corner near -22 dBm, so the stage now runs 2.79 mA at tt
+(Amplifier document, Compression).
