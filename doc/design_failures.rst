@@ -334,3 +334,16 @@ temperature, the output feed's Re is 5400 ohm and Q3's degeneration 51 ohm, so Q
 stage held at its earlier 2.62 mA at tt, the degeneration and PTAT share that kept S21 at ss_hot
 near 11.5 dB left the worst corner near -22 dBm, so the stage now runs 2.79 mA at tt
 (Amplifier document, Compression).
+
+Fault without a figure after the new output stage
+-------------------------------------------------
+
+With Q3's degeneration at 51 ohm and the output feed's Re at 5400 ohm, the planted fault
+``degeneration_left_out`` left the model bench without a figure once more. Its products at
+ss_hot rose 2.71 and 3.01 dB a dB from -55 to -50 dBm, so the slope check refused the run and
+the row ``ip1db_model`` had no value to fail (``signoff run signoff/raslna28.toml``, extracted).
+The shorted degeneration leaves a stage whose fifth order is strong against its third, and a
+copy of the two-tone deck on the fault's netlist gave 3.03 and 3.02 dB a dB from -60 to
+-55 dBm. The bench now runs a third level at -60 dBm and reads the intercept at the first
+level, going down, whose products rise 3 dB a dB to the next one. The amplifier as built still
+reads at -50 dBm, and a run with no such pair still fails.

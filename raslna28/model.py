@@ -178,6 +178,30 @@ def third_order_slopes(levels_dbm, products_dbm):
     return slopes
 
 
+def third_order_level(levels_dbm, products_dbm):
+    """The first level, going down, whose products rise 3 dB a dB to the next level, and their slopes.
+
+    levels_dbm falls from one level to the next, and products_dbm holds a row of the two
+    products at each level. A strong fifth order bends the products at the upper levels, so the
+    intercept is read where they first follow the third order.
+    """
+    levels_dbm = np.asarray(levels_dbm, dtype=float)
+    products_dbm = np.asarray(products_dbm, dtype=float)
+    if levels_dbm.ndim != 1 or levels_dbm.size < 2 or products_dbm.shape != (levels_dbm.size, 2):
+        raise MeasurementError("the slope needs two products at each of two or more levels")
+    if not (np.isfinite(levels_dbm).all() and np.isfinite(products_dbm).all()):
+        raise MeasurementError("a level or a product is not finite")
+    if (np.diff(levels_dbm) >= 0).any():
+        raise MeasurementError(f"the levels {', '.join(f'{level:g}' for level in levels_dbm)} dBm do not fall")
+    misses = []
+    for index in range(levels_dbm.size - 1):
+        try:
+            return index, third_order_slopes(levels_dbm[index:index + 2], products_dbm[index:index + 2])
+        except MeasurementError as error:
+            misses.append(str(error))
+    raise MeasurementError("no two neighbouring levels follow the third order: " + "; ".join(misses))
+
+
 @dataclasses.dataclass(frozen=True)
 class Nonlinearity:
     c3: float

@@ -8,7 +8,8 @@ import numpy as np
 
 from .compression import compression
 from .errors import MeasurementError
-from .model import Parameters, band_pass, fit_band_pass, fit_nonlinearity, input_intercept, intercept_sides, third_order_slopes
+from .model import (Parameters, band_pass, fit_band_pass, fit_nonlinearity, input_intercept, intercept_sides,
+                    third_order_level)
 from .noise import nf_band_max, noise_figure_db, point_near
 from .rawfile import read_plot
 from .report import from_environment, report
@@ -27,14 +28,14 @@ NOISE_PLOT = "Noise Spectral Density Curves"
 TONE_LEVELS = (-40.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0)
 TONE_WINDOW = (1.2e-9, 3.2e-9)
 
-# two tones around 28 GHz on the transistors and the model, the intercept read at the first level.
-# On the extracted core the products rose 3.00 to 3.03 dB a dB from -55 to -50 dBm at every
-# corner, while at -35 dBm compression pulled the intercept 0.4 to 0.7 dB lower (tt, ss_cold,
-# ff_cold). Every run checks the rise from the second level. It is taken below the level read,
-# because with the output stage's degeneration left out the products rose only 2.84 dB a dB
-# from -50 to -45 dBm at ss_hot.
+# two tones around 28 GHz on the transistors and the model. The intercept is read at the first
+# level whose products rise 3 dB a dB to the next one down. On the extracted core they rose 3.00
+# to 3.03 dB a dB from -55 to -50 dBm at every corner, while at -35 dBm compression pulled the
+# intercept 0.4 to 0.7 dB lower (tt, ss_cold, ff_cold). With the output stage's degeneration
+# left out the products rose only 2.71 dB a dB from -55 to -50 dBm at ss_hot, and 3.03 from -60
+# to -55 dBm, hence the third level.
 TWO_TONES = (27.5e9, 28.5e9)
-TWO_TONE_LEVELS = (-50.0, -55.0)
+TWO_TONE_LEVELS = (-50.0, -55.0, -60.0)
 TWO_TONE_WINDOW = (1.2e-9, 3.2e-9)
 
 # model power sweep
@@ -123,37 +124,38 @@ def transistor_two_tone(folder):
     return np.array(rows)
 
 
-def transistor_intercept(powers):
-    """Two-tone intercept on each side at the first level."""
-    return intercept_sides(TWO_TONE_LEVELS[0], powers[0, :2], powers[0, 2:])
+def transistor_intercept(powers, read):
+    """Two-tone intercept on each side at the level of index read."""
+    return intercept_sides(TWO_TONE_LEVELS[read], powers[read, :2], powers[read, 2:])
 
 
 def fit(folder):
     """Model parameters from the transistor runs in folder.
 
     Returns the parameters, the transistors' S21, their tones and products at each two-tone
-    level and notes on the fit.
+    level, the index of the level the intercept is read at, and notes on the fit.
     """
     freq, s21 = transistor_s21(folder)
     band, band_error = fit_band_pass(freq, s21)
     nf_db, nf_freq = nf_band_max(read_plot(folder / "amplifier_noise.raw", NOISE_PLOT))
 
     powers = transistor_two_tone(folder)
-    slopes = third_order_slopes(TWO_TONE_LEVELS, powers[:, 2:])
-    sides = transistor_intercept(powers)
+    read, slopes = third_order_level(TWO_TONE_LEVELS, powers[:, 2:])
+    sides = transistor_intercept(powers, read)
     products = (2 * TWO_TONES[0] - TWO_TONES[1], 2 * TWO_TONES[1] - TWO_TONES[0])
     gains = np.abs(band_pass([*TWO_TONES, CENTRE], *band))
     nonlinearity = fit_nonlinearity(sides.min(), gains[:2], TONE_LEVELS, transistor_tones(folder), gains[2])
+    level, lower = TWO_TONE_LEVELS[read], TWO_TONE_LEVELS[read + 1]
 
     parameters = Parameters(*band, nf_db=nf_db, c3=nonlinearity.c3, c5=nonlinearity.c5)
     notes = [f"band-pass fit within {band_error:.3f} dB over the band",
              f"noise figure sized from the band's worst, {nf_db:.3f} dB at {nf_freq / 1e9:.6g} GHz",
-             f"transistors' two-tone intercept {sides[0]:.3f} dBm from the product at {products[0] / 1e9:g} GHz and "
-             f"{sides[1]:.3f} dBm from the one at {products[1] / 1e9:g} GHz, which rise {slopes[0]:.3f} and "
-             f"{slopes[1]:.3f} dB a dB",
+             f"transistors' two-tone intercept at {level:g} dBm {sides[0]:.3f} dBm from the product at "
+             f"{products[0] / 1e9:g} GHz and {sides[1]:.3f} dBm from the one at {products[1] / 1e9:g} GHz, which rise "
+             f"{slopes[0]:.3f} and {slopes[1]:.3f} dB a dB from {lower:g} dBm",
              f"transistors' 1 dB point {nonlinearity.ip1db_dbm:.3f} dBm from the tone levels",
              f"model gain within {nonlinearity.residual_db:.3f} dB of the tone's up to the first level past its 1 dB point"]
-    return parameters, (freq, s21), powers, notes
+    return parameters, (freq, s21), powers, read, notes
 
 
 # model runs
@@ -206,9 +208,9 @@ def model_sweep(folder, parameters):
     return np.array(SWEEP_LEVELS), dbm(amplitudes)
 
 
-def model_two_tone(folder, parameters):
-    """Each tone's output and the two third-order products at the first two-tone level, in dBm."""
-    emf = 2 * peak_volts(TWO_TONE_LEVELS[0])
+def model_two_tone(folder, parameters, level):
+    """Each tone's output and the two third-order products with each tone at level, in dBm."""
+    emf = 2 * peak_volts(level)
     source = [f"dc 0 sin(0 {emf:.10g} {tone:.10g} 0)" for tone in TWO_TONES]
     time, outputs = _tran(folder, "model_two_tone", "raslna28 model: two tones at 28 GHz", parameters, [source],
                           TWO_TONE_WINDOW)
@@ -219,9 +221,11 @@ TWO_TONE_COLUMNS = ("run", "pin_dbm", "tone_low_dbm", "tone_high_dbm", "product_
 TWO_TONE_RUNS = ("transistors", "model")
 
 
-def write_two_tone(path, transistors, model):
-    rows = [("transistors", level, powers) for level, powers in zip(TWO_TONE_LEVELS, transistors)]
-    rows.append(("model", TWO_TONE_LEVELS[0], model))
+def write_two_tone(path, transistors, read, model):
+    """The transistors' rows, the level their intercept is read at first, then the model's."""
+    order = [read] + [index for index in range(len(TWO_TONE_LEVELS)) if index != read]
+    rows = [("transistors", TWO_TONE_LEVELS[index], transistors[index]) for index in order]
+    rows.append(("model", TWO_TONE_LEVELS[read], model))
     path.write_text(",".join(TWO_TONE_COLUMNS) + "\n" + "".join(
         f"{run},{level:g}," + ",".join(f"{power:.4f}" for power in powers) + "\n" for run, level, powers in rows))
 
@@ -264,7 +268,7 @@ def main(argv=None):
             raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
 
         amplifier_runs(folder, header, netlist)
-        parameters, (freq, s21), transistor_powers, notes = fit(folder)
+        parameters, (freq, s21), transistor_powers, read, notes = fit(folder)
         for note in notes:
             print(f"* {note}")
         print(f"* {parameters.card()}")
@@ -281,13 +285,13 @@ def main(argv=None):
         (folder / "model_sweep.csv").write_text(
             "pin_dbm,pout_dbm\n" + "".join(f"{level:g},{power:.4f}\n" for level, power in zip(levels, output)))
 
-        model_powers = model_two_tone(folder, parameters)
-        model_iip3 = input_intercept(TWO_TONE_LEVELS[0], model_powers[:2], model_powers[2:])
+        model_powers = model_two_tone(folder, parameters, TWO_TONE_LEVELS[read])
+        model_iip3 = input_intercept(TWO_TONE_LEVELS[read], model_powers[:2], model_powers[2:])
         figures["iip3_dbm"] = (model_iip3, CENTRE)
-        transistor_iip3 = float(transistor_intercept(transistor_powers).min())
+        transistor_iip3 = float(transistor_intercept(transistor_powers, read).min())
         figures["iip3_transistor_dbm"] = (transistor_iip3, CENTRE)
         figures["iip3_error_db"] = (abs(model_iip3 - transistor_iip3), CENTRE)
-        write_two_tone(folder / "two_tone.csv", transistor_powers, model_powers)
+        write_two_tone(folder / "two_tone.csv", transistor_powers, read, model_powers)
     except MeasurementError as error:
         errors.append(str(error))
     return report(figures, FIGURES, errors, "modelbench", every=True)

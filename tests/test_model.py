@@ -7,7 +7,8 @@ from raslna28 import modelbench
 from raslna28.compression import compression
 from raslna28.errors import MeasurementError
 from raslna28.model import (Parameters, band_pass, cubic_coefficient, fifth_coefficient, fit_band_pass, fit_nonlinearity,
-                            fundamental, input_intercept, input_limit, intercept_sides, polynomial, third_order_slopes)
+                            fundamental, input_intercept, input_limit, intercept_sides, polynomial, third_order_level,
+                            third_order_slopes)
 from raslna28.rawfile import read_plot
 from raslna28.tone import dbm, peak_volts
 
@@ -111,8 +112,9 @@ def test_compiled_model_s21_follows_the_equation(tmp_path):
 
 def compiled_intercepts(folder, parameters):
     levels, output = modelbench.model_sweep(folder, parameters)
-    powers = modelbench.model_two_tone(folder, parameters)
-    return compression(levels, output).ip1db_dbm, input_intercept(modelbench.TWO_TONE_LEVELS[0], powers[:2], powers[2:])
+    level = modelbench.TWO_TONE_LEVELS[0]
+    powers = modelbench.model_two_tone(folder, parameters, level)
+    return compression(levels, output).ip1db_dbm, input_intercept(level, powers[:2], powers[2:])
 
 
 def test_pure_cubic_compresses_9p6_db_below_its_intercept(tmp_path):
@@ -271,6 +273,31 @@ def test_intercept_takes_the_lower_side_in_both_orders():
         input_intercept(-30.0, [-16.0], [-50.0])
     with pytest.raises(MeasurementError, match="not finite"):
         input_intercept(-30.0, [-16.0, -16.0], [-50.0, np.nan])
+
+
+def test_third_order_level_reads_the_first_pair_that_rises_3_to_1():
+    levels = (-50.0, -55.0, -60.0)
+    clean = [[-110.0, -108.0], [-125.0, -123.0], [-140.0, -138.0]]
+    read, slopes = third_order_level(levels, clean)
+    assert read == 0 and slopes == pytest.approx([3.0, 3.0])
+
+    # the lower product held 1.5 dB back at the top level, as a strong fifth order does
+    bent = [[-111.5, -108.0], [-125.0, -123.0], [-140.0, -138.0]]
+    read, slopes = third_order_level(levels, bent)
+    assert read == 1 and slopes == pytest.approx([3.0, 3.0])
+
+    # a floor under the bottom level does not matter once the top pair rises 3 to 1
+    floored = [[-110.0, -108.0], [-125.0, -123.0], [-130.0, -130.0]]
+    assert third_order_level(levels, floored)[0] == 0
+
+    with pytest.raises(MeasurementError, match="no two neighbouring levels"):
+        third_order_level(levels, [[-111.5, -108.0], [-125.0, -123.0], [-130.0, -130.0]])
+    with pytest.raises(MeasurementError, match="do not fall"):
+        third_order_level(levels[::-1], clean[::-1])
+    with pytest.raises(MeasurementError, match="not finite"):
+        third_order_level(levels, [[-110.0, -108.0], [-125.0, -123.0], [np.nan, -138.0]])
+    with pytest.raises(MeasurementError, match="two or more levels"):
+        third_order_level(levels, clean[:2])
 
 
 def test_third_order_slopes():

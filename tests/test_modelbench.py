@@ -61,7 +61,7 @@ def synthetic_intercept():
 
 def test_fit_recovers_a_synthetic_amplifier(tmp_path):
     write_amplifier(tmp_path)
-    parameters, (freq, s21), powers, notes = modelbench.fit(tmp_path)
+    parameters, (freq, s21), powers, read, notes = modelbench.fit(tmp_path)
     assert parameters.gain_db == pytest.approx(AMPLIFIER[0], abs=0.05)
     assert [parameters.f1, parameters.f2] == pytest.approx([AMPLIFIER[1], AMPLIFIER[3]], rel=0.005)
     assert [parameters.q1_factor, parameters.q2_factor] == pytest.approx([AMPLIFIER[2], AMPLIFIER[4]], rel=0.02)
@@ -69,7 +69,8 @@ def test_fit_recovers_a_synthetic_amplifier(tmp_path):
 
     # -50 dBm tones carry the fifth order's 0.01 dB, and the 1 dB point is interpolated
     # between levels 2 dB apart
-    sides = modelbench.transistor_intercept(powers)
+    assert read == 0
+    sides = modelbench.transistor_intercept(powers, read)
     assert sides.min() == pytest.approx(synthetic_intercept(), abs=0.05)
     assert parameters.c3 == pytest.approx(C3, rel=0.02)
     assert parameters.c5 == pytest.approx(C5, abs=10)
@@ -78,15 +79,16 @@ def test_fit_recovers_a_synthetic_amplifier(tmp_path):
 
 def test_intercept_takes_the_lower_side(tmp_path):
     write_amplifier(tmp_path)
-    _, _, powers, _ = modelbench.fit(tmp_path)
-    sides = modelbench.transistor_intercept(powers)
+    _, _, powers, read, _ = modelbench.fit(tmp_path)
+    sides = modelbench.transistor_intercept(powers, read)
     # the upper tone has the more gain, and its product the more power beside it
     assert sides[1] < sides[0]
     assert input_intercept(modelbench.TWO_TONE_LEVELS[0], powers[0, :2], powers[0, 2:]) == sides[1]
 
 
 @pytest.mark.parametrize("name", ["amplifier.s2p", "amplifier_noise.raw", "amplifier_tone_-23.raw",
-                                  "amplifier_two_tone_-50.raw", "amplifier_two_tone_-55.raw"])
+                                  "amplifier_two_tone_-50.raw", "amplifier_two_tone_-55.raw",
+                                  "amplifier_two_tone_-60.raw"])
 def test_missing_transistor_output_fails(tmp_path, name):
     write_amplifier(tmp_path)
     (tmp_path / name).unlink()
@@ -102,6 +104,7 @@ def test_missing_transistor_output_fails(tmp_path, name):
     ("amplifier_two_tone_-50.raw", "Flags: real", "Flags: complex"),
     ("amplifier_two_tone_-55.raw", "\tout\t", "\toutput\t"),
     ("amplifier_two_tone_-50.raw", "No. Points: ", "No. Points: 1"),
+    ("amplifier_two_tone_-60.raw", "Flags: real", "Flags: complex"),
 ])
 def test_garbled_transistor_output_fails(tmp_path, name, old, new):
     write_amplifier(tmp_path)
@@ -122,19 +125,41 @@ def test_truncated_tone_fails(tmp_path, name):
 
 
 def test_two_tone_without_products_fails(tmp_path):
-    # a linear amplifier leaves only the floor, and so does a level whose products match the other's
+    # a linear amplifier leaves only the floor at every level
     write_amplifier(tmp_path)
-    plot = tmp_path / modelbench.two_tone_file(-50)
     time = np.arange(0.0, 3.2e-9 + 1e-13, 0.25e-12)
     linear = sum(0.01 * np.sin(2 * np.pi * tone * time) for tone in modelbench.TWO_TONES)
-    write_raw(plot, "Transient Analysis", ["time", "out"], [time, linear])
+    for level in modelbench.TWO_TONE_LEVELS:
+        write_raw(tmp_path / modelbench.two_tone_file(level), "Transient Analysis", ["time", "out"], [time, linear])
     with pytest.raises(MeasurementError, match="not 3"):
         modelbench.fit(tmp_path)
 
+    # a middle level whose products match the top level's spoils both of its pairs
     write_amplifier(tmp_path)
-    (tmp_path / modelbench.two_tone_file(-55)).write_text(plot.read_text())
+    top = tmp_path / modelbench.two_tone_file(-50)
+    (tmp_path / modelbench.two_tone_file(-55)).write_text(top.read_text())
     with pytest.raises(MeasurementError, match="not 3"):
         modelbench.fit(tmp_path)
+
+
+def test_two_tone_read_below_a_bent_top_level(tmp_path):
+    # products at the top level held 2 dB low, as a strong fifth order holds them
+    write_amplifier(tmp_path)
+    _, _, clean, _, _ = modelbench.fit(tmp_path)
+    top = tmp_path / modelbench.two_tone_file(-50)
+    plot = modelbench.read_plot(top)
+    gains = np.abs(band_pass(modelbench.TWO_TONES, *AMPLIFIER))
+    time = plot["time"]
+    tones = sum(gain * peak_volts(-50.0) * np.sin(2 * np.pi * tone * time)
+                for gain, tone in zip(gains, modelbench.TWO_TONES))
+    bent = tones + 10 ** (-2 / 20) * (polynomial(tones, C3, C5) - tones)
+    write_raw(top, "Transient Analysis", ["time", "out"], [time, bent])
+
+    _, _, powers, read, _ = modelbench.fit(tmp_path)
+    assert read == 1
+    assert powers[0, 2:] == pytest.approx(clean[0, 2:] - 2, abs=0.05)
+    sides = modelbench.transistor_intercept(powers, read)
+    assert sides.min() == pytest.approx(synthetic_intercept(), abs=0.05)
 
 
 def test_bench_exits_non_zero_when_a_simulation_fails(tmp_path, monkeypatch, capsys):
@@ -170,12 +195,20 @@ def test_bench_exits_non_zero_without_a_two_tone_run(tmp_path, monkeypatch, caps
 
 def test_two_tone_table_round_trip(tmp_path):
     path = tmp_path / "two_tone.csv"
-    transistors = [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78]]
-    modelbench.write_two_tone(path, transistors, [-34.36, -34.25, -106.89, -106.78])
+    transistors = [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78],
+                   [-44.36, -44.25, -138.33, -136.78]]
+    modelbench.write_two_tone(path, transistors, 0, [-34.36, -34.25, -106.89, -106.78])
     table = modelbench.read_two_tone(path)
     assert table["transistors"][0] == -50.0
     assert table["transistors"][1] == pytest.approx(transistors[0])
     assert table["model"][1] == pytest.approx([-34.36, -34.25, -106.89, -106.78])
+
+    # read at the second level, which leads both runs' rows
+    modelbench.write_two_tone(path, transistors, 1, [-39.36, -39.25, -121.89, -121.78])
+    table = modelbench.read_two_tone(path)
+    assert table["transistors"][0] == -55.0
+    assert table["transistors"][1] == pytest.approx(transistors[1])
+    assert table["model"][0] == -55.0
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -187,8 +220,9 @@ def test_two_tone_table_round_trip(tmp_path):
 ])
 def test_garbled_two_tone_table_fails(tmp_path, old, new, message):
     path = tmp_path / "two_tone.csv"
-    modelbench.write_two_tone(path, [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78]],
-                              [-34.36, -34.25, -106.89, -106.78])
+    transistors = [[-34.36, -34.25, -108.34, -106.76], [-39.36, -39.25, -123.33, -121.78],
+                   [-44.36, -44.25, -138.33, -136.78]]
+    modelbench.write_two_tone(path, transistors, 0, [-34.36, -34.25, -106.89, -106.78])
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(MeasurementError, match=message):
         modelbench.read_two_tone(path)
