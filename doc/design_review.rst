@@ -155,6 +155,26 @@ covers each case. Rows of ``signoff run`` are named by the specification's row n
        supply and references, and the vce_max row reads settled values.
      - ``benches/blocks/bias_feed_ramp.sp`` at ss_cold and ff_cold with both ramps
        (schematic), recorded in the Bias feed document
+   * - 16
+     - With both references PTAT the output stage ran 1.78 mA at ss_cold against 3.19 mA at
+       ss_hot while its gain rose at the cold corners, so the model's input P1dB was
+       -20.41 dBm at ss_hot but -25.15 dBm at ss_cold and -22.84 dBm at tt. ``make sim`` on a
+       fresh clone exited 2, because ``ip1db_model`` is judged at the corner each bench runs.
+     - costs a datasheet figure and the first command
+     - IREF2 is 15 % PTAT and 85 % constant over temperature, the output feed's Re is
+       5400 ohm and Q3's degeneration 51 ohm, so Q3 runs 2.4 to 3.3 mA over the corners with
+       2 dB less gain. IREF1 and the input feed are unchanged.
+     - the project's row ``ip1db_model_every_corner`` (model), the compression testbench at
+       every corner (extracted, recorded in the Amplifier document), and ``make sim`` on a
+       fresh clone
+   * - 17
+     - The output stage drew 2.62 mA at tt against the specification's budget of 2.2 mA.
+     - minor
+     - The departure is kept and grows to 2.79 mA, 0.59 mA over the budget, because a stage
+       held at 2.62 mA left the worst input P1dB near -22 dBm with S21 at ss_hot near
+       11.5 dB. DC power is 13.16 mW at tt against the 24 mW row and the 12 mW budget. The
+       datasheet states the departure.
+     - ``ic_stage2_ma`` of the tran testbench at every corner, and the row ``dc_power``
    * - 18
      - The model's cubic was sized from the transistors' 1 dB point, so its IIP3 sat 9.6 dB
        above its P1dB by construction, and the IIP3 figures measured nothing of the circuit's

@@ -31,41 +31,47 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 Every figure below comes from the extracted core, from one run of
 `signoff run signoff/raslna28.toml` (kind models with the drawn layout, every corner, ten
 fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped models of
-`spice/coil.spice`. The last five rows come from the bench `model`, which fits the Verilog-A
-model at each corner to runs of the extracted amplifier and then runs the model. They were
-taken with `signoff sim signoff/raslna28.toml model --corner CORNER` on the same extracted
-core.
+`spice/coil.spice`. The last six rows come from the bench `model`, which fits the Verilog-A
+model at each corner to runs of the extracted amplifier and then runs the model. The
+transistors' two-tone IIP3 is the model bench's own run on the extracted core.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21, worst over 26 to 30 GHz (dB) | at least 10 | 15.22 | 13.24 | 14.19 | 16.20 | 15.91 |
-| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.29 | -10.86 | -11.25 | -12.35 | -14.21 |
-| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.48 | 3.95 | 2.43 | 1.61 | 2.71 |
-| feed share of output noise at 28 GHz (%) | at most 3 | 1.23 | 1.13 | 0.93 | 1.25 | 1.64 |
-| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2184 | 1669 | 1973 | 2748 | 2489 |
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 13.95 | 11.49 | 13.44 | 15.37 | 14.01 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.27 | -10.85 | -11.21 | -12.33 | -14.20 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.53 | 4.05 | 2.46 | 1.63 | 2.78 |
+| feed share of output noise at 28 GHz (%) | at most 3 | 1.22 | 1.11 | 0.92 | 1.24 | 1.61 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2330 | 1931 | 1944 | 2827 | 2898 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 15.71 | 13.84 | 14.51 | 16.91 | 16.52 |
-| DC power (mW) | at most 24 at tt | 12.72 | | | | |
-| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.238 | 1.275 | 1.423 | 1.399 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 0.65 | 0.00 | 0.18 | 5.01 | 1.92 |
-| input P1dB at 28 GHz, model (dBm) | at least -22 at ss_hot | -22.90 | -20.43 | -25.25 | -25.31 | -20.16 |
-| IIP3 at 28 GHz, two tones, transistors (dBm) | | -13.74 | -10.99 | -16.51 | -16.16 | -10.53 |
-| IIP3 at 28 GHz, two tones, model (dBm) | at least -10 (stretch) | -13.74 | -10.99 | -16.50 | -16.15 | -10.53 |
-| model IIP3 against the transistors (dB) | at most 1 | 0.008 | 0.008 | 0.014 | 0.007 | 0.006 |
-| model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.001 | 0.005 | 0.003 | 0.002 | 0.001 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 14.53 | 12.01 | 13.95 | 16.16 | 14.63 |
+| DC power (mW) | at most 24 at tt | 13.16 | | | | |
+| input stage current (mA) | | 2.30 | 2.71 | 1.51 | 2.05 | 3.72 |
+| output stage current (mA) | | 2.79 | 2.38 | 2.67 | 3.29 | 2.92 |
+| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.66 | 0.00 | 0.18 | 5.01 | 1.92 |
+| input P1dB at 28 GHz, model (dBm) | at least -22 at every corner (ss_hot in the specification) | -21.29 | -20.96 | -21.35 | -21.18 | -20.92 |
+| IIP3 at 28 GHz, two tones, transistors (dBm) | | -11.89 | -11.90 | -12.12 | -11.35 | -11.52 |
+| IIP3 at 28 GHz, two tones, model (dBm) | at least -10 (stretch) | -11.88 | -11.89 | -12.12 | -11.35 | -11.52 |
+| model IIP3 against the transistors (dB) | at most 1 | 0.007 | 0.010 | 0.008 | 0.004 | 0.007 |
+| model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.000 | 0.004 | 0.002 | 0.002 | 0.001 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
-the band lies between 15.05 and 15.54 dB and the worst noise figure between 2.37 and 2.67 dB.
+the band lies between 13.82 and 14.73 dB and the worst noise figure between 2.43 and 2.72 dB.
 Over ten samples at ff_cold the worst S11 lies between -13.81 and -10.63 dB, and over ten at
-ss_hot the worst S21 between 12.90 and 13.60 dB. With the slow HBTs at 125 C and the high
-supply, a crossing that the corners leave out, the largest Vce is 1.416 V. Thirty-sample runs
+ss_hot the worst S21 between 11.26 and 11.98 dB. With the slow HBTs at 125 C and the high
+supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
 at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
 ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
 estimated. The IIP3 stretch row is missed at every corner and stands on `signoff/pending`. The
 datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the
 model and its parameters at each corner, and the main curves.
+
+The specification budgets 2.2 mA for the output stage at tt. It draws 2.79 mA, because the
+input compression point must hold -22 dBm at every corner while S21 keeps about 1.5 dB above
+its limit at ss_hot, and the 0.59 mA over the budget costs about 1.5 mW (13.16 mW in all against the
+24 mW row). The input stage stays under its 2.4 mA budget.
 
 The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` (kind analog):
 the kit's DRC, LVS, extraction, and the noise figure at tt, ss_hot and ff_cold on the extracted
@@ -82,16 +88,28 @@ core. Its floorplan is in `doc/layout.rst`.
 | IREF1 | input | reference current of the input-stage feed |
 | IREF2 | input | reference current of the output-stage feed |
 
-Each reference is 50 uA at 27 C and the typical rppd sheet resistance (260 ohm). It must be
-proportional to absolute temperature and inversely proportional to the rppd sheet resistance,
-as an on-chip Delta-Vbe/R generator delivers, because the feeds' mirror ratio rests on it.
-The testbenches compute it from the corner's temperature and the kit's `rsh_rppd`.
+Each reference is 50 uA at 27 C and the typical rppd sheet resistance (260 ohm), and each is
+inversely proportional to the rppd sheet resistance. The two follow different temperature
+laws:
+
+| Pin | Law | Made on chip by |
+|---|---|---|
+| IREF1 | 50 uA x (T / 300.15 K) x (260 ohm / rsh) | a Delta-Vbe/R generator |
+| IREF2 | 50 uA x (0.15 T / 300.15 K + 0.85) x (260 ohm / rsh) | 7.5 uA from a Delta-Vbe/R generator and 42.5 uA from a bandgap voltage across an rppd, summed |
+
+IREF1 must be PTAT, because the input feed's mirror ratio and the noise match rest on it.
+IREF2 is mostly constant over temperature, so that the output stage keeps its current at the
+cold corners, where it sets the input compression point. The output feed's mirror carries a
+Delta-Vbe term that stays PTAT, so Q3's current falls by about 11 % from -40 to 125 C with
+this law. The testbenches compute both laws from the corner's temperature and the kit's
+`rsh_rppd`.
 
 The testbenches ramp VCC from zero in 100 ns with both references present from the start. The
-feed replicas then see up to 1.61 V from collector to emitter for under 0.3 us at -40 C, until
-the supply passes about 1.1 V. A slower ramp holds them there longer and higher (1.69 V for 4
+feed replicas then see up to 1.63 V from collector to emitter for under 0.3 us at -40 C, until
+the supply passes about 1.1 V. A slower ramp holds them there longer and higher (1.70 V for 4
 to 5 us with a 10 us ramp), so the supply must rise within about 100 ns
-(`benches/blocks/bias_feed_ramp.sp`, schematic).
+(`benches/blocks/bias_feed_ramp.sp`, schematic). The references of every testbench are ideal
+currents behind 1 Mohm, which can lift a feed's inner nodes above a slow supply.
 
 `lna_core` has the ports `in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2`. Lg runs from RFIN to
 `in`, Le from `e1` to ground, Lc1 from `vcc1` to `c1` and Lc2 from `vcc2` to `c2`. The pad node
