@@ -98,14 +98,33 @@ Operating conditions
      - 100
      - ns
 
-Each reference current must be proportional to absolute temperature and inversely
-proportional to the rppd sheet resistance, as an on-chip Delta-Vbe/R generator delivers,
-because each feed's mirror ratio rests on it. The testbenches drive each IREF pin with
-50 uA x (T / 300.15 K) x (260 ohm / rsh_rppd) behind 1 Mohm and 50 fF.
+Both reference currents are inversely proportional to the rppd sheet resistance, and they
+follow different temperature laws:
 
-During a 100 ns supply ramp at -40 C the feed replicas see up to 1.61 V from collector to
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Law
+     - Made on chip by
+   * - IREF1
+     - 50 uA x (T / 300.15 K) x (260 ohm / rsh)
+     - a Delta-Vbe/R generator
+   * - IREF2
+     - 50 uA x (0.15 T / 300.15 K + 0.85) x (260 ohm / rsh)
+     - 7.5 uA at 27 C from a Delta-Vbe/R generator and 42.5 uA from a bandgap voltage across an
+       rppd, summed at the pin
+
+IREF1 must be PTAT, because the input feed's mirror ratio and the noise match rest on it.
+IREF2 is mostly constant over temperature, so the output stage keeps its current at the cold
+corners, where it sets the input compression point. The output feed's mirror carries a
+Delta-Vbe term that stays PTAT, so Q3's current falls by about 11 % from -40 to 125 C under
+this law, where a PTAT IREF2 would almost double it. The testbenches drive each pin with its
+law behind 1 Mohm and 50 fF.
+
+During a 100 ns supply ramp at -40 C the feed replicas see up to 1.63 V from collector to
 emitter for under 0.3 us, until the supply passes about 1.1 V, and then settle near 1.3 V. A
-10 us ramp holds them at 1.69 V for 4 to 5 us (``benches/blocks/bias_feed_ramp.sp``,
+10 us ramp holds them near 1.70 V for 4 to 5 us (``benches/blocks/bias_feed_ramp.sp``,
 schematic). The supply should therefore rise within about 100 ns.
 
 The corners are tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_cold
@@ -130,93 +149,93 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - Unit
      - Source
    * - S21, worst over the band
-     - 13.24 (ss_hot)
-     - 15.22
-     - 16.20 (ff_cold)
+     - 11.49 (ss_hot)
+     - 13.95
+     - 15.37 (ff_cold)
      - dB
      - extracted, rf
    * - S21 at 28 GHz
-     - 13.91 (ss_hot)
-     - 15.72
-     - 16.88 (ff_cold)
+     - 12.07 (ss_hot)
+     - 14.51
+     - 16.09 (ff_cold)
      - dB
      - extracted, rf
    * - Peak of S21
-     - 27.3 (ss_hot)
-     - 28.7
-     - 29.9 (ff_cold)
+     - 27.5 (ss_hot)
+     - 29.0
+     - 30.3 (ff_cold)
      - GHz
      - extracted, rf
    * - S11, worst over the band
-     - -14.21 (ff_hot)
-     - -13.29
-     - -10.86 (ss_hot)
+     - -14.20 (ff_hot)
+     - -13.27
+     - -10.85 (ss_hot)
      - dB
      - extracted, rf
    * - S22, worst over the band
-     - -14.39 (ff_cold)
-     - -12.56
-     - -10.95 (ss_cold)
+     - -14.42 (ff_hot)
+     - -12.58
+     - -10.96 (ss_cold)
      - dB
      - extracted, rf
    * - S12, worst from 0.1 to 84 GHz
      - -89.9 (ff_cold)
-     - -84.2
-     - -78.1 (ss_hot)
+     - -83.8
+     - -77.7 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure, worst over the band
-     - 1.61 (ff_cold)
-     - 2.48
-     - 3.95 (ss_hot)
+     - 1.63 (ff_cold)
+     - 2.53
+     - 4.05 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure at 28 GHz
-     - 1.55 (ff_cold)
-     - 2.36
-     - 3.70 (ss_hot)
+     - 1.58 (ff_cold)
+     - 2.41
+     - 3.80 (ss_hot)
      - dB
      - extracted, rf
    * - Both feeds' share of the output noise at 28 GHz
-     - 0.93 (ss_cold)
-     - 1.23
-     - 1.64 (ff_hot)
+     - 0.92 (ss_cold)
+     - 1.22
+     - 1.61 (ff_hot)
      - %
      - extracted, rf
    * - Gain of a -40 dBm tone at 28 GHz
-     - 13.84 (ss_hot)
-     - 15.71
-     - 16.91 (ff_cold)
+     - 12.01 (ss_hot)
+     - 14.53
+     - 16.16 (ff_cold)
      - dB
      - extracted, tran
    * - Input 1 dB compression at 28 GHz
-     - -25.34 (ff_cold)
-     - -22.95
-     - -20.05 (ff_hot)
+     - -21.29 (ss_cold)
+     - -21.24
+     - -20.91 (ff_hot)
      - dBm
      - extracted, lna_compression
    * - Input 1 dB compression at 28 GHz
-     - -25.31 (ff_cold)
-     - -22.90
-     - -20.16 (ff_hot)
+     - -21.35 (ss_cold)
+     - -21.29
+     - -20.92 (ff_hot)
      - dBm
      - model
    * - Input third-order intercept at 28 GHz, two tones
-     - -16.51 (ss_cold)
-     - -13.74
-     - -10.53 (ff_hot)
+     - -12.12 (ss_cold)
+     - -11.89
+     - -11.35 (ff_cold)
      - dBm
      - extracted, model bench
    * - Input third-order intercept at 28 GHz, two tones
-     - -16.50 (ss_cold)
-     - -13.74
-     - -10.53 (ff_hot)
+     - -12.12 (ss_cold)
+     - -11.88
+     - -11.35 (ff_cold)
      - dBm
      - model
    * - DC power
-     - 7.70 (ss_cold)
-     - 12.72
-     - 21.75 (ff_hot)
+     - 9.71 (ss_cold)
+     - 13.16
+     - 18.83 (ff_hot)
      - mW
      - extracted, tran
    * - Input stage current
@@ -226,44 +245,53 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - mA
      - extracted, tran
    * - Output stage current
-     - 1.78 (ss_cold)
-     - 2.62
-     - 3.98 (ff_hot)
+     - 2.38 (ss_hot)
+     - 2.79
+     - 3.29 (ff_cold)
      - mA
      - extracted, tran
    * - Largest Vce of any npn13G2, settled
-     - 1.235 (tt)
+     - 1.230 (ss_hot)
      - 1.235
      - 1.423 (ff_cold)
      - V
      - extracted, tran
 
-The two intercept rows and the model's compression row come from ``signoff sim
-signoff/raslna28.toml model --corner CORNER`` at each corner, on the same extracted core.
+The two intercept rows and the model's compression row come from the model bench of the same
+sign-off run, on the same extracted core.
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise
 density of a ``.noise`` run whose source and load are noiseless, so it keeps its definition at
 the hot and cold corners. The feed share sums the ``.noise`` contributions of every device with
 a terminal on a net of either feed, over the output noise plus the source's own term at 290 K.
-The stage currents follow the reference's temperature law, which is why the cold corners run
-with the least current and compress first. With the slow HBTs at 125 C and a 2.75 V supply, a
-combination that the corners leave out, the largest Vce is 1.416 V.
+The input stage's current follows IREF1 and is PTAT, and the output stage's follows IREF2 and
+falls a little with temperature, so the output stage compresses at nearly the same input level
+at every corner. With the slow HBTs at 125 C and a 2.75 V supply, a combination that the
+corners leave out, the largest Vce is 1.413 V.
+
+The specification budgets 2.4 mA for the input stage, 2.2 mA for the output stage and 0.2 mA
+for the feeds at tt. The output stage draws 2.79 mA, 0.59 mA over its budget, because with
+2.62 mA the degeneration and reference law that keep S21 at ss_hot near 11.5 dB left the
+worst input P1dB near -22 dBm (Amplifier document, Compression). The departure costs about
+1.5 mW, and the DC power at tt is 13.16 mW against the 24 mW row.
 
 The specification's limits on these figures are S21 at least 10 dB and S11 at most -8 dB over
 the band at every corner, a noise figure at most 3.3 dB at tt and 4.5 dB at every corner, a
 feed share at most 3 %, DC power at most 24 mW at tt, input P1dB at least -22 dBm at ss_hot on
-the model, and Vce at most 1.5 V. S11 at most -12 dB at tt and IIP3 at least -10 dBm are
-stretch rows. The IIP3 stretch row is missed at every corner and stands on ``signoff/pending``.
+the model, and Vce at most 1.5 V. The project holds the model's input P1dB to -22 dBm at every
+corner as well (the row ``ip1db_model_every_corner``). S11 at most -12 dB at tt and IIP3 at
+least -10 dBm are stretch rows. The IIP3 stretch row is missed at every corner and stands on ``signoff/pending``.
 
 Compression
 -----------
 
 The input 1 dB compression point is the specification's row on the model at ss_hot, where it
-is -20.43 dBm against the -22 dBm limit. The model's fifth-order term puts its 1 dB point on
+is -20.96 dBm against the -22 dBm limit, and the project holds it at every corner, where its
+worst is -21.35 dBm at ss_cold. The model's fifth-order term puts its 1 dB point on
 the transistors' own at the same corner, interpolated between tone levels 2 dB apart, and its
 third-order term puts its IIP3 on the transistors' two-tone IIP3. The table sets them beside
 each other. The transistors' 1 dB points come from the compression testbench, whose levels
 lie 1 dB apart near the 1 dB point, and their IIP3 from the model bench's two-tone run. The
-model's figures come from ``signoff sim signoff/raslna28.toml model --corner CORNER``.
+model's figures come from the model bench of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -276,66 +304,72 @@ model's figures come from ``signoff sim signoff/raslna28.toml model --corner COR
      - Input P1dB, model (dBm)
      - IIP3, model (dBm)
    * - tt
-     - 15.70
-     - -22.95
-     - -8.25
-     - -13.74
-     - -22.90
-     - -13.74
-   * - ss_hot
-     - 13.90
-     - -20.37
-     - -7.46
-     - -10.99
-     - -20.43
-     - -10.99
-   * - ss_cold
-     - 14.57
-     - -25.31
-     - -11.73
-     - -16.51
-     - -25.25
-     - -16.50
-   * - ff_cold
-     - 16.86
-     - -25.34
-     - -9.48
-     - -16.16
-     - -25.31
-     - -16.15
-   * - ff_hot
-     - 16.48
-     - -20.05
-     - -4.57
-     - -10.53
-     - -20.16
-     - -10.53
+     - 14.50
+     - -21.24
+     - -7.73
+     - -11.89
+     - -21.29
+     - -11.88
 
-The transistors' IIP3 lies 8.7 (ss_cold) to 9.6 dB (ff_hot) above their 1 dB point from the
+   * - ss_hot
+     - 12.06
+     - -20.95
+     - -9.89
+     - -11.90
+     - -20.96
+     - -11.89
+
+   * - ss_cold
+     - 13.94
+     - -21.29
+     - -8.35
+     - -12.12
+     - -21.35
+     - -12.12
+
+   * - ff_cold
+     - 16.09
+     - -21.15
+     - -6.07
+     - -11.35
+     - -21.18
+     - -11.35
+
+   * - ff_hot
+     - 14.59
+     - -20.91
+     - -7.32
+     - -11.52
+     - -20.92
+     - -11.52
+
+The transistors' IIP3 lies 9.1 (ss_hot) to 9.8 dB (ff_cold) above their 1 dB point from the
 tone levels, where a pure cubic would put it 9.6 dB above, so c5 is negative at four corners
-and near zero at ff_hot. Each side of the two-tone test gives its own intercept, and the one
-from the product at 29.5 GHz lies 0.6 to 0.7 dB below the one from 26.5 GHz at every corner.
+and positive at ff_cold. Each side of the two-tone test gives its own intercept, and the one
+from the product at 29.5 GHz lies 0.6 to 0.9 dB below the one from 26.5 GHz at every corner.
 The lower is the figure.
 
-The output stage compresses first, and its current follows the reference's temperature law,
-so the cold corners compress about 5 dB below the hot ones. The tone in both runs lasts about
-3 ns, far shorter than the feeds' filter time constants, so the bias is held at its quiescent
-point. A -22 dBm tone held for 700 ns at ss_hot loses another 0.09 dB of gain as the bias follows
-it (``make long_tone``, extracted), which puts a held tone's 1 dB point at ss_hot near
--20.8 dBm, an estimate worked out in the Amplifier document.
+The output stage compresses first. Its current follows IREF2, which is 85 % constant over
+temperature, so the five corners compress within 0.45 dB of each other. With a PTAT IREF2 the
+cold corners compressed about 5 dB below the hot ones (-25.3 dBm on the transistors at both
+cold corners). The tone in both runs lasts about 3 ns, far shorter than the feeds' filter time
+constants, so the bias is held at its quiescent point. A -22 dBm tone held for 700 ns at ss_hot
+settles about 0.10 dB below its 4 ns gain as the bias follows it (``make long_tone``,
+extracted), which puts a held tone's 1 dB point at ss_hot near -21.4 dBm, an estimate worked
+out in the Amplifier document.
 
 Stability
 ---------
 
 Rollett's K and the Edwards-Sinsky mu are taken from 0.1 to 84 GHz with a 1 nH bond wire at the
 supply pad and at the ground pad and the on-chip decoupling (20 pF damped by 7 ohm at the pad,
-and 5 pF at each coil's return). The least K is 1669 (ss_hot) and the least mu is 1.046
+and 5 pF at each coil's return). The least K is 1931 (ss_hot) and the least mu is 1.046
 (ss_hot), which lies at 0.1 GHz, where the output's own loss sets it (extracted, rf).
 
 Extraction gives capacitance only, so a run outside CI adds inductances estimated from the
 drawn lengths of the ground returns, the cascode-base straps, the supply straps and the signal
 lines to Cin, Cis and Cout to a copy of the extracted core (``make straps``). With them, K falls
-to 80 at ss_hot, at 84 GHz, and mu stays at 1.046. The inductances, and what the run leaves
+to 85 at ss_hot, at 84 GHz, and mu stays at 1.046. The inductances, and what the run leaves
 out, are listed in the Layout document.
 
 Mismatch
@@ -420,10 +454,12 @@ S-parameter sweep from 18 to 38 GHz gives H, fitted to abs(S21) in dB with the b
 weighted three times. A ``.noise`` run over the band gives the worst noise figure. A transient
 with a 28 GHz tone at -40 dBm and from -27 to -17 dBm in 2 dB steps, one level after another on
 the same amplifier, gives the transistors' 1 dB point, counted from the gain at -40 dBm. A
-transient with two tones at 27.5 and 28.5 GHz gives their IIP3, read from the products at 26.5
-and 29.5 GHz over 1.2 to 3.2 ns at -50 dBm a tone. The same run at -55 dBm must show both
-products rising 3 dB a dB to within 0.1 dB, or the bench fails, because a product on the
-simulation's floor or in compression would rise otherwise.
+transient with two tones at 27.5 and 28.5 GHz at -50, -55 and -60 dBm a tone gives their IIP3,
+read from the products at 26.5 and 29.5 GHz over 1.2 to 3.2 ns. The IIP3 is read at the first
+level, going down, whose products both rise 3 dB a dB to within 0.1 dB to the next level, and
+the bench fails when no two neighbouring levels do, because a product on the simulation's floor
+or bent by the fifth order would rise otherwise. The amplifier as built reads at -50 dBm at
+every corner, with slopes of 2.975 to 3.061.
 
 c3 is sized so that the model's two-tone intercept equals the transistors' lower side,
 c3 = 4 / (3 g1 g2 v^2), where g1 and g2 are abs(H) at the two tones and v is the peak voltage of
@@ -433,11 +469,12 @@ transistors' IIP3 lies less than about 6.5 dB above their 1 dB point, because th
 would then be held before it reaches the 1 dB point.
 
 The bench then runs the compiled model for S21 at 28 GHz, for a power sweep from -40 to 0 dBm
-in 0.5 dB steps (the input P1dB) and for the same two tones at -50 dBm (IIP3). It prints
+in 0.5 dB steps (the input P1dB) and for the same two tones at the level the transistors'
+IIP3 was read at (IIP3). It prints
 ``ip1db_dbm`` and ``iip3_dbm`` of the model, ``iip3_transistor_dbm``, the transistors' two-tone
 IIP3, ``iip3_error_db``, the difference between the two, and ``s21_error_db``, the difference
 between the model's and the transistors' S21 at 28 GHz. It writes ``model_sweep.csv`` and
-``two_tone.csv`` in its run folder for the compression curve. The two-tone runs add about 14 s
+``two_tone.csv`` in its run folder for the compression curve. The two-tone runs add about 22 s
 a corner on the extracted core.
 
 .. list-table:: Parameters fitted at each corner (extracted)
@@ -455,63 +492,67 @@ a corner on the extracted core.
      - S21 error at 28 GHz (dB)
      - IIP3 error (dB)
    * - tt
-     - 17.962
-     - 20.697
-     - 1.104
-     - 30.642
-     - 2.138
-     - 2.482
-     - 8.50
-     - -48.9
-     - 0.001
-     - 0.008
-   * - ss_hot
-     - 16.143
-     - 19.899
-     - 1.132
-     - 29.099
-     - 2.228
-     - 3.951
-     - 6.84
-     - -14.8
-     - 0.005
-     - 0.008
-   * - ss_cold
-     - 16.853
-     - 20.170
-     - 1.124
-     - 29.725
-     - 2.265
-     - 2.426
-     - 20.80
-     - -468.2
-     - 0.003
-     - 0.014
-   * - ff_cold
-     - 19.258
-     - 21.609
-     - 1.083
-     - 32.111
-     - 2.021
-     - 1.606
-     - 11.33
-     - -73.9
-     - 0.002
+     - 16.851
+     - 20.739
+     - 1.092
+     - 31.002
+     - 2.126
+     - 2.527
+     - 7.32
+     - -19.4
+     - 0.000
      - 0.007
+
+   * - ss_hot
+     - 14.275
+     - 19.941
+     - 1.116
+     - 29.312
+     - 2.197
+     - 4.048
+     - 12.89
+     - -142.1
+     - 0.004
+     - 0.010
+
+   * - ss_cold
+     - 16.330
+     - 20.208
+     - 1.105
+     - 30.268
+     - 2.269
+     - 2.455
+     - 8.80
+     - -48.5
+     - 0.002
+     - 0.008
+
+   * - ff_cold
+     - 18.666
+     - 21.646
+     - 1.072
+     - 32.621
+     - 2.011
+     - 1.628
+     - 4.49
+     - 9.2
+     - 0.002
+     - 0.004
+
    * - ff_hot
-     - 18.729
-     - 21.311
-     - 1.085
-     - 31.586
-     - 1.994
-     - 2.708
-     - 3.40
-     - 0.2
+     - 16.870
+     - 21.347
+     - 1.079
+     - 31.750
+     - 1.976
+     - 2.778
+     - 6.59
+     - -15.5
      - 0.001
-     - 0.006
+     - 0.007
 
 The band-pass fit lies within 0.010 dB of the transistors over the band at every corner, and the
-model's gain comes within 0.10 dB of the transistors' at every tone level up to the first one
+model's gain comes within 0.16 dB of the transistors' at every tone level up to the first one
 past the 1 dB point, each counted from its gain at -40 dBm. The project's row
 ``model_iip3_agreement`` holds the IIP3 error to 1 dB at every corner.
 
@@ -519,8 +560,8 @@ To use the model in a system deck, load the compiled model and give it a card of
 
 .. code-block:: spice
 
-   .model lna_ss_hot lna gain_db=16.1428 f1=19.8992e9 q1_factor=1.13206 f2=29.0994e9
-   + q2_factor=2.22791 nf_db=3.9508 c3=6.8416 c5=-14.785
+   .model lna_ss_hot lna gain_db=14.2747 f1=19.9407e9 q1_factor=1.11556 f2=29.3120e9
+   + q2_factor=2.19720 nf_db=4.0482 c3=12.886 c5=-142.06
    nlna rfin rfout 0 lna_ss_hot
    .control
    pre_osdi build/lna.osdi
@@ -531,7 +572,7 @@ model holds for signals around the band. It has no temperature or supply of its 
 path. Its ports are matched, where the transistors' S11 and S22 reach -11 to -14 dB at their
 worst in the band. Its noise figure is flat across the band, and its polynomial is memoryless,
 so it knows nothing of the bias feeds' response to a long, strong tone, and its two intercept
-sides are equal where the transistors' differ by 0.6 to 0.7 dB.
+sides are equal where the transistors' differ by 0.6 to 0.9 dB.
 
 Curves
 ------
@@ -562,8 +603,8 @@ Not run
 
 - Harmonic balance and a periodic steady state. Compression and intercept come from transients
   and from the model.
-- Two-tone runs of the transistors at other spacings, or swept in level. The model bench reads
-  the IIP3 at 27.5 and 28.5 GHz and -50 dBm a tone only.
+- Two-tone runs of the transistors at other spacings, or swept in level beyond the model
+  bench's three levels. The model bench reads the IIP3 at 27.5 and 28.5 GHz only.
 - Inductance in the extraction, other than the estimated straps of ``make straps``. Mutual
   inductance, metal resistance of the straps and the substrate's resistance are left out.
 - The coils and the pads as drawn. The coils are lumped with a Q of 12.

@@ -148,7 +148,7 @@ On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 198 s: 
 `signoff run signoff/lna_core.toml`, about 155 s for `signoff run signoff/raslna28.toml` (81 s
 for its rows and 71 s for its faults), and most of the rest for the Python packages' install.
 The model bench takes about 80 s a corner, most of it in the seven tone levels (about 55 s)
-and the two-tone runs at two levels (about 14 s) on the extracted core, the tran testbench
+and the two-tone runs at three levels (about 22 s) on the extracted core, the tran testbench
 about 2 s a corner and the rf testbench about 1.5 s. The `.ci/run` time above was taken
 before the two-tone runs were added.
 
