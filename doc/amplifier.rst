@@ -96,8 +96,8 @@ band is 2.53 dB. The least S21 of any corner is 11.49 dB at 30 GHz at ss_hot. Th
 signoff/raslna28.toml rf tran --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4``, extracted).
 The degeneration was raised from 40 ohm for the compression point (see Compression below),
 which cost 1.2 dB of S21 at tt and 1.75 dB at ss_hot. The noise figure at ss_hot rose from
-3.95 dB to 4.05 dB, because the larger degeneration and the lower current there raise the
-second stage's own noise.
+3.95 dB to 4.05 dB. The larger degeneration and the lower current there are expected to raise
+the second stage's own noise, but no per-device breakdown was run to show it.
 
 .. list-table::
    :header-rows: 1
