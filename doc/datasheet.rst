@@ -376,12 +376,18 @@ Mismatch
 --------
 
 Ten fixed-seed mismatch samples are part of every sign-off run: at tt the worst S21 over the
-band lies between 15.05 and 15.54 dB and the worst noise figure between 2.37 and 2.67 dB, at
-ff_cold the worst S11 between -13.81 and -10.63 dB, and at ss_hot the worst S21 between 12.90
-and 13.60 dB (extracted, rf). Over ten samples at ss_hot the model's input P1dB lies between
--20.70 and -20.08 dBm with a sigma of 0.22 dB (``signoff sim signoff/raslna28.toml model
---corner ss_hot --samples 10``, extracted and model). Thirty-sample runs at every corner are
-recorded in the Mismatch document.
+band lies between 13.82 and 14.73 dB and the worst noise figure between 2.43 and 2.72 dB, at
+ff_cold the worst S11 between -13.81 and -10.63 dB, and at ss_hot the worst S21 between 11.26
+and 11.98 dB (extracted, rf). Thirty-sample runs at every corner are recorded in the Mismatch
+document. Their worst noise figure is 4.37 dB at ss_hot against the 4.5 dB limit, and their
+least S21 is 11.01 dB at ss_hot.
+
+The input compression point has the least margin over mismatch at ss_cold. Over ten samples
+there the model's input P1dB has a mean of -21.51 dBm and a sigma of 0.31 dB, and its lowest
+sample is -22.00 dBm (-21.997 dBm), on the limit. At ss_hot the mean is -21.15 dBm, the sigma
+0.26 dB and the lowest sample -21.45 dBm (``signoff sim signoff/raslna28.toml model --corner
+CORNER --samples 10``, extracted and model). No row holds the input P1dB over mismatch, and the
+specification's row judges the nominal run at ss_hot.
 
 The extracted netlist holds each feed's eight replica units as one device, which the kit's
 mismatch library draws once, so extracted mismatch runs are pessimistic for the stage currents.

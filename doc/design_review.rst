@@ -166,7 +166,8 @@ covers each case. Rows of ``signoff run`` are named by the specification's row n
        2 dB less gain. IREF1 and the input feed are unchanged.
      - the project's row ``ip1db_model_every_corner`` (model), the compression testbench at
        every corner (extracted, recorded in the Amplifier document), and ``make sim`` on a
-       fresh clone
+       fresh clone. Ten mismatch samples at ss_cold reach -22.00 dBm at their lowest, a
+       margin recorded in the Mismatch document and not held by any row.
    * - 17
      - The output stage drew 2.62 mA at tt against the specification's budget of 2.2 mA.
      - minor

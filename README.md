@@ -61,7 +61,10 @@ the band lies between 13.82 and 14.73 dB and the worst noise figure between 2.43
 Over ten samples at ff_cold the worst S11 lies between -13.81 and -10.63 dB, and over ten at
 ss_hot the worst S21 between 11.26 and 11.98 dB. With the slow HBTs at 125 C and the high
 supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
-at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. The K
+at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. Over
+ten mismatch samples at ss_cold the model's input P1dB has a mean of -21.51 dBm, and its lowest
+sample lies on the -22 dBm limit (`signoff sim signoff/raslna28.toml model --corner ss_cold
+--samples 10`, extracted and model). No row holds the compression point over mismatch. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
 ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
 estimated. The IIP3 stretch row is missed at every corner and stands on `signoff/pending`. The
