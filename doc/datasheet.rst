@@ -614,4 +614,8 @@ Not run
 - Inductance in the extraction, other than the estimated straps of ``make straps``. Mutual
   inductance, metal resistance of the straps and the substrate's resistance are left out.
 - The coils and the pads as drawn. The coils are lumped with a Q of 12.
+- A tone held at the 1 dB point. The held tone's 1 dB point at ss_hot is an estimate from a
+  -22 dBm tone held for 700 ns.
+- References with a real compliance. Every testbench drives IREF1 and IREF2 as ideal currents
+  behind 1 Mohm and 50 fF, which can lift a feed's inner nodes above a slowly rising supply.
 - The second receive band and a power-down mode, which are later work.
