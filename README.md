@@ -147,13 +147,12 @@ OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
 machine. Every
 package named by the specification (numpy, scipy, scikit-rf) is served, so none is replaced.
 
-On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 198 s: about 15 s for
-`signoff run signoff/lna_core.toml`, about 155 s for `signoff run signoff/raslna28.toml` (81 s
-for its rows and 71 s for its faults), and most of the rest for the Python packages' install.
-The model bench takes about 80 s a corner, most of it in the seven tone levels (about 55 s)
-and the two-tone runs at three levels (about 22 s) on the extracted core, the tran testbench
-about 2 s a corner and the rf testbench about 1.5 s. The `.ci/run` time above was taken
-before the two-tone runs were added.
+On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 289 s: 51 s for the
+Python tests, about 20 s for `signoff run signoff/lna_core.toml`, about 200 s for `signoff run
+signoff/raslna28.toml` (99 s for its rows and 96 s for its faults), and the rest for the
+layout and the Python packages' install. The model bench takes about 80 s a corner, most of it
+in the seven tone levels (about 55 s) and the two-tone runs at three levels (about 22 s) on the
+extracted core, the tran testbench about 2 s a corner and the rf testbench about 1.5 s.
 
 ## Files
 
