@@ -118,7 +118,7 @@ def noise_curves(folder, corners, limits):
 
 
 def intercept_lines(axes, two_tone):
-    """Each run's lower intercept, drawn as its tone and product extrapolated from the lowest level."""
+    """Each run's lower intercept, drawn as its tone and product extrapolated from the level it was read at."""
     table = read_two_tone(two_tone)
     labels = {"transistors": ("extracted core (transistors), model bench's two-tone run", "tab:blue", "s", 10),
               "model": ("model, model bench's two-tone run", "tab:purple", "D", 6)}
@@ -126,7 +126,7 @@ def intercept_lines(axes, two_tone):
         level, powers = table[run]
         sides = intercept_sides(level, powers[:2], powers[2:])
         side = int(np.argmin(sides))
-        tone, product = powers[side], powers[2 + side]
+        tone = powers[side]
         iip3 = float(sides[side])
         oip3 = iip3 + tone - level
         pin = np.array([level, iip3])
