@@ -15,8 +15,9 @@ from .rawfile import read_plot
 from .report import from_environment, report
 from .tone import dbm, peak_volts, phasors, two_tone
 from .touchstone import read_two_port
+from .tranpost import collector_emitter_nodes, vce_max
 
-FIGURES = ("ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "iip3_error_db", "s21_error_db")
+FIGURES = ("ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "iip3_error_db", "s21_error_db", "vce_compression_v")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "lna.osdi"
@@ -27,6 +28,7 @@ NOISE_PLOT = "Noise Spectral Density Curves"
 # transistor tone levels: a small-signal reference, then 2 dB steps across every corner's 1 dB point
 TONE_LEVELS = (-40.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0)
 TONE_WINDOW = (1.2e-9, 3.2e-9)
+HEADROOM_STEP = 0.125e-12
 
 # two tones around 28 GHz on the transistors and the model. The intercept is read at the first
 # level whose products rise 3 dB a dB to the next one down. On the extracted core they rose 3.00
@@ -37,6 +39,7 @@ TONE_WINDOW = (1.2e-9, 3.2e-9)
 TWO_TONES = (27.5e9, 28.5e9)
 TWO_TONE_LEVELS = (-50.0, -55.0, -60.0)
 TWO_TONE_WINDOW = (1.2e-9, 3.2e-9)
+HEADROOM_STEP = 0.125e-12
 
 # model power sweep
 SWEEP_LEVELS = tuple(float(level) for level in np.arange(-40.0, 0.01, 0.5))
@@ -86,10 +89,29 @@ def amplifier_runs(folder, header, netlist):
     small = write_deck(DECKS / "amplifier_small.sp", folder, tokens)
     run_ngspice(small, folder, ["amplifier.s2p", "amplifier_noise.raw"])
     tone = write_deck(DECKS / "amplifier_tone.sp", folder, tokens)
-    run_ngspice(tone, folder, [tone_file(level) for level in TONE_LEVELS])
+    run_ngspice(tone, folder, [tone_file(level) for level in TONE_LEVELS] + ["amplifier.lst"])
     tokens["levels"] = levels_token(TWO_TONE_LEVELS)
     pair = write_deck(DECKS / "amplifier_two_tone.sp", folder, tokens)
     run_ngspice(pair, folder, [two_tone_file(level) for level in TWO_TONE_LEVELS])
+
+
+def headroom_level(ip1db_dbm, levels=TONE_LEVELS[1:]):
+    """The compressing tone level nearest the 1 dB point, the higher one on a tie."""
+    return min(levels, key=lambda level: (abs(level - ip1db_dbm), -level))
+
+
+def headroom_run(folder, header, netlist, level):
+    """Largest Vce of any npn13G2, with its device, over the settled window of a tone at level.
+    Only the collectors and emitters listed by the tone run are saved, because every node over
+    16000 points would be hundreds of megabytes."""
+    listing = folder / "amplifier.lst"
+    saves = " ".join(f"v({node})" for node in collector_emitter_nodes(listing))
+    control = [f"save {saves}", f"tran {HEADROOM_STEP!r} {TONE_WINDOW[1]!r} {TONE_WINDOW[0]!r} {HEADROOM_STEP!r}",
+               "set filetype=ascii", "write amplifier_headroom.raw"]
+    tokens = {"header": header, "netlist": netlist, "level": f"{level:g}", "control": "\n".join(control)}
+    deck = write_deck(DECKS / "amplifier_headroom.sp", folder, tokens)
+    run_ngspice(deck, folder, ["amplifier_headroom.raw"])
+    return vce_max(listing, folder / "amplifier_headroom.raw", every=True)
 
 
 def transistor_s21(folder):
@@ -155,7 +177,7 @@ def fit(folder):
              f"{slopes[0]:.3f} and {slopes[1]:.3f} dB a dB from {lower:g} dBm",
              f"transistors' 1 dB point {nonlinearity.ip1db_dbm:.3f} dBm from the tone levels",
              f"model gain within {nonlinearity.residual_db:.3f} dB of the tone's up to the first level past its 1 dB point"]
-    return parameters, (freq, s21), powers, read, notes
+    return parameters, (freq, s21), powers, read, notes, nonlinearity.ip1db_dbm
 
 
 # model runs
@@ -268,10 +290,14 @@ def main(argv=None):
             raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
 
         amplifier_runs(folder, header, netlist)
-        parameters, (freq, s21), transistor_powers, read, notes = fit(folder)
+        parameters, (freq, s21), transistor_powers, read, notes, ip1db_transistors = fit(folder)
         for note in notes:
             print(f"* {note}")
         print(f"* {parameters.card()}")
+
+        level = headroom_level(ip1db_transistors)
+        vce, device = headroom_run(folder, header, netlist, level)
+        figures["vce_compression_v"] = (vce, f"{device} with a {level:g} dBm tone")
 
         model_freq, model_s21, model_nf = model_small(folder, parameters)
         centre = point_near(freq, CENTRE)

@@ -1,14 +1,16 @@
 import argparse
-import math
 import pathlib
 import re
 import sys
+
+import numpy as np
 
 from .errors import MeasurementError
 from .rawfile import read_plot
 from .report import from_environment, report
 
 TRANSIENT = "Transient Analysis"
+GROUND = ("0", "gnd")
 LISTED = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s", re.IGNORECASE)
 
 
@@ -28,25 +30,33 @@ def bipolar_terminals(listing):
     return devices
 
 
-def _voltage(plot, node, index):
-    if node in ("0", "gnd"):
-        return 0.0
-    return float(plot[f"v({node})"][index])
+def _voltage(plot, node, points):
+    if node in GROUND:
+        return np.zeros(1)
+    return np.asarray(plot[f"v({node})"][points], dtype=float)
 
 
-def vce_max(listing, raw):
-    """Largest collector-emitter voltage at the last point of a transient, with its device."""
+def collector_emitter_nodes(listing):
+    """Every node that is a collector or an emitter of a bipolar device in the listing."""
+    return sorted({node for collector, _, emitter in bipolar_terminals(listing).values()
+                   for node in (collector, emitter) if node not in GROUND})
+
+
+def vce_max(listing, raw, every=False):
+    """Largest collector-emitter voltage at the last point of a transient, with its device.
+    With every, the largest over every point of the transient."""
     devices = bipolar_terminals(listing)
     plot = read_plot(raw, TRANSIENT)
     if len(plot) == 0:
         raise MeasurementError(f"{raw}: the transient holds no point")
+    points = slice(None) if every else slice(-1, None)
     worst = None
     for name, (collector, _, emitter) in sorted(devices.items()):
-        vce = _voltage(plot, collector, -1) - _voltage(plot, emitter, -1)
-        if not math.isfinite(vce):
-            raise MeasurementError(f"{raw}: Vce of {name} is {vce}")
-        if worst is None or vce > worst[0]:
-            worst = (vce, name)
+        vce = _voltage(plot, collector, points) - _voltage(plot, emitter, points)
+        if not np.isfinite(vce).all():
+            raise MeasurementError(f"{raw}: Vce of {name} is not finite")
+        if worst is None or vce.max() > worst[0]:
+            worst = (float(vce.max()), name)
     return worst
 
 

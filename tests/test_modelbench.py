@@ -61,7 +61,7 @@ def synthetic_intercept():
 
 def test_fit_recovers_a_synthetic_amplifier(tmp_path):
     write_amplifier(tmp_path)
-    parameters, (freq, s21), powers, read, notes = modelbench.fit(tmp_path)
+    parameters, (freq, s21), powers, read, notes, _ = modelbench.fit(tmp_path)
     assert parameters.gain_db == pytest.approx(AMPLIFIER[0], abs=0.05)
     assert [parameters.f1, parameters.f2] == pytest.approx([AMPLIFIER[1], AMPLIFIER[3]], rel=0.005)
     assert [parameters.q1_factor, parameters.q2_factor] == pytest.approx([AMPLIFIER[2], AMPLIFIER[4]], rel=0.02)
@@ -79,7 +79,7 @@ def test_fit_recovers_a_synthetic_amplifier(tmp_path):
 
 def test_intercept_takes_the_lower_side(tmp_path):
     write_amplifier(tmp_path)
-    _, _, powers, read, _ = modelbench.fit(tmp_path)
+    _, _, powers, read, _, _ = modelbench.fit(tmp_path)
     sides = modelbench.transistor_intercept(powers, read)
     # the upper tone has the more gain, and its product the more power beside it
     assert sides[1] < sides[0]
@@ -145,7 +145,7 @@ def test_two_tone_without_products_fails(tmp_path):
 def test_two_tone_read_below_a_bent_top_level(tmp_path):
     # products at the top level held 2 dB low, as a strong fifth order holds them
     write_amplifier(tmp_path)
-    _, _, clean, _, _ = modelbench.fit(tmp_path)
+    _, _, clean, _, _, _ = modelbench.fit(tmp_path)
     top = tmp_path / modelbench.two_tone_file(-50)
     plot = modelbench.read_plot(top)
     gains = np.abs(band_pass(modelbench.TWO_TONES, *AMPLIFIER))
@@ -155,7 +155,7 @@ def test_two_tone_read_below_a_bent_top_level(tmp_path):
     bent = tones + 10 ** (-2 / 20) * (polynomial(tones, C3, C5) - tones)
     write_raw(top, "Transient Analysis", ["time", "out"], [time, bent])
 
-    _, _, powers, read, _ = modelbench.fit(tmp_path)
+    _, _, powers, read, _, _ = modelbench.fit(tmp_path)
     assert read == 1
     assert powers[0, 2:] == pytest.approx(clean[0, 2:] - 2, abs=0.05)
     sides = modelbench.transistor_intercept(powers, read)
@@ -228,3 +228,9 @@ def test_garbled_two_tone_table_fails(tmp_path, old, new, message):
         modelbench.read_two_tone(path)
     with pytest.raises(MeasurementError, match="no such file"):
         modelbench.read_two_tone(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("ip1db, level", [(-21.3, -21.0), (-20.7, -21.0), (-22.0, -21.0), (-22.1, -23.0),
+                                          (-30.0, -27.0), (-10.0, -17.0)])
+def test_headroom_level_nearest_the_1db_point(ip1db, level):
+    assert modelbench.headroom_level(ip1db) == level

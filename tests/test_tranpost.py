@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from raslna28.errors import MeasurementError
-from raslna28.tranpost import bipolar_terminals, vce_max
+from raslna28.tranpost import bipolar_terminals, collector_emitter_nodes, vce_max
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -72,3 +72,31 @@ def test_command_prints_figure(tmp_path, cases):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "vce_max_v = 1.2" in result.stdout
+
+
+def write_transient(path, columns):
+    names = ["time", "v(c)", "v(d)", "v(e2)", "v(xa.mid)"]
+    lines = ["Title: vce pair", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(columns)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row, values in enumerate(columns):
+        lines.append(f" {row}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("middle, device, peak", [
+    # the second device peaks at 2.6 - 0.9 V between the end points, where the first leads
+    ((1.0, 2.6, 0.9, 0.85), "q.xb.xq1.qnpn13g2", 1.7),
+    # the first device peaks at 1.8 V between them, where the second is at 1.1 V
+    ((1.8, 2.0, 0.9, 0.85), "q.xa.xq1.qnpn13g2", 1.8),
+])
+def test_peak_over_every_point(tmp_path, cases, middle, device, peak):
+    write_transient(tmp_path / "run.raw", [(0, 0, 0, 0, 0), (5e-7, *middle), (1e-6, 1.2, 2.0, 0.9, 0.85)])
+    assert vce_max(cases / "vce_listing.lst", tmp_path / "run.raw") == (pytest.approx(1.2), "q.xa.xq1.qnpn13g2")
+    assert vce_max(cases / "vce_listing.lst", tmp_path / "run.raw", every=True) == (pytest.approx(peak), device)
+
+
+def test_collector_emitter_nodes(cases):
+    assert collector_emitter_nodes(cases / "vce_listing.lst") == ["c", "d", "e2"]

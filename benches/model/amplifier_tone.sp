@@ -28,6 +28,8 @@ rload rfout chip 50
 * transient then stops at its first step
 .option noopiter rshunt=1e12
 .control
+* the expanded circuit, whose collectors and emitters the headroom run saves
+listing expand > amplifier.lst
 * one amplifier for every level, because a mismatch sample is kept across alterparam and
 * reset but differs between copies
 foreach level @levels@
