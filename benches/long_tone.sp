@@ -2,8 +2,8 @@ a -22 dBm tone at 28 GHz held for 700 ns after the bias has settled, transient
 * the core is the extracted layout that make extract writes
 .include build/extracted/lna_core.spice
 .include spice/lna.spice
+.include benches/references.spice
 
-.param iref_nominal=50u
 .param pin_dbm=-40
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
 
@@ -13,12 +13,7 @@ lbond_gnd chip 0 1n
 
 * reference ramped after the supply; the last point is a breakpoint for the tone's start
 vshape shape 0 pwl(0 0 100n 0 200n 1 6u 1)
-biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
-riref1 iref1 chip 1meg
-ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
-riref2 iref2 chip 1meg
-ciref2 iref2 chip 50f
+xreferences iref1 iref2 vcc chip shape references_scaled
 
 * tone available from 50 ohm, after 6 us of settling
 vtone tone chip dc 0 sin(0 {tone_emf} 28e9 6u)

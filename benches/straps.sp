@@ -1,20 +1,14 @@
 raslna28 straps: s-parameters from 0.1 to 84 GHz of the extracted core with estimated strap inductances
 .include spice/lna.spice
 .include build/straps/lna_core.spice
-
-.param iref_nominal=50u
+.include benches/references.spice
 
 * 1 nH bond wire at the supply and the ground pad, as in the rf testbench
 vsupply board 0 {vdd}
 lbond_vcc board vcc_chip 1n
 lbond_gnd chip 0 1n
 xlna rfin rfout vcc_chip chip iref1 iref2 lna
-biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1 iref1 chip 1meg
-ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2 iref2 chip 1meg
-ciref2 iref2 chip 50f
+xreferences iref1 iref2 vcc_chip chip references
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 

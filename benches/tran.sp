@@ -1,8 +1,8 @@
 raslna28 tran: power-up, reference step and a 28 GHz tone
 .include spice/lna.spice
+.include benches/references.spice
 
 * the same times are typed again in the control block, which cannot read parameters
-.param iref_nominal=50u
 .param t_step=4u t_return=5u t_tone=6u
 .param tone_emf={2*sqrt(2*50*1e-7)}
 
@@ -11,16 +11,13 @@ lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
 
 * references ramped after the supply, then a 10 % step and its return
-* IREF1 is PTAT, and IREF2 is 15 % PTAT and 85 % constant over temperature
-vshape shape 0 pwl(0 0 100n 0 200n 1 {t_step} 1 {t_step+10n} 1.1 {t_return} 1.1 {t_return+10n} 1 {t_tone} 1)
-biref1 chip sense1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
+* the generator's supply current is sensed, because the IP's power leaves it out
+vshape shape chip pwl(0 0 100n 0 200n 1)
+vstep step chip pwl(0 0 {t_step} 0 {t_step+10n} 0.1 {t_return} 0.1 {t_return+10n} 0 {t_tone} 0)
+vgenerator vcc vcc_generator 0
+xreferences sense1 sense2 vcc_generator chip shape step references_stepped
 vsense1 sense1 iref1 0
-riref1 iref1 chip 1meg
-ciref1 iref1 chip 50f
-biref2 chip sense2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
 vsense2 sense2 iref2 0
-riref2 iref2 chip 1meg
-ciref2 iref2 chip 50f
 
 * -40 dBm available from 50 ohm, once the reference has returned and settled
 vtone tone chip dc 0 sin(0 {tone_emf} 28e9 {t_tone})
@@ -40,7 +37,7 @@ tran 5n 3.99e-6
 set filetype=ascii
 write settle.raw all
 let last = length(time) - 1
-let supply_power = -i(vsupply)[last]*v(board)[last]
+let supply_power = -(i(vsupply)[last] + i(vgenerator)[last])*v(vcc, chip)[last]
 let reference_power = i(vsense1)[last]*v(iref1, chip)[last] + i(vsense2)[last]*v(iref2, chip)[last]
 let dc_power_mw = 1e3*(supply_power + reference_power)
 echo "dc_power_mw = $&dc_power_mw"

@@ -347,3 +347,26 @@ copy of the two-tone deck on the fault's netlist gave 3.03 and 3.02 dB a dB from
 -55 dBm. The bench now runs a third level at -60 dBm and reads the intercept at the first
 level, going down, whose products rise 3 dB a dB to the next one. The amplifier as built still
 reads at -50 dBm, and a run with no such pair still fails.
+
+References that took part of their own current
+-----------------------------------------------
+
+Every testbench drove IREF1 and IREF2 as an ideal current behind 1 Mohm, which draws V/1 Mohm
+from the current meant for the feed. With the pins at 1.47 to 1.96 V that was 1.5 to 2 uA, or
+3 to 5 % of each law, and it could lift a pin above a slowly rising supply. The references
+now come from an hv PMOS mirror on the chip's supply in every testbench, which delivers its
+law within 0.3 % at the pins at every corner and never drives a pin above VCC. At tt the input
+stage current went from 2.30 to 2.49 mA, the output stage from 2.79 to 2.95 mA and the DC power
+from 13.16 to 14.02 mW, and at ff_cold the input stage went from 2.05 to 2.34 mA
+(``signoff sim signoff/raslna28.toml tran``, extracted). The first try fed each law's step
+through the mirror's diode, whose gate slowed a 10 ns step to a 180 ns rise, so the step now
+reaches the pin beside the mirror.
+
+Noise parts under one name
+--------------------------
+
+With the reference mirrors in the rf testbench the noise raw file held two vectors named
+``..._flicker`` for every hv PMOS, because the kit's PSP model names two noise parts alike, and
+the raw reader refused the whole file. A repeated name is now kept out of the table and
+refused only when a figure reads it. A device's total stays unique, so the per-device sums
+are unchanged.

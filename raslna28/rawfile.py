@@ -6,18 +6,21 @@ from .errors import RawFileError
 
 
 class RawPlot:
-    def __init__(self, title, plotname, flags, names, kinds, data):
+    def __init__(self, title, plotname, flags, names, kinds, data, repeated=frozenset()):
         self.title = title
         self.plotname = plotname
         self.flags = flags
         self.names = names
         self.kinds = kinds
         self.data = data
+        self.repeated = frozenset(repeated)
 
     def __contains__(self, name):
-        return name in self.data
+        return name in self.data or name in self.repeated
 
     def __getitem__(self, name):
+        if name in self.repeated:
+            raise RawFileError(f"plot {self.plotname!r} holds {name!r} more than once, so it cannot be read")
         try:
             return self.data[name]
         except KeyError:
@@ -100,8 +103,11 @@ def _plot(lines):
             raise RawFileError(f"{lines.where()}: expected variable {number} as index, name and type")
         names.append(fields[1].strip())
         kinds.append(fields[2].split()[0])
-    if len(set(names)) != len(names):
-        raise RawFileError(f"{lines.path}: repeated variable names")
+    # PSP names two of a MOS device's noise parts alike ('_flicker'), so a repeated name is kept
+    # out of the table and refused only when it is read
+    repeated = {name for name in names if names.count(name) > 1}
+    if names[0] in repeated:
+        raise RawFileError(f"{lines.path}: the scale vector {names[0]!r} is repeated")
     marker = lines.next("the Values: line").strip()
     if marker == "Binary:":
         raise RawFileError(f"{lines.path}: binary raw file, write it with filetype=ascii")
@@ -124,8 +130,8 @@ def _plot(lines):
     if not np.isfinite(table).all():
         raise RawFileError(f"{lines.path}: plot {header.get('Plotname')!r} holds values that are not finite")
 
-    data = {name: table[:, column] for column, name in enumerate(names)}
-    return RawPlot(header.get("Title", ""), header.get("Plotname", ""), flags, names, kinds, data)
+    data = {name: table[:, column] for column, name in enumerate(names) if name not in repeated}
+    return RawPlot(header.get("Title", ""), header.get("Plotname", ""), flags, names, kinds, data, repeated)
 
 
 def read_raw(path):

@@ -55,3 +55,21 @@ def test_missing_vector(cases):
     plot = read_plot(cases / "nf_3db.raw")
     with pytest.raises(RawFileError, match="no vector 'v\\(out\\)'"):
         plot["v(out)"]
+
+
+def test_repeated_name_is_kept_out(tmp_path, cases):
+    # the kit's PSP devices write two noise parts under one name
+    raw = (cases / "vce_settle.raw").read_text().replace("v(d)", "v(c)")
+    (tmp_path / "repeated.raw").write_text(raw)
+    plot = read_plot(tmp_path / "repeated.raw")
+    assert "v(c)" in plot
+    assert plot["v(e2)"][1] == 0.9
+    with pytest.raises(RawFileError, match="more than once"):
+        plot["v(c)"]
+
+
+def test_repeated_scale_fails(tmp_path, cases):
+    raw = (cases / "vce_settle.raw").read_text().replace("v(c)", "time")
+    (tmp_path / "repeated.raw").write_text(raw)
+    with pytest.raises(RawFileError, match="scale vector 'time' is repeated"):
+        read_plot(tmp_path / "repeated.raw")

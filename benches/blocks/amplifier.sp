@@ -2,8 +2,7 @@ whole amplifier: settled bias, s-parameters from 0.1 to 84 GHz and noise over 26
 * the core is the extracted layout that make extract writes
 .include build/extracted/lna_core.spice
 .include spice/lna.spice
-
-.param iref_nominal=50u
+.include benches/references.spice
 
 * the supply and the references keep their DC values in .sp and .noise and ramp in the transient
 vsupply board 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -13,12 +12,7 @@ vshape shape 0 dc 1 pwl(0 0 100n 0 200n 1)
 lbond_vcc_sp board vcc_sp 1n
 lbond_gnd_sp chip_sp 0 1n
 xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp lna
-biref1_sp chip_sp iref1_sp i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
-riref1_sp iref1_sp chip_sp 1meg
-ciref1_sp iref1_sp chip_sp 50f
-biref2_sp chip_sp iref2_sp i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
-riref2_sp iref2_sp chip_sp 1meg
-ciref2_sp iref2_sp chip_sp 50f
+xreferences_sp iref1_sp iref2_sp vcc_sp chip_sp shape references_scaled
 vport1 rfin_sp chip_sp dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 
@@ -26,12 +20,7 @@ vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 lbond_vcc board vcc_nz 1n
 lbond_gnd chip_nz 0 1n
 xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
-biref1 chip_nz iref1_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}*v(shape)
-riref1 iref1_nz chip_nz 1meg
-ciref1 iref1_nz chip_nz 50f
-biref2 chip_nz iref2_nz i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}*v(shape)
-riref2 iref2_nz chip_nz 1meg
-ciref2 iref2_nz chip_nz 50f
+xreferences iref1_nz iref2_nz vcc_nz chip_nz shape references_scaled
 vsource source chip_nz dc 0 ac 1
 rsource source rfin_nz 50 noisy=0
 rload rfout_nz chip_nz 50 noisy=0

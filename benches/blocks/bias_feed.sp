@@ -1,5 +1,6 @@
 bias feed block testbench, both stages from a supply ramp
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 * supply and cascode-held collectors
 vcc vcc 0 pwl(0 0 100n {vdd})
@@ -7,15 +8,13 @@ vcin cin 0 pwl(0 0 100n 1.3)
 vcout cout 0 pwl(0 0 100n 1.3)
 
 * references, 10 % higher from 2.5 us to 4 us
-vstep step 0 pwl(0 1 2.5u 1 2.505u 1.1 4u 1.1 4.005u 1)
-bin 0 srcin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(step)
+vunit unit 0 1
+vstep step 0 pwl(0 0 2.5u 0 2.505u 0.1 4u 0.1 4.005u 0)
+* the generator's own supply current is sensed apart from the feeds'
+vgenerator vcc vccgen 0
+xreferences srcin srcout vccgen 0 unit step references_stepped
 vrefin srcin irefin 0
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 srcout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)*v(step)
 vrefout srcout irefout 0
-rrefout irefout 0 1meg
-crefout irefout 0 50f
 
 * input stage
 xin irefin rfin vcc 0 bias_feed
@@ -30,14 +29,14 @@ xqout cout rfout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
 
 .control
-save i(vcc) i(vcin) i(vcout) i(vrefin) i(vrefout) v(cin) v(cout) v(ein) v(eout) v(xin.fe) v(xout.fe)
+save i(vcc) i(vgenerator) i(vcin) i(vcout) i(vrefin) i(vrefout) v(cin) v(cout) v(ein) v(eout) v(xin.fe) v(xout.fe)
 + v(xin.fcol) v(xin.rcol) v(xin.remit) v(xout.fcol) v(xout.rcol) v(xout.remit)
 tran 10n 5.5u 0 20n
 
 * settled figures just before the step
 let icin = -i(vcin)
 let icout = -i(vcout)
-let supply = -i(vcc) + i(vrefin) + i(vrefout)
+let supply = -i(vcc) - i(vgenerator) + i(vrefin) + i(vrefout)
 meas tran ic_in find icin at=2.49u
 meas tran ic_out find icout at=2.49u
 meas tran ref_in find i(vrefin) at=2.49u

@@ -1,17 +1,13 @@
 bias feed loop gain by current injection at the follower base
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 vcc vcc 0 {vdd}
 vcin cin 0 1.3
 vcout cout 0 1.3
 
 * references
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+xreferences irefin irefout vcc 0 references
 
 * input stage
 xin irefin rfin vcc 0 bias_feed

@@ -1,5 +1,6 @@
 bias feed noise current into the RF bases
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 vcc vcc 0 dc {vdd} ac 0
 vcin cin 0 1.3
@@ -7,12 +8,7 @@ vcout cout 0 1.3
 btemp kelvin 0 v = temper + 273.15
 
 * references
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+xreferences irefin irefout vcc 0 references
 
 * feeds with their RF devices held through chokes, each rf port shorted for AC
 xin irefin rfin vcc 0 bias_feed

@@ -1,18 +1,14 @@
 bias feed block testbench, replica headroom during a supply ramp
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 .param t_ramp=100n
 
-* supply and cascode-held collectors rise together, references are present from the start
+* supply and cascode-held collectors rise together, and the references follow the supply from the start
 vcc vcc 0 pwl(0 0 {t_ramp} {vdd})
 vcin cin 0 pwl(0 0 {t_ramp} 1.3)
 vcout cout 0 pwl(0 0 {t_ramp} 1.3)
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+xreferences irefin irefout vcc 0 references
 
 * input stage
 xin irefin rfin vcc 0 bias_feed

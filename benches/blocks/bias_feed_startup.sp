@@ -1,18 +1,13 @@
 bias feed power-up with the references rising with the supply
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 vcc vcc 0 pwl(0 0 100n {vdd})
 vcin cin 0 pwl(0 0 100n 1.3)
 vcout cout 0 pwl(0 0 100n 1.3)
 
-* references scaled by the supply ramp
-vramp ramp 0 pwl(0 0 100n 1)
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)*v(ramp)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)*v(ramp)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+* references from the same supply, rising with it
+xreferences irefin irefout vcc 0 references
 
 xin irefin rfin vcc 0 bias_feed
 xqina cin rfin ein 0 npn13G2 Nx=5

@@ -1,6 +1,7 @@
 collector coils returned to the pad node against their own bypassed returns
 .include spice/lna_core.spice
 .include spice/lna.spice
+.include benches/references.spice
 
 * the same amplifier with both coils on the pad node, where the damped decoupling is the RF return
 .subckt lna_pad_return rfin rfout vcc vss iref1 iref2
@@ -11,17 +12,13 @@ xlc1 vcc c1 coil l=541p
 xlc2 vcc c2 coil l=478p
 .ends lna_pad_return
 
-.param iref_nominal=50u
 vsupply board 0 {vdd}
 
 * as built
 lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
 xlna rfin rfout vcc chip iref1 iref2 lna
-biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1 iref1 chip 1meg
-biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2 iref2 chip 1meg
+xreferences iref1 iref2 vcc chip references
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 
@@ -29,10 +26,7 @@ vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 lbond_vcc_pad board vcc_pad 1n
 lbond_gnd_pad chip_pad 0 1n
 xpad rfin_pad rfout_pad vcc_pad chip_pad iref1_pad iref2_pad lna_pad_return
-biref1_pad chip_pad iref1_pad i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1_pad iref1_pad chip_pad 1meg
-biref2_pad chip_pad iref2_pad i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2_pad iref2_pad chip_pad 1meg
+xreferences_pad iref1_pad iref2_pad vcc_pad chip_pad references
 vport1_pad rfin_pad chip_pad dc 0 ac 0 portnum 3 z0 50
 vport2_pad rfout_pad chip_pad dc 0 ac 0 portnum 4 z0 50
 

@@ -2,8 +2,7 @@ raslna28 model fit: s-parameters around the band and noise over the band
 .include @header@
 .include @netlist@
 .include spice/lna.spice
-
-.param iref_nominal=50u
+.include benches/references.spice
 
 vsupply board 0 {vdd}
 
@@ -11,12 +10,7 @@ vsupply board 0 {vdd}
 lbond_vcc_sp board vcc_sp 1n
 lbond_gnd_sp chip_sp 0 1n
 xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp lna
-biref1_sp chip_sp iref1_sp i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1_sp iref1_sp chip_sp 1meg
-ciref1_sp iref1_sp chip_sp 50f
-biref2_sp chip_sp iref2_sp i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2_sp iref2_sp chip_sp 1meg
-ciref2_sp iref2_sp chip_sp 50f
+xreferences_sp iref1_sp iref2_sp vcc_sp chip_sp references
 vport1 rfin_sp chip_sp dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 
@@ -24,12 +18,7 @@ vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 lbond_vcc board vcc_nz 1n
 lbond_gnd chip_nz 0 1n
 xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
-biref1 chip_nz iref1_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1 iref1_nz chip_nz 1meg
-ciref1 iref1_nz chip_nz 50f
-biref2 chip_nz iref2_nz i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2 iref2_nz chip_nz 1meg
-ciref2 iref2_nz chip_nz 50f
+xreferences iref1_nz iref2_nz vcc_nz chip_nz references
 vsource source chip_nz dc 0 ac 1
 rsource source rfin_nz 50 noisy=0
 rload rfout_nz chip_nz 50 noisy=0

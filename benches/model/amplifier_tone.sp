@@ -2,20 +2,15 @@ raslna28 model fit: a 28 GHz tone at each input level, bias held from the operat
 .include @header@
 .include @netlist@
 .include spice/lna.spice
+.include benches/references.spice
 
-.param iref_nominal=50u
 .param pin_dbm=-40
 
 * bias from the operating point, so the run needs no settling
 vsupply board 0 dc {vdd}
 lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
-biref1 chip iref1 i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
-riref1 iref1 chip 1meg
-ciref1 iref1 chip 50f
-biref2 chip iref2 i={iref_nominal*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
-riref2 iref2 chip 1meg
-ciref2 iref2 chip 50f
+xreferences iref1 iref2 vcc chip references
 
 * tone available from 50 ohm from 0.2 ns
 vtone tone chip dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 28e9 0.2n)
