@@ -10,7 +10,8 @@ vsupply board 0 {vdd}
 * s-parameter copy
 lbond_vcc_sp board vcc_sp 1n
 lbond_gnd_sp chip_sp 0 1n
-xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp lna
+xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp en_sp lna
+ren_sp en_sp vcc_sp 1k
 biref1_sp chip_sp iref1_sp i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1_sp iref1_sp chip_sp 1meg
 ciref1_sp iref1_sp chip_sp 50f
@@ -23,7 +24,8 @@ vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 * noise copy: noiseless source and load, so inoise is the amplifier's own added noise
 lbond_vcc board vcc_nz 1n
 lbond_gnd chip_nz 0 1n
-xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
+xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz en_nz lna
+ren en_nz vcc_nz 1k
 biref1 chip_nz iref1_nz i={iref_nominal*((temper+273.15)/300.15)*(260/rsh_rppd)}
 riref1 iref1_nz chip_nz 1meg
 ciref1 iref1_nz chip_nz 50f

@@ -25,7 +25,8 @@ ciref2 iref2 chip 50f
 * -40 dBm available from 50 ohm, once the reference has returned and settled
 vtone tone chip dc 0 sin(0 {tone_emf} 28e9 {t_tone})
 rsource tone rfin 50
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rload rfout chip 50
 
 * trapezoidal, because gear's damping at the solver's 1 to 2.5 ps steps read the tone 0.2 to 0.45 dB low

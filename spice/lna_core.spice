@@ -2,8 +2,11 @@
 .include output_stage.spice
 .include bias_feed.spice
 .include cascode_bias.spice
+.include control.spice
 
-.subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2
+.subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2 en
+
+xcontrol en vcc vss control
 
 * input stage
 * 3 pF leaves under 2 ohm at 28 GHz for Lg to absorb

@@ -29,6 +29,8 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
@@ -77,6 +79,7 @@ def header(corner, seed):
         f".lib {MODELS}/models/cornerRES.lib res_{res}",
         f".lib {MODELS}/models/cornerCAP.lib cap_{cap}",
         f".lib {MODELS}/models/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/models/cornerMOShv.lib mos_{process}",
         f".option seed={seed} reltol=1e-4",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
