@@ -18,7 +18,8 @@ xreferences iref1 iref2 vcc chip shape references_scaled
 * tone available from 50 ohm, after 6 us of settling
 vtone tone chip dc 0 sin(0 {tone_emf} 28e9 6u)
 rsource tone rfin 50
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rload rfout chip 50
 
 * trtol=1 keeps the 700 ns tone near 17 minutes of CPU, and reads 0.04 dB below trtol=0.3

@@ -7,7 +7,8 @@ raslna28 straps: s-parameters from 0.1 to 84 GHz of the extracted core with esti
 vsupply board 0 {vdd}
 lbond_vcc board vcc_chip 1n
 lbond_gnd chip 0 1n
-xlna rfin rfout vcc_chip chip iref1 iref2 lna
+xlna rfin rfout vcc_chip chip iref1 iref2 en lna
+ren en vcc_chip 1k
 xreferences iref1 iref2 vcc_chip chip references
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip dc 0 ac 0 portnum 2 z0 50

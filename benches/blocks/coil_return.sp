@@ -4,8 +4,8 @@ collector coils returned to the pad node against their own bypassed returns
 .include benches/references.spice
 
 * the same amplifier with both coils on the pad node, where the damped decoupling is the RF return
-.subckt lna_pad_return rfin rfout vcc vss iref1 iref2
-xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 lna_core
+.subckt lna_pad_return rfin rfout vcc vss iref1 iref2 en
+xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 en lna_core
 xlg rfin in coil l=382p
 xle e1 vss coil l=112p
 xlc1 vcc c1 coil l=541p
@@ -17,7 +17,8 @@ vsupply board 0 {vdd}
 * as built
 lbond_vcc board vcc 1n
 lbond_gnd chip 0 1n
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 xreferences iref1 iref2 vcc chip references
 vport1 rfin chip dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
@@ -25,7 +26,8 @@ vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 * pad return, terminated and otherwise idle while the built copy is measured
 lbond_vcc_pad board vcc_pad 1n
 lbond_gnd_pad chip_pad 0 1n
-xpad rfin_pad rfout_pad vcc_pad chip_pad iref1_pad iref2_pad lna_pad_return
+xpad rfin_pad rfout_pad vcc_pad chip_pad iref1_pad iref2_pad en_pad lna_pad_return
+ren_pad en_pad vcc_pad 1k
 xreferences_pad iref1_pad iref2_pad vcc_pad chip_pad references
 vport1_pad rfin_pad chip_pad dc 0 ac 0 portnum 3 z0 50
 vport2_pad rfout_pad chip_pad dc 0 ac 0 portnum 4 z0 50

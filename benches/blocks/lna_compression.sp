@@ -16,7 +16,8 @@ xreferences iref1 iref2 vcc chip references
 * tone available from 50 ohm from 0.2 ns
 vtone tone chip dc 0 sin(0 {tone_emf} 28e9 0.2n)
 rsource tone rfin 50
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rload rfout chip 50
 
 * straight to gmin stepping, and 1 Tohm from every node to ground, because the operating

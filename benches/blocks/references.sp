@@ -11,7 +11,8 @@ lbond_gnd chip 0 1n
 xreferences src1 src2 vcc chip references
 vsense1 src1 iref1 0
 vsense2 src2 iref2 0
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rsource rfin chip 50
 rload rfout chip 50
 

@@ -9,7 +9,8 @@ vsupply board 0 {vdd}
 * s-parameter copy on its own chip ground, 1 nH bond wire at each pad
 lbond_vcc_sp board vcc_sp 1n
 lbond_gnd_sp chip_sp 0 1n
-xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp lna
+xlnasp rfin_sp rfout_sp vcc_sp chip_sp iref1_sp iref2_sp en_sp lna
+ren_sp en_sp vcc_sp 1k
 xreferences_sp iref1_sp iref2_sp vcc_sp chip_sp references
 vport1 rfin_sp chip_sp dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
@@ -17,7 +18,8 @@ vport2 rfout_sp chip_sp dc 0 ac 0 portnum 2 z0 50
 * noise copy with a noiseless source and load
 lbond_vcc board vcc_nz 1n
 lbond_gnd chip_nz 0 1n
-xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz lna
+xlna rfin_nz rfout_nz vcc_nz chip_nz iref1_nz iref2_nz en_nz lna
+ren en_nz vcc_nz 1k
 xreferences iref1_nz iref2_nz vcc_nz chip_nz references
 vsource source chip_nz dc 0 ac 1
 rsource source rfin_nz 50 noisy=0

@@ -15,7 +15,8 @@ xreferences iref1 iref2 vcc chip references
 * tone available from 50 ohm from 0.2 ns
 vtone tone chip dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 28e9 0.2n)
 rsource tone rfin 50
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rload rfout chip 50
 
 * straight to gmin stepping, and 1 Tohm from every node to ground: on the schematic the

@@ -16,7 +16,8 @@ xreferences iref1 iref2 vcc chip references
 vlow tone_low chip dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 27.5e9 0.2n)
 vhigh tone tone_low dc 0 sin(0 {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))} 28.5e9 0.2n)
 rsource tone rfin 50
-xlna rfin rfout vcc chip iref1 iref2 lna
+xlna rfin rfout vcc chip iref1 iref2 en lna
+ren en vcc 1k
 rload rfout chip 50
 
 * straight to gmin stepping, and 1 Tohm from every node to ground: on the schematic the
