@@ -30,6 +30,7 @@ READING = 0.5e-9
 SETTLED = 100e-9
 POWER_DOWN = (500e-9, 50e-9)
 HELD_LOW_END = 500e-9
+RAMP_SETTLED = 1e-6
 CHARGE_DELAY = 1e-6
 WAKE_CURRENT = 0.02
 WAKE_GAIN_DB = 0.5
@@ -233,6 +234,19 @@ def held_low(plot):
     return power_down(plot, float(time[-1]) - HELD_LOW_END, float(time[-1]))
 
 
+def check_ramp(name, plot):
+    """A ramp run must hold its supply settled for a while at its end, which an aborted run does not."""
+    time = _vector(plot, "time")
+    supply = node(plot, "vcc") - node(plot, "chip")
+    final = float(supply[-1])
+    if not final > 0:
+        raise MeasurementError(f"{name} ends with the supply at {final:g} V")
+    reached = time[np.flatnonzero(supply >= 0.99 * final)[0]]
+    if time[-1] - reached < RAMP_SETTLED:
+        raise MeasurementError(f"{name} holds its last supply level for {1e9 * (time[-1] - reached):.0f} ns, "
+                               f"{1e9 * RAMP_SETTLED:.0f} ns needed after the ramp")
+
+
 def vce_peak(devices, plots):
     """Largest instantaneous Vce of any listed device over every point of every run."""
     worst = None
@@ -262,6 +276,8 @@ def measure(folder):
     for name, plot in plots.items():
         if len(plot) < 2:
             raise MeasurementError(f"{name} holds {len(plot)} points")
+    for name in RAMPS:
+        check_ramp(name, plots[name])
     woken = wake(plots[WAKE])
     supply_low, pins_low = held_low(plots[HELD_LOW])
     peak, device, run, at = vce_peak(devices, plots)

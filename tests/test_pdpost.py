@@ -246,6 +246,14 @@ def test_en_held_low_must_stay_low(run, tmp_path):
         pdpost.measure(folder)
 
 
+def test_aborted_ramp(run, tmp_path):
+    folder = run()
+    time = np.linspace(0, 6e-6, 601)
+    write_raw(folder / "ramp_10us_on.raw", ramp_vectors(time, en_high=True))
+    with pytest.raises(MeasurementError, match="ramp_10us_on.raw holds its last supply level for 60 ns"):
+        pdpost.measure(folder)
+
+
 def test_missing_run(run):
     folder = run()
     (folder / "ramp_10us_on.raw").unlink()

@@ -1,5 +1,6 @@
 bias feed block testbench, both stages from a supply ramp
 .include spice/bias_feed.spice
+.include spice/control.spice
 .include benches/references.spice
 
 * supply and cascode-held collectors
@@ -16,15 +17,19 @@ xreferences srcin srcout vccgen 0 unit step references_stepped
 vrefin srcin irefin 0
 vrefout srcout irefout 0
 
+* control with en tied high, which runs the feeds' start-up as in lna_core
+ren en vcc 1k
+xcontrol en vcc 0 clamp bias busy_in busy_out off1 off2 on1 on2 head1 head2 control
+
 * input stage
-xin irefin rfin vcc 0 bias_feed
+xin irefin rfin vcc 0 clamp bias off1 on1 busy_in bias_feed
 xqina cin rfin ein 0 npn13G2 Nx=5
 xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage, with the degeneration and the feed sizes of lna_core
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 xqout cout rfout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
 

@@ -9,15 +9,21 @@ vcout cout 0 1.3
 * references
 xreferences irefin irefout vcc 0 references
 
+* switches in their on state and the charge paths unbiased, as once the feeds have handed over
+vclamp clamp 0 0
+vbias bias 0 0
+voff off 0 0
+von on 0 {vdd}
+
 * input stage
-xin irefin rfin vcc 0 bias_feed
+xin irefin rfin vcc 0 clamp bias off on busy_in bias_feed
 xqina cin rfin ein 0 npn13G2 Nx=5
 xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage, with the degeneration and the feed sizes of lna_core
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off on busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 xqout cout rfout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
 

@@ -10,8 +10,14 @@ btemp kelvin 0 v = temper + 273.15
 * references
 xreferences irefin irefout vcc 0 references
 
+* switches in their on state and the charge paths unbiased, as once the feeds have handed over
+vclamp clamp 0 0
+vbias bias 0 0
+voff off 0 0
+von on 0 {vdd}
+
 * feeds with their RF devices held through chokes, each rf port shorted for AC
-xin irefin rfin vcc 0 bias_feed
+xin irefin rfin vcc 0 clamp bias off on busy_in bias_feed
 lbin rfin bin 1
 xqina cin bin ein 0 npn13G2 Nx=5
 xqinb cin bin ein 0 npn13G2 Nx=5
@@ -21,7 +27,7 @@ cshortin rfin shortin 1u
 vshortin shortin 0 0
 hsensein noisein 0 vshortin 1
 
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off on busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 lbout rfout bout 1
 xqout cout bout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u

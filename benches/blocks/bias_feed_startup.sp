@@ -1,5 +1,6 @@
 bias feed power-up with the references rising with the supply
 .include spice/bias_feed.spice
+.include spice/control.spice
 .include benches/references.spice
 
 vcc vcc 0 pwl(0 0 100n {vdd})
@@ -9,13 +10,17 @@ vcout cout 0 pwl(0 0 100n 1.3)
 * references from the same supply, rising with it
 xreferences irefin irefout vcc 0 references
 
-xin irefin rfin vcc 0 bias_feed
+* control with en tied high, which runs the feeds' start-up as in lna_core
+ren en vcc 1k
+xcontrol en vcc 0 clamp bias busy_in busy_out off1 off2 on1 on2 head1 head2 control
+
+xin irefin rfin vcc 0 clamp bias off1 on1 busy_in bias_feed
 xqina cin rfin ein 0 npn13G2 Nx=5
 xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 xqout cout rfout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
 

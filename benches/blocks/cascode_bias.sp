@@ -9,7 +9,8 @@ cascode base bias, block testbench
 * supply ramp
 vcc vcc 0 dc {vdd} pwl(0 0 100n {vdd})
 vblock vcc vccblock 0
-xbias vccblock 0 cas1 cas2 cascode_bias
+* the dividers' top switches on
+xbias vccblock 0 cas1 cas2 0 0 cascode_bias
 
 * input stage cascode
 vbase2 cas1 base2 0

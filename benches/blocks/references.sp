@@ -20,24 +20,39 @@ rload rfout chip 50
 blaw1 law1 0 v={50u*((temper+273.15)/300.15)*(260/rsh_rppd)}
 blaw2 law2 0 v={50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)}
 
-* compliance: a second generator on a steady supply into a swept pin
+* compliance: a second generator on a steady supply into a pin held 0.5, 0.25, 0.15, 0.05 and
+* 0 V below it, each level read at its end
 vsteady steady 0 {vdd}
 xcompliance swept idle steady 0 references
-vswept swept 0 0
+vswept swept 0 pwl(0 {vdd - 0.5} 1u {vdd - 0.5} 1.02u {vdd - 0.25} 2u {vdd - 0.25} 2.02u {vdd - 0.15}
++ 3u {vdd - 0.15} 3.02u {vdd - 0.05} 4u {vdd - 0.05} 4.02u {vdd})
 vidle idle 0 1
+
+* gear, because the trapezoidal rule left the mirror's large gate ringing
+.option method=gear
 
 .control
 save v(vcc) v(iref1) v(iref2) v(chip) i(vsense1) i(vsense2) v(law1) v(law2)
-tran 20n 5u 0 50n
-let last = length(time) - 1
-let pin1_v = v(iref1)[last] - v(chip)[last]
-let pin2_v = v(iref2)[last] - v(chip)[last]
-let headroom1_v = v(vcc)[last] - v(iref1)[last]
-let headroom2_v = v(vcc)[last] - v(iref2)[last]
-let iref1_ua = 1e6*i(vsense1)[last]
-let iref2_ua = 1e6*i(vsense2)[last]
-let law1_ua = 1e6*v(law1)[last]
-let law2_ua = 1e6*v(law2)[last]
+save v(steady) v(swept) i(vswept)
+tran 20n 5u 0 20n
+
+* settled readings, averaged over the last 200 ns
+let pin1 = v(iref1) - v(chip)
+let pin2 = v(iref2) - v(chip)
+let headroom1 = v(vcc) - v(iref1)
+let headroom2 = v(vcc) - v(iref2)
+meas tran pin1_v avg pin1 from=4.8u to=5u
+meas tran pin2_v avg pin2 from=4.8u to=5u
+meas tran headroom1_v avg headroom1 from=4.8u to=5u
+meas tran headroom2_v avg headroom2 from=4.8u to=5u
+meas tran iref1 avg i(vsense1) from=4.8u to=5u
+meas tran iref2 avg i(vsense2) from=4.8u to=5u
+meas tran law1 avg v(law1) from=4.8u to=5u
+meas tran law2 avg v(law2) from=4.8u to=5u
+let iref1_ua = 1e6*iref1
+let iref2_ua = 1e6*iref2
+let law1_ua = 1e6*law1
+let law2_ua = 1e6*law2
 let iref1_error_pct = 100*(iref1_ua/law1_ua - 1)
 let iref2_error_pct = 100*(iref2_ua/law2_ua - 1)
 echo "pin1_v = $&pin1_v"
@@ -50,18 +65,15 @@ echo "headroom2_v = $&headroom2_v"
 echo "iref2_ua = $&iref2_ua"
 echo "law2_ua = $&law2_ua"
 echo "iref2_error_pct = $&iref2_error_pct"
-destroy all
 
 * the compliance curve of IREF1 against its headroom
-save v(steady) v(swept) i(vswept) v(law1)
-dc vswept 0 3 5m
 let headroom = v(steady) - v(swept)
 let ratio = i(vswept)/v(law1)
-meas dc at_500mv find ratio when headroom=0.5
-meas dc at_250mv find ratio when headroom=0.25
-meas dc at_150mv find ratio when headroom=0.15
-meas dc at_50mv find ratio when headroom=0.05
-meas dc at_supply find ratio when headroom=0
+meas tran at_500mv find ratio at=0.99u
+meas tran at_250mv find ratio at=1.99u
+meas tran at_150mv find ratio at=2.99u
+meas tran at_50mv find ratio at=3.99u
+meas tran at_supply find ratio at=4.99u
 let compliance_500mv_pct = 100*(at_500mv - 1)
 let compliance_250mv_pct = 100*(at_250mv - 1)
 let compliance_150mv_pct = 100*(at_150mv - 1)
