@@ -370,3 +370,33 @@ With the reference mirrors in the rf testbench the noise raw file held two vecto
 the raw reader refused the whole file. A repeated name is now kept out of the table and
 refused only when a figure reads it. A device's total stays unique, so the per-device sums
 are unchanged.
+
+Reference mirror ringing under the trapezoidal rule
+---------------------------------------------------
+
+Once the power-down circuit was in the core, the reference block testbench read 4.7 uA of a
+50 uA law at tt (``python3 tools/blockrun.py benches/blocks/references.sp``, schematic). The
+generator drew its law from the mirror's diode, but the trapezoidal rule left the mirror's
+large gate ringing, so the last point caught the mirror mid-swing. The testbench now
+integrates with gear and averages the last 200 ns, and reads 49.998 uA.
+
+Saves forgotten at reset
+------------------------
+
+The first full run of ``tran_pd`` wrote 1092 vectors in each of its ramp runs, 570 MB for the
+10 us ramp, against 41 in the wake-up run. ngspice drops the save list at ``reset``, so every
+run after the first saved every node. The testbench now names its saves again after each
+reset.
+
+Chatter at the output feed's hand-over during a slow ramp
+---------------------------------------------------------
+
+In ``tran_pd`` at tt on the schematic, the power-up with a 10 us ramp and en tied high stops
+with a time step too small at 5.9 to 6.7 us, with VCC between 1.5 and 1.7 V, in a feed follower
+or in an npn13G2 of the control block (``signoff sim signoff/raslna28.toml tran_pd --corner tt
+--schematic``). With gmin at 1e-15, or with bounded behavioural references in place of the
+mirrors, the run goes through but takes 18,000 to 26,000 steps between 6.5 and 7 us, where the
+output feed's follower collector swings between 0.73 and 1.5 V while VCC rises from 1.63 to
+1.75 V. The hand-over chatters while the supply is too low to complete it. The run stays failed
+until the hand-over holds its state through a slow ramp, and the testbench takes no option that
+would hide the chatter.
