@@ -20,6 +20,10 @@ bdrive drive chip v=(1 - {tie})*v(pattern, chip) + {tie}*v(vcc, chip)
 rdrive drive en 1k
 
 * -40 dBm bursts of 1 ns from 50 ohm, each ending 100 ns to 1 us after en rises, and once settled
+* The gain is read over the last 0.5 ns of each burst and is known only there, so wake_up_ns takes
+* the end of the first burst from which every later one is within 0.5 dB. That bounds the gain's
+* settling from above to within the 100 ns between bursts, as long as the gain does not leave its
+* band between two of them, and a gain still outside at 1 us gives the settled burst's time.
 vgate gate chip pwl(0 0
 + {t_on+99n} 0 {t_on+99n+20p} 1 {t_on+100n} 1 {t_on+100n+20p} 0
 + {t_on+199n} 0 {t_on+199n+20p} 1 {t_on+200n} 1 {t_on+200n+20p} 0
