@@ -1,27 +1,29 @@
 bias feed loop gain by current injection at the follower base
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 vcc vcc 0 {vdd}
 vcin cin 0 1.3
 vcout cout 0 1.3
 
 * references
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+xreferences irefin irefout vcc 0 references
+
+* switches in their on state and the charge paths unbiased, as once the feeds have handed over
+vclamp clamp 0 0
+vbias bias 0 0
+voff off 0 0
+von on 0 {vdd}
 
 * input stage
-xin irefin rfin vcc 0 bias_feed
+xin irefin rfin vcc 0 clamp bias off on busy_in bias_feed
 xqina cin rfin ein 0 npn13G2 Nx=5
 xqinb cin rfin ein 0 npn13G2 Nx=5
 lein ein ecoil 40p
 rein ecoil 0 0.6
 
 * output stage, with the degeneration and the feed sizes of lna_core
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off on busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 xqout cout rfout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
 

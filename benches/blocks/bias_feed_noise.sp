@@ -1,5 +1,6 @@
 bias feed noise current into the RF bases
 .include spice/bias_feed.spice
+.include benches/references.spice
 
 vcc vcc 0 dc {vdd} ac 0
 vcin cin 0 1.3
@@ -7,15 +8,16 @@ vcout cout 0 1.3
 btemp kelvin 0 v = temper + 273.15
 
 * references
-bin 0 irefin i = 50u*((temper+273.15)/300.15)*(260/rsh_rppd)
-rrefin irefin 0 1meg
-crefin irefin 0 50f
-bout 0 irefout i = 50u*(0.15*(temper+273.15)/300.15 + 0.85)*(260/rsh_rppd)
-rrefout irefout 0 1meg
-crefout irefout 0 50f
+xreferences irefin irefout vcc 0 references
+
+* switches in their on state and the charge paths unbiased, as once the feeds have handed over
+vclamp clamp 0 0
+vbias bias 0 0
+voff off 0 0
+von on 0 {vdd}
 
 * feeds with their RF devices held through chokes, each rf port shorted for AC
-xin irefin rfin vcc 0 bias_feed
+xin irefin rfin vcc 0 clamp bias off on busy_in bias_feed
 lbin rfin bin 1
 xqina cin bin ein 0 npn13G2 Nx=5
 xqinb cin bin ein 0 npn13G2 Nx=5
@@ -25,7 +27,7 @@ cshortin rfin shortin 1u
 vshortin shortin 0 0
 hsensein noisein 0 vshortin 1
 
-xout irefout rfout vcc 0 bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xout irefout rfout vcc 0 clamp bias off on busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 lbout rfout bout 1
 xqout cout bout eout 0 npn13G2 Nx=8
 xreout eout 0 0 rppd w=5u l=0.715u
