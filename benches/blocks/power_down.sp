@@ -30,7 +30,8 @@ rsource rfin_source rfin 50
 xlna rfin rfout vcc chip iref1 iref2 en lna
 rload rfout chip 50
 
-.option method=gear
+* a gmin under the default keeps the Delta-Vbe cell from stalling in saturation at 1.2 V of a slow ramp
+.option method=gear gmin=1e-13
 .control
 save i(vsupply) v(board) v(vcc) v(chip) v(en) v(drive) v(iref1) v(iref2) v(rfout)
 save @q.xlna.xcore.xstage1.xq2.qnpn13g2[ic] @q.xlna.xcore.xstage2.xq4.qnpn13g2[ic]
@@ -49,6 +50,10 @@ save v(xlna.xcore.xfeed_out.rep) v(xlna.xcore.xfeed_out.remit) v(xlna.xcore.xfee
 
 * power-up with en low, wake-up and entry
 tran 1n 5.6u 0 5n
+let last_time = time[length(time) - 1]
+if last_time < 5.59e-6
+  echo "Error: the transient stopped at $&last_time s"
+end
 let run_peak = 0
 let stage1 = @q.xlna.xcore.xstage1.xq2.qnpn13g2[ic]
 let stage2 = @q.xlna.xcore.xstage2.xq4.qnpn13g2[ic]
@@ -160,6 +165,117 @@ set filetype=ascii
 write wake_entry.raw
 destroy all
 
-* the other three supply ramps keep only the Vce nodes
+* 100 ns ramp with en tied to the supply
+alterparam r_drive=1e12
+alterparam r_tie=1k
+reset
+tran 1n 3u 0 5n
+let last_time = time[length(time) - 1]
+if last_time < 2.99e-6
+  echo "Error: the transient stopped at $&last_time s"
+end
+let vce_q1 = v(xlna.xcore.xstage1.mid) - v(xlna.e1)
+let vce_q2 = v(xlna.c1) - v(xlna.xcore.xstage1.mid)
+let vce_q3 = v(xlna.xcore.xstage2.mid) - v(xlna.xcore.xstage2.e3)
+let vce_q4 = v(xlna.c2) - v(xlna.xcore.xstage2.mid)
+let vce_stack_upper1 = v(xlna.xcore.xcascode.stack1) - v(xlna.xcore.xcascode.middle1)
+let vce_stack_lower1 = v(xlna.xcore.xcascode.middle1) - v(chip)
+let vce_stack_upper2 = v(xlna.xcore.xcascode.stack2) - v(xlna.xcore.xcascode.middle2)
+let vce_stack_lower2 = v(xlna.xcore.xcascode.middle2) - v(chip)
+let vce_follower_in = v(xlna.xcore.xfeed_in.fcol) - v(xlna.xcore.xfeed_in.fe)
+let vce_replica_in = v(xlna.xcore.xfeed_in.rcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_sense_in = v(xlna.xcore.xfeed_in.qcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_stack_in = v(xlna.xcore.xfeed_in.fb) - v(xlna.xcore.xfeed_in.rcol)
+let vce_follower_out = v(xlna.xcore.xfeed_out.fcol) - v(xlna.xcore.xfeed_out.fe)
+let vce_replica_out = v(xlna.xcore.xfeed_out.rcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_sense_out = v(xlna.xcore.xfeed_out.qcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_stack_out = v(xlna.xcore.xfeed_out.fb) - v(xlna.xcore.xfeed_out.rcol)
+let peak = 0
+foreach device q1 q2 q3 q4 stack_upper1 stack_lower1 stack_upper2 stack_lower2 follower_in replica_in sense_in stack_in follower_out replica_out sense_out stack_out
+  let device_peak = vecmax(vce_$device)
+  if device_peak > peak
+    let peak = device_peak
+    set worst = $device
+  end
+end
+echo "* 100 ns ramp with en tied to the supply: peak Vce at $worst"
+echo "vce_peak_ramp_100ns_en_tied_v = $&peak"
+destroy all
+
+* 10 us ramp with en tied to the supply
+alterparam t_ramp=10u
+reset
+tran 2n 14u 0 5n
+let last_time = time[length(time) - 1]
+if last_time < 13.99e-6
+  echo "Error: the transient stopped at $&last_time s"
+end
+let vce_q1 = v(xlna.xcore.xstage1.mid) - v(xlna.e1)
+let vce_q2 = v(xlna.c1) - v(xlna.xcore.xstage1.mid)
+let vce_q3 = v(xlna.xcore.xstage2.mid) - v(xlna.xcore.xstage2.e3)
+let vce_q4 = v(xlna.c2) - v(xlna.xcore.xstage2.mid)
+let vce_stack_upper1 = v(xlna.xcore.xcascode.stack1) - v(xlna.xcore.xcascode.middle1)
+let vce_stack_lower1 = v(xlna.xcore.xcascode.middle1) - v(chip)
+let vce_stack_upper2 = v(xlna.xcore.xcascode.stack2) - v(xlna.xcore.xcascode.middle2)
+let vce_stack_lower2 = v(xlna.xcore.xcascode.middle2) - v(chip)
+let vce_follower_in = v(xlna.xcore.xfeed_in.fcol) - v(xlna.xcore.xfeed_in.fe)
+let vce_replica_in = v(xlna.xcore.xfeed_in.rcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_sense_in = v(xlna.xcore.xfeed_in.qcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_stack_in = v(xlna.xcore.xfeed_in.fb) - v(xlna.xcore.xfeed_in.rcol)
+let vce_follower_out = v(xlna.xcore.xfeed_out.fcol) - v(xlna.xcore.xfeed_out.fe)
+let vce_replica_out = v(xlna.xcore.xfeed_out.rcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_sense_out = v(xlna.xcore.xfeed_out.qcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_stack_out = v(xlna.xcore.xfeed_out.fb) - v(xlna.xcore.xfeed_out.rcol)
+let peak = 0
+foreach device q1 q2 q3 q4 stack_upper1 stack_lower1 stack_upper2 stack_lower2 follower_in replica_in sense_in stack_in follower_out replica_out sense_out stack_out
+  let device_peak = vecmax(vce_$device)
+  if device_peak > peak
+    let peak = device_peak
+    set worst = $device
+  end
+end
+echo "* 10 us ramp with en tied to the supply: peak Vce at $worst"
+echo "vce_peak_ramp_10us_en_tied_v = $&peak"
+destroy all
+
+* 10 us ramp with en held low
+alterparam r_drive=1k
+alterparam r_tie=1e12
+alterparam t_wake=1
+alterparam t_entry=2
+reset
+tran 2n 14u 0 5n
+let last_time = time[length(time) - 1]
+if last_time < 13.99e-6
+  echo "Error: the transient stopped at $&last_time s"
+end
+let vce_q1 = v(xlna.xcore.xstage1.mid) - v(xlna.e1)
+let vce_q2 = v(xlna.c1) - v(xlna.xcore.xstage1.mid)
+let vce_q3 = v(xlna.xcore.xstage2.mid) - v(xlna.xcore.xstage2.e3)
+let vce_q4 = v(xlna.c2) - v(xlna.xcore.xstage2.mid)
+let vce_stack_upper1 = v(xlna.xcore.xcascode.stack1) - v(xlna.xcore.xcascode.middle1)
+let vce_stack_lower1 = v(xlna.xcore.xcascode.middle1) - v(chip)
+let vce_stack_upper2 = v(xlna.xcore.xcascode.stack2) - v(xlna.xcore.xcascode.middle2)
+let vce_stack_lower2 = v(xlna.xcore.xcascode.middle2) - v(chip)
+let vce_follower_in = v(xlna.xcore.xfeed_in.fcol) - v(xlna.xcore.xfeed_in.fe)
+let vce_replica_in = v(xlna.xcore.xfeed_in.rcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_sense_in = v(xlna.xcore.xfeed_in.qcol) - v(xlna.xcore.xfeed_in.remit)
+let vce_stack_in = v(xlna.xcore.xfeed_in.fb) - v(xlna.xcore.xfeed_in.rcol)
+let vce_follower_out = v(xlna.xcore.xfeed_out.fcol) - v(xlna.xcore.xfeed_out.fe)
+let vce_replica_out = v(xlna.xcore.xfeed_out.rcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_sense_out = v(xlna.xcore.xfeed_out.qcol) - v(xlna.xcore.xfeed_out.remit)
+let vce_stack_out = v(xlna.xcore.xfeed_out.fb) - v(xlna.xcore.xfeed_out.rcol)
+let peak = 0
+foreach device q1 q2 q3 q4 stack_upper1 stack_lower1 stack_upper2 stack_lower2 follower_in replica_in sense_in stack_in follower_out replica_out sense_out stack_out
+  let device_peak = vecmax(vce_$device)
+  if device_peak > peak
+    let peak = device_peak
+    set worst = $device
+  end
+end
+echo "* 10 us ramp with en held low: peak Vce at $worst"
+echo "vce_peak_ramp_10us_en_low_v = $&peak"
+destroy all
+
 .endc
 .end
