@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2135 cc=45p rc=27k sense=2.2
+.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2135 cc=45p rc=27k sense=2.2 lead=1u
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
@@ -72,7 +72,7 @@ XMCS fb ready chout vcc sg13_hv_pmos w=4u l=0.45u ng=1
 * rep lags fe through the replica base rppd by 0.1 V at the full charge rate, which carried fb past
 * its final value before the replica answered. A copy of the charge current, scaled to the
 * capacitance at rep against Cc, leads rep by the same amount.
-XMCI lead pchg vcc vcc sg13_hv_pmos w={0.3u*45p/cc} l=1u ng=1
+XMCI lead pchg vcc vcc sg13_hv_pmos w=0.3u l={lead} ng=1
 XMCJ rep ready lead vcc sg13_hv_pmos w=0.3u l=0.45u ng=1
 
 * hand-over on the ninth unit's current against a copy of the charge bias
@@ -80,17 +80,20 @@ XMCJ rep ready lead vcc sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMQA qtop qtop vcc vcc sg13_hv_pmos w=2u l=1u ng=1
 XMQB qtop fb qcol vss sg13_hv_nmos w=2u l=1u ng=1
 XMQC cmp qtop vcc vcc sg13_hv_pmos w={sense*2u} l=1u ng=1
-XMQT cmp bias vss vss sg13_hv_nmos w=1u l=2u ng=1
+XMQT cmp bias thr vss sg13_hv_nmos w=1u l=2u ng=1
+* the threshold lets go of cmp once the latch is set, so that the replica's settling from below
+* cannot pull it back
+XMQW thr busy vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMQR cmp clamp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * the latch powers up busy: with en tied high the supply's edge and the sense mirror's leakage
 * otherwise set it before the charge bias holds cmp low
-XCQ1 cmp vss cap_cmim w=4u l=4u
-XCQ2 busy vcc cap_cmim w=4u l=4u
-XMQK1 cmp vcc leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMQK2 leak1 vcc leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMQK3 leak2 vcc vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+XCQ1 cmp vss cap_cmim w=6u l=6u
+XCQ2 busy vcc cap_cmim w=6u l=6u
+XMQK1 cmp busy leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMQK2 leak1 busy leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMQK3 leak2 busy vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 * weaker than the clamp reset
-XMQL cmp busy vcc vcc sg13_hv_pmos w=1u l=1u ng=1
+XMQL cmp busy vcc vcc sg13_hv_pmos w=0.5u l=2u ng=1
 XMIN1 busy cmp vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMIP1 busy cmp vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XMIN2 ready busy vss vss sg13_hv_nmos w=1u l=0.45u ng=1

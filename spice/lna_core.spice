@@ -24,7 +24,7 @@ XCis c1 b3 cap_cmim w=7.8u l=7.8u
 * about 11 % from -40 to 125 C, where a PTAT reference would almost double it
 * the drop on rdeg lifts the follower's emitter, so its collector rppd is 20 kohm to keep it out
 * of saturation at ss_hot
-xfeed_out iref2 b3 vcc vss clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=3.2
+xfeed_out iref2 b3 vcc vss clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=3.2 lead=1.5u
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage
