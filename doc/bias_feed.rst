@@ -12,10 +12,13 @@ Circuit
 The reference current enters the follower base node ``fb`` through a 1 kohm
 rppd, and ``fb`` carries the compensation capacitor Cc to ground. The
 replica, eight npn13G2 units of Nx=1 in parallel, draws the reference from
-``fb`` through a 10 kohm collector rppd, so ``fb`` settles where the replica
-conducts the whole reference. The follower drives ``fe`` from ``fb``. Its
-collector is fed from ``vcc`` through 27 kohm and a 43 kohm bleed from
-``fe`` to ground sets its idle current near 20 uA.
+``fb`` through a stack of four diode-connected npn13G2 Nx=10, so ``fb`` settles
+where the replica conducts the whole reference. The follower drives ``fe`` from
+``fb``. Its collector is fed from ``vcc`` through an hv PMOS switch and
+27 kohm, and a 43 kohm bleed from ``fe`` to ground sets its idle current near
+20 uA. A ninth unit shares the replica's base and emitter and senses its
+current for the wake-up (Power-down and wake-up below), so Re and the replica
+base rppd are 8/9 of the values that eight units would take.
 
 The follower feeds two branches. The replica base ``rep`` is fed through
 N*(Rf+Rb), and the RF base ``rf`` is fed through Rf to the filter node ``flt``
@@ -63,9 +66,21 @@ Cf lies outside the loop.
    * - ``vss``
      - ground
      - ground and substrate (ngspice takes a net named gnd as its global ground, so the port is vss)
+   * - ``clamp``
+     - input
+     - high in power-down: clamps ``fb`` and resets the hand-over latch
+   * - ``bias``
+     - input
+     - charge bias from the control block, an NMOS gate voltage, low when idle
+   * - ``off``, ``on``
+     - input
+     - the stage's off signal and its complement, which switch the follower's collector
+   * - ``busy``
+     - output
+     - high from power-down until the replica reaches its hand-over threshold
 
-The inner nets ``fb``, ``fe``, ``rep`` and ``flt`` keep these names, because
-the amplifier's testbenches probe them.
+The inner nets ``fb``, ``fe``, ``rep``, ``remit``, ``rcol``, ``fcol``, ``flt``
+and ``ready`` keep these names, because the amplifier's testbenches probe them.
 
 .. list-table:: Instance parameters
    :header-rows: 1
@@ -94,6 +109,14 @@ the amplifier's testbenches probe them.
      - 27 kohm
      - 20 kohm
      - follower collector rppd
+   * - ``sense``
+     - 2.2
+     - 3.2
+     - gain of the ninth unit's mirror into the hand-over comparator, which sets the threshold
+   * - ``lead``
+     - 1 um
+     - 1.5 um
+     - length of the PMOS that leads ``rep`` while the charge path runs
 
 Output feed and its reference
 -----------------------------
@@ -155,17 +178,18 @@ as the model widens it.
    * - XRL, bleed
      - 43 kohm, l=41.8 um, b=1
      - follower idle current near 20 uA
-   * - XRD, replica collector
-     - 10 kohm, l=19.4 um
-     - keeps the replica at 1.28 V or less at -40 C and out of saturation at 125 C
+   * - XQD1 to XQD4, replica collector
+     - 4 x npn13G2 Nx=10, diode-connected
+     - keeps the idle replica a Vbe below ``fb`` during every start, and out of
+       saturation at 125 C
    * - XRE, Re
-     - 2135 / 5400 ohm, w=2 um, l=16.25 / 41.52 um
+     - 1898 / 4800 ohm (8/9 of ``rdeg``), w=2 um, l=14.42 / 36.87 um
      - the 2 um width cuts the contact share of Re to under 2 %, because the
        contacts have neither the sheet spread nor the body temperature
        coefficient that the reference compensates
    * - XRN, replica base
-     - 480 / 378 kohm, l=93.8 / 73.8 um per segment, b=9
-     - N*(Rf+Rb)
+     - 427 / 336 kohm, l=83.3 / 65.5 um per segment, b=9
+     - 8/9 of N*(Rf+Rb), because the base feeds nine units
    * - XRF, Rf
      - 2 kohm, l=3.66 um
      - filter arm, kept small because the time constant at ``rep`` grows with
@@ -511,3 +535,313 @@ above 1.5 V until 0.17 us at ss_cold (a copy of the testbench that measures
 it, not kept). The ``vce_max`` row reads settled values only,
 so the datasheet must state the supply ramp, the order of supply and
 references, and this peak.
+
+The figures of this section came from the feed before the power-down path,
+with a 10 kohm collector rppd in place of the diode stack and references
+ideal behind 1 Mohm. The amplifier's own supply ramps, with the diode stack
+and the power-down path, are in Power-down and wake-up below.
+
+Power-down and wake-up
+----------------------
+
+The amplifier is powered down by its input ``en``. The control block
+(``spice/control.spice``) turns ``en`` into the feeds' clamp and charge bias
+and into each stage's off signal, which opens the stage's supply header, cuts
+its cascode divider at the top (Cascode base bias document) and switches the
+follower's collector. Every switch is a thick-oxide MOS of the kit, and every
+switch that belongs to a feed lies in ``bias_feed``, so the feed's noise share
+counts it.
+
+With the stage on, the follower's collector is fed from ``vcc`` through XMF
+and XRC as before, the clamp, the charge path and the lead are off, and the
+feed's only new current is the ninth unit's, one eighth of the reference.
+The control block's charge bias keeps running while ``en`` is high, so that
+no npn13G2 of its Delta-Vbe cell sits at zero current with the amplifier on,
+where the kit's HBT model can stall the solver, and XMCW takes each feed's
+copy of it off once the feed is ready.
+
+In power-down the clamp XMC holds ``fb`` at ground and takes the reference,
+so the reference pin sits at IREF times the 1 kohm of XRI and the clamp's
+on-resistance. The transmission gate XMFN and XMFP ties the follower's
+collector to ``fb`` and XMF is open, so every device of the feed sits at
+ground. The hand-over latch is reset, so ``busy`` is high.
+
+At wake-up the clamp lets go and the charge path (XMCB, XMCD and XMCO,
+twelve times the control block's bias) drives 180 to 350 uA into ``fb``
+through XMCS on top of the reference. The follower conducts as a diode with
+its collector on ``fb``, so it never carries the supply, and the replica's
+collector stays a Vbe of the diode stack below ``fb``. The stage's header and
+follower switch stay open, so the RF devices see no collector voltage while
+their bases come up.
+
+The ninth unit XQR9 carries one eighth of the replica's current. Its
+collector current flows through the PMOS diode XMQA and the NMOS XMQB, whose
+gate on ``fb`` holds XQR9's collector a gate voltage below ``fb``. XMQC
+mirrors it with the gain ``sense`` into ``cmp``, against XMQT, a copy of the
+charge bias. When the ninth unit's current passes the copy, ``cmp`` rises,
+``busy`` falls and ``ready`` rises. XMCS then cuts the charge path, XMQW
+takes XMQT off ``cmp`` and the latch XMQL holds the state until the clamp
+resets it. The hand-over is a ratio of two currents, so it needs no voltage
+across the replica's collector, which carries picoamperes at -40 C and tens
+of microamperes at 125 C. The control block makes its charge bias as a
+Delta-Vbe over an rppd, which follows IREF1's law, so the threshold follows
+the input feed's reference over temperature and sheet resistance. The output
+feed's reference is 85 % constant, and its ``sense`` is set for its own law.
+
+While the charge path runs, ``rep`` lags ``fe`` through XRN by its
+capacitance times the charge rate, about 0.1 V at the full rate. The replica
+then answered late, and ``fb`` ran past its final value before the hand-over
+(Design failures, Replica base behind the charge). XMCI copies a fixed
+fraction of the charge current into ``rep`` through XMCJ, which ``ready``
+opens, and so leads ``rep`` by about the lag.
+
+The latch powers up busy. XCQ1 holds ``cmp`` at ground and XCQ2 holds
+``busy`` at the supply while it rises, and the leak XMQK1 to XMQK3 holds
+``cmp`` low until the charge bias is up, so a supply ramp with ``en`` tied
+high runs the same sequence as a wake-up.
+
+The control block opens both headers at once when ``en`` falls, and the
+input stage follows the output stage by about 10 ns (a weak pull-down against
+XCA1), because the fall of ``c1`` pulls the base of Q3 down through the
+interstage capacitor. The clamp follows the input stage. At wake-up the
+stage's off signal falls when its feed's ``busy`` falls and ``en`` is high,
+and the input stage waits for the output stage. The header's gate then falls
+through a weak NMOS, so the header closes over some 50 ns and the cascode
+base, charged from the divider, stays ahead of the collector.
+
+.. list-table:: Power-down devices of each feed (input / output where they differ)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Function
+   * - XQR9
+     - npn13G2 Nx=1
+     - ninth unit, senses the replica's current
+   * - XQD1 to XQD4
+     - npn13G2 Nx=10, diode-connected
+     - replica collector stack
+   * - XMF
+     - hv PMOS w=10u l=0.45u
+     - follower collector switch
+   * - XMFN, XMFP
+     - hv NMOS w=2u l=0.45u, hv PMOS w=4u l=0.45u
+     - tie the follower's collector to ``fb`` until the hand-over
+   * - XMC
+     - hv NMOS w=4u l=0.45u
+     - clamp of ``fb``
+   * - XMCB, XMCW
+     - hv NMOS w=2u l=2u, hv NMOS w=1u l=0.45u
+     - copy of the charge bias and its switch, off once ready
+   * - XMCD, XMCO
+     - hv PMOS w=20u (ng=2) and w=240u (ng=24), l=1u
+     - charge mirror, gain 12
+   * - XMCS
+     - hv PMOS w=4u l=0.45u
+     - charge path switch, off once ready
+   * - XMCI, XMCJ
+     - hv PMOS w=0.3u l=1u / 1.5u, and w=0.3u l=0.45u
+     - lead into ``rep`` and its switch
+   * - XMQA, XMQB
+     - hv PMOS w=2u l=1u, hv NMOS w=2u l=1u
+     - ninth unit's collector diode and its cascode on ``fb``
+   * - XMQC
+     - hv PMOS w=4.4u / 6.4u, l=1u
+     - mirror into the comparator (``sense``)
+   * - XMQT, XMQW
+     - hv NMOS w=1u l=2u, hv NMOS w=1u l=0.45u
+     - threshold, a copy of the charge bias, and its switch
+   * - XMQR
+     - hv NMOS w=2u l=0.45u
+     - latch reset by the clamp
+   * - XMQL
+     - hv PMOS w=0.5u l=2u
+     - latch
+   * - XMQK1 to XMQK3
+     - hv NMOS w=0.3u l=10u, in series
+     - power-up leak on ``cmp``
+   * - XCQ1, XCQ2
+     - cap_cmim 6 um square
+     - power-up state of the latch
+   * - XMIN1, XMIP1, XMIN2, XMIP2
+     - hv NMOS w=1u, hv PMOS w=2u, l=0.45u
+     - inverters to ``busy`` and ``ready``
+
+.. list-table:: Power-down devices outside the feeds
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Function
+   * - XMhead1, XMhead2 (lna_core)
+     - hv PMOS w=700u l=0.45u ng=70
+     - supply headers of ``vcc1`` and ``vcc2``, about 10 ohm at tt, in place of the 10 ohm rppds
+   * - XMdrain1, XMdrain2 (lna_core)
+     - hv NMOS w=2u l=0.45u
+     - take ``vcc1`` and ``vcc2`` to ground with the header open
+   * - xmcut1, xmcut2 (cascode_bias)
+     - hv PMOS w=40u l=0.45u ng=4
+     - divider cuts
+   * - XMP1 to XMP12 (control)
+     - hv NMOS w=0.3u l=10u in series, gates on ``vcc``
+     - pull-down of ``en``, 0.85 uA at most with ``en`` high
+   * - XMBN1 to XMBP2 (control)
+     - hv NMOS w=1u, hv PMOS w=2u, l=0.45u
+     - input buffer (``enb``, ``enp``)
+   * - XMCP1 to XMCN2 (control)
+     - hv PMOS w=4u, hv NMOS w=2u, l=0.45u
+     - clamp, NOR of ``enp`` and ``on1``
+   * - XMSS (control)
+     - hv PMOS w=4u l=0.45u
+     - supply switch of the Delta-Vbe cell
+   * - XMSA, XMSB, XMSC (control)
+     - hv PMOS w=16u l=2u ng=2
+     - the cell's mirror and its output
+   * - XMSK (control)
+     - hv PMOS w=4u l=2u
+     - bias of the cascode's gate
+   * - XMSN, XMK1, XMK2 (control)
+     - hv NMOS w=4u l=2u
+     - cascode of the wide unit and its gate bias
+   * - XQSA, XQSB (control)
+     - npn13G2 Nx=1 and Nx=8
+     - Delta-Vbe pair
+   * - XRS (control)
+     - rppd w=1u l=10.2u, 2690 ohm
+     - sets the charge bias, about 20 uA at tt
+   * - XMST1, XMST2 (control)
+     - hv NMOS w=0.3u l=10u
+     - start-up leak
+   * - XMSD, XMSO (control)
+     - hv NMOS w=2u l=2u, hv NMOS w=1u l=0.45u
+     - charge bias diode and its pull-down
+   * - XMAP1, XMAP2, XMAP5, XMAN1, XMAN2, XMAN5 (control)
+     - hv PMOS w=4u l=0.45u, hv NMOS w=0.3u l=4u
+     - input stage on, NOR of ``enb``, ``busy1`` and ``off2``
+   * - XCA1 (control)
+     - cap_cmim 11.5 um square
+     - input stage delay at entry
+   * - XMDP1, XMDP2, XMDN1, XMDN2 (control)
+     - hv PMOS w=4u, hv NMOS w=1u, l=0.45u
+     - output stage on, NOR of ``enb`` and ``busy2``
+   * - XMAN3, XMAP3, XMDN3, XMDP3 (control)
+     - hv NMOS w=1u, hv PMOS w=2u, l=0.45u
+     - off signals
+   * - XMAN4, XMAP4, XMDN4, XMDP4 (control)
+     - hv NMOS w=0.3u l=5u, hv PMOS w=10u l=0.45u
+     - header gates, quick to open and slow to close
+
+``benches/blocks/power_down.sp`` runs the whole amplifier on the schematic
+with the board supply and 1 nH bond wires at ``vcc`` and ground, and ``en``
+driven through 1 kohm with 100 ps edges. Each reference falls to zero within
+0.3 V of the pad supply, as a generator fed from it would, behind 1 Mohm and
+50 fF. The first run ramps the supply in 100 ns with ``en`` low, raises ``en``
+at 2 us and lowers it at 5 us. Three more runs ramp the supply in 100 ns with
+``en`` tied to the supply through 1 kohm, and in 10 us with ``en`` tied high
+and held low. The peak Vce is the largest over every npn13G2 and the whole of
+each run, and a run whose transient stops short fails. Wake-up runs from
+``en`` crossing half the supply until the collector currents of Q2 and Q4
+stay within 2 % of their values before entry. Entry runs until both are below
+1 % of those values. The supply current is read from 1.6 to 1.95 us, and the
+charge path's current 1 us after ``en`` rises. A corner takes about 30 s.
+
+.. list-table:: Power-down testbench, benches/blocks/power_down.sp (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VCC current in power-down (uA)
+     - 0.003
+     - 0.039
+     - 0.002
+     - 0.002
+     - 0.257
+   * - IREF1 / IREF2 pin in power-down (V)
+     - 0.071 / 0.071
+     - 0.109 / 0.086
+     - 0.051 / 0.064
+     - 0.052 / 0.064
+     - 0.105 / 0.083
+   * - Q2 / Q4 collector current (mA)
+     - 2.311 / 2.791
+     - 2.712 / 2.371
+     - 1.556 / 2.670
+     - 2.122 / 3.297
+     - 3.706 / 2.919
+   * - hand-over after en, input / output (ns)
+     - 386 / 290
+     - 462 / 376
+     - 596 / 417
+     - 336 / 239
+     - 244 / 203
+   * - wake-up, input / output (ns)
+     - 765 / 753
+     - 1340 / 667
+     - 889 / 738
+     - 659 / 597
+     - 610 / 664
+   * - entry, input / output (ns)
+     - 25.7 / 9.4
+     - 40.0 / 12.5
+     - 51.3 / 9.8
+     - 17.7 / 7.4
+     - 23.8 / 9.4
+   * - peak charge current, input / output (uA)
+     - 256 / 249
+     - 207 / 203
+     - 188 / 184
+     - 272 / 263
+     - 345 / 337
+   * - charge current 1 us after en (uA)
+     - 0.0000002
+     - 0.00004
+     - 0.00000002
+     - 0.000001
+     - 0.0003
+   * - en input current with en high (uA)
+     - 0.456
+     - 0.237
+     - 0.382
+     - 0.848
+     - 0.478
+   * - peak Vce, wake-up and entry (V)
+     - 1.235
+     - 1.229
+     - 1.345
+     - 1.422
+     - 1.391
+   * - peak Vce, 100 ns ramp, en tied high (V)
+     - 1.232
+     - 1.223
+     - 1.345
+     - 1.422
+     - 1.384
+   * - peak Vce, 10 us ramp, en tied high (V)
+     - 1.232
+     - 1.225
+     - 1.190
+     - 1.420
+     - 1.384
+   * - peak Vce, 10 us ramp, en low (V)
+     - 0.571
+     - 0.517
+     - 0.571
+     - 0.564
+     - 0.439
+
+No npn13G2 passes 1.5 V at any instant. The largest transient Vce comes
+from the output replica while the charge path runs at ss_cold (1.345 V, its
+settled value 0.886 V), from Q2 as its header closes at ff_cold (1.422 V,
+against Q1's settled 1.420 V) and from the input follower at entry at ff_hot
+(1.391 V). The rest are the settled values of the RF devices. The wake-up
+misses 1 us for the input stage at ss_hot. The input device carries no
+emitter degeneration, so its 2 % band is 0.5 mV at ``fe``, a fifth of the
+replica's, and after the hand-over the feed loop takes two to four of its
+time constants (170 ns at tt to 280 ns at ss_hot) to get there
+(Design failures, Wake-up beyond 1 us at ss_hot). The testbench
+runs with a gmin of 1e-13, because with the default the 10 us ramp with
+``en`` tied high stopped at 1.2 V of supply in the Delta-Vbe cell at ff_hot.

@@ -27,6 +27,8 @@ vcc    supply, 2.25 to 2.75 V
 vss    ground and substrate
 cas1   base of Q2, the input stage cascode
 cas2   base of Q4, the output stage cascode
+off1   input stage off, high in power-down
+off2   output stage off, high in power-down
 ====== ======================================
 
 Circuit
@@ -69,6 +71,24 @@ xqupper1, xqupper2  npn13G2       Nx=1                     Vbe tracking, smalles
 xqlower1, xqlower2  npn13G2       Nx=1                     Vbe tracking, smallest device
 xcbase1a to 1d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas1 at tt
 xcbase2a to 2d      cap_cmim      w=16u l=16u, four        0.387 pF each, 1.55 pF on cas2 at tt
+=================== ============= ======================== =====================================================
+
+Each divider is fed from ``vcc`` through an hv PMOS (xmcut1, xmcut2, w=40u
+l=0.45u in four fingers, about 165 ohm at tt) whose gate is the stage's off
+signal. In power-down the switch opens the divider at its top, so the divider
+draws nothing and the cascode base falls through the lower rppd and the stack
+to the collector of the stage, which its header has already taken to ground.
+A switch at the foot would leave the upper rppd drawing VCC into the
+pulled-down base, 155 uA per divider at tt. At wake-up the switch closes when
+the feed hands over, and the cascode base rises ahead of the collector,
+because the header closes over tens of nanoseconds (Bias feed document,
+Power-down and wake-up). The switch is about 1 % of the upper rppd and moves
+the cascode base by a few millivolts.
+
+=================== ============= ======================== =====================================================
+Instance            Device        Size                     Reason
+=================== ============= ======================== =====================================================
+xmcut1, xmcut2      sg13_hv_pmos  w=40u l=0.45u ng=4       power-down cut at the divider's top
 =================== ============= ======================== =====================================================
 
 Resistances are given at the typical sheet resistance of 260 ohm per square.

@@ -347,3 +347,156 @@ copy of the two-tone deck on the fault's netlist gave 3.03 and 3.02 dB a dB from
 -55 dBm. The bench now runs a third level at -60 dBm and reads the intercept at the first
 level, going down, whose products rise 3 dB a dB to the next one. The amplifier as built still
 reads at -50 dBm, and a run with no such pair still fails.
+
+Power-down path
+---------------
+
+The entries below were met while the power-down path was built. Every figure
+comes from the schematic, from ``python3 tools/blockrun.py
+benches/blocks/power_down.sp --corner CORNER`` or from copies of it that save
+more nodes (not kept), unless a run is named.
+
+Follower collector left open
+----------------------------
+
+The first cut left the follower's collector open while the charge path ran,
+so that it conducted only as a base-emitter diode. With the collector open the
+base current went through the collector junction into the substrate, the
+follower's Vbe rose to 0.93 V against 0.75 V in operation, and about 50 uA of
+the charge was lost. At the hand-over ``fe`` stepped up by the difference,
+the input stage reached 7 mA and the wake-up took 1.51 us at tt. The
+collector is now tied to ``fb`` by a transmission gate until the hand-over,
+so the follower is a diode-connected transistor, and the step is gone.
+
+Header ahead of the cascode base
+--------------------------------
+
+With the header's gate pulled down through an hv NMOS of w=0.3u l=2u, the
+header reached full conduction 20 ns after the hand-over, while the cascode
+base was held a diode above the grounded collector by the base-collector
+junction of Q2. Q2 and Q4 reached 1.511 V at tt. The pull-down is now
+l=5u, so the collector rises over some 50 ns behind the cascode base, and
+Q2 peaks at 1.235 V.
+
+Replica base behind the charge
+------------------------------
+
+At a charge rate of about 3 V/us ``rep`` lagged ``fe`` by 0.1 V through the
+replica base rppd, so the replica answered late. ``fb`` ran 40 to 80 mV past
+its final value before the hand-over, the replica then carried 115 to 130 %
+of its current, and the loop took 400 to 500 ns to pull it back. A fraction
+of the charge current now flows into ``rep`` until the hand-over. A capacitor
+from ``fb`` mirrored into ``rep`` was tried first, but its subthreshold mirror
+kept injecting nanoamperes for microseconds after the charge, which moved the
+stage current by several percent, and the wake-up grew to 1.51 us at tt.
+
+Hand-over threshold against the reference
+-----------------------------------------
+
+The first charge bias was the supply less a gate voltage across an rppd.
+Worked by hand, its ratio to IREF1 runs from about 0.7 at ss_hot to 1.4 at
+ff_cold. The hand-over fell at 48 % of the final current at ss_hot, and the
+input stage took 1.46 us to settle from there. The bias is now a Delta-Vbe
+over an rppd, whose ratio to IREF1 stays within about 10 % (17.7 uA at
+ss_cold, 26.2 uA at ss_hot and 29.9 uA at ff_hot). The cell first stacked an
+NMOS diode under the mirror's diode, which left its wide unit saturated at
+2.25 V and ss_cold with 7.7 uA, and two npn13G2 diodes for the cascode's gate
+stopped the transient at ss_hot. The cascode's gate now comes from two
+NMOS diodes and the mirror is four times wider.
+
+Entry with the input stage first
+--------------------------------
+
+With both headers opened at once, ``c1`` fell by 2.5 V in 5 ns and pulled
+the base of Q3 down through the 92 fF interstage capacitor. Q3 turned off
+while the output header still held ``c2`` up, and Q3 reached 1.506 V at
+ff_hot. The input stage now follows the output stage by about 10 ns at
+entry. The feed clamp then came before the input stage's off signal, so
+the input follower saw the supply across it with ``fe`` falling (1.648 V at
+tt), and the clamp now follows the input stage.
+
+Latch set at power-up
+---------------------
+
+With ``en`` tied high and the 100 ns supply ramp, the hand-over latch came
+up set before the charge bias held ``cmp`` low, because the supply's edge and
+the sense mirror's leakage lifted ``cmp``. The stage turned on with the feed
+at ground, and the input follower reached 2.50 V. Capacitors on ``cmp`` and
+``busy`` and a leak on ``cmp`` now bring the latch up busy. A latch held
+against the threshold's copy then left ``cmp`` halfway when the replica
+settled from below, and ``fb`` wandered by 25 mV at tt. The threshold now lets
+go of ``cmp`` once the latch is set.
+
+Transients that stopped
+-----------------------
+
+ngspice stopped several runs with "Timestep too small" and went on to the
+next command, so the first version of the testbench printed a peak Vce from
+a 10 us ramp cut at 7.2 us (0.976 V at tt, where the stage had not come on).
+The testbench now fails a run whose transient ends short. The stops came at
+a regenerative flip of the hand-over latch with a strong latch device, at the
+Delta-Vbe cell saturated at 1.2 V of a slow ramp, and in the rf testbench's
+operating point with the leak's gates on ``busy``, where the leak's inner
+nodes floated. The latch is now moderate and lets go of its threshold, the
+leak's gates are on ``vcc``, and the testbench runs with a gmin of 1e-13.
+
+Noise file with repeated names
+------------------------------
+
+With the first hv MOS in the core, ``raslna28.rfpost`` refused the rf
+testbench's noise file (``signoff sim signoff/raslna28.toml rf --corner tt
+--schematic``), because the kit's PSP model names two noise sources of every
+MOS ``_flicker``, and the raw file reader rejects repeated names. A copy of
+the file with the second name renamed gave the rf figures quoted for the
+power-down path. The reader must accept the kit's repeated names before the
+rf row can run on this core.
+
+Operating point of the rf testbench at ss_hot
+---------------------------------------------
+
+The rf testbench, which starts from an operating point with ``en`` high, no
+longer converges at ss_hot with the power-down path: gmin and source
+stepping fail and ngspice names the input follower (a copy of
+``benches/rf.sp`` run by ``tools/blockrun.py`` on the schematic). It
+converges at tt and ss_cold. It converged again with the charge path's
+switch and the lead taken out, and it did not with the follower's switches,
+the latch or the diode stack taken out, so the charge path, which can drive
+300 uA into ``fb`` while the latch passes through its undecided middle, is
+what the stepping cannot get past. The Delta-Vbe cell switched off and on
+with the feeds ready made no difference there, and neither did a plain rppd
+bias in its place. At tt the operating point failed once more while the
+power-up leak's gates were on ``busy``, which left the leak's inner nodes
+without a DC path with the latch set, and the gates are now on ``vcc``. The
+ss_hot case is open. A nodeset of each feed's ``ready`` high in the rf
+testbench, or a charge path that cannot run with the stage's header closed,
+are the next steps.
+
+Wake-up beyond 1 us at ss_hot
+-----------------------------
+
+The wake-up target of 1 us is missed by the input stage at ss_hot (1.34 us),
+and ss_cold meets it by 0.11 us (0.89 us). Three attempts were made.
+
+1. A charge path of 80 uA that stopped on the ninth unit's current, with the
+   follower's collector open: 1.51 us at tt.
+2. The follower tied as a diode, a lead current into ``rep``, the Delta-Vbe
+   charge bias and per-feed thresholds: 0.62 us at tt, 1.18 us at ss_cold
+   and 1.40 us at ss_hot.
+3. A sweep of the charge current (about 145 and 290 uA at tt), the lead
+   (l of 1, 2 and 4 um) and the threshold (sense 2.2 and 2.8) at tt, ss_cold
+   and ss_hot: no setting stayed under 1 us at all three. The best worst case
+   was 1.22 us, with 290 uA, l=1u and sense 2.2, the setting kept. The later
+   changes to the hand-over latch and the charge bias's switch moved it to
+   0.89 us at ss_cold and 1.34 us at ss_hot. The outcome moved by hundreds of
+   nanoseconds between neighbouring settings.
+
+The limit is the feed loop. The input device has no emitter degeneration,
+while the replica has Re, so 2 % of the stage current is 0.5 mV at ``fe``,
+about 0.4 % of the replica's current. After any hand-over the loop closes the
+rest with its own time constant, 170 ns at tt and 280 ns at ss_hot from the
+loop's unity gain (Bias feed document, Results), and 2 % takes two to four of
+them unless
+the hand-over lands within about 1 mV of the final ``fe``. No current
+threshold lands that close over the corners. Meeting 1 us needs a faster
+loop, which Cc sets for the overshoot row at ff_cold, or a wake-up target
+read on the output stage and the gain, which settle earlier.

@@ -63,8 +63,9 @@ XRB flt rf vss rppd w={wr} l={(rb - rcont)*sq}
 * power-down clamp, which also takes the reference
 XMC fb clamp vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
-* charge path from the control bias, cut at fb once the feed is ready
-XMCB pchg bias vss vss sg13_hv_nmos w=2u l=2u ng=1
+* charge path from the control bias, cut at fb and at its bias once the feed is ready
+XMCB pchg bias cbs vss sg13_hv_nmos w=2u l=2u ng=1
+XMCW cbs busy vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMCD pchg pchg vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 XMCO chout pchg vcc vcc sg13_hv_pmos w=240u l=1u ng=24
 XMCS fb ready chout vcc sg13_hv_pmos w=4u l=0.45u ng=1
@@ -89,9 +90,9 @@ XMQR cmp clamp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * otherwise set it before the charge bias holds cmp low
 XCQ1 cmp vss cap_cmim w=6u l=6u
 XCQ2 busy vcc cap_cmim w=6u l=6u
-XMQK1 cmp busy leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMQK2 leak1 busy leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMQK3 leak2 busy vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMQK1 cmp vcc leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMQK2 leak1 vcc leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMQK3 leak2 vcc vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 * weaker than the clamp reset
 XMQL cmp busy vcc vcc sg13_hv_pmos w=0.5u l=2u ng=1
 XMIN1 busy cmp vss vss sg13_hv_nmos w=1u l=0.45u ng=1

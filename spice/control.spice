@@ -26,36 +26,28 @@ XMCP2 clamp on1 cl1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMCN1 clamp enp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMCN2 clamp on1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
-* charge bias while en is high and a feed is still busy, Delta-Vbe over an rppd like IREF1, so that
-* the hand-over threshold follows the reference over temperature and sheet resistance
-XMRP1 r1 busy1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMRP2 settled busy2 r1 vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMRN1 settled busy1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMRN2 settled busy2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMRP3 r2 enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMRP4 biason settled r2 vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMRN3 biason enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMRN4 biason settled vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMRN5 biasoff biason vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMRP5 biasoff biason vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMSS vp biasoff vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+* charge bias while en is high, Delta-Vbe over an rppd like IREF1, so that the hand-over threshold
+* follows the reference over temperature and sheet resistance
+* the cell keeps running once the feeds are ready, so that none of its npn13G2 sits at zero
+* current, where the kit's model can stall the solver
+XMSS vp enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMSA na pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 XMSB pg pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 * the wide unit's collector sits a gate voltage below two more, so that it keeps out of saturation
 * at the low supply and under 1.5 V at the high one
 XMSN pg casc nc vss sg13_hv_nmos w=4u l=2u ng=1
-XMSK casc pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
+XMSK casc pg vp vcc sg13_hv_pmos w=4u l=2u ng=1
 XMK1 casc casc mid vss sg13_hv_nmos w=4u l=2u ng=1
 XMK2 mid mid vss vss sg13_hv_nmos w=4u l=2u ng=1
 XQSA na na vss vss npn13G2 Nx=1
 XQSB nc na ne vss npn13G2 Nx=8
 XRS ne vss vss rppd w=1u l={(2690 - 70)*(1e-6 + 12e-9)/260}
 * start-up leak, 2 % of the cell current
-XMST1 pg biason st vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMST2 st biason vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMST1 pg enp st vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMST2 st enp vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 XMSC bias pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 XMSD bias bias vss vss sg13_hv_nmos w=2u l=2u ng=1
-XMSO bias biasoff vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMSO bias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * input stage: on once en is high, its feed is no longer busy and the output stage is on
 * at entry, the input stage follows the output stage, because the fall of c1 pulls the base of Q3
