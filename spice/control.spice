@@ -10,7 +10,9 @@ XMP6 p5 vcc p6 vss sg13_hv_nmos w=0.3u l=10u ng=1
 XMP7 p6 vcc p7 vss sg13_hv_nmos w=0.3u l=10u ng=1
 XMP8 p7 vcc p8 vss sg13_hv_nmos w=0.3u l=10u ng=1
 XMP9 p8 vcc p9 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XMP10 p9 vcc vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMP10 p9 vcc p10 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMP11 p10 vcc p11 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMP12 p11 vcc vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 
 * input buffer
 XMBN1 enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -24,15 +26,17 @@ XMCP2 clamp on1 cl1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMCN1 clamp enp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMCN2 clamp on1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
-* charge bias while en is high, Delta-Vbe over an rppd like IREF1, so that the hand-over
-* threshold follows the reference over temperature and sheet resistance
+* charge bias while en is high, Delta-Vbe over an rppd like IREF1, so that the hand-over threshold
+* follows the reference over temperature and sheet resistance
+* the cell keeps running once the feeds are ready, so that none of its npn13G2 sits at zero
+* current, where the kit's model can stall the solver
 XMSS vp enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMSA na pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 XMSB pg pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 * the wide unit's collector sits a gate voltage below two more, so that it keeps out of saturation
 * at the low supply and under 1.5 V at the high one
 XMSN pg casc nc vss sg13_hv_nmos w=4u l=2u ng=1
-XMSK casc pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
+XMSK casc pg vp vcc sg13_hv_pmos w=4u l=2u ng=1
 XMK1 casc casc mid vss sg13_hv_nmos w=4u l=2u ng=1
 XMK2 mid mid vss vss sg13_hv_nmos w=4u l=2u ng=1
 XQSA na na vss vss npn13G2 Nx=1
