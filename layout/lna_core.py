@@ -44,7 +44,8 @@ RLOAD1 = (1.0, 0.79)
 RLOAD2 = (2.0, 0.83)
 RE3 = (5.0, 0.715)
 ROUT = (0.5, 3.65)
-RSUPPLY = (20.0, 0.5)
+HEADER = (800.0, 0.45, 80)
+DISCHARGE = (2.0, 0.45, 1)
 RDAMP = (30.0, 0.54)
 RCASCODE = (0.5, 15.4)
 
@@ -154,6 +155,51 @@ def mims(x, y, size, columns, rows):
 
 def center(box):
     return box.center().x, box.center().y
+
+
+# thick-oxide MOS: the PCell draws the fingers apart, and the joins below are drawn around it
+POLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
+
+
+def mos(kind, x, y, w, l, ng, bar=0.4):
+    """An hv MOS (kind "p" or "n") with its active area's lower left corner at x, y and w, l in um.
+    The gates are joined by a poly bar under the fingers and contacted at its left end, the
+    sources run up to a Metal1 bar above and the drains down to one below."""
+    pitch = 0.38 + l
+    finger = snap(w / ng)
+    right = x + ng * pitch + 0.3
+    place("pmosHV" if kind == "p" else "nmosHV", x, y, w=um(w * 1e-6), l=um(l * 1e-6), ng=str(ng))
+    rows = [x + 0.07 + i * pitch for i in range(ng + 1)]
+
+    # gate bar, one contact and its Metal2 pad left of the first source
+    rect(POLY, x - 0.62, y - 0.5, rows[-1] - 0.11, y - 0.18)
+    rect(CONT, x - 0.46, y - 0.42, x - 0.3, y - 0.26)
+    via(x - 0.4, y - 0.34, M1, M2)
+
+    # sources up, drains down
+    top_bar = (y + finger + 0.4, y + finger + 0.4 + bar)
+    bottom_bar = (y - 0.9 - bar, y - 0.9)
+    for i, left in enumerate(rows):
+        if i % 2 == 0:
+            rect(M1, left, y + finger - 0.1, left + 0.16, top_bar[1])
+        else:
+            rect(M1, left, bottom_bar[0], left + 0.16, y + 0.1)
+    rect(M1, rows[0], top_bar[0], rows[-1 if ng % 2 == 0 else -2] + 0.16, top_bar[1])
+    rect(M1, rows[1], bottom_bar[0], rows[-1 if ng % 2 else -2] + 0.16, bottom_bar[1])
+
+    # the oxide must cover the gate bar with its margin as well
+    rect(TGO, x - 0.96, y - 0.84, right + (0.62 if kind == "p" else 0.27), y + finger + (0.62 if kind == "p" else 0.52))
+    return dict(gate=(x - 0.4, y - 0.34), source=top_bar, drain=bottom_bar, rows=rows, left=x, right=right,
+                bottom=y, top=y + finger)
+
+
+def ntap(x, y, height):
+    """An n-well tie 1 um wide, its lower left corner at x, y."""
+    place("ntap1", x, y, w="1u", l=um(height * 1e-6))
+
+
+def ptap(x, y, height):
+    place("ptap1", x, y, w="1u", l=um(height * 1e-6))
 
 
 # floorplan: the rf spine runs left to right at Y, the feeds hang below it over
@@ -496,8 +542,7 @@ def cascode_bias(x, y, sheet_top, tab_x):
 vcc_bias1 = cascode_bias(plate_in - 4, Y + 42, Y + 37.6, plate_in + 2)
 wire(M4, 0.6, vcc_bias1, (3, vcc_bias1[1]))
 vcc_bias2 = cascode_bias(plate_out + 4, Y + 42, Y + 37.6, plate_out + 10)
-wire(M4, 0.6, vcc_bias2, (70, vcc_bias2[1]), (70, 446))
-via(70, 446, M1, M4)
+wire(M4, 0.6, vcc_bias2, (70, vcc_bias2[1]), (70, 437), (3, 437))
 
 # top band: coil bypasses and the damped pad decoupling on one ground sheet
 mims(46, 382, CBYPASS, 1, 1)
@@ -514,15 +559,58 @@ rect(M5, 410, 382, WIDTH - 6, 386)
 rect(TM2, 0, 446, WIDTH, 456)
 label(TM2, "vcc", 10, 451)
 
-# 10 ohm feeds from the bus into the two bypasses, then the damping rppd into Cd
-for x in (60, 124):
-    supply = rppd(x, 443, *RSUPPLY)
-    rect(TM1, x, 439, x + RSUPPLY[0], 443.5)
-    for i in range(4):
-        via(x + 2.5 + 5 * i, center(supply[0])[1], M1, TM1)
-    rect(M1, x, center(supply[1])[1], x + RSUPPLY[0], 449)
-    for i in range(4):
-        via(x + 2.5 + 5 * i, 448.2, M1, TM2, 2, 2)
+# supply headers under the bus, each with its discharge beside it
+HEADER_Y = 442.5
+
+
+def header(x, plate, gate_net):
+    """An hv PMOS header from the bus (sources, up) to a bypass's top plate (drains, down), with
+    its n-well tie on the left and the discharge NMOS with its substrate tie on the right."""
+    w, l, ng = HEADER
+    device = mos("p", x, HEADER_Y, w, l, ng, bar=0.6)
+    # the tie runs along the source bar, so that no p+ area lies far from it (rule LU.a)
+    tie = device["source"][1]
+    place("ntap1", x, tie, w=um((device["right"] - x) * 1e-6), l="1u")
+    rect(NWELL, x - 0.62, HEADER_Y - 0.62, device["right"] + 0.62, tie + 1.24)
+    rect(M1, x, device["source"][0], device["right"], tie + 0.9)
+
+    # many stacks on each bar keep the bars short
+    source_y = sum(device["source"]) / 2
+    drain_y = sum(device["drain"]) / 2
+    for row in device["rows"][2::6]:
+        via(row + 0.08, source_y, M1, TM2, 0.6, 0.6)
+    drains = [row + 0.08 for row in device["rows"][1::6] if plate[0] + 1 < row < plate[1] - 1 and row > x + 2]
+    for row in drains:
+        via(row, drain_y, M1, TM1, 0.6, 0.6)
+    rect(TM1, drains[0] - 0.95, 439.5, drains[-1] + 0.95, drain_y + 0.95)
+
+    # discharge: drain on the header's drain bar, source and tie to the ground strip below
+    dx = device["right"] + 1.8
+    w, l, ng = DISCHARGE
+    discharge = mos("n", dx, HEADER_Y, w, l, ng)
+    rect(TGO, device["right"], HEADER_Y - 0.84, dx, HEADER_Y + w / ng + 0.52)
+    rect(M1, device["rows"][-2], device["drain"][0], discharge["rows"][1] + 0.16, device["drain"][1])
+    ptap(discharge["right"] + 0.6, HEADER_Y, 2)
+    rect(M1, discharge["rows"][0], discharge["source"][0], discharge["right"] + 1.52, discharge["source"][1])
+    rect(M1, discharge["right"] + 0.68, HEADER_Y + 1, discharge["right"] + 1.52, discharge["source"][1])
+    ground = (discharge["right"] + 1.1, HEADER_Y + 1.0)
+    via(*ground, M1, M5)
+
+    # gates on Metal2 just over the drain bar
+    gx, gy = device["gate"]
+    wire(M2, 0.3, (gx, gy), discharge["gate"])
+    return dict(gate=(gx, gy), ground=ground)
+
+
+header1 = header(26, (45.9, 104.1), "en")
+header2 = header(101, (109.9, 168.1), "en")
+for x, y in (header1["ground"], header2["ground"]):
+    rect(M5, x - 0.31, 382, x + 0.31, y + 0.31)
+wire(M2, 0.3, header1["gate"], (20, header1["gate"][1]))
+wire(M2, 0.3, (94, header1["gate"][1]), header2["gate"])
+via(20, 440, M2, TM2)
+wire(M2, 0.3, (20, 440), (20, header1["gate"][1]))
+label(TM2, "en", 20, 440)
 damp = rppd(250, 443, *RDAMP)
 rect(TM1, 250, 439, 250 + RDAMP[0], 443.5)
 for i in range(6):

@@ -3,7 +3,7 @@
 .include bias_feed.spice
 .include cascode_bias.spice
 
-.subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2
+.subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2 en
 
 * input stage
 * 3 pF leaves under 2 ohm at 28 GHz for Lg to absorb
@@ -34,8 +34,10 @@ XRout out vss vss rppd w=0.5u l=3.65u
 xcascode vcc vss cas1 cas2 cascode_bias
 
 * coil bypasses, fed from the pad through 10 ohm each so that the two returns share no impedance
-XRsupply1 vcc vcc1 vss rppd w=20u l=0.5u
-XRsupply2 vcc vcc2 vss rppd w=20u l=0.5u
+XMsupply1 vcc1 en vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
+XMsupply2 vcc2 en vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
+XMdischarge1 vcc1 en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMdischarge2 vcc2 en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XCb1a vcc1 vss cap_cmim w=58u l=58u
 XCb2a vcc2 vss cap_cmim w=58u l=58u
 
