@@ -35,6 +35,10 @@ FEEDS = {
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
 CF_Y = 158
+# the feeds' diode stacks under the ground bus, their logic below them
+STACK_Y = 296.5
+LOGIC_Y = 246.5
+ENDS = ("off", "on", "clamp", "bias", "busy")
 
 Q1, Q2, Q3, Q4 = (5, 5), 6, 8, 8
 CIN, CIS, COUT = 45.1, 7.8, 8.9
@@ -161,36 +165,171 @@ def center(box):
 POLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
 
 
-def mos(kind, x, y, w, l, ng, bar=0.4):
-    """An hv MOS (kind "p" or "n") with its active area's lower left corner at x, y and w, l in um.
-    The gates are joined by a poly bar under the fingers and contacted at its left end, the
-    sources run up to a Metal1 bar above and the drains down to one below."""
+def mos(kind, x, y, w, l, ng, bar=0.4, flip=False):
+    """An hv MOS (kind "p" or "n"), w and l in um. Drawn upright, its active area's lower left
+    corner is at x, y, the gates are joined by a poly bar under the fingers and contacted at its
+    left end, the sources run up to a Metal1 bar above and the drains down to one below. Flipped,
+    the same is mirrored about y."""
     pitch = 0.38 + l
     finger = snap(w / ng)
     right = x + ng * pitch + 0.3
-    place("pmosHV" if kind == "p" else "nmosHV", x, y, w=um(w * 1e-6), l=um(l * 1e-6), ng=str(ng))
+    sign = -1 if flip else 1
+
+    def box(layer, x1, v1, x2, v2):
+        rect(layer, x1, y + sign * v1, x2, y + sign * v2)
+
+    name = "pmosHV" if kind == "p" else "nmosHV"
+    key = (name, w, l, ng)
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", dict(w=um(w * 1e-6), l=um(l * 1e-6), ng=str(ng)))
+    top.insert(db.DCellInstArray(cells[key].cell_index(), db.DCplxTrans(1, 0, flip, snap(x), snap(y))))
     rows = [x + 0.07 + i * pitch for i in range(ng + 1)]
 
-    # gate bar, one contact and its Metal2 pad left of the first source
-    rect(POLY, x - 0.62, y - 0.5, rows[-1] - 0.11, y - 0.18)
-    rect(CONT, x - 0.46, y - 0.42, x - 0.3, y - 0.26)
-    via(x - 0.4, y - 0.34, M1, M2)
+    # gate bar and its contact left of the first source
+    box(POLY, x - 0.62, -0.5, rows[-1] - 0.11, -0.18)
+    box(CONT, x - 0.46, -0.42, x - 0.3, -0.26)
+    box(M1, x - 0.6, -0.54, x - 0.2, -0.14)
 
     # sources up, drains down
-    top_bar = (y + finger + 0.4, y + finger + 0.4 + bar)
-    bottom_bar = (y - 0.9 - bar, y - 0.9)
+    source = (finger + 0.4, finger + 0.4 + bar)
+    drain = (-0.9 - bar, -0.9)
     for i, left in enumerate(rows):
         if i % 2 == 0:
-            rect(M1, left, y + finger - 0.1, left + 0.16, top_bar[1])
+            box(M1, left, finger - 0.1, left + 0.16, source[1])
         else:
-            rect(M1, left, bottom_bar[0], left + 0.16, y + 0.1)
-    rect(M1, rows[0], top_bar[0], rows[-1 if ng % 2 == 0 else -2] + 0.16, top_bar[1])
-    rect(M1, rows[1], bottom_bar[0], rows[-1 if ng % 2 else -2] + 0.16, bottom_bar[1])
+            box(M1, left, drain[0], left + 0.16, 0.1)
+    box(M1, rows[0], source[0], rows[-1 if ng % 2 == 0 else -2] + 0.16, source[1])
+    box(M1, rows[1], drain[0], rows[-1 if ng % 2 else -2] + 0.16, drain[1])
 
     # the oxide must cover the gate bar with its margin as well
-    rect(TGO, x - 0.96, y - 0.84, right + (0.62 if kind == "p" else 0.27), y + finger + (0.62 if kind == "p" else 0.52))
-    return dict(gate=(x - 0.4, y - 0.34), source=top_bar, drain=bottom_bar, rows=rows, left=x, right=right,
-                bottom=y, top=y + finger)
+    margin = 0.62 if kind == "p" else 0.27
+    box(TGO, x - 0.96, -0.84, right + margin, finger + (0.62 if kind == "p" else 0.52))
+
+    def level(v):
+        return y + sign * v
+
+    return dict(gate=(x - 0.4, level(-0.34)), source=level(sum(source) / 2), drain=level(sum(drain) / 2),
+                source_edge=level(source[1]), drain_edge=level(drain[0]), rows=rows, left=x, right=right,
+                bottom=y, top=level(finger), finger=finger)
+
+
+def logic(x, y, devices, pins=(), ends=(), gap=2.0):
+    """Small hv MOS in two rows with a routing channel between them, from x, y at the lower left.
+
+    devices are (kind, drain, gate, source, w, l, ng), every PMOS body on vcc and every NMOS body
+    on vss. The NMOS row lies at the bottom, mirrored, with its sources down to the substrate tie,
+    and the PMOS row above the channel with its sources up to the n-well tie. Each net has one
+    Metal3 track in the channel. PMOS terminals come down to it on Metal2 and NMOS terminals up
+    on Metal4, so that the verticals of the two rows never meet. pins are (net, x, y, bottom, layer) of
+    other devices beside the rows, taken to the track on a vertical layer from a stack on
+    bottom. ends are
+    nets whose tracks run on to the block's right edge, one column apart."""
+    placed = {"p": [], "n": []}
+    for kind, drain, gate, source, w, l, ng in devices:
+        if drain == ("vcc" if kind == "p" else "vss"):
+            drain, source = source, drain
+        placed[kind].append(dict(drain=drain, gate=gate, source=source, w=w, l=l, ng=ng, finger=snap(w / ng)))
+
+    # columns first, since the channel's height depends on them
+    spans = {}
+    right_edge = x
+    for kind in "pn":
+        cursor = x
+        for device in placed[kind]:
+            device["left"] = cursor + 0.62
+            device["right"] = device["left"] + device["ng"] * (0.38 + device["l"]) + 0.3
+            device["columns"] = [(device["gate"], device["left"] - 0.4),
+                                 (device["drain"], device["left"] + 0.45 + device["l"] + 0.08)]
+            if device["source"] not in ("vcc", "vss"):
+                device["columns"].append((device["source"], device["right"] + 0.6))
+            for net, column in device["columns"]:
+                spans.setdefault(net, []).append(column)
+            cursor = device["right"] + gap
+        right_edge = max(right_edge, cursor)
+    for net, column, *_ in pins:
+        spans.setdefault(net, []).append(column)
+    edge = {}
+    for i, net in enumerate(ends):
+        edge[net] = right_edge + 1.0 * i
+        spans.setdefault(net, []).append(edge[net])
+
+    # left-edge track assignment
+    last = []
+    order = {}
+    for net in sorted(spans, key=lambda net: min(spans[net])):
+        low, high = min(spans[net]), max(spans[net])
+        free = [i for i, end in enumerate(last) if end + 1.0 < low]
+        if free:
+            order[net] = free[0]
+            last[free[0]] = high
+        else:
+            order[net] = len(last)
+            last.append(high)
+
+    # NMOS row, mirrored, its sources on one line just over the substrate tie
+    base = y + 1.5
+    n_top = base
+    n_right = x
+    for device in placed["n"]:
+        drawn = mos("n", device["left"], base + device["finger"] + 0.8, device["w"], device["l"], device["ng"],
+                    flip=True)
+        device["drawn"] = drawn
+        last_source = drawn["rows"][-1 if device["ng"] % 2 == 0 else -2] + 0.16
+        if device["source"] == "vss":
+            rect(M1, drawn["rows"][0], y + 0.5, last_source, drawn["source"])
+        else:
+            rect(M1, drawn["rows"][0], drawn["source"] - 0.2, drawn["right"] + 0.8, drawn["source"] + 0.2)
+        n_top = max(n_top, drawn["drain_edge"])
+        n_right = drawn["right"]
+    if placed["n"]:
+        place("ptap1", x, y, w=um((n_right - x) * 1e-6), l="1u")
+        rect(TGO, x, base + 0.28, n_right + 0.27, n_top - 0.46)
+
+    channel = n_top + 0.8
+    tracks = {net: channel + 0.7 * i for net, i in order.items()}
+    p_bottom = channel + 0.7 * len(last) + 0.5
+
+    # PMOS row, its sources on one line under the n-well tie
+    tallest = max((device["finger"] for device in placed["p"]), default=0)
+    p_source = p_bottom + 1.3 + tallest + 0.8
+    p_right = x
+    for device in placed["p"]:
+        drawn = mos("p", device["left"], p_source - 0.8 - device["finger"], device["w"], device["l"], device["ng"])
+        device["drawn"] = drawn
+        last_source = drawn["rows"][-1 if device["ng"] % 2 == 0 else -2] + 0.16
+        if device["source"] == "vcc":
+            rect(M1, drawn["rows"][0], drawn["source"], last_source, p_source + 1.0)
+        else:
+            rect(M1, drawn["rows"][0], drawn["source"] - 0.2, drawn["right"] + 0.8, drawn["source"] + 0.2)
+        p_right = drawn["right"]
+    if placed["p"]:
+        place("ntap1", x, p_source + 0.5, w=um((p_right - x) * 1e-6), l="1u")
+        lowest = p_source - 0.8 - tallest
+        rect(TGO, x, lowest - 0.84, p_right + 0.62, p_source - 0.18)
+        rect(NWELL, x - 0.62, lowest - 0.62, p_right + 0.62, p_source + 1.74)
+
+    # verticals: Metal2 down from the PMOS row, Metal4 up from the NMOS row and the pins
+    for kind in "pn":
+        for device in placed[kind]:
+            drawn = device["drawn"]
+            levels = [drawn["gate"][1], drawn["drain"], drawn["source"]]
+            for (net, column), level in zip(device["columns"], levels):
+                if kind == "p":
+                    via(column, level, M1, M2)
+                    wire(M2, 0.3, (column, level), (column, tracks[net]))
+                    via(column, tracks[net], M2, M3)
+                else:
+                    via(column, level, M1, M4)
+                    wire(M4, 0.3, (column, level), (column, tracks[net]))
+                    via(column, tracks[net], M3, M4)
+    for net, column, level, bottom, layer in pins:
+        via(column, level, bottom, layer)
+        wire(layer, 0.3 if layer == M4 else 0.62, (column, level), (column, tracks[net]))
+        via(column, tracks[net], M3, layer)
+    for net, columns in spans.items():
+        wire(M3, 0.3, (min(columns), tracks[net]), (max(columns), tracks[net]))
+
+    return dict(tracks=tracks, edge=edge, top=p_source + 1.74, right=max(right_edge, p_right))
 
 
 def ntap(x, y, height):
@@ -250,8 +389,8 @@ def feed(name, xc, units):
     """One bias feed: the replica units' trees, matched rppds under the rf device, the follower beside them."""
     sizes = FEEDS[name]
     lb, lf = snap(length(sizes["rb"]) * 1e6), snap(length(2e3) * 1e6)
-    ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]), b=9) * 1e6)
-    le = snap(length(sizes["rdeg"], 2e-6) * 1e6)
+    ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]) * 8 / 9, b=9) * 1e6)
+    le = snap(length(sizes["rdeg"] * 8 / 9, 2e-6) * 1e6)
 
     # rep from the bases, remit from the emitters, both below the row; rcol from the collectors
     # above it, dropping between the second and third unit of each side to a bar below
@@ -275,8 +414,7 @@ def feed(name, xc, units):
     fx = xc + 8.3
     fy = TOP - 3.5
     _, fol_b, _ = npn(fx + 11, fy, 1)
-    ld, ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((10e3, 0), (43e3, 1), (sizes["rc"], 0), (1e3, 0)))
-    rd = rppd(fx + 4, TOP - ld, 0.5, ld)
+    ll, lc, li = (snap(length(r, b=b) * 1e6) for r, b in ((43e3, 1), (sizes["rc"], 0), (1e3, 0)))
     rl = rppd(fx + 6.68, TOP, 0.5, ll, b=1, turn=180)
     rc = rppd(fx + 15, TOP - lc, 0.5, lc)
     ri = rppd(fx + 12.5, TOP - 19.5, 0.5, li)
@@ -289,10 +427,8 @@ def feed(name, xc, units):
     via(*center(re[1]), M1, M2)
     x, y = rcol
     via(x, y, M3, M4)
-    rd_x, rd_y = center(rd[1])
+    rd_x = fx + 4.25
     wire(M4, 0.4, (x, y), (x, Y - 8.0), (rd_x, Y - 8.0))
-    via(rd_x, Y - 8.0, M1, M4)
-    wire(M1, 0.3, (rd_x, rd_y), (rd_x, Y - 8.0))
 
     # flt between Rf and Rb
     x, y = center(rf[0])
@@ -323,20 +459,72 @@ def feed(name, xc, units):
     x, y = center(rc[1])
     wire(M1, 0.3, (x, y), (fx + 12.5, y), (fx + 12.5, fy + 1.13), (fx + 11.5, fy + 1.13))
 
-    # fb: follower base, Rd, Ri
+    # fb: follower base, Ri
     rect(M1, fx + 10.7, TOP - 21.3, fx + 11.3, fol_b.top)
-    wire(M1, 0.3, center(rd[0]), (fx + 11, center(rd[0])[1]))
     wire(M1, 0.3, center(ri[1]), (fx + 11, center(ri[1])[1]))
     via(fx + 11, TOP - 21, M1, M2, 0.6, 0.6)
 
+    # below the bus: the diode stack in place of Rd, then the feed's switches, charge path and
+    # hand-over sense, with the ninth unit beside their lower row
+    bx = fx + 21.7
+    sx = bx + 1.25
+    stack = [npn(sx + dx, sy, 10) for sy in (STACK_Y - 8, STACK_Y) for dx in (0, 24.2)]
+    for (collector, base, emitter), strap in zip(stack, (sx - 2.25, sx + 21.95) * 2):
+        wire(M1, 0.3, (strap, base.center().y), (strap, collector.center().y))
+        wire(M1, 0.24, (strap, base.center().y), (base.left + 0.3, base.center().y))
+        wire(M1, 0.24, (strap, collector.center().y), (collector.left + 0.3, collector.center().y))
+        via(emitter.center().x, emitter.center().y, M2, M4, 6.0, 0.8)
+        wire(M4, 0.6, (emitter.center().x, emitter.center().y), (emitter.center().x, STACK_Y - 4))
+    wire(M1, 0.3, (sx - 2.25, STACK_Y - 4), (sx + 21.95, STACK_Y - 4))
+    wire(M1, 0.3, (sx - 2.25, STACK_Y - 8), (sx - 2.25, STACK_Y))
+    wire(M1, 0.3, (sx + 21.95, STACK_Y - 8), (sx + 21.95, STACK_Y))
+    wire(M4, 0.6, (rd_x, Y - 8), (rd_x, STACK_Y - 4), (stack[1][2].center().x, STACK_Y - 4))
+    wire(M2, 0.6, (fx + 11, TOP - 21), (sx - 2.25, TOP - 21))
+    via(sx - 2.25, TOP - 21, M1, M2)
+
+    qx, qy = bx + 46, LOGIC_Y + 4
+    q_collector, q_base, q_emitter = npn(qx, qy, 1)
+    rect(M1, qx - 0.9, q_collector.bottom, qx - 0.5, qy + 1.8)
+    rect(M1, qx + 0.5, qy - 1.8, qx + 0.9, q_base.top)
+    pins = [("rep", center(rn[1])[0], center(rn[1])[1], M1, M4), ("remit", center(re[1])[0], center(re[1])[1], M2, M4),
+            ("fb", bx - 1.0, TOP - 21, M1, M4), ("fcol", fx + 16.2, center(rc[1])[1], M1, M5),
+            ("fsup", center(rc[0])[0], center(rc[0])[1], M1, M4),
+            ("qcol", qx - 0.7, qy + 1.6, M1, M4), ("rep", qx + 0.7, qy - 1.6, M1, M4), ("remit", qx, qy, M2, M4)]
+    wire(M1, 0.3, center(rc[1]), (fx + 16.2, center(rc[1])[1]))
+    block = logic(bx, LOGIC_Y, feed_devices(sizes["cc"]), pins, ENDS)
+
     labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, TOP + 0.28),
               "rep": (M1, center(rn[1])[0], Y - 7), "flt": (M1, flt[0], flt[1] + 1),
-              "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M1, rd_x, Y - 8.6),
+              "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M4, rd_x, Y - 9),
               "remit": (M2, center(re[1])[0], Y - 8.4)}
+    for net in ("ready", "chout", "pchg", "lead", "cmp", "qcol", "qtop", "fsup"):
+        labels[net] = (M3, bx + 0.5, block["tracks"][net])
     for net, (layer, x, y) in labels.items():
         label(layer, f"{name}/{net}", x, y)
 
-    return dict(flt=flt, fb=(fx + 11, TOP - 21), iref=center(ri[0]), vcc=center(rc[0]), base=center(rb[1]))
+    # ties: the n-well tie down to the feed's supply line, the substrate tie up to the ground bus
+    rect(M1, bx - 3.0, block["top"] - 1.2, bx + 0.5, block["top"] - 0.3)
+    rect(M1, bx - 4.8, LOGIC_Y + 0.1, bx + 0.5, LOGIC_Y + 0.9)
+    via(bx - 4.4, LOGIC_Y + 0.5, M1, M5)
+    wire(M5, 0.62, (bx - 4.4, LOGIC_Y + 0.5), (bx - 4.4, Y - 16))
+    via(bx - 4.4, Y - 16, M3, M5)
+    return dict(flt=flt, fb=(fx + 11, TOP - 21), iref=center(ri[0]), vcc=(bx - 2.5, block["top"] - 0.75),
+                base=center(rb[1]), edge=block["edge"], tracks=block["tracks"], right=block["right"])
+
+
+def feed_devices(cc):
+    """The feed's hv MOS, as in the schematic: switches, clamp, charge path, hand-over sense."""
+    lead = snap(0.3 * 45e-12 / cc * 1000) / 1000
+    return [("p", "fsup", "off", "vcc", 10, 0.45, 1), ("p", "fcol", "on", "fb", 4, 0.45, 1),
+            ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "chout", "pchg", "vcc", 24, 1, 2),
+            ("p", "pchg", "pchg", "vcc", 2, 1, 1), ("p", "lead", "pchg", "vcc", lead, 10, 1),
+            ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
+            ("p", "cmp", "qtop", "vcc", 4, 1, 1), ("p", "cmp", "busy", "vcc", 0.3, 4, 1),
+            ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
+            ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
+            ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
+            ("n", "cmp", "bias", "vss", 1, 2, 1), ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
+            ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
 
 
 # bottom band: compensation and filter capacitors of both feeds on one ground sheet
@@ -504,7 +692,8 @@ for links, edge, name in ((feed_in, 0, "iref1"), (feed_out, WIDTH, "iref2")):
 for links, edge in ((feed_in, 3), (feed_out, WIDTH - 3)):
     x, y = links["vcc"]
     via(x, y, M1, M4)
-    wire(M4, 2, (x, y), (x, 238), (edge, 238))
+    wire(M4, 1, (x, y), (x, 238))
+    wire(M4, 2, (x, 238), (edge, 238))
     wire(M4, 2, (edge, 238), (edge, 450))
     via(edge, 450, M4, TM2, 2, 2)
 
@@ -563,20 +752,21 @@ label(TM2, "vcc", 10, 451)
 HEADER_Y = 442.5
 
 
-def header(x, plate, gate_net):
+def header(x, plate, head, off):
     """An hv PMOS header from the bus (sources, up) to a bypass's top plate (drains, down), with
     its n-well tie on the left and the discharge NMOS with its substrate tie on the right."""
     w, l, ng = HEADER
     device = mos("p", x, HEADER_Y, w, l, ng, bar=0.6)
+
     # the tie runs along the source bar, so that no p+ area lies far from it (rule LU.a)
-    tie = device["source"][1]
+    tie = device["source_edge"]
     place("ntap1", x, tie, w=um((device["right"] - x) * 1e-6), l="1u")
     rect(NWELL, x - 0.62, HEADER_Y - 0.62, device["right"] + 0.62, tie + 1.24)
-    rect(M1, x, device["source"][0], device["right"], tie + 0.9)
+    rect(M1, x, device["source"] - 0.3, device["right"], tie + 0.9)
 
     # many stacks on each bar keep the bars short
-    source_y = sum(device["source"]) / 2
-    drain_y = sum(device["drain"]) / 2
+    source_y = device["source"]
+    drain_y = device["drain"]
     for row in device["rows"][2::6]:
         via(row + 0.08, source_y, M1, TM2, 0.6, 0.6)
     drains = [row + 0.08 for row in device["rows"][1::6] if plate[0] + 1 < row < plate[1] - 1 and row > x + 2]
@@ -589,28 +779,32 @@ def header(x, plate, gate_net):
     w, l, ng = DISCHARGE
     discharge = mos("n", dx, HEADER_Y, w, l, ng)
     rect(TGO, device["right"], HEADER_Y - 0.84, dx, HEADER_Y + w / ng + 0.52)
-    rect(M1, device["rows"][-2], device["drain"][0], discharge["rows"][1] + 0.16, device["drain"][1])
+    rect(M1, device["rows"][-2], drain_y - 0.3, discharge["rows"][1] + 0.16, drain_y + 0.3)
     ptap(discharge["right"] + 0.6, HEADER_Y, 2)
-    rect(M1, discharge["rows"][0], discharge["source"][0], discharge["right"] + 1.52, discharge["source"][1])
-    rect(M1, discharge["right"] + 0.68, HEADER_Y + 1, discharge["right"] + 1.52, discharge["source"][1])
+    rect(M1, discharge["rows"][0], discharge["source"] - 0.2, discharge["right"] + 1.52, discharge["source"] + 0.2)
+    rect(M1, discharge["right"] + 0.68, HEADER_Y + 1, discharge["right"] + 1.52, discharge["source"] + 0.2)
     ground = (discharge["right"] + 1.1, HEADER_Y + 1.0)
     via(*ground, M1, M5)
 
-    # gates on Metal2 just over the drain bar
+    # gates down to the control lines under the bypasses
     gx, gy = device["gate"]
-    wire(M2, 0.3, (gx, gy), discharge["gate"])
-    return dict(gate=(gx, gy), ground=ground)
+    via(gx, gy, M1, M2)
+    wire(M2, 0.3, (gx, gy), (gx - 1.1, gy), (gx - 1.1, TRACKS[head]))
+    via(gx - 1.1, TRACKS[head], M2, M3)
+    gx, gy = discharge["gate"]
+    via(gx, gy, M1, M2)
+    wire(M2, 0.3, (gx, gy), (gx, TRACKS[off]))
+    via(gx, TRACKS[off], M2, M3)
+    return ground
 
 
-header1 = header(26, (45.9, 104.1), "en")
-header2 = header(101, (109.9, 168.1), "en")
-for x, y in (header1["ground"], header2["ground"]):
+# control lines to the headers, discharges and divider cuts, on Metal3 under the bypasses
+TRACKS = dict(off1=432.6, off2=433.3, head1=434.0, head2=434.7)
+RISERS = dict(off1=402.0, off2=403.0, head1=404.0, head2=405.0)
+for net, y in TRACKS.items():
+    wire(M3, 0.3, (8, y), (RISERS[net], y))
+for x, y in (header(26, (45.9, 104.1), "head1", "off1"), header(101, (109.9, 168.1), "head2", "off2")):
     rect(M5, x - 0.31, 382, x + 0.31, y + 0.31)
-wire(M2, 0.3, header1["gate"], (20, header1["gate"][1]))
-wire(M2, 0.3, (94, header1["gate"][1]), header2["gate"])
-via(20, 440, M2, TM2)
-wire(M2, 0.3, (20, 440), (20, header1["gate"][1]))
-label(TM2, "en", 20, 440)
 damp = rppd(250, 443, *RDAMP)
 rect(TM1, 250, 439, 250 + RDAMP[0], 443.5)
 for i in range(6):

@@ -1,7 +1,7 @@
 .include coil.spice
 
-.subckt lna rfin rfout vcc vss iref1 iref2
-xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 vcc lna_core
+.subckt lna rfin rfout vcc vss iref1 iref2 en
+xcore in e1 c1 c2 rfout vcc vcc1 vcc2 vss iref1 iref2 en lna_core
 
 * off-core coils, Q of 12 at 28 GHz
 xlg rfin in coil l=382p

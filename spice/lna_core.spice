@@ -2,13 +2,16 @@
 .include output_stage.spice
 .include bias_feed.spice
 .include cascode_bias.spice
+.include control.spice
 
 .subckt lna_core in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2 en
+
+xcontrol en vcc vss clamp bias busy_in busy_out off1 off2 on1 on2 head1 head2 control
 
 * input stage
 * 3 pF leaves under 2 ohm at 28 GHz for Lg to absorb
 XCin in b1 cap_cmim w=45.1u l=45.1u
-xfeed_in iref1 b1 vcc vss bias_feed
+xfeed_in iref1 b1 vcc vss clamp bias off1 on1 busy_in bias_feed
 xstage1 b1 e1 c1 cas1 vss input_stage
 
 * interstage
@@ -21,7 +24,7 @@ XCis c1 b3 cap_cmim w=7.8u l=7.8u
 * about 11 % from -40 to 125 C, where a PTAT reference would almost double it
 * the drop on rdeg lifts the follower's emitter, so its collector rppd is 20 kohm to keep it out
 * of saturation at ss_hot
-xfeed_out iref2 b3 vcc vss bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k
+xfeed_out iref2 b3 vcc vss clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=20k sense=2.5
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage
@@ -31,13 +34,15 @@ XCout c2 out cap_cmim w=8.9u l=8.9u
 * 2 kohm to ground gives the output pad a DC level and some loss below the band, where mu would otherwise sit at 1
 XRout out vss vss rppd w=0.5u l=3.65u
 
-xcascode vcc vss cas1 cas2 cascode_bias
+xcascode vcc vss cas1 cas2 off1 off2 cascode_bias
 
-* coil bypasses, fed from the pad through 10 ohm each so that the two returns share no impedance
-XMsupply1 vcc1 en vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
-XMsupply2 vcc2 en vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
-XMdischarge1 vcc1 en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMdischarge2 vcc2 en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* coil bypasses, fed from the pad through headers of about 10 ohm each so that the two returns
+* share no impedance
+XMhead1 vcc1 head1 vcc vcc sg13_hv_pmos w=700u l=0.45u ng=70
+XMhead2 vcc2 head2 vcc vcc sg13_hv_pmos w=700u l=0.45u ng=70
+* with a header open, the stage's collectors go to ground
+XMdrain1 vcc1 off1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMdrain2 vcc2 off2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XCb1a vcc1 vss cap_cmim w=58u l=58u
 XCb2a vcc2 vss cap_cmim w=58u l=58u
 
