@@ -39,6 +39,9 @@ CF_Y = 158
 STACK_Y = 296.5
 LOGIC_Y = 246.5
 ENDS = ("off", "on", "clamp", "bias", "busy")
+# control lines under the bypasses, to the headers, discharges and divider cuts
+TRACKS = dict(off1=432.6, off2=433.3, head1=434.0, head2=434.7)
+RISERS = dict(off1=402.0, off2=403.0, head1=404.0, head2=405.0)
 
 Q1, Q2, Q3, Q4 = (5, 5), 6, 8, 8
 CIN, CIS, COUT = 45.1, 7.8, 8.9
@@ -50,6 +53,7 @@ RE3 = (5.0, 0.715)
 ROUT = (0.5, 3.65)
 HEADER = (800.0, 0.45, 80)
 DISCHARGE = (2.0, 0.45, 1)
+CUT = (40.0, 0.45, 4)
 RDAMP = (30.0, 0.54)
 RCASCODE = (0.5, 15.4)
 
@@ -728,10 +732,34 @@ def cascode_bias(x, y, sheet_top, tab_x):
     return center(upper[0])
 
 
-vcc_bias1 = cascode_bias(plate_in - 4, Y + 42, Y + 37.6, plate_in + 2)
-wire(M4, 0.6, vcc_bias1, (3, vcc_bias1[1]))
-vcc_bias2 = cascode_bias(plate_out + 4, Y + 42, Y + 37.6, plate_out + 10)
-wire(M4, 0.6, vcc_bias2, (70, vcc_bias2[1]), (70, 437), (3, 437))
+def divider_cut(x, y):
+    """The hv PMOS that cuts a divider at its top: sources up to the n-well tie, drains down."""
+    device = mos("p", x, y, *CUT)
+    tie = device["source_edge"]
+    place("ntap1", x, tie + 0.3, w=um((device["right"] - x) * 1e-6), l="1u")
+    rect(NWELL, x - 0.62, y - 0.62, device["right"] + 0.62, tie + 1.54)
+    rect(M1, x, device["source"], device["right"], tie + 1.2)
+    via(*device["gate"], M1, M2)
+    via(device["rows"][1] + 0.08, device["drain"], M1, M4)
+    via(x + 1.5, tie + 0.8, M1, M4)
+    return device["gate"], (device["rows"][1] + 0.08, device["drain"]), (x + 1.5, tie + 0.8)
+
+
+# input divider: the cut in the corner above it, fed from the left edge
+top1 = cascode_bias(plate_in - 4, Y + 42, Y + 37.6, plate_in + 2)
+gate, drain, supply = divider_cut(12, 392)
+wire(M4, 0.6, top1, (6, top1[1]), (6, drain[1]), drain)
+wire(M4, 0.6, supply, (3, supply[1]))
+wire(M2, 0.3, gate, (9, gate[1]), (9, TRACKS["off1"]))
+via(9, TRACKS["off1"], M2, M3)
+
+# output divider: the cut left of it, fed along the bypass's lower edge from the left edge
+top2 = cascode_bias(plate_out + 4, Y + 42, Y + 37.6, plate_out + 10)
+gate, drain, supply = divider_cut(90, 366)
+wire(M4, 0.6, drain, (108, drain[1]), (108, top2[1]), top2)
+wire(M4, 0.6, supply, (70, supply[1]), (70, 437), (3, 437))
+wire(M2, 0.3, gate, (88, gate[1]), (88, TRACKS["off2"]))
+via(88, TRACKS["off2"], M2, M3)
 
 # top band: coil bypasses and the damped pad decoupling on one ground sheet
 mims(46, 382, CBYPASS, 1, 1)
@@ -798,9 +826,6 @@ def header(x, plate, head, off):
     return ground
 
 
-# control lines to the headers, discharges and divider cuts, on Metal3 under the bypasses
-TRACKS = dict(off1=432.6, off2=433.3, head1=434.0, head2=434.7)
-RISERS = dict(off1=402.0, off2=403.0, head1=404.0, head2=405.0)
 for net, y in TRACKS.items():
     wire(M3, 0.3, (8, y), (RISERS[net], y))
 for x, y in (header(26, (45.9, 104.1), "head1", "off1"), header(101, (109.9, 168.1), "head2", "off2")):
