@@ -29,8 +29,8 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=2.5),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -51,7 +51,7 @@ RLOAD1 = (1.0, 0.79)
 RLOAD2 = (2.0, 0.83)
 RE3 = (5.0, 0.715)
 ROUT = (0.5, 3.65)
-HEADER = (800.0, 0.45, 80)
+HEADER = (700.0, 0.45, 70)
 DISCHARGE = (2.0, 0.45, 1)
 CUT = (40.0, 0.45, 4)
 RDAMP = (30.0, 0.54)
@@ -217,7 +217,7 @@ def mos(kind, x, y, w, l, ng, bar=0.4, flip=False):
                 bottom=y, top=level(finger), finger=finger)
 
 
-def logic(x, y, devices, pins=(), ends=(), gap=2.0):
+def logic(x, y, devices, pins=(), ends=(), gap=1.2):
     """Small hv MOS in two rows with a routing channel between them, from x, y at the lower left.
 
     devices are (kind, drain, gate, source, w, l, ng), every PMOS body on vcc and every NMOS body
@@ -227,7 +227,7 @@ def logic(x, y, devices, pins=(), ends=(), gap=2.0):
     on Metal4, so that the verticals of the two rows never meet. pins are (net, x, y, bottom, layer) of
     other devices beside the rows, taken to the track on a vertical layer from a stack on
     bottom. ends are
-    nets whose tracks run on to the block's right edge, one column apart."""
+    nets whose tracks run on to the block's right edge, one column apart, or to the columns given."""
     placed = {"p": [], "n": []}
     for kind, drain, gate, source, w, l, ng in devices:
         if drain == ("vcc" if kind == "p" else "vss"):
@@ -252,10 +252,9 @@ def logic(x, y, devices, pins=(), ends=(), gap=2.0):
         right_edge = max(right_edge, cursor)
     for net, column, *_ in pins:
         spans.setdefault(net, []).append(column)
-    edge = {}
-    for i, net in enumerate(ends):
-        edge[net] = right_edge + 1.0 * i
-        spans.setdefault(net, []).append(edge[net])
+    edge = dict(ends) if isinstance(ends, dict) else {net: right_edge + 1.0 * i for i, net in enumerate(ends)}
+    for net, column in edge.items():
+        spans.setdefault(net, []).append(column)
 
     # left-edge track assignment
     last = []
@@ -327,7 +326,7 @@ def logic(x, y, devices, pins=(), ends=(), gap=2.0):
                     wire(M4, 0.3, (column, level), (column, tracks[net]))
                     via(column, tracks[net], M3, M4)
     for net, column, level, bottom, layer in pins:
-        via(column, level, bottom, layer)
+        via(column, level, *sorted((bottom, layer), key=METALS.index))
         wire(layer, 0.3 if layer == M4 else 0.62, (column, level), (column, tracks[net]))
         via(column, tracks[net], M3, layer)
     for net, columns in spans.items():
@@ -445,14 +444,16 @@ def feed(name, xc, units):
     wire(M1, 1.0, (x, y), (x, Y - 16))
     via(x, Y - 16, M1, M3, 1.0, 1.0)
 
-    # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower
+    # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower, raised
+    # over the rppds' heads, where rep and remit go down
     x1, y1 = center(rf[1])
     x2, _ = center(rn[0])
     wire(M1, 0.3, (x1, y1), (x2, y1))
     via(x1, y1, M1, M3)
     via(center(rl[0])[0], y1, M1, M3)
     via(fx + 11, fy, M2, M3)
-    wire(M3, 0.4, (x1, y1), (fx + 11, y1), (fx + 11, fy))
+    wire(M3, 0.4, (x1, y1), (x1, y1 + 1.2), (fx + 11, y1 + 1.2), (fx + 11, fy))
+    wire(M3, 0.4, (center(rl[0])[0], y1), (center(rl[0])[0], y1 + 1.2))
 
     # bleed to ground
     x, y = center(rl[1])
@@ -495,9 +496,9 @@ def feed(name, xc, units):
             ("fsup", center(rc[0])[0], center(rc[0])[1], M1, M4),
             ("qcol", qx - 0.7, qy + 1.6, M1, M4), ("rep", qx + 0.7, qy - 1.6, M1, M4), ("remit", qx, qy, M2, M4)]
     wire(M1, 0.3, center(rc[1]), (fx + 16.2, center(rc[1])[1]))
-    block = logic(bx, LOGIC_Y, feed_devices(sizes["cc"]), pins, ENDS)
+    block = logic(bx, LOGIC_Y, feed_devices(sizes["cc"], sizes["sense"]), pins, ENDS)
 
-    labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, TOP + 0.28),
+    labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, center(rf[1])[1] + 1.2),
               "rep": (M1, center(rn[1])[0], Y - 7), "flt": (M1, flt[0], flt[1] + 1),
               "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M4, rd_x, Y - 9),
               "remit": (M2, center(re[1])[0], Y - 8.4)}
@@ -516,14 +517,14 @@ def feed(name, xc, units):
                 base=center(rb[1]), edge=block["edge"], tracks=block["tracks"], right=block["right"])
 
 
-def feed_devices(cc):
+def feed_devices(cc, sense):
     """The feed's hv MOS, as in the schematic: switches, clamp, charge path, hand-over sense."""
     lead = snap(0.3 * 45e-12 / cc * 1000) / 1000
     return [("p", "fsup", "off", "vcc", 10, 0.45, 1), ("p", "fcol", "on", "fb", 4, 0.45, 1),
             ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "chout", "pchg", "vcc", 24, 1, 2),
             ("p", "pchg", "pchg", "vcc", 2, 1, 1), ("p", "lead", "pchg", "vcc", lead, 10, 1),
             ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
-            ("p", "cmp", "qtop", "vcc", 4, 1, 1), ("p", "cmp", "busy", "vcc", 0.3, 4, 1),
+            ("p", "cmp", "qtop", "vcc", sense * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.3, 10, 1),
             ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
             ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
             ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
@@ -838,6 +839,143 @@ rect(M1, 250, center(damp[1])[1], 250 + RDAMP[0], 449)
 for i in range(6):
     via(252.5 + 5 * i, 448.2, M1, TM2, 2, 2)
 
+
+# control: the en pull-down chain below the ground bus, the rest in two blocks right of the
+# output stage. Nets between the blocks and down to the feeds run on Metal5 columns, and the
+# feeds' nets reach the columns along Metal4 lines under the feeds.
+COLUMNS = {net: 350 + 1.2 * i for i, net in enumerate(
+    ("enb", "on1", "clamp", "bias", "busy_in", "busy_out", "off1", "off2", "on2"))}
+COLUMNS["en"] = 395.0
+LINES = {net: 221 + 1.2 * i for i, net in enumerate(
+    ("clamp", "bias", "off1", "on1", "busy_in", "off2", "on2", "busy_out"))}
+CONTROL_X = 222.0
+# the blocks' supply comes up from the output feed's supply line, clear of the ground riser
+CONTROL_VCC = 410.0
+
+
+def ties(block, x, y, bottom_gap=0.0):
+    """Metal1 from a block's two ties out to its left edge, where the stacks go."""
+    rect(M1, x - 2.0, block["top"] - 1.2, x + 0.5, block["top"] - 0.3)
+    rect(M1, x - 3.2, y + 0.1, x + 0.5, y + 0.9)
+    return (x - 1.5, block["top"] - 0.75), (x - 2.7, y + 0.5)
+
+
+chain_x = 258.0
+pull = [("n", "en" if i == 0 else f"p{i}", "vcc", "vss" if i == 9 else f"p{i + 1}", 0.3, 10, 1) for i in range(10)]
+chain = logic(chain_x, LOGIC_Y, pull, ends={"en": COLUMNS["en"], "vcc": chain_x + 140})
+_, ground = ties(chain, chain_x, LOGIC_Y)
+via(*ground, M1, M5)
+wire(M5, 0.62, ground, (ground[0], Y - 16))
+via(ground[0], Y - 16, M3, M5)
+x = chain["edge"]["vcc"]
+via(x, chain["tracks"]["vcc"], M3, M4)
+wire(M4, 0.3, (x, chain["tracks"]["vcc"]), (x, 238))
+via(COLUMNS["en"], chain["tracks"]["en"], M3, M5)
+
+# block A: input buffer, clamp driver and the charge bias with its npn13G2 and rppd
+a_y = Y - 10.5
+a_devices = [("p", "enb", "en", "vcc", 2, 0.45, 1), ("p", "enp", "enb", "vcc", 2, 0.45, 1),
+             ("p", "cl1", "enp", "vcc", 4, 0.45, 1), ("p", "clamp", "on1", "cl1", 4, 0.45, 1),
+             ("p", "vp", "enb", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
+             ("p", "pg", "pg", "vp", 16, 2, 2), ("p", "casc", "pg", "vp", 16, 2, 2),
+             ("p", "bias", "pg", "vp", 16, 2, 2),
+             ("n", "enb", "en", "vss", 1, 0.45, 1), ("n", "enp", "enb", "vss", 1, 0.45, 1),
+             ("n", "clamp", "enp", "vss", 2, 0.45, 1), ("n", "clamp", "on1", "vss", 2, 0.45, 1),
+             ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "enp", "st", 0.3, 10, 1),
+             ("n", "st", "enp", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
+             ("n", "bias", "enb", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
+             ("n", "mid", "mid", "vss", 4, 2, 1)]
+a_pins = []
+npn_y = a_y + 4.5
+for qx, (collector, base, emitter), nx in ((308, ("na", "na", "vss"), 1), (316, ("nc", "na", "ne"), 8)):
+    c, b, _ = npn(qx, npn_y, nx)
+    rect(M1, qx - 0.9, c.bottom, qx - 0.5, npn_y + 1.8)
+    rect(M1, qx + 0.5, npn_y - 1.8, qx + 0.9, b.top)
+    a_pins += [(collector, qx - 0.7, npn_y + 1.6, M1, M4), (base, qx + 0.7, npn_y - 1.6, M1, M4),
+               (emitter, qx, npn_y, M2, M4)]
+rs = rppd(348, npn_y - 2.5, 1.0, snap(length(2690, 1e-6) * 1e6), turn=90)
+a_pins += [("ne", center(rs[0])[0], center(rs[0])[1], M1, M4), ("vss", center(rs[1])[0], center(rs[1])[1], M1, M4)]
+for net in ("on1", "clamp", "bias"):
+    a_pins.append((net, COLUMNS[net], LINES[net], M4, M5))
+block_a = logic(CONTROL_X, a_y, a_devices, a_pins,
+                ends={"en": COLUMNS["en"], "enb": COLUMNS["enb"], "vss": CONTROL_X - 4.0})
+supply, ground = ties(block_a, CONTROL_X, a_y)
+via(*ground, M1, M3)
+wire(M3, 0.4, ground, (ground[0], Y - 16))
+via(CONTROL_X - 4.0, block_a["tracks"]["vss"], M3, M4)
+wire(M4, 0.3, (CONTROL_X - 4.0, block_a["tracks"]["vss"]), (CONTROL_X - 4.0, a_y + 0.5), (ground[0], a_y + 0.5))
+via(ground[0], a_y + 0.5, M3, M4)
+via(*supply, M1, TM1)
+wire(TM1, 2, supply, (CONTROL_VCC, supply[1]))
+via(CONTROL_VCC, supply[1], M4, TM1)
+for net in ("en", "enb"):
+    via(COLUMNS[net], block_a["tracks"][net], M3, M5)
+wire(M5, 0.62, (COLUMNS["en"], chain["tracks"]["en"]), (COLUMNS["en"], block_a["tracks"]["en"]))
+
+# en lands on TopMetal2 at the right edge
+en_y = block_a["tracks"]["en"]
+wire(M5, 0.62, (COLUMNS["en"], en_y), (WIDTH - 8, en_y))
+via(WIDTH - 8, en_y, M5, TM2, 2, 2)
+
+# block B: both stages' on and off sequence, the header drivers and the delay MIM
+b_y = block_a["top"] + 1.0
+b_devices = [("p", "a1", "enb", "vcc", 4, 0.45, 1), ("p", "a2", "busy_in", "a1", 4, 0.45, 1),
+             ("p", "on1", "off2", "a2", 4, 0.45, 1), ("p", "off1", "on1", "vcc", 2, 0.45, 1),
+             ("p", "head1", "on1", "vcc", 10, 0.45, 1), ("p", "d1", "enb", "vcc", 4, 0.45, 1),
+             ("p", "on2", "busy_out", "d1", 4, 0.45, 1), ("p", "off2", "on2", "vcc", 2, 0.45, 1),
+             ("p", "head2", "on2", "vcc", 10, 0.45, 1),
+             ("n", "on1", "enb", "vss", 0.3, 4, 1), ("n", "on1", "busy_in", "vss", 0.3, 4, 1),
+             ("n", "on1", "off2", "vss", 0.3, 4, 1), ("n", "off1", "on1", "vss", 1, 0.45, 1),
+             ("n", "head1", "on1", "vss", 0.3, 5, 1), ("n", "on2", "enb", "vss", 1, 0.45, 1),
+             ("n", "on2", "busy_out", "vss", 1, 0.45, 1), ("n", "off2", "on2", "vss", 1, 0.45, 1),
+             ("n", "head2", "on2", "vss", 0.3, 5, 1)]
+delay = snap(11.5)
+delay_x = 318.0
+b_pins = [("enb", COLUMNS["enb"], block_a["tracks"]["enb"], M5, M5),
+          ("on1", COLUMNS["on1"], block_a["tracks"]["on1"], M5, M5),
+          ("on1", delay_x + delay + 2.5, b_y + 4, TM1, M5)]
+for net in ("busy_in", "busy_out", "off1", "off2", "on2"):
+    b_pins.append((net, COLUMNS[net], LINES[net], M4, M5))
+block_b = logic(CONTROL_X, b_y, b_devices, b_pins, ends={net: RISERS[net] for net in RISERS})
+supply, ground = ties(block_b, CONTROL_X, b_y)
+via(*ground, M1, M5)
+wire(M5, 0.62, ground, (ground[0], Y - 16))
+via(ground[0], Y - 16, M3, M5)
+via(*supply, M1, TM1)
+wire(TM1, 2, supply, (CONTROL_VCC, supply[1]))
+via(CONTROL_VCC, supply[1], M4, TM1)
+wire(M4, 1.0, (CONTROL_VCC, 238), (CONTROL_VCC, supply[1]))
+for net, x in RISERS.items():
+    via(x, block_b["tracks"][net], M3, M4)
+    wire(M4, 0.3, (x, block_b["tracks"][net]), (x, TRACKS[net]))
+    via(x, TRACKS[net], M3, M4)
+
+# the delay MIM: top plate out to its stack on the right, bottom plate down to the ground bus
+mims(delay_x, b_y + 2, delay, 1, 1)
+rect(TM1, delay_x + delay, b_y + 3, delay_x + delay + 3.5, b_y + 5)
+rect(M5, delay_x - 2.6, b_y + 1.4, delay_x, b_y + 3)
+wire(M5, 0.62, (delay_x - 2.3, b_y + 2), (delay_x - 2.3, Y - 16))
+via(delay_x - 2.3, Y - 16, M3, M5)
+
+# the feeds' nets: Metal5 drops from their tracks' ends to Metal4 lines out to the columns
+for links, names in ((feed_in, dict(off="off1", on="on1", clamp="clamp", bias="bias", busy="busy_in")),
+                     (feed_out, dict(off="off2", on="on2", clamp="clamp", bias="bias", busy="busy_out"))):
+    for net, column in links["edge"].items():
+        y = links["tracks"][net]
+        via(column, y, M3, M5)
+        wire(M5, 0.62, (column, y), (column, LINES[names[net]]))
+        via(column, LINES[names[net]], M4, M5)
+for net, y in LINES.items():
+    wire(M4, 0.6, (feed_in["edge"].get({"off1": "off", "on1": "on", "busy_in": "busy"}.get(net, net), 0) or
+                   feed_out["edge"][{"off2": "off", "on2": "on", "busy_out": "busy"}[net]], y), (COLUMNS[net], y))
+
+label(M3, "xcontrol/enb", CONTROL_X + 0.5, block_a["tracks"]["enb"])
+label(M3, "xcontrol/enp", CONTROL_X + 0.5, block_a["tracks"]["enp"])
+for net in ("on1", "on2", "head1", "head2", "clamp", "bias", "busy_in", "busy_out"):
+    label(M3, net, CONTROL_X + 0.5, (block_b if net in block_b["tracks"] else block_a)["tracks"][net])
+for net in ("off1", "off2"):
+    label(M3, net, 8.5, TRACKS[net])
+
 # ports
 label(TM2, "in", cin_x + 6, Y - 42)
 label(TM2, "e1", XC1, Y)
@@ -846,6 +984,7 @@ label(TM2, "vcc1", vcc1_x, 389)
 label(TM2, "c2", c2_x, Y + 9)
 label(TM2, "vcc2", vcc2_x, 389)
 label(TM2, "out", cout_x + 14.2, Y)
+label(TM2, "en", WIDTH - 8, en_y)
 label(M5, "vss", 3, 200)
 
 # inner nets, so that probes still find them when the match fails
