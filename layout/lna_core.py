@@ -444,16 +444,16 @@ def feed(name, xc, units):
     wire(M1, 1.0, (x, y), (x, Y - 16))
     via(x, Y - 16, M1, M3, 1.0, 1.0)
 
-    # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower, raised
-    # over the rppds' heads, where rep and remit go down
+    # fe on Metal3 from Rf and the replica's base rppd to the bleed and the follower, kept off
+    # the rppds' heads, where rep and remit go down, and away from c1 above
     x1, y1 = center(rf[1])
     x2, _ = center(rn[0])
     wire(M1, 0.3, (x1, y1), (x2, y1))
     via(x1, y1, M1, M3)
     via(center(rl[0])[0], y1, M1, M3)
     via(fx + 11, fy, M2, M3)
-    wire(M3, 0.4, (x1, y1), (x1, y1 + 1.2), (fx + 11, y1 + 1.2), (fx + 11, fy))
-    wire(M3, 0.4, (center(rl[0])[0], y1), (center(rl[0])[0], y1 + 1.2))
+    wire(M3, 0.4, (x1, y1), (x1, y1 - 1.2), (fx + 11, y1 - 1.2), (fx + 11, fy))
+    wire(M3, 0.4, (center(rl[0])[0], y1), (center(rl[0])[0], y1 - 1.2))
 
     # bleed to ground
     x, y = center(rl[1])
@@ -498,7 +498,7 @@ def feed(name, xc, units):
     wire(M1, 0.3, center(rc[1]), (fx + 16.2, center(rc[1])[1]))
     block = logic(bx, LOGIC_Y, feed_devices(sizes["cc"], sizes["sense"]), pins, ENDS)
 
-    labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, center(rf[1])[1] + 1.2),
+    labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, center(rf[1])[1] - 1.2),
               "rep": (M1, center(rn[1])[0], Y - 7), "flt": (M1, flt[0], flt[1] + 1),
               "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M4, rd_x, Y - 9),
               "remit": (M2, center(re[1])[0], Y - 8.4)}
