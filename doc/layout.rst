@@ -2,8 +2,8 @@ Layout of the core
 ==================
 
 ``lna_core`` is drawn by ``layout/lna_core.py``, a klayout.db script that places the kit's
-SG13_dev PCells (npn13G2, rppd and cmim, with ptap1 for the substrate ties) and wires them on
-the metal stack. ``make layout`` runs it as ``klayout -zz -r layout/lna_core.py`` with
+SG13_dev PCells (npn13G2, rppd, cmim, the thick-oxide MOS pmosHV and nmosHV, with ptap1 and
+ntap1 for the ties) and wires them on the metal stack. ``make layout`` runs it as ``klayout -zz -r layout/lna_core.py`` with
 KLAYOUT_PATH set to the kit's KLayout folder and writes ``build/gds/lna_core.gds``. The four
 coils stay lumped outside the core. The drawn core measures 422 um by 456 um.
 
@@ -43,7 +43,7 @@ plate above the left-hand units of its row, with a strap of under 6 um to the co
 device's base. The cas1 plate is grounded by a Metal5 tab to the left riser and the cas2 plate
 by its own Metal5 strip up to the top ground sheet. The coil bypasses Cb1 and Cb2 and the
 damped pad decoupling Cd lie along the top under the vcc bus. Each bypass is fed from the bus
-through its own 10 ohm rppd, and the damping rppd Rd feeds Cd. The feeds' reference lines and
+through its own hv PMOS header (see Power-down devices), and the damping rppd Rd feeds Cd. The feeds' reference lines and
 supply run below Cin (y = 244 um and 238 um), so that neither passes under b1.
 
 .. list-table:: Metal use
@@ -54,15 +54,21 @@ supply run below Cin (y = 244 um and 238 um), so that neither passes under b1.
    * - Metal1
      - device terminals and short links, the replica base trees, the replica collector trees above the rows
    * - Metal2
-     - the cascode mid nodes, the replica emitter trees, the compensation node down to its array
+     - the cascode mid nodes, the replica emitter trees, the compensation node down to its array,
+       the PMOS terminals down to the channels
    * - Metal3
-     - the ground bus, the replica collector bars under the rows, the follower output fe, the reference inputs
+     - the ground bus, the replica collector bars under the rows, the follower output fe, the reference inputs,
+       the channel tracks of the MOS blocks, the control lines under the bypasses
    * - Metal4
-     - vcc down both edges to the feeds and to the cascode bias, e3 to Re3, rcol from its tree to Rd
+     - vcc down both edges to the feeds and to the cascode bias, e3 to Re3, rcol from its tree to
+       the diode stack, the NMOS terminals up to the channels, the control nets' lines under the
+       feeds, the risers to the control lines
    * - Metal5
-     - MIM bottom plates, the ground sheets and the ground risers at both edges, b1 and b3
+     - MIM bottom plates, the ground sheets and the ground risers at both edges, b1 and b3, the
+       control nets' columns, the blocks' ground drops
    * - TopMetal1
-     - MIM top plates, c1 to Cis, c2 to Cout, vcc1 and vcc2 to their bypasses, flt down to its array
+     - MIM top plates, c1 to Cis, c2 to Cout, vcc1 and vcc2 to their bypasses, flt down to its array,
+       the control blocks' supply
    * - TopMetal2
      - the coil and port landings, the vcc bus
 
@@ -147,10 +153,15 @@ TopMetal2 where the coil or the pad connection will be drawn.
    * - ``iref1``, ``iref2``
      - Metal3
      - the left and the right edge, at y = 244 um
+   * - ``en``
+     - TopMetal2
+     - the right edge, over the ground riser, level with the control block's en track
 
-Each feed's inner nets (fb, fe, rep, flt, fcol, rcol and remit) carry labels with the
-instance path and a slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp and
-the stages' inner nets. In the extracted netlist these nets appear as ``xfeed_in_fb`` and so
+Each feed's inner nets (fb, fe, rep, flt, fcol, rcol and remit, and of the power-down path
+fsup, chout, pchg, lead, qcol, qtop, cmp and ready) carry labels with the instance path and a
+slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp, the stages' inner nets
+and control's enb and enp (``xcontrol/enb``). The control nets of the core (off1, off2, on1,
+on2, head1, head2, clamp, bias, busy_in and busy_out) are labelled by their own names. In the extracted netlist these nets appear as ``xfeed_in_fb`` and so
 on, which is the form that ``raslna28/netlist.py`` looks for. When the match holds, signoff
 names every net from the schematic, labels or not. When a slip breaks the match in topology,
 only labelled nets keep their names. In a trial with the input filter capacitor left off
@@ -165,16 +176,96 @@ schematic, so signoff matches them as one pair and writes them as X67 and X68 in
 the next section. A probe of the input stage's current on the extracted core must therefore
 go through Q2 (``@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic]``).
 
+Power-down devices
+------------------
+
+The power-down path adds 94 thick-oxide MOS, five npn13G2 in each feed and two in control, an
+rppd and a MIM to the core, and takes out the two 10 ohm supply rppds and each feed's Rd. All of
+it lies in room that the RF path left free, so the core keeps its outline (422 um by 456 um) and
+no RF device, coil landing or MIM has moved. Every PMOS stands in an n-well with an ntap1 tie to
+vcc, every NMOS beside a ptap1 tie to vss, and each group is covered by one ThickGateOx shape.
+
+.. list-table:: Placement of the power-down devices (device and tie extents)
+   :header-rows: 1
+
+   * - Devices
+     - Place (um)
+     - Size (um)
+   * - XMhead1 and XMdrain1 (vcc1)
+     - x = 25.4 to 89.0, y = 441.9 to 454.7, under the vcc bus over Cb1
+     - 63.6 by 12.9
+   * - XMhead2 and XMdrain2 (vcc2)
+     - x = 100.4 to 164.0, same height, over Cb2
+     - 63.6 by 12.9
+   * - xcascode's xmcut1
+     - x = 11.4 to 16.2, y = 391.4 to 404.3, above the input divider
+     - 4.9 by 13.0
+   * - xcascode's xmcut2
+     - x = 89.4 to 94.2, y = 365.4 to 378.3, left of the output divider
+     - 4.9 by 13.0
+   * - each feed's diode stack XQD1 to XQD4, 2 by 2
+     - under the ground bus, y = 285.2 to 300.3, x = 85.9 to 133.5 (input) and 179.4 to 227.0 (output)
+     - 47.6 by 15.1
+   * - each feed's MOS and XQR9
+     - below its diode stack, y = 246.5 to 279.6, x = 87.8 to 145.5 (input) and 181.3 to 239.0 (output)
+     - 57.7 by 33.2
+   * - control's en pull-down XMP1 to XMP10
+     - x = 258.0 to 382.1 under the ground bus, y from 246.5
+     - 124.1 by 3.2
+   * - control's buffer, clamp driver and charge bias, with XQSA, XQSB and XRS
+     - x = 221.8 to 348.6, y = 309.5 to 340.7, right of the output stage
+     - 126.8 by 31.2
+   * - control's stage sequence and header drivers, with XCA1
+     - x = 221.8 to 330.1, y = 341.0 to 365.7
+     - 108.3 by 24.6
+
+Each header replaces its 10 ohm rppd in place, between the bus and its bypass, so the coil
+still returns on the bypass's top plate and the stage current goes from the bus into the
+header's sources without a strap. The 70 fingers are 10 um wide and stand side by side, which
+fits the header into the 15 um between the bypass and the top edge. The sources go up to a
+Metal1 bar along the fingers and through a stack every sixth finger to the TopMetal2 bus, and
+the drains go down to a second bar and through stacks onto a TopMetal1 strip over the bypass's
+top plate. The gates are joined by one poly bar under the fingers, contacted at its left end.
+The n-well tie runs along the whole source bar, because the kit's rule LU.a wants every p+
+area within 20 um of a tie, and a tie at one end of a 58 um device leaves the middle out. The
+discharge NMOS sits at the header's right end on the same drain bar, and its source and
+substrate tie go down on Metal5 to the ground under the bypasses.
+
+The feeds' and control's small MOS are drawn by one routine in blocks of two rows: NMOS below,
+mirrored so that their sources meet the substrate tie, and PMOS above, their sources up to the
+n-well tie, with a channel between them. Each net has one Metal3 track in the channel. PMOS
+terminals come down to it on Metal2 and NMOS terminals up on Metal4, so the two rows' verticals
+never cross. Every finger of a device is joined as in the headers. The feed's diode stack takes
+Rd's place in the circuit: rcol goes down on Metal4 from where Rd's top end was, and fb reaches
+the stack on Metal2 from the follower's base. rep and remit go down on Metal4 from the heads of
+Rn and Re to the feed's block, and fe runs on Metal3 just under those heads. fcol comes down on
+Metal5 and fsup on Metal4 from Rc's two ends.
+
+Control's nets reach the feeds on Metal5 columns at x = 350 to 360 um, which meet Metal4 lines
+under the feeds (y = 221 to 230 um), and Metal5 drops from the ends of the feeds' tracks. The
+header, discharge and cut gates (head1, head2, off1, off2) go up on Metal4 at x = 402 to 405 um
+to four Metal3 lines under the bypasses (y = 432.6 to 434.7 um). Control's supply comes up on
+Metal4 at x = 410 um from the output feed's supply line and crosses to the blocks on TopMetal1,
+clear of the ground riser. No new wire runs over or beside b1, b3, c1 or c2. The nearest are
+rep and remit, 8 um from b1 and b3, and rcol on Metal4, which keeps its old route under the
+row.
+
 Checks and figures
 ------------------
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
-violation, an LVS match of 87 devices and 11 ports, and 1024.8 fF of extracted wiring
-capacitance, with Q3's degeneration at 51 ohm and the output feed's Re at 5400 ohm. The DRC took
-7 s, the LVS 1 s and the extraction 1 s, as signoff reports them (``signoff run
-signoff/lna_core.toml -j 3``).
-The table gives the rf testbench's figures from that run, on the extracted core (capacitance
-only).
+violation, an LVS match, the extraction, and the noise figure on the extracted core. With the
+power-down devices drawn to the schematic of the power-down path's first cut, the DRC finds no
+violation and netgen matches 161 devices (parallel devices merged) on 89 nets and 12 ports, and
+Magic extracts 2614.7 fF of wiring capacitance (``signoff run signoff/lna_core.toml --only
+drc,lvs,pex``). The rf testbench does not reach an operating point on that schematic (``signoff
+sim signoff/lna_core.toml rf --corner tt --schematic`` ends in a failed transient operating
+point), so it gives no figure on the extracted core yet.
+
+The table gives the rf testbench's figures on the extracted core before the power-down devices,
+with Q3's degeneration at 51 ohm and the output feed's Re at 5400 ohm, when the match held 87
+devices and 11 ports and the wiring capacitance was 1024.8 fF (``signoff run
+signoff/lna_core.toml -j 3``, capacitance only).
 
 .. list-table:: Extracted core, ``signoff run signoff/lna_core.toml``
    :header-rows: 1
@@ -214,6 +305,9 @@ testbench and are judged in ``signoff/raslna28.toml``.
 In the same extraction, b1 carries 30.9 fF of wiring capacitance, most of it the bottom plate
 of Cin to the substrate. xstage1_mid carries 9.0 fF, e1 8.7 fF, c1 12.0 fF and b3 9.0 fF
 (``signoff extract signoff/lna_core.toml``, summed over ``build/extracted/lna_core.spice``).
+With the power-down devices drawn, the same sums over the netlist of ``signoff run
+signoff/lna_core.toml --only drc,lvs,pex`` give 30.9 fF on b1, 9.0 fF on xstage1_mid, 8.7 fF on
+e1, 12.1 fF on c1 and 9.0 fF on b3.
 
 The planted layout fault ``ballast_half_length`` draws each feed's ballast for half its
 resistance. LVS reports XRB at 7.6 um against 15.478 um (input) and 4.645 um against 9.5705 um
