@@ -30,7 +30,7 @@ def side(c):
 
 FEEDS = {
     "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=2.5),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=3.2),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -38,6 +38,11 @@ CF_Y = 158
 # the feeds' diode stacks under the ground bus, their logic below them
 STACK_Y = 296.5
 LOGIC_Y = 246.5
+LEAK_Y = LOGIC_Y - 8.0
+IREF2_Y = LEAK_Y - 2.0
+VCC_Y = 218.5
+# the latch MIMs' side
+LATCH_MIM = 4.0
 ENDS = ("off", "on", "clamp", "bias", "busy")
 # control lines under the bypasses, to the headers, discharges and divider cuts
 TRACKS = dict(off1=432.6, off2=433.3, head1=434.0, head2=434.7)
@@ -217,7 +222,7 @@ def mos(kind, x, y, w, l, ng, bar=0.4, flip=False):
                 bottom=y, top=level(finger), finger=finger)
 
 
-def logic(x, y, devices, pins=(), ends=(), gap=1.2):
+def logic(x, y, devices, pins=(), ends=(), gap=1.2, taps=None):
     """Small hv MOS in two rows with a routing channel between them, from x, y at the lower left.
 
     devices are (kind, drain, gate, source, w, l, ng), every PMOS body on vcc and every NMOS body
@@ -227,7 +232,9 @@ def logic(x, y, devices, pins=(), ends=(), gap=1.2):
     on Metal4, so that the verticals of the two rows never meet. pins are (net, x, y, bottom, layer) of
     other devices beside the rows, taken to the track on a vertical layer from a stack on
     bottom. ends are
-    nets whose tracks run on to the block's right edge, one column apart, or to the columns given."""
+    nets whose tracks run on to the block's right edge, one column apart, or to the columns given.
+    taps are columns that a net's track must reach, for wiring drawn outside; the ends start
+    right of them."""
     placed = {"p": [], "n": []}
     for kind, drain, gate, source, w, l, ng in devices:
         if drain == ("vcc" if kind == "p" else "vss"):
@@ -252,6 +259,9 @@ def logic(x, y, devices, pins=(), ends=(), gap=1.2):
         right_edge = max(right_edge, cursor)
     for net, column, *_ in pins:
         spans.setdefault(net, []).append(column)
+    for net, column in (taps or {}).items():
+        spans.setdefault(net, []).append(column)
+        right_edge = max(right_edge, column + 1.5)
     edge = dict(ends) if isinstance(ends, dict) else {net: right_edge + 1.0 * i for i, net in enumerate(ends)}
     for net, column in edge.items():
         spans.setdefault(net, []).append(column)
@@ -332,7 +342,23 @@ def logic(x, y, devices, pins=(), ends=(), gap=1.2):
     for net, columns in spans.items():
         wire(M3, 0.3, (min(columns), tracks[net]), (max(columns), tracks[net]))
 
-    return dict(tracks=tracks, edge=edge, top=p_source + 1.74, right=max(right_edge, p_right))
+    # pads of one track that nearly meet are joined, so that no notch is left between them
+    pads = {}
+    for kind in "pn":
+        for device in placed[kind]:
+            for net, column in device["columns"]:
+                pads.setdefault(net, []).append(column)
+    for net, column, *_ in pins:
+        pads.setdefault(net, []).append(column)
+    for net, columns in pads.items():
+        columns = sorted(columns)
+        for left, right in zip(columns, columns[1:]):
+            if right - left < 0.8:
+                rect(M3, left, tracks[net] - 0.2, right, tracks[net] + 0.2)
+
+    return dict(tracks=tracks, edge=edge, top=p_source + 1.74, right=max(right_edge, p_right),
+                spans={net: (min(columns), max(columns)) for net, columns in spans.items()},
+                n_right=n_right, p_source=p_source)
 
 
 def ntap(x, y, height):
@@ -487,7 +513,7 @@ def feed(name, xc, units):
     wire(M2, 0.6, (fx + 11, TOP - 21), (sx - 2.25, TOP - 21))
     via(sx - 2.25, TOP - 21, M1, M2)
 
-    qx, qy = bx + 46, LOGIC_Y + 4
+    qx, qy = bx + 50, LOGIC_Y + 4
     q_collector, q_base, q_emitter = npn(qx, qy, 1)
     rect(M1, qx - 0.9, q_collector.bottom, qx - 0.5, qy + 1.8)
     rect(M1, qx + 0.5, qy - 1.8, qx + 0.9, q_base.top)
@@ -496,20 +522,59 @@ def feed(name, xc, units):
             ("fsup", center(rc[0])[0], center(rc[0])[1], M1, M4),
             ("qcol", qx - 0.7, qy + 1.6, M1, M4), ("rep", qx + 0.7, qy - 1.6, M1, M4), ("remit", qx, qy, M2, M4)]
     wire(M1, 0.3, center(rc[1]), (fx + 16.2, center(rc[1])[1]))
-    block = logic(bx, LOGIC_Y, feed_devices(sizes["cc"], sizes["sense"]), pins, ENDS)
+    devices, leak = feed_devices(sizes)
+
+    # the leak chain's drain and gate rise to the block's tracks right of its lower row, or its
+    # gate goes left to the feed's supply riser
+    gate = leak[0][2]
+    taps = {"cmp": bx + 33.0}
+    if gate != "vcc":
+        taps[gate] = bx + 34.0
+    block = logic(bx, LOGIC_Y, devices, pins, ENDS + ("pchg", "chout"), taps=taps)
+    row = logic(bx, LEAK_Y, leak, taps=dict(taps, vcc=bx - 2.5) if gate == "vcc" else taps)
+    for net, column in taps.items():
+        via(column, row["tracks"][net], M3, M4)
+        wire(M4, 0.3, (column, row["tracks"][net]), (column, block["tracks"][net]))
+        via(column, block["tracks"][net], M3, M4)
+    if gate == "vcc":
+        via(bx - 2.5, row["tracks"]["vcc"], M3, M4)
+
+    # latch MIMs: cmp's over the leak row, grounded on its substrate tie, and busy's over the
+    # PMOS row, its bottom plate on the n-well tie and its top plate out to busy's column
+    side = LATCH_MIM
+    x, y = bx + 14.6, LEAK_Y + 0.1
+    x2, y2 = mims(x, y, side, 1, 1)
+    via(bx + 18.3, LEAK_Y + 0.5, M1, M5)
+    column, track = taps["cmp"], row["tracks"]["cmp"]
+    via(column, track, M3, TM1)
+    rect(TM1, x2, y - 0.1, column + 0.95, y2 + 0.1)
+    rect(TM1, column - 0.95, y - 0.1, column + 0.95, track + 0.95)
+    x = bx + 22.6
+    x2, y2 = mims(x, block["p_source"] + 0.7 - side, side, 1, 1)
+    via(bx + 25.6, block["p_source"] + 1.0, M1, M5)
+    column, y = block["edge"]["busy"], block["tracks"]["busy"]
+    via(column, y, M5, TM1)
+    rect(TM1, x2, y2 - 2.0, column + 0.95, y2)
+    rect(TM1, column - 0.95, y - 0.95, column + 0.95, y2)
 
     labels = {"fb": (M1, fx + 11, TOP - 13.5), "fe": (M3, fx + 5, center(rf[1])[1] - 1.2),
               "rep": (M1, center(rn[1])[0], Y - 7), "flt": (M1, flt[0], flt[1] + 1),
               "fcol": (M1, fx + 12.5, TOP - 1), "rcol": (M4, rd_x, Y - 9),
               "remit": (M2, center(re[1])[0], Y - 8.4)}
-    for net in ("ready", "chout", "pchg", "lead", "cmp", "qcol", "qtop", "fsup"):
-        labels[net] = (M3, bx + 0.5, block["tracks"][net])
+    for net in block["tracks"]:
+        if net not in ("vcc", "vss", "rep", "remit", "fb", "fcol") + ENDS:
+            labels[net] = (M3, block["spans"][net][0] + 0.1, block["tracks"][net])
+    for net in row["tracks"]:
+        if net not in labels and net not in ("vcc", "vss") + ENDS:
+            labels[net] = (M3, row["spans"][net][0] + 0.1, row["tracks"][net])
     for net, (layer, x, y) in labels.items():
         label(layer, f"{name}/{net}", x, y)
 
-    # ties: the n-well tie down to the feed's supply line, the substrate tie up to the ground bus
+    # ties: the n-well tie down to the feed's supply line, the substrate ties up to the ground bus
     rect(M1, bx - 3.0, block["top"] - 1.2, bx + 0.5, block["top"] - 0.3)
     rect(M1, bx - 4.8, LOGIC_Y + 0.1, bx + 0.5, LOGIC_Y + 0.9)
+    rect(M1, bx - 4.8, LEAK_Y + 0.1, bx + 0.5, LEAK_Y + 0.9)
+    rect(M1, bx - 4.8, LEAK_Y + 0.1, bx - 4.0, LOGIC_Y + 0.9)
     via(bx - 4.4, LOGIC_Y + 0.5, M1, M5)
     wire(M5, 0.62, (bx - 4.4, LOGIC_Y + 0.5), (bx - 4.4, Y - 16))
     via(bx - 4.4, Y - 16, M3, M5)
@@ -517,19 +582,36 @@ def feed(name, xc, units):
                 base=center(rb[1]), edge=block["edge"], tracks=block["tracks"], right=block["right"])
 
 
-def feed_devices(cc, sense):
-    """The feed's hv MOS, as in the schematic: switches, clamp, charge path, hand-over sense."""
-    lead = snap(0.3 * 45e-12 / cc * 1000) / 1000
-    return [("p", "fsup", "off", "vcc", 10, 0.45, 1), ("p", "fcol", "on", "fb", 4, 0.45, 1),
-            ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "chout", "pchg", "vcc", 24, 1, 2),
-            ("p", "pchg", "pchg", "vcc", 2, 1, 1), ("p", "lead", "pchg", "vcc", lead, 10, 1),
-            ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
-            ("p", "cmp", "qtop", "vcc", sense * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.3, 10, 1),
-            ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
-            ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
-            ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
-            ("n", "cmp", "bias", "vss", 1, 2, 1), ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
-            ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
+def feed_devices(sizes):
+    """The feed's hv MOS, as in the schematic: switches, clamp, charge path, hand-over sense and latch,
+    then the latch's leak chain, which is drawn in a row of its own."""
+    lead = snap(0.3 * 45e-12 / sizes["cc"])
+    devices = [("p", "fsup", "off", "vcc", 10, 0.45, 1), ("p", "fcol", "on", "fb", 4, 0.45, 1),
+               ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "lead", "pchg", "vcc", lead, 1, 1),
+               ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
+               ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 1, 1, 1),
+               ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
+               ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
+               ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
+               ("n", "cmp", "bias", "vss", 1, 2, 1), ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
+               ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
+    leak = [("n", "cmp", "vcc", "leak1", 0.3, 10, 1), ("n", "leak1", "vcc", "leak2", 0.3, 10, 1),
+            ("n", "leak2", "vcc", "vss", 0.3, 10, 1)]
+    return devices, leak
+
+
+def charge_mirror(x, y, columns):
+    """A feed's charge mirror, XMCD beside XMCO in one n-well, with pchg and chout out to the
+    Metal5 columns given and the n-well tie on TopMetal1 to control's supply riser."""
+    devices = [("p", "pchg", "pchg", "vcc", 20, 1, 2), ("p", "chout", "pchg", "vcc", 240, 1, 24)]
+    pins = [(net, column, LINES[line], M4, M5) for net, (line, column) in columns.items()]
+    block = logic(x, y, devices, pins)
+    rect(M1, x - 2.0, block["top"] - 1.2, x + 0.5, block["top"] - 0.3)
+    supply = (x - 1.5, block["top"] - 0.75)
+    via(*supply, M1, TM1)
+    wire(TM1, 2, supply, (CONTROL_VCC, supply[1]))
+    via(CONTROL_VCC, supply[1], M4, TM1)
+    return block
 
 
 # bottom band: compensation and filter capacitors of both feeds on one ground sheet
@@ -685,22 +767,29 @@ wire(M2, 0.6, (x, y), (x, CF_Y - 4), (cc_out_x + 5, CF_Y - 4), (cc_out_x + 5, cc
 rect(TM1, cc_out_x + 4, cc_out_top[1], cc_out_x + 6, cc_out_top[1] + 5.5)
 via(cc_out_x + 5, cc_out_top[1] + 3.5, M2, TM1)
 
-# references and supply pass below Cin, so that neither runs under b1
-for links, edge, name in ((feed_in, 0, "iref1"), (feed_out, WIDTH, "iref2")):
-    x, y = links["iref"]
-    via(x, y, M1, M4)
-    wire(M4, 0.6, (x, y), (x, 244))
-    via(x, 244, M3, M4)
-    wire(M3, 2, (x, 244), (edge, 244))
-    label(M3, name, abs(edge - 1), 244)
+# references and supply pass below Cin, so that neither runs under b1. The output feed's pass
+# below its leak row, its supply down on Metal5 across the control lines to the line at VCC_Y.
+for links, edge, name, y in ((feed_in, 0, "iref1", 244), (feed_out, WIDTH, "iref2", IREF2_Y)):
+    x, level = links["iref"]
+    via(x, level, M1, M4)
+    wire(M4, 0.6, (x, level), (x, y))
+    via(x, y, M3, M4)
+    wire(M3, 2, (x, y), (edge, y))
+    label(M3, name, abs(edge - 1), y)
 
-for links, edge in ((feed_in, 3), (feed_out, WIDTH - 3)):
-    x, y = links["vcc"]
-    via(x, y, M1, M4)
-    wire(M4, 1, (x, y), (x, 238))
-    wire(M4, 2, (x, 238), (edge, 238))
-    wire(M4, 2, (edge, 238), (edge, 450))
-    via(edge, 450, M4, TM2, 2, 2)
+x, y = feed_in["vcc"]
+via(x, y, M1, M4)
+wire(M4, 1, (x, y), (x, 238))
+wire(M4, 2, (x, 238), (3, 238), (3, 450))
+via(3, 450, M4, TM2, 2, 2)
+x, y = feed_out["vcc"]
+via(x, y, M1, M4)
+wire(M4, 1, (x, y), (x, LEAK_Y + 1.0))
+via(x, LEAK_Y + 1.0, M4, M5, 1, 1)
+wire(M5, 1, (x, LEAK_Y + 1.0), (x, VCC_Y))
+via(x, VCC_Y, M4, M5, 1, 1)
+wire(M4, 2, (x, VCC_Y), (WIDTH - 3, VCC_Y), (WIDTH - 3, 450))
+via(WIDTH - 3, 450, M4, TM2, 2, 2)
 
 
 # cascode bias of each stage, above its base capacitors
@@ -847,7 +936,8 @@ COLUMNS = {net: 350 + 1.2 * i for i, net in enumerate(
     ("enb", "on1", "clamp", "bias", "busy_in", "busy_out", "off1", "off2", "on2"))}
 COLUMNS["en"] = 395.0
 LINES = {net: 221 + 1.2 * i for i, net in enumerate(
-    ("clamp", "bias", "off1", "on1", "busy_in", "off2", "on2", "busy_out"))}
+    ("clamp", "bias", "off1", "on1", "busy_in", "off2", "on2", "busy_out", "pchg_in", "chout_in",
+     "pchg_out", "chout_out"))}
 CONTROL_X = 222.0
 # the blocks' supply comes up from the output feed's supply line, clear of the ground riser
 CONTROL_VCC = 410.0
@@ -860,30 +950,38 @@ def ties(block, x, y, bottom_gap=0.0):
     return (x - 1.5, block["top"] - 0.75), (x - 2.7, y + 0.5)
 
 
-chain_x = 258.0
-pull = [("n", "en" if i == 0 else f"p{i}", "vcc", "vss" if i == 9 else f"p{i + 1}", 0.3, 10, 1) for i in range(10)]
-chain = logic(chain_x, LOGIC_Y, pull, ends={"en": COLUMNS["en"], "vcc": chain_x + 140})
+chain_x = 250.0
+stages = 12
+pull = [("n", "en" if i == 0 else f"p{i}", "vcc", "vss" if i == stages - 1 else f"p{i + 1}", 0.3, 10, 1)
+        for i in range(stages)]
+chain = logic(chain_x, LOGIC_Y, pull, ends={"en": COLUMNS["en"], "vcc": chain_x + 12.5 * stages + 1.0})
 _, ground = ties(chain, chain_x, LOGIC_Y)
 via(*ground, M1, M5)
 wire(M5, 0.62, ground, (ground[0], Y - 16))
 via(ground[0], Y - 16, M3, M5)
 x = chain["edge"]["vcc"]
 via(x, chain["tracks"]["vcc"], M3, M4)
-wire(M4, 0.3, (x, chain["tracks"]["vcc"]), (x, 238))
+wire(M4, 0.3, (x, chain["tracks"]["vcc"]), (x, VCC_Y))
 via(COLUMNS["en"], chain["tracks"]["en"], M3, M5)
 
 # block A: input buffer, clamp driver and the charge bias with its npn13G2 and rppd
 a_y = Y - 10.5
 a_devices = [("p", "enb", "en", "vcc", 2, 0.45, 1), ("p", "enp", "enb", "vcc", 2, 0.45, 1),
              ("p", "cl1", "enp", "vcc", 4, 0.45, 1), ("p", "clamp", "on1", "cl1", 4, 0.45, 1),
-             ("p", "vp", "enb", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
+             ("p", "r1", "busy_in", "vcc", 2, 0.45, 1), ("p", "settled", "busy_out", "r1", 2, 0.45, 1),
+             ("p", "r2", "enb", "vcc", 2, 0.45, 1), ("p", "biason", "settled", "r2", 2, 0.45, 1),
+             ("p", "biasoff", "biason", "vcc", 2, 0.45, 1),
+             ("p", "vp", "biasoff", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
              ("p", "pg", "pg", "vp", 16, 2, 2), ("p", "casc", "pg", "vp", 16, 2, 2),
              ("p", "bias", "pg", "vp", 16, 2, 2),
              ("n", "enb", "en", "vss", 1, 0.45, 1), ("n", "enp", "enb", "vss", 1, 0.45, 1),
              ("n", "clamp", "enp", "vss", 2, 0.45, 1), ("n", "clamp", "on1", "vss", 2, 0.45, 1),
-             ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "enp", "st", 0.3, 10, 1),
-             ("n", "st", "enp", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
-             ("n", "bias", "enb", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
+             ("n", "settled", "busy_in", "vss", 1, 0.45, 1), ("n", "settled", "busy_out", "vss", 1, 0.45, 1),
+             ("n", "biason", "enb", "vss", 1, 0.45, 1), ("n", "biason", "settled", "vss", 1, 0.45, 1),
+             ("n", "biasoff", "biason", "vss", 1, 0.45, 1),
+             ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "biason", "st", 0.3, 10, 1),
+             ("n", "st", "biason", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
+             ("n", "bias", "biasoff", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
              ("n", "mid", "mid", "vss", 4, 2, 1)]
 a_pins = []
 npn_y = a_y + 4.5
@@ -895,7 +993,7 @@ for qx, (collector, base, emitter), nx in ((308, ("na", "na", "vss"), 1), (316, 
                (emitter, qx, npn_y, M2, M4)]
 rs = rppd(348, npn_y - 2.5, 1.0, snap(length(2690, 1e-6) * 1e6), turn=90)
 a_pins += [("ne", center(rs[0])[0], center(rs[0])[1], M1, M4), ("vss", center(rs[1])[0], center(rs[1])[1], M1, M4)]
-for net in ("on1", "clamp", "bias"):
+for net in ("on1", "clamp", "bias", "busy_in", "busy_out"):
     a_pins.append((net, COLUMNS[net], LINES[net], M4, M5))
 block_a = logic(CONTROL_X, a_y, a_devices, a_pins,
                 ends={"en": COLUMNS["en"], "enb": COLUMNS["enb"], "vss": CONTROL_X - 4.0})
@@ -944,7 +1042,7 @@ via(ground[0], Y - 16, M3, M5)
 via(*supply, M1, TM1)
 wire(TM1, 2, supply, (CONTROL_VCC, supply[1]))
 via(CONTROL_VCC, supply[1], M4, TM1)
-wire(M4, 1.0, (CONTROL_VCC, 238), (CONTROL_VCC, supply[1]))
+wire(M4, 1.0, (CONTROL_VCC, VCC_Y), (CONTROL_VCC, supply[1]))
 for net, x in RISERS.items():
     via(x, block_b["tracks"][net], M3, M4)
     wire(M4, 0.3, (x, block_b["tracks"][net]), (x, TRACKS[net]))
@@ -957,17 +1055,28 @@ rect(M5, delay_x - 2.6, b_y + 1.4, delay_x, b_y + 3)
 wire(M5, 0.62, (delay_x - 2.3, b_y + 2), (delay_x - 2.3, Y - 16))
 via(delay_x - 2.3, Y - 16, M3, M5)
 
+# the charge mirrors above the en chain, the input feed's first, each with its own two columns
+MIRROR_X = 266.0
+for i, net in enumerate(("pchg_in", "chout_in", "pchg_out", "chout_out")):
+    COLUMNS[net] = MIRROR_X - 3.0 - 1.2 * i
+mirror_in = charge_mirror(MIRROR_X, 256.0, {net: (f"{net}_in", COLUMNS[f"{net}_in"]) for net in ("pchg", "chout")})
+mirror_out = charge_mirror(MIRROR_X, mirror_in["top"] + 2.0,
+                           {net: (f"{net}_out", COLUMNS[f"{net}_out"]) for net in ("pchg", "chout")})
+
 # the feeds' nets: Metal5 drops from their tracks' ends to Metal4 lines out to the columns
-for links, names in ((feed_in, dict(off="off1", on="on1", clamp="clamp", bias="bias", busy="busy_in")),
-                     (feed_out, dict(off="off2", on="on2", clamp="clamp", bias="bias", busy="busy_out"))):
+starts = {}
+for links, side in ((feed_in, "in"), (feed_out, "out")):
+    names = dict(off=f"off{1 if side == 'in' else 2}", on=f"on{1 if side == 'in' else 2}", clamp="clamp",
+                 bias="bias", busy=f"busy_{side}", pchg=f"pchg_{side}", chout=f"chout_{side}")
     for net, column in links["edge"].items():
         y = links["tracks"][net]
+        line = names[net]
         via(column, y, M3, M5)
-        wire(M5, 0.62, (column, y), (column, LINES[names[net]]))
-        via(column, LINES[names[net]], M4, M5)
-for net, y in LINES.items():
-    wire(M4, 0.6, (feed_in["edge"].get({"off1": "off", "on1": "on", "busy_in": "busy"}.get(net, net), 0) or
-                   feed_out["edge"][{"off2": "off", "on2": "on", "busy_out": "busy"}[net]], y), (COLUMNS[net], y))
+        wire(M5, 0.62, (column, y), (column, LINES[line]))
+        via(column, LINES[line], M4, M5)
+        starts[line] = min(starts.get(line, column), column)
+for line, y in LINES.items():
+    wire(M4, 0.6, (starts[line], y), (COLUMNS[line], y))
 
 label(M3, "xcontrol/enb", CONTROL_X + 0.5, block_a["tracks"]["enb"])
 label(M3, "xcontrol/enp", CONTROL_X + 0.5, block_a["tracks"]["enp"])
@@ -975,6 +1084,8 @@ for net in ("on1", "on2", "head1", "head2", "clamp", "bias", "busy_in", "busy_ou
     label(M3, net, CONTROL_X + 0.5, (block_b if net in block_b["tracks"] else block_a)["tracks"][net])
 for net in ("off1", "off2"):
     label(M3, net, 8.5, TRACKS[net])
+for net in ("biason", "biasoff", "settled", "r1", "r2"):
+    label(M3, f"xcontrol/{net}", block_a["spans"][net][0] + 0.1, block_a["tracks"][net])
 
 # ports
 label(TM2, "in", cin_x + 6, Y - 42)
