@@ -29,8 +29,8 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=3.2),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2, lead=1.0),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=3.2, lead=1.5),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -42,7 +42,7 @@ LEAK_Y = LOGIC_Y - 8.0
 IREF2_Y = LEAK_Y - 2.0
 VCC_Y = 218.5
 # the latch MIMs' side
-LATCH_MIM = 4.0
+LATCH_MIM = 6.0
 ENDS = ("off", "on", "clamp", "bias", "busy")
 # control lines under the bypasses, to the headers, discharges and divider cuts
 TRACKS = dict(off1=432.6, off2=433.3, head1=434.0, head2=434.7)
@@ -585,18 +585,18 @@ def feed(name, xc, units):
 def feed_devices(sizes):
     """The feed's hv MOS, as in the schematic: switches, clamp, charge path, hand-over sense and latch,
     then the latch's leak chain, which is drawn in a row of its own."""
-    lead = snap(0.3 * 45e-12 / sizes["cc"])
     devices = [("p", "fsup", "off", "vcc", 10, 0.45, 1), ("p", "fcol", "on", "fb", 4, 0.45, 1),
-               ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "lead", "pchg", "vcc", lead, 1, 1),
+               ("p", "fb", "ready", "chout", 4, 0.45, 1), ("p", "lead", "pchg", "vcc", 0.3, sizes["lead"], 1),
                ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
-               ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 1, 1, 1),
+               ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.5, 2, 1),
                ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
                ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
                ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
-               ("n", "cmp", "bias", "vss", 1, 2, 1), ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
+               ("n", "cmp", "bias", "thr", 1, 2, 1), ("n", "thr", "busy", "vss", 1, 0.45, 1),
+               ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
                ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
-    leak = [("n", "cmp", "vcc", "leak1", 0.3, 10, 1), ("n", "leak1", "vcc", "leak2", 0.3, 10, 1),
-            ("n", "leak2", "vcc", "vss", 0.3, 10, 1)]
+    leak = [("n", "cmp", "busy", "leak1", 0.3, 10, 1), ("n", "leak1", "busy", "leak2", 0.3, 10, 1),
+            ("n", "leak2", "busy", "vss", 0.3, 10, 1)]
     return devices, leak
 
 
