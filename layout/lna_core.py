@@ -1064,10 +1064,13 @@ mirror_out = charge_mirror(MIRROR_X, mirror_in["top"] + 2.0,
                            {net: (f"{net}_out", COLUMNS[f"{net}_out"]) for net in ("pchg", "chout")})
 
 # the feeds' nets: Metal5 drops from their tracks' ends to Metal4 lines out to the columns
+LINKS = {
+    "xfeed_in": dict(off="off1", on="on1", clamp="clamp", bias="bias", busy="busy_in", pchg="pchg_in", chout="chout_in"),
+    "xfeed_out": dict(off="off2", on="on2", clamp="clamp", bias="bias", busy="busy_out", pchg="pchg_out",
+                      chout="chout_out"),
+}
 starts = {}
-for links, side in ((feed_in, "in"), (feed_out, "out")):
-    names = dict(off=f"off{1 if side == 'in' else 2}", on=f"on{1 if side == 'in' else 2}", clamp="clamp",
-                 bias="bias", busy=f"busy_{side}", pchg=f"pchg_{side}", chout=f"chout_{side}")
+for links, names in ((feed_in, LINKS["xfeed_in"]), (feed_out, LINKS["xfeed_out"])):
     for net, column in links["edge"].items():
         y = links["tracks"][net]
         line = names[net]
