@@ -43,8 +43,9 @@ plate above the left-hand units of its row, with a strap of under 6 um to the co
 device's base. The cas1 plate is grounded by a Metal5 tab to the left riser and the cas2 plate
 by its own Metal5 strip up to the top ground sheet. The coil bypasses Cb1 and Cb2 and the
 damped pad decoupling Cd lie along the top under the vcc bus. Each bypass is fed from the bus
-through its own hv PMOS header (see Power-down devices), and the damping rppd Rd feeds Cd. The feeds' reference lines and
-supply run below Cin (y = 244 um and 238 um), so that neither passes under b1.
+through its own hv PMOS header (see Power-down devices), and the damping rppd Rd feeds Cd. The input feed's reference line and
+supply run below Cin (y = 244 um and 238 um), so that neither passes under b1, and the output
+feed's run under its leak row and the control lines (y = 236.5 um and 218.5 um).
 
 .. list-table:: Metal use
    :header-rows: 1
@@ -150,17 +151,21 @@ TopMetal2 where the coil or the pad connection will be drawn.
    * - ``vss``
      - Metal5
      - the left ground riser
-   * - ``iref1``, ``iref2``
+   * - ``iref1``
      - Metal3
-     - the left and the right edge, at y = 244 um
+     - the left edge, at y = 244 um
+   * - ``iref2``
+     - Metal3
+     - the right edge, at y = 236.5 um
    * - ``en``
      - TopMetal2
      - the right edge, over the ground riser, level with the control block's en track
 
 Each feed's inner nets (fb, fe, rep, flt, fcol, rcol and remit, and of the power-down path
-fsup, chout, pchg, lead, qcol, qtop, cmp and ready) carry labels with the instance path and a
-slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp, the stages' inner nets
-and control's enb and enp (``xcontrol/enb``). The control nets of the core (off1, off2, on1,
+fsup, chout, pchg, lead, qcol, qtop, cmp, thr, leak1, leak2 and ready) carry labels with the
+instance path and a slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp, the
+stages' inner nets and control's enb, enp, biason, biasoff, settled, r1 and r2
+(``xcontrol/enb``). The control nets of the core (off1, off2, on1,
 on2, head1, head2, clamp, bias, busy_in and busy_out) are labelled by their own names. In the extracted netlist these nets appear as ``xfeed_in_fb`` and so
 on, which is the form that ``raslna28/netlist.py`` looks for. When the match holds, signoff
 names every net from the schematic, labels or not. When a slip breaks the match in topology,
@@ -179,11 +184,12 @@ go through Q2 (``@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic]``).
 Power-down devices
 ------------------
 
-The power-down path adds 94 thick-oxide MOS, five npn13G2 in each feed and two in control, an
-rppd and a MIM to the core, and takes out the two 10 ohm supply rppds and each feed's Rd. All of
-it lies in room that the RF path left free, so the core keeps its outline (422 um by 456 um) and
-no RF device, coil landing or MIM has moved. Every PMOS stands in an n-well with an ntap1 tie to
-vcc, every NMOS beside a ptap1 tie to vss, and each group is covered by one ThickGateOx shape.
+The power-down path adds 114 thick-oxide MOS, five npn13G2 in each feed and two in control, an
+rppd and five MIMs to the core, and takes out the two 10 ohm supply rppds and each feed's Rd. All
+of it lies in room that the RF path left free, so the core keeps its outline (422 um by 456 um)
+and no RF device, coil landing or MIM of the RF path has moved. Every PMOS stands in an n-well
+with an ntap1 tie to vcc, every NMOS beside a ptap1 tie to vss, and each group is covered by one
+ThickGateOx shape.
 
 .. list-table:: Placement of the power-down devices (device and tie extents)
    :header-rows: 1
@@ -206,18 +212,24 @@ vcc, every NMOS beside a ptap1 tie to vss, and each group is covered by one Thic
    * - each feed's diode stack XQD1 to XQD4, 2 by 2
      - under the ground bus, y = 285.2 to 300.3, x = 85.9 to 133.5 (input) and 179.4 to 227.0 (output)
      - 47.6 by 15.1
-   * - each feed's MOS and XQR9
-     - below its diode stack, y = 246.5 to 279.6, x = 87.8 to 145.5 (input) and 181.3 to 239.0 (output)
-     - 57.7 by 33.2
-   * - control's en pull-down XMP1 to XMP10
-     - x = 258.0 to 382.1 under the ground bus, y from 246.5
-     - 124.1 by 3.2
-   * - control's buffer, clamp driver and charge bias, with XQSA, XQSB and XRS
-     - x = 221.8 to 348.6, y = 309.5 to 340.7, right of the output stage
-     - 126.8 by 31.2
+   * - each feed's MOS block with XQR9 and the busy MIM XCQ2
+     - below its diode stack, y = 246.5 to 279.0, x = 87.4 to 141.2 (input) and 180.9 to 234.7 (output)
+     - 53.8 by 32.5
+   * - each feed's leak chain XMQK1 to XMQK3 with the cmp MIM XCQ1
+     - under its block, y = 238.5 to 244.6, x = 87.7 to 124.6 (input) and 181.2 to 218.1 (output)
+     - 36.9 by 6.1
+   * - each feed's charge mirror, XMCD beside XMCO
+     - above the en pull-down, x = 265.4 to 305.5, y = 260.7 to 274.0 (input) and 280.7 to 294.1 (output)
+     - 40.2 by 13.4
+   * - control's en pull-down XMP1 to XMP12
+     - x = 249.7 to 399.1 under the ground bus, y from 246.5
+     - 149.4 by 3.4
+   * - control's buffer, clamp driver, bias gate and charge bias, with XQSA, XQSB and XRS
+     - x = 221.4 to 348.4, y = 309.5 to 340.7, right of the output stage
+     - 127.1 by 31.2
    * - control's stage sequence and header drivers, with XCA1
-     - x = 221.8 to 330.1, y = 341.0 to 365.7
-     - 108.3 by 24.6
+     - x = 221.4 to 329.5, y = 341.7 to 367.8
+     - 108.1 by 26.0
 
 Each header replaces its 10 ohm rppd in place, between the bus and its bypass, so the coil
 still returns on the bypass's top plate and the stage current goes from the bus into the
@@ -241,14 +253,30 @@ the stack on Metal2 from the follower's base. rep and remit go down on Metal4 fr
 Rn and Re to the feed's block, and fe runs on Metal3 just under those heads. fcol comes down on
 Metal5 and fsup on Metal4 from Rc's two ends.
 
+Between the feed's block and the next feed's rppds there is no room for the latch's three
+10 um leak devices, so they stand in a row of their own under the block. Their drain (cmp) and
+gate (busy) rise on Metal4 just right of the block's NMOS row to the block's tracks. The cmp
+MIM XCQ1 lies over the leak row, its bottom plate grounded on the row's substrate tie, and the
+busy MIM XCQ2 lies over the PMOS row, its bottom plate on the n-well tie and its top plate out
+on TopMetal1 to busy's column.
+
+XMCO, 240 um in 24 fingers, does not fit the feed's block. Each feed's XMCO stands with XMCD,
+its mirror's diode, in one n-well of its own above control's en pull-down, with both gates on
+pchg, so that the pair matches as drawn. pchg and chout run from the ends of the feed's tracks
+down Metal5 to four Metal4 lines under the feeds (y = 230.6 to 234.2 um) and up Metal5 columns at
+x = 259.4 to 263.0 um to the mirrors. Each mirror's n-well tie reaches control's supply riser on
+TopMetal1.
+
 Control's nets reach the feeds on Metal5 columns at x = 350 to 360 um, which meet Metal4 lines
-under the feeds (y = 221 to 230 um), and Metal5 drops from the ends of the feeds' tracks. The
+under the feeds (y = 221 to 229.4 um), and Metal5 drops from the ends of the feeds' tracks. The
 header, discharge and cut gates (head1, head2, off1, off2) go up on Metal4 at x = 402 to 405 um
-to four Metal3 lines under the bypasses (y = 432.6 to 434.7 um). Control's supply comes up on
-Metal4 at x = 410 um from the output feed's supply line and crosses to the blocks on TopMetal1,
-clear of the ground riser. No new wire runs over or beside b1, b3, c1 or c2. The nearest are
-rep and remit, 8 um from b1 and b3, and rcol on Metal4, which keeps its old route under the
-row.
+to four Metal3 lines under the bypasses (y = 432.6 to 434.7 um). The output feed's supply comes
+down on Metal4 to its leak row and on Metal5 across the control lines to a Metal4 line at
+y = 218.5 um, which runs to the right edge and feeds control's supply riser at x = 410 um. From
+the riser the supply crosses to the blocks and the mirrors on TopMetal1, clear of the ground
+riser. The output feed's reference line passes between the control lines and its leak row at
+y = 236.5 um. No new wire runs over or beside b1, b3, c1 or c2. The nearest are rep and remit,
+8 um from b1 and b3, and rcol on Metal4, which keeps its old route under the row.
 
 Checks and figures
 ------------------

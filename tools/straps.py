@@ -66,12 +66,13 @@ STRAPS = {
     "b1_cin": ("b1", "b1_cin", [bar("Metal5", 23.0, 1.0)]),
     # TopMetal1 from Q4's collector landing to Cout's top plate
     "c2_cout": ("c2", "c2_cout", [bar("TopMetal1", 42.0, 2.0)]),
-    # TopMetal2 bus at y 446 to 456, from the vcc label at x 10 to Rsupply1's vias around x 70
-    "bus1": ("vcc", "vcc_bus1", [bar("TopMetal2", 60.0, 10.0)]),
-    # the bus on to Rsupply2's vias around x 134
-    "bus2": ("vcc_bus1", "vcc_bus2", [bar("TopMetal2", 64.0, 10.0)]),
+    # TopMetal2 bus at y 446 to 456, from the vcc label at x 10 to the middle of XMhead1's twelve
+    # source stacks at x 27.8 to 82.6
+    "bus1": ("vcc", "vcc_bus1", [bar("TopMetal2", 45.2, 10.0)]),
+    # the bus on to the middle of XMhead2's source stacks at x 102.8 to 157.6
+    "bus2": ("vcc_bus1", "vcc_bus2", [bar("TopMetal2", 75.0, 10.0)]),
     # the bus on to Rdamp's vias around x 265, whose far end lies on Cd's top plate
-    "decoupling": ("vcc_bus2", "vcc_damp", [bar("TopMetal2", 131.0, 10.0)]),
+    "decoupling": ("vcc_bus2", "vcc_damp", [bar("TopMetal2", 134.8, 10.0)]),
 }
 
 INPUT_NETS = ("b1", "e1", "c1", "xstage1_", "xfeed_in_")
@@ -117,9 +118,10 @@ SPLITS = [
     Split("b1", "b1_cin", lambda device: device.model == "cap_cmim" and "in" in device.nets),
     Split("c2", "c2_cout", lambda device: device.model == "cap_cmim" and "out" in device.nets),
 
-    # supply bus taps: Rsupply1 with the output cascode's divider, Rsupply2, then Rdamp
-    Split("vcc", "vcc_bus1", lambda device: only(device, "vcc", ("vcc1", "cas2"))),
-    Split("vcc", "vcc_bus2", lambda device: only(device, "vcc", ("vcc2",))),
+    # supply bus taps: each header's sources and n-well, then Rdamp. The divider cuts, the feeds,
+    # control and the charge mirrors hang on the Metal4 lines down the two edges, which stay on vcc.
+    Split("vcc", "vcc_bus1", lambda device: only(device, "vcc", ("vcc1", "head1"))),
+    Split("vcc", "vcc_bus2", lambda device: only(device, "vcc", ("vcc2", "head2"))),
     Split("vcc", "vcc_damp", lambda device: only(device, "vcc", ("damp",))),
 ]
 
