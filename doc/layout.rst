@@ -380,10 +380,10 @@ strap.
      - Devices moved
    * - ``gnd_in``
      - ``vss``
-     - every device but a MIM with a net of the input stage or the input feed (14)
+     - every device but a MIM with a net of the input stage or the input feed (29)
    * - ``gnd_out``
      - ``vss``
-     - every device but a MIM with a net of the output stage, ``out`` or the output feed (15)
+     - every device but a MIM with a net of the output stage, ``out`` or the output feed (31)
    * - ``vss_cas1``, ``vss_cas2``
      - ``vss``
      - the four MIMs on each cascode base, whose bottom plate is their own Metal5 sheet
@@ -392,7 +392,7 @@ strap.
      - the four MIMs and both divider rppds, which leaves the cascode device's base alone
    * - ``vcc1_load``, ``vcc2_load``
      - ``vcc1``, ``vcc2``
-     - Rload, while Cb and the 10 ohm feed stay with the coil's landing
+     - Rload, while Cb, the header's drains and the discharge stay with the coil's landing
    * - ``c1_cis``, ``b3_cis``
      - ``c1``, ``b3``
      - Cis, at the far ends of its two lines
@@ -401,10 +401,12 @@ strap.
      - Cin and Cout, at the far ends of their lines
    * - ``vcc_bus1``, ``vcc_bus2``, ``vcc_damp``
      - ``vcc``
-     - Rsupply1 with the output cascode's divider, then Rsupply2, then Rd
+     - the sources and n-well of XMhead1 (70 fingers), then of XMhead2, then Rd
 
 Each coil lands on its bypass's top plate in the drawn core, so only Rload lies across the vcc
-strap.
+strap. Each header takes the bus current through twelve source stacks spread over 55 um, and its
+bus strap is taken to their middle. The divider cuts, the feeds, control and the charge mirrors
+take vcc from the Metal4 lines down the two edges and stay on ``vcc``.
 
 Each inductance is the sum of its segments' partial self-inductances, each a straight bar of
 rectangular section (Grover):
@@ -476,16 +478,16 @@ and kept in one table in the script.
      - 30.0
    * - bus1
      - ``vcc``, ``vcc_bus1``
-     - TopMetal2 bus from the vcc label to Rsupply1, 60 um at 10 um
-     - 33.5
+     - TopMetal2 bus from the vcc label to the middle of XMhead1's source stacks, 45.2 um at 10 um
+     - 22.9
    * - bus2
      - ``vcc_bus1``, ``vcc_bus2``
-     - the bus on to Rsupply2, 64 um
-     - 36.5
+     - the bus on to the middle of XMhead2's source stacks, 75 um
+     - 45.1
    * - decoupling
      - ``vcc_bus2``, ``vcc_damp``
-     - the bus on to Rd, whose far end lies on Cd's top plate, 131 um
-     - 92.7
+     - the bus on to Rd, whose far end lies on Cd's top plate, 134.8 um
+     - 96.1
 
 The ground bus runs from riser to riser, so the input stage reaches the left riser along the
 bus and the output stage the right one. The cas1 plate reaches the left riser through its own
