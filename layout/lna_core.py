@@ -591,12 +591,13 @@ def feed_devices(sizes):
                ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.5, 2, 1),
                ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
                ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
-               ("n", "pchg", "bias", "vss", 2, 2, 1), ("n", "qtop", "fb", "qcol", 2, 1, 1),
+               ("n", "pchg", "bias", "cbs", 2, 2, 1), ("n", "cbs", "busy", "vss", 1, 0.45, 1),
+               ("n", "qtop", "fb", "qcol", 2, 1, 1),
                ("n", "cmp", "bias", "thr", 1, 2, 1), ("n", "thr", "busy", "vss", 1, 0.45, 1),
                ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
                ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
-    leak = [("n", "cmp", "busy", "leak1", 0.3, 10, 1), ("n", "leak1", "busy", "leak2", 0.3, 10, 1),
-            ("n", "leak2", "busy", "vss", 0.3, 10, 1)]
+    leak = [("n", "cmp", "vcc", "leak1", 0.3, 10, 1), ("n", "leak1", "vcc", "leak2", 0.3, 10, 1),
+            ("n", "leak2", "vcc", "vss", 0.3, 10, 1)]
     return devices, leak
 
 
@@ -968,20 +969,14 @@ via(COLUMNS["en"], chain["tracks"]["en"], M3, M5)
 a_y = Y - 10.5
 a_devices = [("p", "enb", "en", "vcc", 2, 0.45, 1), ("p", "enp", "enb", "vcc", 2, 0.45, 1),
              ("p", "cl1", "enp", "vcc", 4, 0.45, 1), ("p", "clamp", "on1", "cl1", 4, 0.45, 1),
-             ("p", "r1", "busy_in", "vcc", 2, 0.45, 1), ("p", "settled", "busy_out", "r1", 2, 0.45, 1),
-             ("p", "r2", "enb", "vcc", 2, 0.45, 1), ("p", "biason", "settled", "r2", 2, 0.45, 1),
-             ("p", "biasoff", "biason", "vcc", 2, 0.45, 1),
-             ("p", "vp", "biasoff", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
-             ("p", "pg", "pg", "vp", 16, 2, 2), ("p", "casc", "pg", "vp", 16, 2, 2),
+             ("p", "vp", "enb", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
+             ("p", "pg", "pg", "vp", 16, 2, 2), ("p", "casc", "pg", "vp", 4, 2, 1),
              ("p", "bias", "pg", "vp", 16, 2, 2),
              ("n", "enb", "en", "vss", 1, 0.45, 1), ("n", "enp", "enb", "vss", 1, 0.45, 1),
              ("n", "clamp", "enp", "vss", 2, 0.45, 1), ("n", "clamp", "on1", "vss", 2, 0.45, 1),
-             ("n", "settled", "busy_in", "vss", 1, 0.45, 1), ("n", "settled", "busy_out", "vss", 1, 0.45, 1),
-             ("n", "biason", "enb", "vss", 1, 0.45, 1), ("n", "biason", "settled", "vss", 1, 0.45, 1),
-             ("n", "biasoff", "biason", "vss", 1, 0.45, 1),
-             ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "biason", "st", 0.3, 10, 1),
-             ("n", "st", "biason", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
-             ("n", "bias", "biasoff", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
+             ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "enp", "st", 0.3, 10, 1),
+             ("n", "st", "enp", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
+             ("n", "bias", "enb", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
              ("n", "mid", "mid", "vss", 4, 2, 1)]
 a_pins = []
 npn_y = a_y + 4.5
@@ -993,7 +988,7 @@ for qx, (collector, base, emitter), nx in ((308, ("na", "na", "vss"), 1), (316, 
                (emitter, qx, npn_y, M2, M4)]
 rs = rppd(348, npn_y - 2.5, 1.0, snap(length(2690, 1e-6) * 1e6), turn=90)
 a_pins += [("ne", center(rs[0])[0], center(rs[0])[1], M1, M4), ("vss", center(rs[1])[0], center(rs[1])[1], M1, M4)]
-for net in ("on1", "clamp", "bias", "busy_in", "busy_out"):
+for net in ("on1", "clamp", "bias"):
     a_pins.append((net, COLUMNS[net], LINES[net], M4, M5))
 block_a = logic(CONTROL_X, a_y, a_devices, a_pins,
                 ends={"en": COLUMNS["en"], "enb": COLUMNS["enb"], "vss": CONTROL_X - 4.0})
@@ -1087,8 +1082,6 @@ for net in ("on1", "on2", "head1", "head2", "clamp", "bias", "busy_in", "busy_ou
     label(M3, net, CONTROL_X + 0.5, (block_b if net in block_b["tracks"] else block_a)["tracks"][net])
 for net in ("off1", "off2"):
     label(M3, net, 8.5, TRACKS[net])
-for net in ("biason", "biasoff", "settled", "r1", "r2"):
-    label(M3, f"xcontrol/{net}", block_a["spans"][net][0] + 0.1, block_a["tracks"][net])
 
 # ports
 label(TM2, "in", cin_x + 6, Y - 42)
