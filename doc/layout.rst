@@ -162,10 +162,9 @@ TopMetal2 where the coil or the pad connection will be drawn.
      - the right edge, over the ground riser, level with the control block's en track
 
 Each feed's inner nets (fb, fe, rep, flt, fcol, rcol and remit, and of the power-down path
-fsup, chout, pchg, lead, qcol, qtop, cmp, thr, leak1, leak2 and ready) carry labels with the
-instance path and a slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp, the
-stages' inner nets and control's enb, enp, biason, biasoff, settled, r1 and r2
-(``xcontrol/enb``). The control nets of the core (off1, off2, on1,
+fsup, chout, pchg, cbs, lead, qcol, qtop, cmp, thr, leak1, leak2 and ready) carry labels with
+the instance path and a slash, for example ``xfeed_in/fb``, and so do b1, b3, cas1, cas2, damp,
+the stages' inner nets and control's enb and enp (``xcontrol/enb``). The control nets of the core (off1, off2, on1,
 on2, head1, head2, clamp, bias, busy_in and busy_out) are labelled by their own names. In the extracted netlist these nets appear as ``xfeed_in_fb`` and so
 on, which is the form that ``raslna28/netlist.py`` looks for. When the match holds, signoff
 names every net from the schematic, labels or not. When a slip breaks the match in topology,
@@ -184,7 +183,7 @@ go through Q2 (``@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic]``).
 Power-down devices
 ------------------
 
-The power-down path adds 114 thick-oxide MOS, five npn13G2 in each feed and two in control, an
+The power-down path adds 106 thick-oxide MOS, five npn13G2 in each feed and two in control, an
 rppd and five MIMs to the core, and takes out the two 10 ohm supply rppds and each feed's Rd. All
 of it lies in room that the RF path left free, so the core keeps its outline (422 um by 456 um)
 and no RF device, coil landing or MIM of the RF path has moved. Every PMOS stands in an n-well
@@ -213,8 +212,8 @@ ThickGateOx shape.
      - under the ground bus, y = 285.2 to 300.3, x = 85.9 to 133.5 (input) and 179.4 to 227.0 (output)
      - 47.6 by 15.1
    * - each feed's MOS block with XQR9 and the busy MIM XCQ2
-     - below its diode stack, y = 246.5 to 279.0, x = 87.4 to 141.2 (input) and 180.9 to 234.7 (output)
-     - 53.8 by 32.5
+     - below its diode stack, y = 246.5 to 278.3, x = 87.4 to 141.2 (input) and 180.9 to 234.7 (output)
+     - 53.8 by 31.8
    * - each feed's leak chain XMQK1 to XMQK3 with the cmp MIM XCQ1
      - under its block, y = 238.5 to 244.6, x = 87.7 to 124.6 (input) and 181.2 to 218.1 (output)
      - 36.9 by 6.1
@@ -224,12 +223,12 @@ ThickGateOx shape.
    * - control's en pull-down XMP1 to XMP12
      - x = 249.7 to 399.1 under the ground bus, y from 246.5
      - 149.4 by 3.4
-   * - control's buffer, clamp driver, bias gate and charge bias, with XQSA, XQSB and XRS
-     - x = 221.4 to 348.4, y = 309.5 to 340.7, right of the output stage
-     - 127.1 by 31.2
+   * - control's buffer, clamp driver and charge bias, with XQSA, XQSB and XRS
+     - x = 221.4 to 348.4, y = 309.5 to 340.6, right of the output stage
+     - 127.1 by 31.1
    * - control's stage sequence and header drivers, with XCA1
-     - x = 221.4 to 329.5, y = 341.7 to 367.8
-     - 108.1 by 26.0
+     - x = 221.4 to 329.5, y = 341.4 to 365.7
+     - 108.1 by 24.3
 
 Each header replaces its 10 ohm rppd in place, between the bus and its bypass, so the coil
 still returns on the bypass's top plate and the stage current goes from the bus into the
@@ -254,8 +253,9 @@ Rn and Re to the feed's block, and fe runs on Metal3 just under those heads. fco
 Metal5 and fsup on Metal4 from Rc's two ends.
 
 Between the feed's block and the next feed's rppds there is no room for the latch's three
-10 um leak devices, so they stand in a row of their own under the block. Their drain (cmp) and
-gate (busy) rise on Metal4 just right of the block's NMOS row to the block's tracks. The cmp
+10 um leak devices, so they stand in a row of their own under the block. Their drain (cmp) rises
+on Metal4 just right of the block's NMOS row to the block's track, and their gate track runs left
+to the feed's supply riser. The cmp
 MIM XCQ1 lies over the leak row, its bottom plate grounded on the row's substrate tie, and the
 busy MIM XCQ2 lies over the PMOS row, its bottom plate on the n-well tie and its top plate out
 on TopMetal1 to busy's column.
