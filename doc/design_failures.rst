@@ -400,6 +400,7 @@ output feed's follower collector swings between 0.73 and 1.5 V while VCC rises f
 1.75 V. The hand-over chatters while the supply is too low to complete it. The run stays failed
 until the hand-over holds its state through a slow ramp, and the testbench takes no option that
 would hide the chatter.
+
 Power-down path
 ---------------
 
