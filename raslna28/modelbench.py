@@ -8,6 +8,7 @@ import numpy as np
 
 from .compression import compression
 from .errors import MeasurementError
+from .fingers import merge_fingers
 from .model import (Parameters, band_pass, fit_band_pass, fit_nonlinearity, input_intercept, intercept_sides,
                     third_order_level)
 from .noise import nf_band_max, noise_figure_db, point_near
@@ -79,6 +80,19 @@ def write_deck(template, folder, tokens):
 
 
 # transistor runs
+
+def merged_netlist(netlist, folder):
+    """A copy of the netlist with its MOS fingers merged, which the runs here include. The core's
+    switches hold still through a tone, and each extracted finger would cost a model evaluation
+    at every 0.125 ps step."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: {error.strerror}") from None
+    merged = folder / "cells_merged.spice"
+    merged.write_text(merge_fingers(text))
+    return merged
+
 
 def levels_token(levels):
     return " ".join(f"{level:g}" for level in levels)
@@ -289,6 +303,7 @@ def main(argv=None):
         if not OSDI.is_file():
             raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
 
+        netlist = merged_netlist(netlist, folder)
         amplifier_runs(folder, header, netlist)
         parameters, (freq, s21), transistor_powers, read, notes, ip1db_transistors = fit(folder)
         for note in notes:
