@@ -30,7 +30,7 @@ def side(c):
 
 FEEDS = {
     "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2, lead=1.0),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=20e3, sense=3.2, lead=1.5),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=24e3, sense=3.2, lead=1.5),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -1019,9 +1019,9 @@ b_devices = [("p", "a1", "enb", "vcc", 4, 0.45, 1), ("p", "a2", "busy_in", "a1",
              ("p", "head2", "on2", "vcc", 10, 0.45, 1),
              ("n", "on1", "enb", "vss", 0.3, 4, 1), ("n", "on1", "busy_in", "vss", 0.3, 4, 1),
              ("n", "on1", "off2", "vss", 0.3, 4, 1), ("n", "off1", "on1", "vss", 1, 0.45, 1),
-             ("n", "head1", "on1", "vss", 0.3, 5, 1), ("n", "on2", "enb", "vss", 1, 0.45, 1),
+             ("n", "head1", "on1", "vss", 0.3, 15, 1), ("n", "on2", "enb", "vss", 1, 0.45, 1),
              ("n", "on2", "busy_out", "vss", 1, 0.45, 1), ("n", "off2", "on2", "vss", 1, 0.45, 1),
-             ("n", "head2", "on2", "vss", 0.3, 5, 1)]
+             ("n", "head2", "on2", "vss", 0.3, 15, 1)]
 delay = snap(11.5)
 delay_x = 318.0
 b_pins = [("enb", COLUMNS["enb"], block_a["tracks"]["enb"], M5, M5),

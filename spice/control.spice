@@ -62,8 +62,9 @@ XMAN5 on1 off2 vss vss sg13_hv_nmos w=0.3u l=4u ng=1
 XCA1 on1 vss cap_cmim w=11.5u l=11.5u
 XMAN3 off1 on1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMAP3 off1 on1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-* the header opens at once but closes over tens of ns, behind the cascode base
-XMAN4 head1 on1 vss vss sg13_hv_nmos w=0.3u l=5u ng=1
+* the header opens at once but closes over tens of ns, behind the cascode base. At 5 um the
+* extracted core's header closed in 13 ns at ff_cold and left Q2 at 1.66 V
+XMAN4 head1 on1 vss vss sg13_hv_nmos w=0.3u l=15u ng=1
 XMAP4 head1 on1 vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1
 
 * output stage
@@ -73,6 +74,6 @@ XMDN1 on2 enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMDN2 on2 busy2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMDN3 off2 on2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMDP3 off2 on2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMDN4 head2 on2 vss vss sg13_hv_nmos w=0.3u l=5u ng=1
+XMDN4 head2 on2 vss vss sg13_hv_nmos w=0.3u l=15u ng=1
 XMDP4 head2 on2 vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1
 .ends control
