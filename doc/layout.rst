@@ -503,8 +503,11 @@ band's worst points from ``raslna28.sweep``). With the straps at zero, the copy 
 what ``signoff run signoff/lna_core.toml`` gives on the extracted core (K 2329.9 there, 2328.9
 here, S21 13.95 dB in both). The deck goes straight to gmin stepping (``noopiter``), and the
 script refuses a run whose log holds a singular matrix, a failed stepping or a transient
-operating point. The table comes from one run of ``make straps`` at every corner (extracted
-core, capacitance and the estimated straps).
+operating point. The table comes from one run of ``make straps`` at every corner on the core
+drawn before the power-down devices, with the supply straps then taken to the two 10 ohm rppds
+(extracted core, capacitance and the estimated straps). The testbench's lna instance has no en
+yet, so on the present core ``make straps`` splits the netlist and then stops in ngspice ("Too
+few parameters for subcircuit type lna").
 
 .. list-table:: Extracted core with the straps estimated and at zero, ``make straps``
    :header-rows: 1
