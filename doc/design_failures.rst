@@ -451,25 +451,25 @@ the file with the second name renamed gave the rf figures quoted for the
 power-down path. The reader must accept the kit's repeated names before the
 rf row can run on this core.
 
-Operating point of the rf testbench at ss_hot
----------------------------------------------
+Operating point of the rf testbench
+-----------------------------------
 
 The rf testbench, which starts from an operating point with ``en`` high, no
-longer converges at ss_hot with the power-down path: gmin and source
-stepping fail and ngspice names the input follower (a copy of
-``benches/rf.sp`` run by ``tools/blockrun.py`` on the schematic). It
-converges at tt and ss_cold. It converged again with the charge path's
-switch and the lead taken out, and it did not with the follower's switches,
-the latch or the diode stack taken out, so the charge path, which can drive
-300 uA into ``fb`` while the latch passes through its undecided middle, is
-what the stepping cannot get past. The Delta-Vbe cell switched off and on
-with the feeds ready made no difference there, and neither did a plain rppd
-bias in its place. At tt the operating point failed once more while the
-power-up leak's gates were on ``busy``, which left the leak's inner nodes
-without a DC path with the latch set, and the gates are now on ``vcc``. The
-ss_hot case is open. A nodeset of each feed's ``ready`` high in the rf
-testbench, or a charge path that cannot run with the stage's header closed,
-are the next steps.
+longer converges at ss_hot and ff_cold with the power-down path: gmin and
+source stepping fail, and ngspice names a follower or a unit of the
+Delta-Vbe cell (a copy of ``benches/rf.sp`` run by ``tools/blockrun.py`` on
+the schematic). It converges at tt, ss_cold and ff_hot, and the amplifier
+before the power-down path converges at ss_hot. Taking out the follower's
+switches, the latch, the diode stack or the charge path's switch alone did
+not help at ss_hot. Taking out the lead's switch XMCJ did, at ss_hot, ff_cold
+and ss_cold, but taking out the lead whole failed at ss_hot again, and a
+nodeset of every ``ready`` high and ``busy`` low did not help, so no single
+part is to blame and the stepping's path through the latches and the charge
+path decides. At tt the operating point also failed while the power-up
+leak's gates were on ``busy``, which left the leak's inner nodes without a DC
+path with the latch set, and the gates are now on ``vcc``. Without the lead
+the wake-up grew to 1.13 us at tt and 1.50 us at ss_cold. The ss_hot and
+ff_cold operating points are open.
 
 Wake-up beyond 1 us at ss_hot
 -----------------------------
