@@ -541,16 +541,15 @@ def feed(name, xc, units):
 
     # latch MIMs: cmp's over the leak row, grounded on its substrate tie, and busy's over the
     # PMOS row, its bottom plate on the n-well tie and its top plate out to busy's column
-    side = LATCH_MIM
     x, y = bx + 14.6, LEAK_Y + 0.1
-    x2, y2 = mims(x, y, side, 1, 1)
+    x2, y2 = mims(x, y, LATCH_MIM, 1, 1)
     via(bx + 18.3, LEAK_Y + 0.5, M1, M5)
     column, track = taps["cmp"], row["tracks"]["cmp"]
     via(column, track, M3, TM1)
     rect(TM1, x2, y - 0.1, column + 0.95, y2 + 0.1)
     rect(TM1, column - 0.95, y - 0.1, column + 0.95, track + 0.95)
     x = bx + 22.6
-    x2, y2 = mims(x, block["p_source"] + 0.7 - side, side, 1, 1)
+    x2, y2 = mims(x, block["p_source"] + 0.7 - LATCH_MIM, LATCH_MIM, 1, 1)
     via(bx + 25.6, block["p_source"] + 1.0, M1, M5)
     column, y = block["edge"]["busy"], block["tracks"]["busy"]
     via(column, y, M5, TM1)
