@@ -283,12 +283,35 @@ Checks and figures
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
 violation, an LVS match, the extraction, and the noise figure on the extracted core. With the
-power-down devices drawn to the schematic of the power-down path's first cut, the DRC finds no
-violation and netgen matches 161 devices (parallel devices merged) on 89 nets and 12 ports, and
-Magic extracts 2614.7 fF of wiring capacitance (``signoff run signoff/lna_core.toml --only
-drc,lvs,pex``). The rf testbench does not reach an operating point on that schematic (``signoff
-sim signoff/lna_core.toml rf --corner tt --schematic`` ends in a failed transient operating
-point), so it gives no figure on the extracted core yet.
+power-down devices drawn to the schematic of the charge bias that runs while en is high, the
+DRC finds no violation, signoff reports 207 devices and 12 ports matched (netgen compares 177
+devices on 99 nets, parallel devices merged), and Magic extracts 2886 fF of wiring capacitance
+(``signoff run signoff/lna_core.toml -j 2``).
+
+In the same run the rf testbench reaches an operating point on the extracted core at tt and
+ss_hot but not at ff_cold, where ngspice ends in a failed transient operating point. The noise
+figure is not measured at any corner, because ngspice's noise output names the flicker noise of
+every hv MOS twice and the raw file reader of ``raslna28.rfpost`` refuses repeated names. The
+S-parameter part of the run gives the figures below (extracted core, capacitance only).
+
+.. list-table:: Extracted core with the power-down devices, ``signoff run signoff/lna_core.toml -j 2``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - S21, worst over the band (dB)
+     - 14.01
+     - 11.51
+   * - S11, worst over the band (dB)
+     - -13.25
+     - -10.83
+   * - Rollett K, least from 0.1 to 84 GHz
+     - 2187
+     - 1853
+   * - mu, least from 0.1 to 84 GHz
+     - 1.051
+     - 1.046
 
 The table gives the rf testbench's figures on the extracted core before the power-down devices,
 with Q3's degeneration at 51 ohm and the output feed's Re at 5400 ohm, when the match held 87
