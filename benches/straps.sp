@@ -19,7 +19,8 @@ vport2 rfout chip dc 0 ac 0 portnum 2 z0 50
 * junction's critical voltage and its thermal node then swings by thousands of kelvin. At ss_hot
 * that pass drove the nodes to 1e5 V, where the rppd bodies stop conducting, and left
 * xfeed_in_flt singular. The operating point after gmin stepping matches a settled transient.
-.option noopiter
+* 1 Tohm from every node to ground gives the power-down switches that are off a DC path.
+.option noopiter rshunt=1e12
 
 .control
 sp lin 840 0.1e9 84e9 0

@@ -28,8 +28,10 @@ rload rfout_nz chip_nz 50 noisy=0
 .csparam Rbase=50
 
 * straight to gmin stepping, because the plain Newton pass from every self-heated npn13G2's
-* critical voltage diverges and left xfeed_in_flt singular at ss_hot
-.option noopiter
+* critical voltage diverges and left xfeed_in_flt singular at ss_hot. 1 Tohm from every node to
+* ground gives the power-down path's stacked switches, off while the amplifier is on, a DC path,
+* without which gmin and source stepping failed at ff_cold
+.option noopiter rshunt=1e12
 
 .control
 * 18 to 38 GHz in 250 MHz steps, 28 GHz on the grid
