@@ -553,3 +553,79 @@ the hand-over lands within about 1 mV of the final ``fe``. No current
 threshold lands that close over the corners. Meeting 1 us needs a faster
 loop, which Cc sets for the overshoot row at ff_cold, or a wake-up target
 read on the output stage and the gain, which settle earlier.
+
+Header closing ahead of the cascode base on the extracted core
+--------------------------------------------------------------
+
+The block testbench on the schematic held every npn13G2 at 1.42 V or less through the 100 ns
+supply ramp with en tied high. On the extracted core (``signoff sim signoff/raslna28.toml tran_pd
+--corner CORNER``) the header of vcc1 closed in 13 ns at ff_cold, c1 rose from 0.2 to 2.7 V
+while Q2's emitter was still at 1.0 V, and Q2 reached 1.664 V. At ff_hot the output feed's
+follower reached 1.663 V after its hand-over, because fb dips 90 mV below its final value and
+the follower, at half its current, lets its collector rise towards the supply. The header
+drivers' pull-downs are now 15 um long (5 um before), which gave 1.495 V at ff_cold, and the
+output feed's collector rppd is 24 kohm (20 kohm before, 1.538 V and then 22 kohm, 1.501 V, at
+ff_hot), which gives 1.463 V at ff_hot with the stage currents at ss_hot unchanged. The slower
+header costs the wake-up about 120 ns at ss_cold, which now reads 1010 ns.
+
+Operating point of the rf testbench on the extracted core
+---------------------------------------------------------
+
+With the power-down path drawn, the rf testbench found no operating point at ff_cold on the
+extracted core: gmin stepping, source stepping and the transient operating point all failed.
+A transient operating point with a ramped supply (``optran``) did not finish in 10 minutes.
+The stacked switches that are off while the amplifier is on (the en pull-down chain, the
+latches' power-up leaks) leave nodes with no DC path but the junctions' leakage. 1 Tohm from
+every node to ground (``rshunt``), as the tone decks already had, gives them one, and the
+operating point converges at every corner with S21 at ff_cold 15.91 dB. The rf testbench, the
+model's small-signal deck and the strap deck now set it.
+
+Model bench time with the extracted switches
+--------------------------------------------
+
+The extracted core lists every MOS finger as a device, 301 in all, 142 of them in the two
+headers. A 28 GHz tone at 0.125 ps steps took 153 s a level at tt, against about 8 s before the
+power-down path, which would have put the model bench near half an hour a corner. The model
+bench now merges the fingers that share all four nets and their length into one device of as
+many fingers (106 devices), which gives 45 s a level and the tone's output within 0.01 dB of the
+unmerged netlist's (``raslna28/fingers.py``, tested in ``tests/test_fingers.py``).
+
+Cascode headroom at the 1 dB point
+----------------------------------
+
+The first run of the row ``vce_compression`` read 1.532 V at tt and 1.636 V at ff_cold, both on
+Q2 and not on Q4 as the hand estimate had it (``signoff sim signoff/raslna28.toml model --corner
+CORNER``, extracted core of the layout before the power-down devices, with the ideal references
+of that time). Q2's collector swings by +0.35 and -0.32 V at the -21 dBm tone, while Q1 carries
+1.42 V with little swing at ff_cold. Q1 and Q2 share the supply, so about 0.13 V more must
+drop ahead of vcc1 at 2.75 V. At ss_cold Q2 already sits at 1.12 V with its trough 0.12 V
+into forward base-collector bias, and any drop there costs compression. Three attempts were
+run on copies of the extracted netlist with the tone deck of the model bench at -21 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Largest Vce at the 1 dB tone
+     - Input P1dB of the transistors
+   * - 1
+     - 150 ohm rppd ahead of vcc1 and 55 ohm ahead of vcc2, both dividers lowered (17.1 and
+       13.7 um, 18.17 and 12.63 um)
+     - 1.418 V at ff_cold (Q1), 1.218 V at ss_hot, 1.395 V at ff_hot
+     - -21.45 dBm at ff_cold and -21.21 dBm at ss_hot, 0.28 and 0.25 dB lower
+   * - 2
+     - the output stage's part of attempt 1 alone
+     - Q3 1.391 V and Q4 1.346 V at ff_cold, Q2 still 1.635 V
+     - 0.04 dB lower at ff_cold, 0.03 dB at ss_cold
+   * - 3
+     - 75 ohm rppd ahead of vcc1 with the output stage's part of attempt 1
+     - 1.491 V at ff_cold (Q2), 1.281 V at ss_cold
+     - -21.51 dBm at ss_cold, 0.17 dB lower
+
+A drop in series with the stage current is largest where the current is, at the hot corners,
+while the room is needed at the high supply alone, and the cold corners set the compression
+point. Attempt 1 held the row at every corner it ran but took 0.28 dB of input P1dB, which the
+ten-sample row at ss_cold cannot spare. The route left is a smaller swing at c1, from a lower
+Rload1 that S21 at ss_hot must pay for, or a split of the supply that follows VCC rather than
+the stage current. The row stays open on ``signoff/pending`` with its best figure.

@@ -6,7 +6,9 @@ requirements and the plan in hand. Each fault below was shown on a concrete case
 the plan before the circuits were written. A second reading of the plan added the case R2-1.
 Cases 11 to 15 come from a review of the first cut on transistors, with every corner run and
 thirty mismatch samples at each, and cases 16 to 19 from a review of the drawn core and the
-model, run from a clean clone at every corner. The last column names the test or run that
+model, run from a clean clone at every corner. Cases 20 and 21 come from the same review, cases
+22 to 26 from a review of the power-down plan, and cases 32 to 35 from reviews of the
+compression work and of the output stage's plan. The last column names the test or run that
 covers each case. Rows of ``signoff run`` are named by the specification's row names in
 ``signoff/raslna28.limits.toml``.
 
@@ -198,3 +200,99 @@ covers each case. Rows of ``signoff run`` are named by the specification's row n
        point.
      - ``make straps`` at every corner (extracted core), recorded in the Layout document;
        ``tests/test_straps.py`` on a logged singular and a logged gmin-stepped run
+   * - 20
+     - The first stage reached its current 1.6 us (tt) to 2.9 us (ss_cold) after the
+       reference, and during that start the feed replica reached 1.57 V. The locked row
+       ``vce_max`` reads settled values only, so the datasheet asked for a supply that rises
+       within 100 ns.
+     - costs the headroom limit in every start
+     - The power-down path sequences power-up and wake-up alike: headers on vcc1 and vcc2,
+       cascode dividers cut at the top, follower collectors switched, the replica's collector
+       dropped by a diode stack, and a charge path per feed that hands over on a current ratio.
+     - the project's row ``vce_peak_v`` of ``benches/tran_pd.sp`` at every corner (extracted),
+       over power-up with 100 ns and 10 us ramps with en tied high and held low, wake-up and entry
+   * - 21
+     - Every testbench drove IREF as an ideal current behind 1 Mohm, which pushed a feed's pin
+       above a slowly rising supply and took 3 to 5 % of each law.
+     - costs the ramp figures
+     - ``benches/references.spice`` draws each law from an hv PMOS mirror on the chip's supply,
+       which delivers it within 0.3 % at the pins and never drives a pin above VCC. Every
+       testbench includes it.
+     - ``benches/blocks/references.sp`` at every corner (schematic) and the ramp runs of
+       ``benches/tran_pd.sp``
+   * - 22
+     - A cascode divider cut at its foot still draws VCC through its upper rppd, 155 uA per
+       divider at tt.
+     - blocks ``pd_supply_ua``
+     - Each divider is cut at its top by an hv PMOS (xmcut1, xmcut2).
+     - the project's row ``pd_supply_ua`` at every corner (extracted)
+   * - 23
+     - No switched-off cascode keeps both devices at or below 1.5 V while its collector sits at
+       VCC.
+     - blocks ``vce_peak_v``
+     - hv PMOS headers replace the 10 ohm rppds of vcc1 and vcc2, small hv NMOS discharge the
+       coil returns in power-down, and the header closes behind the cascode base. With a
+       5 um driver the extracted header closed in 13 ns at ff_cold and Q2 reached 1.66 V, so
+       the driver is 15 um long.
+     - the project's row ``vce_peak_v`` at every corner (extracted)
+   * - 24
+     - With fb clamped the follower carried the whole supply, and on wake-up it conducted with
+       2.2 to 2.5 V across it.
+     - blocks ``vce_peak_v``
+     - The follower's collector is tied to fb, so that it conducts as a diode, until the
+       charge path hands over, and then switched to its collector rppd. The output feed's
+       rppd is 24 kohm, because at ff_hot fb dips after the hand-over and with 20 kohm the
+       follower reached 1.54 V.
+     - the project's row ``vce_peak_v`` at every corner (extracted)
+   * - 25
+     - A charge path enabled by "replica still off" runs through power-down, and a voltage
+       sense of the replica's current never stops at the cold end.
+     - blocks the power-down rows and every on row at -40 C
+     - control enables the charge path with en, and a ninth replica unit's current against a
+       copy of the charge bias sets a latch that ends it.
+     - the project's row ``charge_path_off`` (both charge paths off 1 us after en rises) and
+       ``wake_up_ns`` at every corner (extracted)
+   * - 26
+     - The replica's collector followed fb until it conducted, so every start peaked near
+       1.56 V at the cold corners.
+     - costs ``vce_peak_v`` at ss_cold and ff_cold
+     - XRD is a diode-connected stack of four Nx=10 npn13G2, and a lead current into the
+       replica's base while the charge path runs keeps rep from lagging fe.
+     - the project's row ``vce_peak_v`` at ss_cold and ff_cold (extracted)
+   * - 32
+     - The model's input P1dB at ss_cold over thirty samples reached -22.00 dBm at its lowest,
+       and no row held the compression point over mismatch.
+     - costs the every-corner compression row over mismatch
+     - A project row holds it over ten fixed-seed samples.
+     - the project's row ``ip1db_model_mismatch_ss_cold`` (model, extracted runs)
+   * - 33
+     - The output stage draws more than the specification's 2.2 mA budget.
+     - costs the stage budget
+     - The departure stands and is stated in the datasheet with its figures. The references
+       with a real compliance no longer lose 3 to 5 % of their law, so the stage now draws
+       2.95 mA at tt.
+     - ``ic_stage2_ma`` of the tran testbench, and the datasheet's budget paragraph
+   * - 34
+     - The noise figure at ss_hot rose with the 51 ohm degeneration, and no breakdown said how
+       much of it the output stage adds.
+     - costs the noise margin at ss_hot
+     - ``python3 -m raslna28.breakdown`` splits the rf testbench's own .noise run at 28 GHz by
+       device group, the feeds with their switch devices.
+     - the breakdown at tt and ss_hot in the Amplifier document (extracted), row ``nf_band``
+       at ss_hot, and the thirty-sample run at ss_hot in the Mismatch document
+   * - 35
+     - Nothing read a cascode's Vce at the compression point, where the output swing adds to
+       the settled value.
+     - costs the 1.5 V headroom at compression
+     - The model bench saves every npn13G2's collector and emitter in a tone at the level
+       nearest the transistors' 1 dB point. It found Q2, not Q4, at 1.53 V (tt) and 1.64 V
+       (ff_cold). Three attempts at a supply drop and divider ratios are recorded in the
+       Design failures document (Cascode headroom at the 1 dB point).
+     - the project's row ``vce_compression`` at every corner (extracted)
+
+The route back to the output stage's budget (findings 36 to 40) is deferred until both modes
+are built. It is a second design of the output stage: a coil at Q3's emitter with Re3 kept at
+DC and bypassed at RF, the take-back sized at ss_cold, Rload1 raised with Lc1 retuned, and the
+load line set at ss_hot and 30 GHz with S22 near -10.5 dB. The band-2 stage takes its gain from
+its load line and the c1 tank before its emitter, because emitter gain costs input P1dB dB for
+dB. None of it is built, and no run covers it yet.
