@@ -263,6 +263,70 @@ mismatch samples (sigma 0.22 dB at ss_hot in the Design failures document). The 
 the second row, which places the output stage 0.17 mA above its earlier current and 0.59 mA
 above the specification's budget of 2.2 mA, for 0.44 mW more at tt (13.16 mW in all).
 
+Noise breakdown
+---------------
+
+The table splits the output noise power density at 28 GHz by device group, as shares of the
+amplifier's own output noise plus the source's term at 290 K. It comes from the rf testbench's
+own .noise run on the extracted core with the power-down path drawn (``signoff sim
+signoff/raslna28.toml rf --corner CORNER``, then ``python3 -m raslna28.breakdown`` on the run
+folder). Each feed's group holds every device on one of its inner nets, the clamp, the switches,
+the charge path and the ninth replica unit included. "Other" holds Lc1, Lc2, the cascode bias,
+control, the headers and the decoupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt (%)
+     - ss_hot (%)
+   * - Q1
+     - 15.75
+     - 21.90
+   * - Q2
+     - 5.76
+     - 9.82
+   * - Lg
+     - 6.74
+     - 6.49
+   * - Le
+     - 0.69
+     - 0.62
+   * - Rload1
+     - 3.86
+     - 5.24
+   * - input feed
+     - 1.13
+     - 0.97
+   * - Q3
+     - 1.95
+     - 3.60
+   * - Q4
+     - 0.67
+     - 1.79
+   * - Re3
+     - 2.34
+     - 2.68
+   * - Rload2
+     - 1.59
+     - 2.64
+   * - output feed
+     - 0.10
+     - 0.14
+   * - other
+     - 1.30
+     - 1.93
+   * - source at 290 K
+     - 58.14
+     - 42.20
+
+The output stage (Q3, Q4, Re3 and Rload2) makes 6.5 % of the whole at tt and 10.7 % at ss_hot,
+where the gain ahead of it is lowest. The noise figure in the same runs is 2.47 dB at tt and
+3.98 dB at ss_hot, against 2.53 and 4.05 dB before the references lost their 1 Mohm, which had
+taken 3 to 5 % of each stage's current. The output stage's share is therefore back below where
+it stood before the 51 ohm degeneration in noise figure, though no run separates the two
+changes.
+
 Held tone
 ---------
 
