@@ -322,10 +322,10 @@ control, the headers and the decoupling.
 
 The output stage (Q3, Q4, Re3 and Rload2) makes 6.5 % of the whole at tt and 10.7 % at ss_hot,
 where the gain ahead of it is lowest. The noise figure in the same runs is 2.47 dB at tt and
-3.98 dB at ss_hot, against 2.53 and 4.05 dB before the references lost their 1 Mohm, which had
-taken 3 to 5 % of each stage's current. The output stage's share is therefore back below where
-it stood before the 51 ohm degeneration in noise figure, though no run separates the two
-changes.
+3.98 dB at ss_hot. With the 51 ohm degeneration and the earlier references behind 1 Mohm, which
+took 3 to 5 % of each stage's current, it was 2.53 and 4.05 dB, and with 40 ohm 2.48 and
+3.95 dB. No run separates the two changes, so the output stage's own part of the 0.03 dB left at
+ss_hot is not known.
 
 Held tone
 ---------
