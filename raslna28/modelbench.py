@@ -98,10 +98,12 @@ def levels_token(levels):
     return " ".join(f"{level:g}" for level in levels)
 
 
-def amplifier_runs(folder, header, netlist):
+def amplifier_runs(folder, header, netlist, merged):
+    """The small-signal runs on the netlist as given, the tones on its merged copy."""
     tokens = {"header": header, "netlist": netlist, "levels": levels_token(TONE_LEVELS)}
     small = write_deck(DECKS / "amplifier_small.sp", folder, tokens)
     run_ngspice(small, folder, ["amplifier.s2p", "amplifier_noise.raw"])
+    tokens["netlist"] = merged
     tone = write_deck(DECKS / "amplifier_tone.sp", folder, tokens)
     run_ngspice(tone, folder, [tone_file(level) for level in TONE_LEVELS] + ["amplifier.lst"])
     tokens["levels"] = levels_token(TWO_TONE_LEVELS)
@@ -303,15 +305,15 @@ def main(argv=None):
         if not OSDI.is_file():
             raise MeasurementError(f"{OSDI} is missing; make builds it from model/lna.va")
 
-        netlist = merged_netlist(netlist, folder)
-        amplifier_runs(folder, header, netlist)
+        merged = merged_netlist(netlist, folder)
+        amplifier_runs(folder, header, netlist, merged)
         parameters, (freq, s21), transistor_powers, read, notes, ip1db_transistors = fit(folder)
         for note in notes:
             print(f"* {note}")
         print(f"* {parameters.card()}")
 
         level = headroom_level(ip1db_transistors)
-        vce, device = headroom_run(folder, header, netlist, level)
+        vce, device = headroom_run(folder, header, merged, level)
         figures["vce_compression_v"] = (vce, f"{device} with a {level:g} dBm tone")
 
         model_freq, model_s21, model_nf = model_small(folder, parameters)

@@ -165,7 +165,9 @@ def test_two_tone_read_below_a_bent_top_level(tmp_path):
 def test_bench_exits_non_zero_when_a_simulation_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_cells.spice"))
+    # a netlist with no circuit in it, which ngspice refuses
+    (tmp_path / "empty_cells.spice").write_text("* nothing\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "empty_cells.spice"))
     assert modelbench.main([]) == 1
     captured = capsys.readouterr()
     assert "amplifier_small.sp failed" in captured.err
@@ -179,12 +181,13 @@ def test_bench_exits_non_zero_without_its_folder(monkeypatch, capsys):
 
 
 def test_bench_exits_non_zero_without_a_two_tone_run(tmp_path, monkeypatch, capsys):
-    def runs(folder, header, netlist):
+    def runs(folder, header, netlist, merged):
         write_amplifier(folder)
         (folder / modelbench.two_tone_file(-55)).unlink()
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    (tmp_path / "cells.spice").write_text("* nothing\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(modelbench, "amplifier_runs", runs)
     assert modelbench.main([]) == 1
@@ -234,3 +237,11 @@ def test_garbled_two_tone_table_fails(tmp_path, old, new, message):
                                           (-30.0, -27.0), (-10.0, -17.0)])
 def test_headroom_level_nearest_the_1db_point(ip1db, level):
     assert modelbench.headroom_level(ip1db) == level
+
+
+def test_bench_exits_non_zero_without_its_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_cells.spice"))
+    assert modelbench.main([]) == 1
+    assert "no_cells.spice" in capsys.readouterr().err
