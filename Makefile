@@ -52,7 +52,8 @@ plot: layout
 sim: all
 	signoff sim $(CONFIG) rf --corner tt
 	signoff sim $(CONFIG) tran --corner tt
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) tran_pd --corner tt
+	signoff sim $(CONFIG) model --corner tt --samples 0
 
 # the pending list is printed whatever the verdict, and the verdict sets the exit code
 test: all

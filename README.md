@@ -6,10 +6,12 @@ sets the noise figure and the input match, and a second cascode with an inductiv
 50 ohm through an L-section. Each stage takes its base bias from a replica mirror with a
 beta-helper follower, which reaches the RF base through an RC filter and an rppd ballast. The
 feed's noise is therefore filtered far below the band, and what remains is counted in every
-noise run.
+noise run. A CMOS input `en` powers the IP down to a few nA and wakes it within about a
+microsecond, and every power-up, with the supply rising in 100 ns or in 10 us, keeps each
+npn13G2 at 1.5 V or less.
 
 ```
-                                 VCC --Rs1-- vcc1 --Cb1          VCC --Rs2-- vcc2 --Cb2
+                             VCC --header1-- vcc1 --Cb1      VCC --header2-- vcc2 --Cb2
                                               |                               |
                                              Lc1                             Lc2
                                               |                               |
@@ -21,6 +23,7 @@ RFIN --Lg-- in --Cin--+-- Q1/Q2 cascode ----- c1 --Cis--+-- Q3/Q4 cascode -- c2 
                                |
                               GND          cascode_bias: bases of Q2 and Q4
                                            pad decoupling: Cd with damping Rd at VCC
+                                           control: en, stage sequence, charge bias
 ```
 
 Everything but the four coils (Lg, Le, Lc1, Lc2) lies in `lna_core`. The coils are lumped
@@ -107,18 +110,36 @@ Delta-Vbe term that stays PTAT, so Q3's current falls by about 11 % from -40 to 
 this law. The testbenches compute both laws from the corner's temperature and the kit's
 `rsh_rppd`.
 
-The testbenches ramp VCC from zero in 100 ns with both references present from the start. The
-feed replicas then see up to 1.63 V from collector to emitter for under 0.3 us at -40 C, until
-the supply passes about 1.1 V. A slower ramp holds them there longer and higher (1.70 V for 4
-to 5 us with a 10 us ramp), so the supply must rise within about 100 ns
-(`benches/blocks/bias_feed_ramp.sp`, schematic). The references of every testbench are ideal
-currents behind 1 Mohm, which can lift a feed's inner nodes above a slow supply.
+The testbenches draw each law from an hv PMOS mirror on the chip's own supply
+(`benches/references.spice`), which delivers it within 0.3 % at the pins at every corner and
+never drives a pin above VCC, as an on-chip generator cannot.
 
-`lna_core` has the ports `in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2`. Lg runs from RFIN to
-`in`, Le from `e1` to ground, Lc1 from `vcc1` to `c1` and Lc2 from `vcc2` to `c2`. The pad node
-`vcc` carries the damped decoupling and feeds `vcc1` and `vcc2` through 10 ohm each, so each
-coil returns through its own bypass and the two returns share no impedance.
+| Port | Direction | Description |
+|---|---|---|
+| EN | input | CMOS level in the VCC domain, high for on, low for power-down; left open, it reads low (at most 0.85 uA drawn when high) |
 
+`lna_core` has the ports `in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2 en`. Lg runs from RFIN
+to `in`, Le from `e1` to ground, Lc1 from `vcc1` to `c1` and Lc2 from `vcc2` to `c2`. The pad
+node `vcc` carries the damped decoupling and feeds `vcc1` and `vcc2` through an hv PMOS header
+each, about 10 ohm when on, so each coil returns through its own bypass and the two returns
+share no impedance.
+
+## Power-down
+
+With `en` low the headers open and small hv NMOS pull vcc1 and vcc2 to ground, the cascode
+dividers are cut at their top, and each feed's fb is clamped to ground, where the reference
+current flows. Nothing is switched in the RF path. At wake-up `control` releases the clamps and
+starts a charge path of about 100 uA into each feed's compensation node, with the headers and
+the followers' collector switches open, so the RF devices sit at zero collector voltage while
+their bases come up. A ninth replica unit compares its current with a copy of the charge bias,
+and at about three quarters of the final current a latch ends the charge path, closes the
+follower's collector switch and the stage's header, and releases the cascode base ahead of the
+header. At entry the output stage goes off first and the input stage about 10 ns later. A
+supply that rises with `en` tied high runs the same sequence.
+
+The references and the supply may come up in any order, and `en` may be tied to VCC or driven
+at any time after the supply. No limit on the supply's rise time is needed: power-up with a
+100 ns and a 10 us ramp, with `en` tied high and held low, is held by the row `vce_peak_v`.
 ## Use
 
 The project needs the `signoff` command, installed on the machine, for its sign-off. Its last
@@ -128,7 +149,7 @@ specification that is not met or not built yet.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the rf, tran and model benches at tt and prints their figures |
+| `make sim` | runs the rf, tran, tran_pd and model benches at tt and prints their figures |
 | `make model` | compiles `model/lna.va` with OpenVAF into `build/lna.osdi` (part of `make all`) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
@@ -158,17 +179,19 @@ extracted core, the tran testbench about 2 s a corner and the rf testbench about
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: `lna`, `lna_core`, `input_stage`, `output_stage`, `bias_feed`, `cascode_bias`, `coil` |
+| `spice/` | one block a file: `lna`, `lna_core`, `input_stage`, `output_stage`, `bias_feed`, `cascode_bias`, `control`, `coil` |
 | `layout/` | the script that draws `lna_core` with the kit's PCells, and the one that pictures it |
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
+| `benches/tran_pd.sp` | power-up with en low, wake-up with 28 GHz bursts, entry, and power-up with 100 ns and 10 us supply ramps with en tied high and held low |
+| `benches/references.spice` | the reference generator of every testbench, hv PMOS mirrors on the chip's supply |
 | `benches/long_tone.sp` | a -22 dBm tone held for 700 ns after the bias has settled |
-| `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, a 28 GHz tone at seven levels, and two tones at 27.5 and 28.5 GHz at two levels |
+| `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, a 28 GHz tone at seven levels, two tones at 27.5 and 28.5 GHz at three levels, and the tone nearest the 1 dB point with every npn13G2's collector and emitter saved |
 | `model/` | the Verilog-A model of the amplifier |
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
 | `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, `straps.py`, the strap inductance run, and `curves.py`, which draws the datasheet's curves |
-| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, Vce, strap splitting, tone phasors, and the model's equations, fit and bench |
+| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, noise breakdown by device group, Vce, power-down figures, strap splitting, tone phasors, MOS finger merging, and the model's equations, fit and bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
 | `doc/` | the datasheet, design notes, the mismatch record, the measurement code, design failures and the design review |
