@@ -58,11 +58,15 @@ Ports
    * - IREF2
      - input
      - reference current of the output-stage feed
+   * - EN
+     - input
+     - CMOS level in the VCC domain, high for on, low for power-down. Left open it reads low,
+       through a chain of twelve long hv NMOS with their gates at VCC.
 
 Neither pads nor bond wires are part of the IP, and the S-parameters below are referred to the
 planes above. The testbenches place a 1 nH bond wire at the supply pad and another at the
 ground pad, and refer both RF ports to the chip ground inside them. ``lna_core`` has the ports
-``in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2``. Lg (382 pH) runs from RFIN to ``in``, Le
+``in e1 c1 c2 out vcc vcc1 vcc2 vss iref1 iref2 en``. Lg (382 pH) runs from RFIN to ``in``, Le
 (112 pH) from ``e1`` to ground, Lc1 (541 pH) from ``vcc1`` to ``c1`` and Lc2 (478 pH) from
 ``vcc2`` to ``c2``. Each coil is modelled with a Q of 12 at 28 GHz.
 
@@ -92,11 +96,16 @@ Operating conditions
      - 50
      -
      - uA
-   * - Supply rise time, 0 to VCC
+   * - EN high
+     - VCC - 0.3
      -
-     - 100
-     - 100
-     - ns
+     - VCC
+     - V
+   * - EN low
+     - 0
+     -
+     - 0.3
+     - V
 
 Both reference currents are inversely proportional to the rppd sheet resistance, and they
 follow different temperature laws:
@@ -122,10 +131,10 @@ Delta-Vbe term that stays PTAT, so Q3's current falls by about 11 % from -40 to 
 this law, where a PTAT IREF2 would almost double it. The testbenches drive each pin with its
 law behind 1 Mohm and 50 fF.
 
-During a 100 ns supply ramp at -40 C the feed replicas see up to 1.63 V from collector to
-emitter for under 0.3 us, until the supply passes about 1.1 V, and then settle near 1.3 V. A
-10 us ramp holds them near 1.70 V for 4 to 5 us (``benches/blocks/bias_feed_ramp.sp``,
-schematic). The supply should therefore rise within about 100 ns.
+The testbenches draw each law from an hv PMOS mirror on the chip's own supply, within 0.3 % of
+the law at the pins at every corner. Like an on-chip generator it delivers nothing within
+about 0.1 V of VCC and never drives a pin above the supply. Supply, references and EN may come
+up in any order, and the supply may rise in 100 ns or in 10 us (Power-down and wake-up).
 
 The corners are tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_cold
 (2.75 V, -40 C) and ff_hot (2.75 V, 125 C). Slow corners take the kit's wcs resistors,
@@ -280,6 +289,87 @@ feed share at most 3 %, DC power at most 24 mW at tt, input P1dB at least -22 dB
 the model, and Vce at most 1.5 V. The project holds the model's input P1dB to -22 dBm at every
 corner as well (the row ``ip1db_model_every_corner``). S11 at most -12 dB at tt and IIP3 at
 least -10 dBm are stretch rows. The IIP3 stretch row is missed at every corner and stands on ``signoff/pending``.
+
+Power-down and wake-up
+----------------------
+
+EN low powers the IP down. The headers of vcc1 and vcc2 open, the coil returns are pulled to
+ground, the cascode dividers are cut at their top and each feed's compensation node is clamped
+to ground, where the reference current flows. EN high wakes it. Each feed's charge path lifts
+its compensation node with about 100 uA until a ninth replica unit sees about three quarters of
+the final current, then the follower's collector switch and the stage's header close, the
+cascode base rising ahead of the header. At entry the output stage goes off about 10 ns before
+the input stage. A supply that rises with EN tied high runs the same sequence. The order of
+supply, references and EN is free.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VCC current in power-down, references on (uA)
+     - at most 10
+     - 0.006
+     - 0.059
+     - 0.003
+     - 0.004
+     - 0.363
+   * - reference pin in power-down (V)
+     - at most 0.5
+     - 0.071
+     - 0.109
+     - 0.064
+     - 0.065
+     - 0.106
+   * - wake-up (ns)
+     - at most 1000
+     - 850
+     - 1280
+     - 1010
+     - 752
+     - 712
+   * - power-down entry (ns)
+     - at most 200
+     - 35
+     - 56
+     - 40
+     - 25
+     - 33
+   * - largest Vce of any npn13G2 at any instant (V)
+     - at most 1.5
+     - 1.263
+     - 1.259
+     - 1.221
+     - 1.495
+     - 1.463
+   * - charge paths still on 1 us after EN rises
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The figures come from the bench ``tran_pd`` on the extracted core (``signoff sim
+signoff/raslna28.toml tran_pd --corner CORNER``). The wake-up runs from EN crossing VCC/2 until
+both stages' supply currents, read in their collector coils, stay within 2 % of their settled
+values and the gain of a -40 dBm 28 GHz tone is within 0.5 dB of its settled value. The gain is
+read from 1 ns bursts ending every 100 ns from 100 ns to 1 us after EN rises and once settled, so
+the figure is bounded from above to within 100 ns. Entry runs from EN crossing VCC/2 until both
+currents are below 1 % of nominal. The largest Vce is taken over every npn13G2 and every time
+point of power-up with a 100 ns and a 10 us supply ramp, each with EN tied high and held low,
+of the wake-up and of the entry.
+
+The wake-up misses 1 us at ss_hot and ss_cold. Q1 has no emitter degeneration, so its 2 % band
+is about 0.5 mV at the follower's emitter, and after the hand-over the feed's loop needs two to
+four of its own time constants (280 ns at ss_hot) to get there. The slower header that keeps Q2
+under 1.5 V at ff_cold adds about 120 ns at ss_cold. The attempts are recorded in the Design
+failures document.
 
 Compression
 -----------
@@ -616,6 +706,7 @@ Not run
 - The coils and the pads as drawn. The coils are lumped with a Q of 12.
 - A tone held at the 1 dB point. The held tone's 1 dB point at ss_hot is an estimate from a
   -22 dBm tone held for 700 ns.
-- References with a real compliance. Every testbench drives IREF1 and IREF2 as ideal currents
-  behind 1 Mohm and 50 fF, which can lift a feed's inner nodes above a slowly rising supply.
-- The second receive band and a power-down mode, which are later work.
+- The second receive band, which is later work.
+- Supply ramps other than 100 ns and 10 us, and EN toggled while the supply ramps.
+- The power-down figures over mismatch. ``tran_pd`` runs at the nominal device values only.
+- EN left fully open. The testbenches hold it low through 1 kohm.
