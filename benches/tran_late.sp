@@ -19,6 +19,8 @@ rload rfout chip 50
 
 .option method=gear
 .control
+* steps of at most 2 ns, so that the solver meets the feeds' latches and the followers' turn-on with short
+* steps; at 20 ns and at 5 ns it stalled there during power-ups with en tied high
 * every npn13G2's collector and emitter, as in tran_pd
 listing expand > netlist.lst
 shell PYTHONPATH=$ROOT python3 -m raslna28.pdpost --saves netlist.lst saves.ngs
@@ -28,14 +30,14 @@ set late_coils = ( i(l.xlna.xlc1.l1) i(l.xlna.xlc2.l1) )
 set filetype=ascii
 
 save $pd_nodes $late_waves $late_coils
-tran 5n 5u 0 20n
+tran 5n 5u 0 2n
 write late.raw
 destroy all
 
 alterparam present=0
 reset
 save $pd_nodes $late_waves $late_coils
-tran 10n 10u 0 20n
+tran 10n 10u 0 2n
 write absent.raw
 .endc
 .end

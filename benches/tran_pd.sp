@@ -43,6 +43,8 @@ rload rfout chip 50
 
 .option method=gear
 .control
+* steps of at most 2 ns, so that the solver meets the feeds' latches and the followers' turn-on with short
+* steps; at 20 ns and at 5 ns it stalled there during power-ups with en tied high
 * every npn13G2's collector and emitter, read from the expanded netlist, saved at every point
 * The core's nets are flat in the extracted netlist and hierarchical in the schematic, so the
 * post writes the list as a script that sets pd_nodes.
@@ -59,7 +61,7 @@ set filetype=ascii
 save $pd_nodes $pd_waves $pd_coils $pd_ready
 
 * power-up with en low, wake-up and entry
-tran 1n 7.1u 0 20n
+tran 1n 7.1u 0 2n
 write wake.raw
 destroy all
 
@@ -69,7 +71,7 @@ alterparam t_on=1
 alterparam t_off=2
 reset
 save $pd_nodes $pd_waves $pd_coils $pd_ready
-tran 1n 4u 0 20n
+tran 1n 4u 0 2n
 write ramp_100ns_on.raw
 destroy all
 
@@ -77,7 +79,7 @@ destroy all
 alterparam t_ramp=10u
 reset
 save $pd_nodes $pd_waves $pd_coils $pd_ready
-tran 10n 14u 0 20n
+tran 10n 14u 0 2n
 write ramp_10us_on.raw
 destroy all
 
@@ -85,7 +87,7 @@ destroy all
 alterparam tie=0
 reset
 save $pd_nodes $pd_waves $pd_coils $pd_ready
-tran 10n 12u 0 20n
+tran 10n 12u 0 2n
 write ramp_10us_off.raw
 .endc
 .end

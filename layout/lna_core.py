@@ -29,8 +29,8 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=2.2, lead=1.0),
-    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=24e3, sense=3.2, lead=1.5),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=1.6, lead=1.0),
+    "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=24e3, sense=2.3, lead=1.5),
 }
 FEED_CF = 5e-12
 # the filter arrays stand clear above the compensation arrays
@@ -39,6 +39,7 @@ CF_Y = 158
 STACK_Y = 296.5
 LOGIC_Y = 246.5
 LEAK_Y = LOGIC_Y - 8.0
+IREF1_Y = 244.0
 IREF2_Y = LEAK_Y - 2.0
 VCC_Y = 218.5
 # the latch MIMs' side
@@ -338,7 +339,7 @@ def logic(x, y, devices, pins=(), ends=(), gap=1.2, taps=None):
     for net, column, level, bottom, layer in pins:
         via(column, level, *sorted((bottom, layer), key=METALS.index))
         wire(layer, 0.3 if layer == M4 else 0.62, (column, level), (column, tracks[net]))
-        via(column, tracks[net], M3, layer)
+        via(column, tracks[net], *sorted((M3, layer), key=METALS.index))
     for net, columns in spans.items():
         wire(M3, 0.3, (min(columns), tracks[net]), (max(columns), tracks[net]))
 
@@ -414,8 +415,9 @@ def tree(xs, start, levels):
     return nodes[0], previous[0]
 
 
-def feed(name, xc, units):
-    """One bias feed: the replica units' trees, matched rppds under the rf device, the follower beside them."""
+def feed(name, xc, units, line):
+    """One bias feed: the replica units' trees, matched rppds under the rf device, the follower beside them.
+    line is the height of the feed's reference line, which comes in on Metal3."""
     sizes = FEEDS[name]
     lb, lf = snap(length(sizes["rb"]) * 1e6), snap(length(2e3) * 1e6)
     ln = snap(length(sizes["n"] * (2e3 + sizes["rb"]) * 8 / 9, b=9) * 1e6)
@@ -513,21 +515,26 @@ def feed(name, xc, units):
     wire(M2, 0.6, (fx + 11, TOP - 21), (sx - 2.25, TOP - 21))
     via(sx - 2.25, TOP - 21, M1, M2)
 
-    qx, qy = bx + 50, LOGIC_Y + 4
+    qx, qy = bx + 56, LOGIC_Y + 4
     q_collector, q_base, q_emitter = npn(qx, qy, 1)
     rect(M1, qx - 0.9, q_collector.bottom, qx - 0.5, qy + 1.8)
     rect(M1, qx + 0.5, qy - 1.8, qx + 0.9, q_base.top)
     pins = [("rep", center(rn[1])[0], center(rn[1])[1], M1, M4), ("remit", center(re[1])[0], center(re[1])[1], M2, M4),
             ("fb", bx - 1.0, TOP - 21, M1, M4), ("fcol", fx + 16.2, center(rc[1])[1], M1, M5),
             ("fsup", center(rc[0])[0], center(rc[0])[1], M1, M4),
-            ("qcol", qx - 0.7, qy + 1.6, M1, M4), ("rep", qx + 0.7, qy - 1.6, M1, M4), ("remit", qx, qy, M2, M4)]
+            ("qcol", qx - 0.7, qy + 1.6, M1, M4), ("rep", qx + 0.7, qy - 1.6, M1, M4), ("remit", qx, qy, M2, M4),
+            ("rx", bx - 3.6, center(ri[0])[1], M2, M4), ("iref", bx - 3.6, line, M3, M2)]
     wire(M1, 0.3, center(rc[1]), (fx + 16.2, center(rc[1])[1]))
+
+    # Ri's lower end over to the column that it shares with the reference line, on another layer
+    via(*center(ri[0]), M1, M2)
+    wire(M2, 0.3, center(ri[0]), (bx - 3.6, center(ri[0])[1]))
     devices, leak = feed_devices(sizes)
 
     # the leak chain's drain and gate rise to the block's tracks right of its lower row, or its
     # gate goes left to the feed's supply riser
     gate = leak[0][2]
-    taps = {"cmp": bx + 33.0}
+    taps = {"cmp": bx + 43.5}
     if gate != "vcc":
         taps[gate] = bx + 34.0
     block = logic(bx, LOGIC_Y, devices, pins, ENDS + ("pchg", "chout"), taps=taps)
@@ -577,7 +584,7 @@ def feed(name, xc, units):
     via(bx - 4.4, LOGIC_Y + 0.5, M1, M5)
     wire(M5, 0.62, (bx - 4.4, LOGIC_Y + 0.5), (bx - 4.4, Y - 16))
     via(bx - 4.4, Y - 16, M3, M5)
-    return dict(flt=flt, fb=(fx + 11, TOP - 21), iref=center(ri[0]), vcc=(bx - 2.5, block["top"] - 0.75),
+    return dict(flt=flt, fb=(fx + 11, TOP - 21), iref=(bx - 3.6, line), vcc=(bx - 2.5, block["top"] - 0.75),
                 base=center(rb[1]), edge=block["edge"], tracks=block["tracks"], right=block["right"])
 
 
@@ -589,12 +596,15 @@ def feed_devices(sizes):
                ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
                ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.5, 2, 1),
                ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
+               ("p", "rx", "busy", "iref", 20, 0.45, 2),
                ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
-               ("n", "pchg", "bias", "cbs", 2, 2, 1), ("n", "cbs", "busy", "vss", 1, 0.45, 1),
+               ("n", "pchg", "iref", "cbs", 0.6, 2, 1), ("n", "cbs", "busy", "vss", 1, 0.45, 1),
                ("n", "qtop", "fb", "qcol", 2, 1, 1),
                ("n", "cmp", "bias", "thr", 1, 2, 1), ("n", "thr", "busy", "vss", 1, 0.45, 1),
                ("n", "cmp", "clamp", "vss", 2, 0.45, 1),
-               ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1)]
+               ("n", "busy", "cmp", "vss", 1, 0.45, 1), ("n", "ready", "busy", "vss", 1, 0.45, 1),
+               ("n", "iref", "iref", "dds", 1, 2, 1), ("n", "dds", "busy", "vss", 2, 0.45, 1),
+               ("n", "iref", "clamp", "vss", 4, 0.45, 1)]
     leak = [("n", "cmp", "vcc", "leak1", 0.3, 10, 1), ("n", "leak1", "vcc", "leak2", 0.3, 10, 1),
             ("n", "leak2", "vcc", "vss", 0.3, 10, 1)]
     return devices, leak
@@ -662,7 +672,7 @@ rect(M5, XC1 - 3, Y - 21, XC1 + 0.5, Y - 19.9)
 rect(TM2, cin_x + 2, Y - 46, cin_x + 10, Y - 38)
 via(cin_x + 6, Y - 42, TM1, TM2, 4, 4)
 
-feed_in = feed("xfeed_in", XC1, units_in)
+feed_in = feed("xfeed_in", XC1, units_in, IREF1_Y)
 via(*feed_in["base"], M1, M5)
 
 # input cascode base: four units on one plate over the left group, short strap to Q2
@@ -714,7 +724,7 @@ via(e3_x, center(re3[1])[1], M1, M4, 2.0, 0.3)
 wire(M1, 1.0, (e3_x, center(re3[0])[1]), (e3_x, Y - 16))
 via(e3_x, Y - 16, M1, M3, 1.0, 1.0)
 
-feed_out = feed("xfeed_out", XC3, units_out)
+feed_out = feed("xfeed_out", XC3, units_out, IREF2_Y)
 via(*feed_out["base"], M1, M5)
 
 # output cascode base, its plate grounded up a Metal5 strip to the top sheet
@@ -769,12 +779,10 @@ via(cc_out_x + 5, cc_out_top[1] + 3.5, M2, TM1)
 
 # references and supply pass below Cin, so that neither runs under b1. The output feed's pass
 # below its leak row, its supply down on Metal5 across the control lines to the line at VCC_Y.
-for links, edge, name, y in ((feed_in, 0, "iref1", 244), (feed_out, WIDTH, "iref2", IREF2_Y)):
-    x, level = links["iref"]
-    via(x, level, M1, M4)
-    wire(M4, 0.6, (x, level), (x, y))
-    via(x, y, M3, M4)
-    wire(M3, 2, (x, y), (edge, y))
+for links, edge, name in ((feed_in, 0, "iref1"), (feed_out, WIDTH, "iref2")):
+    x, y = links["iref"]
+    rect(M3, x + (0.31 if edge < x else -0.31), y - 1, edge, y + 1)
+    label(M3, name, abs(edge - 1), y)
     label(M3, name, abs(edge - 1), y)
 
 x, y = feed_in["vcc"]
@@ -970,13 +978,16 @@ a_devices = [("p", "enb", "en", "vcc", 2, 0.45, 1), ("p", "enp", "enb", "vcc", 2
              ("p", "cl1", "enp", "vcc", 4, 0.45, 1), ("p", "clamp", "on1", "cl1", 4, 0.45, 1),
              ("p", "vp", "enb", "vcc", 4, 0.45, 1), ("p", "na", "pg", "vp", 16, 2, 2),
              ("p", "pg", "pg", "vp", 16, 2, 2), ("p", "casc", "pg", "vp", 4, 2, 1),
-             ("p", "bias", "pg", "vp", 16, 2, 2),
+             ("p", "bias", "pg", "vp", 16, 2, 2), ("p", "cl1", "arm", "vcc", 4, 0.45, 1),
+             ("p", "armb", "vss", "vcc", 0.3, 10, 1), ("p", "arm", "armb", "vcc", 2, 0.45, 1),
              ("n", "enb", "en", "vss", 1, 0.45, 1), ("n", "enp", "enb", "vss", 1, 0.45, 1),
-             ("n", "clamp", "enp", "vss", 2, 0.45, 1), ("n", "clamp", "on1", "vss", 2, 0.45, 1),
+             ("n", "clamp", "enp", "cl2", 2, 0.45, 1), ("n", "clamp", "on1", "vss", 2, 0.45, 1),
              ("n", "pg", "casc", "nc", 4, 2, 1), ("n", "pg", "enp", "st", 0.3, 10, 1),
              ("n", "st", "enp", "vss", 0.3, 10, 1), ("n", "bias", "bias", "vss", 2, 2, 1),
              ("n", "bias", "enb", "vss", 1, 0.45, 1), ("n", "casc", "casc", "mid", 4, 2, 1),
-             ("n", "mid", "mid", "vss", 4, 2, 1)]
+             ("n", "mid", "mid", "vss", 4, 2, 1), ("n", "cl2", "arm", "vss", 2, 0.45, 1),
+             ("n", "armb", "bias", "vss", 2, 2, 1), ("n", "arm", "armb", "vss", 1, 0.45, 1),
+             ("n", "pg", "armb", "su", 1, 2, 1), ("n", "su", "enp", "vss", 1, 0.45, 1)]
 a_pins = []
 npn_y = a_y + 4.5
 for qx, (collector, base, emitter), nx in ((308, ("na", "na", "vss"), 1), (316, ("nc", "na", "ne"), 8)):

@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2135 cc=45p rc=27k sense=2.2 lead=1u
+.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2135 cc=45p rc=27k sense=1.6 lead=1u
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
@@ -10,7 +10,15 @@
 .param bend={1.081*(wr + 6e-9) + 0.18e-6}
 
 * reference entry, which keeps fb an inner net that benches can probe
-XRI iref fb vss rppd w={wr} l={(1e3 - rcont)*sq}
+XRI rx fb vss rppd w={wr} l={(1e3 - rcont)*sq}
+
+* the reference reaches fb once the feed is ready. Until then it biases the charge path, so that
+* no charge flows, and no hand-over follows, while the reference is late or absent.
+XMRR rx busy iref vcc sg13_hv_pmos w=20u l=0.45u ng=2
+XMDD iref iref dds vss sg13_hv_nmos w=1u l=2u ng=1
+XMDS dds busy vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* in power-down the pin is held down here, where the reference flows
+XMRC iref clamp vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * follower
 * until the feed hands over, its collector is tied to fb rather than to the supply, so that it
@@ -63,8 +71,8 @@ XRB flt rf vss rppd w={wr} l={(rb - rcont)*sq}
 * power-down clamp, which also takes the reference
 XMC fb clamp vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
-* charge path from the control bias, cut at fb and at its bias once the feed is ready
-XMCB pchg bias cbs vss sg13_hv_nmos w=2u l=2u ng=1
+* charge path, half the reference times twelve, cut at fb and at its bias once the feed is ready
+XMCB pchg iref cbs vss sg13_hv_nmos w=0.6u l=2u ng=1
 XMCW cbs busy vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMCD pchg pchg vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 XMCO chout pchg vcc vcc sg13_hv_pmos w=240u l=1u ng=24

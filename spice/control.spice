@@ -20,11 +20,22 @@ XMBP1 enb en vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XMBN2 enp enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMBP2 enp enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 
-* feed clamps, released with en and applied once the input stage, the last, is off
+* feed clamps, released with en once the charge bias runs, and applied once the input stage, the
+* last, is off
+* The feeds look for their references as soon as the clamp lets go, against a copy of the charge
+* bias, so the clamp holds until that copy can hold a pin with no reference low.
 XMCP1 cl1 enp vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+XMCP3 cl1 arm vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMCP2 clamp on1 cl1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMCN1 clamp enp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMCN1 clamp enp cl2 vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMCN3 cl2 arm vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMCN2 clamp on1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* charge bias up, about a tenth of its current against the weak pull-up
+XMGU armb vss vcc vcc sg13_hv_pmos w=0.3u l=10u ng=1
+XMGD armb bias vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMGN arm armb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMGP arm armb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 
 * charge bias while en is high, Delta-Vbe over an rppd like IREF1, so that the hand-over threshold
 * follows the reference over temperature and sheet resistance
@@ -45,6 +56,10 @@ XRS ne vss vss rppd w=1u l={(2690 - 70)*(1e-6 + 12e-9)/260}
 * start-up leak, 2 % of the cell current
 XMST1 pg enp st vss sg13_hv_nmos w=0.3u l=10u ng=1
 XMST2 st enp vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+* start-up kick until the bias is up, because the feeds now wait for it and the leak alone took
+* 90 ns at tt and 155 ns at ss_hot
+XMSU pg armb su vss sg13_hv_nmos w=1u l=2u ng=1
+XMSV su enp vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMSC bias pg vp vcc sg13_hv_pmos w=16u l=2u ng=2
 XMSD bias bias vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMSO bias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -25,7 +25,7 @@ XCis c1 b3 cap_cmim w=7.8u l=7.8u
 * the drop on rdeg lifts the follower's emitter, so its collector rppd stays near 20 kohm to keep
 * it out of saturation at ss_hot. 24 kohm holds its Vce under 1.5 V at ff_hot while fb dips
 * below its final value after the hand-over, with the follower at half its current
-xfeed_out iref2 b3 vcc vss clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=24k sense=3.2 lead=1.5u
+xfeed_out iref2 b3 vcc vss clamp bias off2 on2 busy_out bias_feed n=54 rb=5k rdeg=5400 cc=24p rc=24k sense=2.3 lead=1.5u
 
 * output stage and series arm of the output match
 xstage2 b3 c2 cas2 vss output_stage
