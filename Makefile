@@ -53,6 +53,7 @@ sim: all
 	signoff sim $(CONFIG) rf --corner tt
 	signoff sim $(CONFIG) tran --corner tt
 	signoff sim $(CONFIG) tran_pd --corner tt
+	signoff sim $(CONFIG) tran_late --corner tt
 	signoff sim $(CONFIG) model --corner tt --samples 0
 
 # the pending list is printed whatever the verdict, and the verdict sets the exit code

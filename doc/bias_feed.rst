@@ -557,31 +557,40 @@ and XRC as before, the clamp, the charge path and the lead are off, and the
 feed's only new current is the ninth unit's, one eighth of the reference.
 The control block's charge bias keeps running while ``en`` is high, so that
 no npn13G2 of its Delta-Vbe cell sits at zero current with the amplifier on,
-where the kit's HBT model can stall the solver, and XMCW takes each feed's
+where the kit's HBT model can stall the solver, and XMQW takes each feed's
 copy of it off once the feed is ready.
 
-In power-down the clamp XMC holds ``fb`` at ground and takes the reference,
-so the reference pin sits at IREF times the 1 kohm of XRI and the clamp's
-on-resistance. The transmission gate XMFN and XMFP ties the follower's
-collector to ``fb`` and XMF is open, so every device of the feed sits at
-ground. The hand-over latch is reset, so ``busy`` is high.
+In power-down XMRC holds the reference pin at ground, where the reference
+flows, and the clamp XMC holds ``fb`` at ground. The pin sits at IREF times
+XMRC's on-resistance, 21 mV at tt. The transmission gate XMFN and XMFP ties
+the follower's collector to ``fb`` and XMF is open, so every device of the
+feed sits at ground. The hand-over latch is reset, so ``busy`` is high.
 
-At wake-up the clamp lets go and the charge path (XMCB, XMCD and XMCO,
-twelve times the control block's bias) drives 180 to 350 uA into ``fb``
-through XMCS on top of the reference. The follower conducts as a diode with
-its collector on ``fb``, so it never carries the supply, and the replica's
-collector stays a Vbe of the diode stack below ``fb``. The stage's header and
-follower switch stay open, so the RF devices see no collector voltage while
-their bases come up.
+Until the feed is ready, the reference does not reach ``fb``. The PMOS XMRR,
+whose gate is ``busy``, is open, and the reference flows instead into the
+NMOS diode XMDD. XMCB copies 0.6 of it and XMCD and XMCO multiply that by
+twelve, so the charge path is a multiple of the feed's own reference. A
+reference that is late or absent therefore drives no charge and starts no
+hand-over, and the feed waits with its stage switched off until the
+reference flows. The sequence then runs as with a reference that was there
+from the start.
+
+At wake-up the clamp lets go once the control block's charge bias runs, and
+the charge path drives 200 to 410 uA into ``fb`` through XMCS. The follower
+conducts as a diode with its collector on ``fb``, so it never carries the
+supply, and the replica's collector stays a Vbe of the diode stack below
+``fb``. The stage's header and follower switch stay open, so the RF devices
+see no collector voltage while their bases come up.
 
 The ninth unit XQR9 carries one eighth of the replica's current. Its
 collector current flows through the PMOS diode XMQA and the NMOS XMQB, whose
 gate on ``fb`` holds XQR9's collector a gate voltage below ``fb``. XMQC
 mirrors it with the gain ``sense`` into ``cmp``, against XMQT, a copy of the
 charge bias. When the ninth unit's current passes the copy, ``cmp`` rises,
-``busy`` falls and ``ready`` rises. XMCS then cuts the charge path, XMQW
-takes XMQT off ``cmp`` and the latch XMQL holds the state until the clamp
-resets it. The hand-over is a ratio of two currents, so it needs no voltage
+``busy`` falls and ``ready`` rises. XMCS then cuts the charge path, XMDS
+takes the diode off the pin, XMRR passes the reference through XRI into
+``fb``, XMQW takes XMQT off ``cmp`` and the latch XMQL holds the state until
+the clamp resets it. The hand-over is a ratio of two currents, so it needs no voltage
 across the replica's collector, which carries picoamperes at -40 C and tens
 of microamperes at 125 C. The control block makes its charge bias as a
 Delta-Vbe over an rppd, which follows IREF1's law, so the threshold follows
@@ -599,6 +608,16 @@ The latch powers up busy. XCQ1 holds ``cmp`` at ground and XCQ2 holds
 ``busy`` at the supply while it rises, and the leak XMQK1 to XMQK3 holds
 ``cmp`` low until the charge bias is up, so a supply ramp with ``en`` tied
 high runs the same sequence as a wake-up.
+
+The control block holds the clamp until its charge bias runs (``arm``,
+from XMGU to XMGP), because XMQT needs that bias to hold ``cmp`` low. While
+the supply rises, a reference generator's own mirror can pass a current
+into the pin before its gate settles, and with the clamp released that
+current would charge ``fb`` and set the latch with no threshold against it.
+The clamp holds the pin instead. The Delta-Vbe cell alone took 90 ns at tt
+and 155 ns at ss_hot to start from its leak, so XMSU and XMSV pull its
+mirror gate down until ``arm`` rises, and the bias is up within 15 ns of
+``en``.
 
 The control block opens both headers at once when ``en`` falls, and the
 input stage follows the output stage by about 10 ns (a weak pull-down against
@@ -630,9 +649,18 @@ base, charged from the divider, stays ahead of the collector.
    * - XMC
      - hv NMOS w=4u l=0.45u
      - clamp of ``fb``
+   * - XMRC
+     - hv NMOS w=4u l=0.45u
+     - clamp of the reference pin, which takes the reference in power-down
+   * - XMRR
+     - hv PMOS w=20u l=0.45u ng=2
+     - passes the reference to XRI and ``fb`` once ready
+   * - XMDD, XMDS
+     - hv NMOS w=1u l=2u, hv NMOS w=2u l=0.45u
+     - diode that takes the reference until ready, and its switch
    * - XMCB, XMCW
-     - hv NMOS w=2u l=2u, hv NMOS w=1u l=0.45u
-     - copy of the charge bias and its switch, off once ready
+     - hv NMOS w=0.6u l=2u, hv NMOS w=1u l=0.45u
+     - copy of the reference's diode and its switch, off once ready
    * - XMCD, XMCO
      - hv PMOS w=20u (ng=2) and w=240u (ng=24), l=1u
      - charge mirror, gain 12
@@ -646,7 +674,7 @@ base, charged from the divider, stays ahead of the collector.
      - hv PMOS w=2u l=1u, hv NMOS w=2u l=1u
      - ninth unit's collector diode and its cascode on ``fb``
    * - XMQC
-     - hv PMOS w=4.4u / 6.4u, l=1u
+     - hv PMOS w=3.2u / 4.6u, l=1u
      - mirror into the comparator (``sense``)
    * - XMQT, XMQW
      - hv NMOS w=1u l=2u, hv NMOS w=1u l=0.45u
@@ -688,9 +716,15 @@ base, charged from the divider, stays ahead of the collector.
    * - XMBN1 to XMBP2 (control)
      - hv NMOS w=1u, hv PMOS w=2u, l=0.45u
      - input buffer (``enb``, ``enp``)
-   * - XMCP1 to XMCN2 (control)
+   * - XMCP1 to XMCN3 (control)
      - hv PMOS w=4u, hv NMOS w=2u, l=0.45u
-     - clamp, NOR of ``enp`` and ``on1``
+     - clamp, high unless ``enp`` and ``arm`` are high, and low while ``on1`` is high
+   * - XMGU, XMGD (control)
+     - hv PMOS w=0.3u l=10u, hv NMOS w=2u l=2u
+     - ``armb``, low once the charge bias passes about a tenth of its current
+   * - XMGN, XMGP (control)
+     - hv NMOS w=1u, hv PMOS w=2u, l=0.45u
+     - inverter to ``arm``
    * - XMSS (control)
      - hv PMOS w=4u l=0.45u
      - supply switch of the Delta-Vbe cell
@@ -712,6 +746,9 @@ base, charged from the divider, stays ahead of the collector.
    * - XMST1, XMST2 (control)
      - hv NMOS w=0.3u l=10u
      - start-up leak
+   * - XMSU, XMSV (control)
+     - hv NMOS w=1u l=2u, hv NMOS w=1u l=0.45u
+     - start-up kick, on while ``en`` is high and ``arm`` low
    * - XMSD, XMSO (control)
      - hv NMOS w=2u l=2u, hv NMOS w=1u l=0.45u
      - charge bias diode and its pull-down
@@ -756,52 +793,52 @@ charge path's current 1 us after ``en`` rises. A corner takes about 30 s.
      - ff_hot
    * - VCC current in power-down (uA)
      - 0.003
-     - 0.039
+     - 0.041
      - 0.002
      - 0.002
-     - 0.257
+     - 0.265
    * - IREF1 / IREF2 pin in power-down (V)
-     - 0.071 / 0.071
-     - 0.109 / 0.086
-     - 0.051 / 0.064
-     - 0.052 / 0.064
-     - 0.105 / 0.083
+     - 0.021 / 0.021
+     - 0.043 / 0.034
+     - 0.013 / 0.016
+     - 0.012 / 0.015
+     - 0.038 / 0.030
    * - Q2 / Q4 collector current (mA)
-     - 2.311 / 2.791
-     - 2.712 / 2.371
-     - 1.556 / 2.670
-     - 2.122 / 3.297
-     - 3.706 / 2.919
+     - 2.307 / 2.789
+     - 2.707 / 2.368
+     - 1.554 / 2.591
+     - 2.118 / 3.295
+     - 3.697 / 2.913
    * - hand-over after en, input / output (ns)
-     - 386 / 290
-     - 462 / 376
-     - 596 / 417
-     - 336 / 239
-     - 244 / 203
+     - 299 / 222
+     - 534 / 381
+     - 464 / 315
+     - 276 / 168
+     - 198 / 164
    * - wake-up, input / output (ns)
-     - 765 / 753
-     - 1340 / 667
-     - 889 / 738
-     - 659 / 597
-     - 610 / 664
+     - 700 / 755
+     - 1281 / 1177
+     - 1163 / 843
+     - 466 / 593
+     - 478 / 683
    * - entry, input / output (ns)
-     - 25.7 / 9.4
-     - 40.0 / 12.5
-     - 51.3 / 9.8
-     - 17.7 / 7.4
-     - 23.8 / 9.4
+     - 26.6 / 9.5
+     - 40.9 / 12.6
+     - 52.5 / 10.0
+     - 18.3 / 7.4
+     - 24.6 / 9.5
    * - peak charge current, input / output (uA)
-     - 256 / 249
-     - 207 / 203
-     - 188 / 184
-     - 272 / 263
-     - 345 / 337
+     - 332 / 330
+     - 202 / 198
+     - 253 / 271
+     - 338 / 410
+     - 411 / 379
    * - charge current 1 us after en (uA)
-     - 0.0000002
-     - 0.00004
-     - 0.00000002
-     - 0.000001
-     - 0.0003
+     - 1.7e-07
+     - 3.7e-05
+     - 2.4e-11
+     - 1.2e-09
+     - 0.00033
    * - en input current with en high (uA)
      - 0.456
      - 0.237
@@ -810,38 +847,38 @@ charge path's current 1 us after ``en`` rises. A corner takes about 30 s.
      - 0.478
    * - peak Vce, wake-up and entry (V)
      - 1.235
-     - 1.229
-     - 1.345
-     - 1.422
-     - 1.391
+     - 1.227
+     - 1.300
+     - 1.421
+     - 1.392
    * - peak Vce, 100 ns ramp, en tied high (V)
-     - 1.232
-     - 1.223
-     - 1.345
-     - 1.422
-     - 1.384
+     - 1.234
+     - 1.222
+     - 1.299
+     - 1.420
+     - 1.385
    * - peak Vce, 10 us ramp, en tied high (V)
      - 1.232
-     - 1.225
-     - 1.190
+     - 1.223
+     - 1.196
      - 1.420
-     - 1.384
+     - 1.385
    * - peak Vce, 10 us ramp, en low (V)
-     - 0.571
-     - 0.517
-     - 0.571
-     - 0.564
-     - 0.439
+     - 0.200
+     - 0.162
+     - 0.279
+     - 0.212
+     - 0.114
 
 No npn13G2 passes 1.5 V at any instant. The largest transient Vce comes
-from the output replica while the charge path runs at ss_cold (1.345 V, its
-settled value 0.886 V), from Q2 as its header closes at ff_cold (1.422 V,
-against Q1's settled 1.420 V) and from the input follower at entry at ff_hot
-(1.391 V). The rest are the settled values of the RF devices. The wake-up
-misses 1 us for the input stage at ss_hot. The input device carries no
-emitter degeneration, so its 2 % band is 0.5 mV at ``fe``, a fifth of the
-replica's, and after the hand-over the feed loop takes two to four of its
-time constants (170 ns at tt to 280 ns at ss_hot) to get there
-(Design failures, Wake-up beyond 1 us at ss_hot). The testbench
-runs with a gmin of 1e-13, because with the default the 10 us ramp with
-``en`` tied high stopped at 1.2 V of supply in the Delta-Vbe cell at ff_hot.
+from the output replica while the charge path runs at ss_cold (1.300 V) and
+from the input follower at entry at ff_hot (1.392 V). At ff_cold the largest
+is Q1's settled 1.421 V. The rest are the settled values of the RF devices.
+The wake-up misses 1 us for the input stage at ss_hot and ss_cold. The input
+device carries no emitter degeneration, so its 2 % band is 0.5 mV at ``fe``,
+a fifth of the replica's, and after the hand-over the feed loop takes two to
+four of its time constants (170 ns at tt to 280 ns at ss_hot) to get there
+(Design failures, Wake-up beyond 1 us at ss_hot, and Reference late or
+absent at power-up). The testbench runs with a gmin of 1e-13, because with
+the default the 10 us ramp with ``en`` tied high stopped at 1.2 V of supply
+in the Delta-Vbe cell at ff_hot.

@@ -294,13 +294,16 @@ Power-down and wake-up
 ----------------------
 
 EN low powers the IP down. The headers of vcc1 and vcc2 open, the coil returns are pulled to
-ground, the cascode dividers are cut at their top and each feed's compensation node is clamped
-to ground, where the reference current flows. EN high wakes it. Each feed's charge path lifts
-its compensation node with about 100 uA until a ninth replica unit sees about three quarters of
-the final current, then the follower's collector switch and the stage's header close, the
-cascode base rising ahead of the header. At entry the output stage goes off about 10 ns before
-the input stage. A supply that rises with EN tied high runs the same sequence. The order of
-supply, references and EN is free.
+ground, the cascode dividers are cut at their top, each feed's compensation node is clamped to
+ground and each reference pin is held low, where the reference current flows. EN high wakes it.
+Until a feed is ready its reference biases the feed's charge path, which lifts the compensation
+node with 7.2 times the reference (200 to 400 uA) until a ninth replica unit sees about three
+quarters of the final current. Then the reference passes to the compensation node, the
+follower's collector switch and the stage's header close, and the cascode base rises ahead of
+the header. At entry the output stage goes off about 10 ns before the input stage. A supply
+that rises with EN tied high runs the same sequence. The order of supply, references and EN is
+free. A reference that comes late, or not at all, drives no charge and holds its stage off, so
+the largest Vce stays under 1.5 V until it flows, and the stage then wakes as from EN.
 
 .. list-table::
    :header-rows: 1

@@ -629,3 +629,49 @@ point. Attempt 1 held the row at every corner it ran but took 0.28 dB of input P
 ten-sample row at ss_cold cannot spare. The route left is a smaller swing at c1, from a lower
 Rload1 that S21 at ss_hot must pay for, or a split of the supply that follows VCC rather than
 the stage current. The row stays open on ``signoff/pending`` with its best figure.
+
+Reference late or absent at power-up
+------------------------------------
+
+With the supply ramped in 100 ns, ``en`` tied high and both references switched on 1 us later,
+or never, the extracted core reached 2.12 V collector to emitter on the output feed's follower
+at ff_hot, 1.73 V at ff_cold, 1.65 V at tt and 1.64 V at ss_hot (``signoff sim
+signoff/raslna28.toml tran_late --corner CORNER``, the row ``vce_late_references``). Each feed
+handed over on its ninth replica unit against a copy of the charge bias, and the charge path
+alone drove the replica past that copy. The headers closed and the cascode bases were
+released with no reference behind them, ``fb`` fell, and the supply divided across devices
+that carried under 1 uA.
+
+1. A latch per feed that held the reference off ``fb`` and watched the pin against a copy of
+   the charge bias, with the charge path and the hand-over waiting for it. On the schematic it
+   held 1.42 V at every corner and woke in 761 ns at tt, 957 ns at ss_cold and 1225 ns at
+   ss_hot. Its thirteen hv MOS and two MIMs a feed found no room beside the input feed, whose
+   neighbour is the output feed's rppd column, so it was not drawn. Its flips also stalled
+   ngspice at 20 ns and at 5 ns steps.
+2. The reference as the charge path's bias. Until the feed is ready the reference flows into
+   an NMOS diode, and the charge mirror takes 0.6 of it times twelve, so with no reference
+   there is no charge and no hand-over. Run first with the reference pin at one Vgs, about
+   0.9 V, the pin then had to climb to its final level from the generator's own current at
+   the hand-over, and ``fb`` gave up about 20 mV charging the generator's output capacitance,
+   which slowed the input stage's settling by about 110 ns at ff_cold. A diode of w=1u l=2u
+   holds the pin near its final level. A stack of two diodes lifted it too far and the charge
+   paths did not finish at the slow corners.
+3. Attempt 2 with the hand-over thresholds at ``sense`` 1.6 and 2.3 (from 2.2 and 3.2) and
+   the mirror at 0.6 (from 0.5), kept. The thresholds between 1.25 and 1.8 moved the wake-up
+   by under 40 ns.
+
+The clamp now waits for the charge bias (``arm`` in ``control``), because a reference
+generator's mirror passes current into its pin while the supply rises, and with the clamp
+released that current charged ``fb`` before the hand-over threshold existed. The charge bias
+took 90 ns at tt and 155 ns at ss_hot from its start-up leak, so a start-up kick holds its
+mirror gate down until ``arm`` rises, within 15 ns. ``tran_pd`` and ``tran_late`` step at
+2 ns at most, because ngspice stalled on the feeds' start at 20 ns and at 5 ns.
+
+On the extracted core the largest Vce with the references late or absent is 1.419 V (ff_cold),
+1.411 V (ff_hot), 1.229 V (ss_hot), 1.227 V (tt) and 1.192 V (ss_cold). The wake-up reads
+779 ns at tt, 701 ns at ff_hot and 704 ns at ff_cold, and 1237 ns at ss_hot (1280 before) and
+1174 ns at ss_cold (1010 before), where it stays missed. The power-down current, read at the end of the 10 us
+ramp with en held low, rose to 0.197 uA at ss_hot and 0.386 uA at ff_hot (``signoff sim
+signoff/raslna28.toml tran_pd --corner CORNER``, extracted). The shorter steps raise it, not
+the circuit: the schematic of the core before this change reads 0.200 uA at ss_hot in that run
+at 2 ns steps and 0.039 uA at 20 ns, against 0.201 uA for the present schematic at 2 ns.

@@ -7,8 +7,9 @@ the plan before the circuits were written. A second reading of the plan added th
 Cases 11 to 15 come from a review of the first cut on transistors, with every corner run and
 thirty mismatch samples at each, and cases 16 to 19 from a review of the drawn core and the
 model, run from a clean clone at every corner. Cases 20 and 21 come from the same review, cases
-22 to 26 from a review of the power-down plan, and cases 32 to 35 from reviews of the
-compression work and of the output stage's plan. The last column names the test or run that
+22 to 26 from a review of the power-down plan, cases 32 to 35 from reviews of the
+compression work and of the output stage's plan, and case 41 from a review of the power-up
+with late references. The last column names the test or run that
 covers each case. Rows of ``signoff run`` are named by the specification's row names in
 ``signoff/raslna28.limits.toml``.
 
@@ -289,6 +290,12 @@ covers each case. Rows of ``signoff run`` are named by the specification's row n
        (ff_cold). Three attempts at a supply drop and divider ratios are recorded in the
        Design failures document (Cascode headroom at the 1 dB point).
      - the project's row ``vce_compression`` at every corner (extracted)
+   * - 41
+     - With EN tied high and both references 1 us late or absent, the charge path alone handed
+       over: 2.12 V on a follower at ff_hot.
+     - blocks
+     - The reference biases its feed's charge path.
+     - row ``vce_late_references``
 
 The route back to the output stage's budget (findings 36 to 40) is deferred until both modes
 are built. It is a second design of the output stage: a coil at Q3's emitter with Re3 kept at

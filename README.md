@@ -127,19 +127,24 @@ share no impedance.
 ## Power-down
 
 With `en` low the headers open and small hv NMOS pull vcc1 and vcc2 to ground, the cascode
-dividers are cut at their top, and each feed's fb is clamped to ground, where the reference
-current flows. Nothing is switched in the RF path. At wake-up `control` releases the clamps and
-starts a charge path of about 100 uA into each feed's compensation node, with the headers and
-the followers' collector switches open, so the RF devices sit at zero collector voltage while
-their bases come up. A ninth replica unit compares its current with a copy of the charge bias,
-and at about three quarters of the final current a latch ends the charge path, closes the
-follower's collector switch and the stage's header, and releases the cascode base ahead of the
-header. At entry the output stage goes off first and the input stage about 10 ns later. A
-supply that rises with `en` tied high runs the same sequence.
+dividers are cut at their top, each feed's fb is clamped to ground and each reference pin is
+held low, where the reference current flows. Nothing is switched in the RF path. At wake-up
+`control` releases the clamps once its charge bias runs, within about 15 ns. Until a feed is
+ready its reference flows into a diode, and a mirror of it, 7.2 times as large, charges the
+feed's compensation node with 200 to 400 uA. The headers and the followers' collector switches stay
+open, so the RF devices sit at zero collector voltage while their bases come up. A ninth
+replica unit compares its current with a copy of the charge bias, and at about three quarters
+of the final current a latch ends the charge path, passes the reference to the compensation
+node, closes the follower's collector switch and the stage's header, and releases the cascode
+base ahead of the header. At entry the output stage goes off first and the input stage about
+10 ns later. A supply that rises with `en` tied high runs the same sequence.
 
 The references and the supply may come up in any order, and `en` may be tied to VCC or driven
-at any time after the supply. No limit on the supply's rise time is needed: power-up with a
-100 ns and a 10 us ramp, with `en` tied high and held low, is held by the row `vce_peak_v`.
+at any time after the supply. A feed whose reference is late or absent drives no charge and
+holds its stage off until the reference flows. No limit on the supply's rise time is needed:
+power-up with a 100 ns and a 10 us ramp, with `en` tied high and held low, is held by the row
+`vce_peak_v`, and power-up with `en` tied high and both references 1 us late or absent by the
+row `vce_late_references`.
 ## Use
 
 The project needs the `signoff` command, installed on the machine, for its sign-off. Its last
@@ -149,7 +154,7 @@ specification that is not met or not built yet.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the rf, tran, tran_pd and model benches at tt and prints their figures |
+| `make sim` | runs the rf, tran, tran_pd, tran_late and model benches at tt and prints their figures |
 | `make model` | compiles `model/lna.va` with OpenVAF into `build/lna.osdi` (part of `make all`) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make blocks` | runs the block testbenches under `benches/blocks/` at every corner (outside CI) |
@@ -184,6 +189,7 @@ extracted core, the tran testbench about 2 s a corner and the rf testbench about
 | `benches/rf.sp` | S-parameters from 0.1 to 84 GHz and noise over the band, with 1 nH bond wires at both supply pads |
 | `benches/tran.sp` | power-up, a 10 % reference step and its return, then a -40 dBm tone at 28 GHz |
 | `benches/tran_pd.sp` | power-up with en low, wake-up with 28 GHz bursts, entry, and power-up with 100 ns and 10 us supply ramps with en tied high and held low |
+| `benches/tran_late.sp` | power-up with en tied high and both references switched on 1 us after a 100 ns supply ramp, then with them absent for 10 us |
 | `benches/references.spice` | the reference generator of every testbench, hv PMOS mirrors on the chip's supply |
 | `benches/long_tone.sp` | a -22 dBm tone held for 700 ns after the bias has settled |
 | `benches/model/` | the amplifier's runs from which the model bench fits the model: S-parameters and noise around the band, a 28 GHz tone at seven levels, two tones at 27.5 and 28.5 GHz at three levels, and the tone nearest the 1 dB point with every npn13G2's collector and emitter saved |
@@ -191,7 +197,7 @@ extracted core, the tran testbench about 2 s a corner and the rf testbench about
 | `benches/straps.sp` | S-parameters from 0.1 to 84 GHz of the extracted core with its estimated straps, run by `tools/straps.py` |
 | `benches/blocks/` | block testbenches of the bias feed, the cascode bias and the whole amplifier |
 | `tools/` | `blockrun.py`, which runs a block testbench at one corner or crossing, `crossings.toml`, `straps.py`, the strap inductance run, and `curves.py`, which draws the datasheet's curves |
-| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, noise breakdown by device group, Vce, power-down figures, strap splitting, tone phasors, MOS finger merging, and the model's equations, fit and bench |
+| `raslna28/` | measurement code: Touchstone and raw files, worst points, K and mu, noise figure, noise parameters, feed share, noise breakdown by device group, Vce, power-down and late-reference figures, strap splitting, tone phasors, MOS finger merging, and the model's equations, fit and bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
 | `doc/` | the datasheet, design notes, the mismatch record, the measurement code, design failures and the design review |
