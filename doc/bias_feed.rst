@@ -98,7 +98,7 @@ and ``ready`` keep these names, because the amplifier's testbenches probe them.
      - 5 kohm
      - ballast Rb
    * - ``rdeg``
-     - 2135 ohm
+     - 2020 ohm
      - 5400 ohm
      - replica emitter rppd Re
    * - ``cc``
@@ -107,11 +107,11 @@ and ``ready`` keep these names, because the amplifier's testbenches probe them.
      - compensation capacitance on ``fb``, in six equal cap_cmim units
    * - ``rc``
      - 27 kohm
-     - 20 kohm
+     - 24 kohm
      - follower collector rppd
    * - ``sense``
-     - 2.2
-     - 3.2
+     - 1.6
+     - 2.3
      - gain of the ninth unit's mirror into the hand-over comparator, which sets the threshold
    * - ``lead``
      - 1 um
@@ -207,11 +207,10 @@ as the model widens it.
 
 Re was raised by the Vbe that the eight units' lower current density takes
 off the replica. The input feed's Re was then set so that the input stage
-runs 2.30 mA at tt in the whole amplifier (``signoff sim
-signoff/raslna28.toml tran --corner tt``, extracted), and its largest
-deviations from N*IREF, at ss_cold and ff_hot, are nearly equal and
-opposite. The output feed's Re is sized in Output feed and its reference
-above. Cc was sized for ff_cold, where the replica beta is near
+runs 2.31 mA at tt in the whole amplifier, under the specification's
+2.4 mA budget, with each reference at its law from the testbench generator
+(``signoff sim signoff/raslna28.toml tran --corner tt``, extracted). The
+output feed's Re is sized in Output feed and its reference above. Cc was sized for ff_cold, where the replica beta is near
 3000. The replica input resistance is then
 far above N*(Rf+Rb), so the loop gain is highest and the pole at ``rep`` is
 lowest. The input feed's Cc is set on the extracted core, because the drawn

@@ -675,3 +675,15 @@ ramp with en held low, rose to 0.197 uA at ss_hot and 0.386 uA at ff_hot (``sign
 signoff/raslna28.toml tran_pd --corner CORNER``, extracted). The shorter steps raise it, not
 the circuit: the schematic of the core before this change reads 0.200 uA at ss_hot in that run
 at 2 ns steps and 0.039 uA at 20 ns, against 0.201 uA for the present schematic at 2 ns.
+
+Input stage over its budget
+---------------------------
+
+With both references delivered at their law by the testbench generator, the input stage drew
+2.50 mA at tt against the specification's 2.4 mA budget (``signoff sim signoff/raslna28.toml
+tran --corner tt``, extracted, the row ``ic_stage1_budget``). Its feed had been sized while
+every testbench drove the references behind 1 Mohm, which took 3 to 5 % off each law, and the
+undegenerated Q1 multiplies an error of its reference. On the schematic the stage drew 2.497,
+2.411, 2.368 and 2.325 mA at tt with the input feed's rdeg at 2135, 2085, 2060 and 2035 ohm.
+rdeg is now 2020 ohm, and the extracted core draws 2.31 mA at tt, 1.61 mA at ss_cold,
+2.14 mA at ff_cold, 2.71 mA at ss_hot and 3.60 mA at ff_hot.

@@ -8,8 +8,8 @@ Cases 11 to 15 come from a review of the first cut on transistors, with every co
 thirty mismatch samples at each, and cases 16 to 19 from a review of the drawn core and the
 model, run from a clean clone at every corner. Cases 20 and 21 come from the same review, cases
 22 to 26 from a review of the power-down plan, cases 32 to 35 from reviews of the
-compression work and of the output stage's plan, and case 41 from a review of the power-up
-with late references. The last column names the test or run that
+compression work and of the output stage's plan, and cases 41 and 42 from a review of the
+power-up with late references and of the stage currents. The last column names the test or run that
 covers each case. Rows of ``signoff run`` are named by the specification's row names in
 ``signoff/raslna28.limits.toml``.
 
@@ -296,6 +296,12 @@ covers each case. Rows of ``signoff run`` are named by the specification's row n
      - blocks
      - The reference biases its feed's charge path.
      - row ``vce_late_references``
+   * - 42
+     - With each reference at its law, the input stage drew 2.50 mA at tt against its 2.4 mA
+       budget.
+     - minor
+     - The input feed's rdeg is 2020 ohm.
+     - row ``ic_stage1_budget``
 
 The route back to the output stage's budget (findings 36 to 40) is deferred until both modes
 are built. It is a second design of the output stage: a coil at Q3's emitter with Re3 kept at

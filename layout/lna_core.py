@@ -29,7 +29,7 @@ def side(c):
 
 
 FEEDS = {
-    "xfeed_in": dict(n=48, rb=8e3, rdeg=2135, cc=45e-12, rc=27e3, sense=1.6, lead=1.0),
+    "xfeed_in": dict(n=48, rb=8e3, rdeg=2020, cc=45e-12, rc=27e3, sense=1.6, lead=1.0),
     "xfeed_out": dict(n=54, rb=5e3, rdeg=5400, cc=24e-12, rc=24e3, sense=2.3, lead=1.5),
 }
 FEED_CF = 5e-12
@@ -596,7 +596,7 @@ def feed_devices(sizes):
                ("p", "rep", "ready", "lead", 0.3, 0.45, 1), ("p", "qtop", "qtop", "vcc", 2, 1, 1),
                ("p", "cmp", "qtop", "vcc", sizes["sense"] * 2, 1, 1), ("p", "cmp", "busy", "vcc", 0.5, 2, 1),
                ("p", "busy", "cmp", "vcc", 2, 0.45, 1), ("p", "ready", "busy", "vcc", 2, 0.45, 1),
-               ("p", "rx", "busy", "iref", 20, 0.45, 2),
+               ("p", "rx", "busy", "iref", 80, 0.45, 8),
                ("n", "fcol", "off", "fb", 2, 0.45, 1), ("n", "fb", "clamp", "vss", 4, 0.45, 1),
                ("n", "pchg", "iref", "cbs", 0.6, 2, 1), ("n", "cbs", "busy", "vss", 1, 0.45, 1),
                ("n", "qtop", "fb", "qcol", 2, 1, 1),

@@ -1,4 +1,4 @@
-.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2135 cc=45p rc=27k sense=1.6 lead=1u
+.subckt bias_feed iref rf vcc vss clamp bias off on busy n=48 rb=8k rdeg=2020 cc=45p rc=27k sense=1.6 lead=1u
 
 * rppd drawn length for a resistance R at width w with b bends, typical sheet:
 * l = ((R - 70e-6/w)*(w + 12e-9)/260 - (1.081*(w + 6e-9) + 0.18e-6)*b)/(b + 1)
@@ -14,7 +14,7 @@ XRI rx fb vss rppd w={wr} l={(1e3 - rcont)*sq}
 
 * the reference reaches fb once the feed is ready. Until then it biases the charge path, so that
 * no charge flows, and no hand-over follows, while the reference is late or absent.
-XMRR rx busy iref vcc sg13_hv_pmos w=20u l=0.45u ng=2
+XMRR rx busy iref vcc sg13_hv_pmos w=80u l=0.45u ng=8
 XMDD iref iref dds vss sg13_hv_nmos w=1u l=2u ng=1
 XMDS dds busy vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * in power-down the pin is held down here, where the reference flows
