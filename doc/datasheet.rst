@@ -96,6 +96,16 @@ Operating conditions
      - 50
      -
      - uA
+   * - IREF1, IREF2 against their laws below
+     - -0.3
+     -
+     - 0.3
+     - %
+   * - Reference pin voltage, settled
+     - 1.48
+     -
+     - VCC - 0.29
+     - V
    * - EN high
      - VCC - 0.3
      -
@@ -128,13 +138,19 @@ IREF1 must be PTAT, because the input feed's mirror ratio and the noise match re
 IREF2 is mostly constant over temperature, so the output stage keeps its current at the cold
 corners, where it sets the input compression point. The output feed's mirror carries a
 Delta-Vbe term that stays PTAT, so Q3's current falls by about 11 % from -40 to 125 C under
-this law, where a PTAT IREF2 would almost double it. The testbenches drive each pin with its
-law behind 1 Mohm and 50 fF.
+this law, where a PTAT IREF2 would almost double it.
 
-The testbenches draw each law from an hv PMOS mirror on the chip's own supply, within 0.3 % of
-the law at the pins at every corner. Like an on-chip generator it delivers nothing within
-about 0.1 V of VCC and never drives a pin above the supply. Supply, references and EN may come
-up in any order, and the supply may rise in 100 ns or in 10 us (Power-down and wake-up).
+The testbenches draw each law from an hv PMOS mirror on the chip's own supply. Like an on-chip
+generator it delivers nothing within about 0.1 V of VCC and never drives a pin above the
+supply. Averaged over the last microsecond of the tran testbench's settling, it delivers each
+law within 0.3 % at every corner (0.29 % low for IREF2 at ss_cold), and every figure in this
+document was shown at that accuracy. The generator must hold its law with the pin as high as
+VCC less 0.29 V: the pins settle between 1.48 V (IREF1 at ff_hot) and 1.96 V (IREF2 at
+ss_cold, with VCC at 2.25 V) (``signoff sim signoff/raslna28.toml tran --corner CORNER``,
+extracted). A generator that leaves saturation there, or whose law is further off, moves the
+stage currents, and the input stage most, because Q1 has no emitter degeneration at DC. Supply,
+references and EN may come up in any order, and the supply may rise in 100 ns or in 10 us
+(Power-down and wake-up).
 
 The corners are tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_cold
 (2.75 V, -40 C) and ff_hot (2.75 V, 125 C). Slow corners take the kit's wcs resistors,
@@ -144,9 +160,8 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the five corners and typ is tt. The band is 26 to 30 GHz, and a
-"worst" figure is the worst point of the band. The source names the testbench: rf, tran and
-model are benches of the sign-off run, and lna_compression is ``python3 tools/blockrun.py
-benches/blocks/lna_compression.sp --corner CORNER``.
+"worst" figure is the worst point of the band. The source names the bench of one sign-off run
+(``signoff run signoff/raslna28.toml``): rf, tran and the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +173,15 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - Unit
      - Source
    * - S21, worst over the band
-     - 11.49 (ss_hot)
-     - 13.95
-     - 15.37 (ff_cold)
+     - 11.64 (ss_hot)
+     - 14.07
+     - 15.59 (ff_cold)
      - dB
      - extracted, rf
    * - S21 at 28 GHz
-     - 12.07 (ss_hot)
-     - 14.51
-     - 16.09 (ff_cold)
+     - 12.22 (ss_hot)
+     - 14.63
+     - 16.30 (ff_cold)
      - dB
      - extracted, rf
    * - Peak of S21
@@ -176,98 +191,98 @@ benches/blocks/lna_compression.sp --corner CORNER``.
      - GHz
      - extracted, rf
    * - S11, worst over the band
-     - -14.20 (ff_hot)
-     - -13.27
-     - -10.85 (ss_hot)
+     - -14.06 (ff_hot)
+     - -13.22
+     - -10.82 (ss_hot)
      - dB
      - extracted, rf
    * - S22, worst over the band
-     - -14.42 (ff_hot)
-     - -12.58
-     - -10.96 (ss_cold)
+     - -14.38 (ff_hot)
+     - -12.55
+     - -10.93 (ss_cold)
      - dB
      - extracted, rf
    * - S12, worst from 0.1 to 84 GHz
-     - -89.9 (ff_cold)
-     - -83.8
+     - -90.1 (ff_cold)
+     - -83.9
      - -77.7 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure, worst over the band
-     - 1.63 (ff_cold)
-     - 2.53
-     - 4.05 (ss_hot)
+     - 1.61 (ff_cold)
+     - 2.52
+     - 4.02 (ss_hot)
      - dB
      - extracted, rf
    * - Noise figure at 28 GHz
-     - 1.58 (ff_cold)
-     - 2.41
-     - 3.80 (ss_hot)
+     - 1.56 (ff_cold)
+     - 2.40
+     - 3.78 (ss_hot)
      - dB
      - extracted, rf
    * - Both feeds' share of the output noise at 28 GHz
-     - 0.92 (ss_cold)
+     - 0.93 (ss_cold)
      - 1.22
      - 1.61 (ff_hot)
      - %
      - extracted, rf
    * - Gain of a -40 dBm tone at 28 GHz
-     - 12.01 (ss_hot)
-     - 14.53
-     - 16.16 (ff_cold)
+     - 12.17 (ss_hot)
+     - 14.65
+     - 16.37 (ff_cold)
      - dB
      - extracted, tran
    * - Input 1 dB compression at 28 GHz
-     - -21.29 (ss_cold)
-     - -21.24
-     - -20.91 (ff_hot)
+     - -21.04 (ss_cold)
+     - -20.90
+     - -20.61 (ff_hot)
      - dBm
-     - extracted, lna_compression
+     - extracted, model bench
    * - Input 1 dB compression at 28 GHz
-     - -21.35 (ss_cold)
-     - -21.29
-     - -20.92 (ff_hot)
+     - -21.05 (ss_cold)
+     - -20.90
+     - -20.62 (ff_hot)
      - dBm
      - model
    * - Input third-order intercept at 28 GHz, two tones
-     - -12.12 (ss_cold)
-     - -11.89
-     - -11.35 (ff_cold)
+     - -11.76 (ss_cold)
+     - -11.45
+     - -10.88 (ff_cold)
      - dBm
      - extracted, model bench
    * - Input third-order intercept at 28 GHz, two tones
-     - -12.12 (ss_cold)
-     - -11.88
-     - -11.35 (ff_cold)
+     - -11.75 (ss_cold)
+     - -11.44
+     - -10.88 (ff_cold)
      - dBm
      - model
    * - DC power
-     - 9.71 (ss_cold)
-     - 13.16
-     - 18.83 (ff_hot)
+     - 10.48 (ss_cold)
+     - 13.80
+     - 19.23 (ff_hot)
      - mW
      - extracted, tran
    * - Input stage current
-     - 1.51 (ss_cold)
-     - 2.30
-     - 3.72 (ff_hot)
+     - 1.61 (ss_cold)
+     - 2.31
+     - 3.60 (ff_hot)
      - mA
      - extracted, tran
    * - Output stage current
-     - 2.38 (ss_hot)
-     - 2.79
-     - 3.29 (ff_cold)
+     - 2.51 (ss_hot)
+     - 2.95
+     - 3.47 (ff_cold)
      - mA
      - extracted, tran
    * - Largest Vce of any npn13G2, settled
-     - 1.230 (ss_hot)
-     - 1.235
-     - 1.423 (ff_cold)
+     - 1.131 (ss_cold)
+     - 1.232
+     - 1.420 (ff_cold)
      - V
      - extracted, tran
 
-The two intercept rows and the model's compression row come from the model bench of the same
-sign-off run, on the same extracted core.
+The compression and intercept rows come from the model bench, on the same extracted core: the
+transistors' 1 dB point from its tone levels and their IIP3 from its two-tone run.
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise
 density of a ``.noise`` run whose source and load are noiseless, so it keeps its definition at
 the hot and cold corners. The feed share sums the ``.noise`` contributions of every device with
@@ -275,13 +290,14 @@ a terminal on a net of either feed, over the output noise plus the source's own 
 The input stage's current follows IREF1 and is PTAT, and the output stage's follows IREF2 and
 falls a little with temperature, so the output stage compresses at nearly the same input level
 at every corner. With the slow HBTs at 125 C and a 2.75 V supply, a combination that the
-corners leave out, the largest Vce is 1.413 V.
+corners leave out, the largest Vce is 1.411 V.
 
 The specification budgets 2.4 mA for the input stage, 2.2 mA for the output stage and 0.2 mA
-for the feeds at tt. The output stage draws 2.79 mA, 0.59 mA over its budget, because with
-2.62 mA the degeneration and reference law that keep S21 at ss_hot near 11.5 dB left the
-worst input P1dB near -22 dBm (Amplifier document, Compression). The departure costs about
-1.5 mW, and the DC power at tt is 13.16 mW against the 24 mW row.
+for the feeds at tt. The input stage draws 2.31 mA, within its budget. The output stage draws
+2.95 mA, 0.75 mA over its budget, because with 2.62 mA the degeneration and reference law that
+keep S21 at ss_hot near 11.5 dB left the worst input P1dB near -22 dBm (Amplifier document,
+Compression). The departure costs about 1.9 mW, and the DC power at tt is 13.80 mW against the
+24 mW row.
 
 The specification's limits on these figures are S21 at least 10 dB and S11 at most -8 dB over
 the band at every corner, a noise figure at most 3.3 dB at tt and 4.5 dB at every corner, a
@@ -317,39 +333,39 @@ the largest Vce stays under 1.5 V until it flows, and the stage then wakes as fr
      - ff_hot
    * - VCC current in power-down, references on (uA)
      - at most 10
-     - 0.006
-     - 0.059
-     - 0.003
+     - 0.013
+     - 0.198
      - 0.004
-     - 0.363
+     - 0.004
+     - 0.390
    * - reference pin in power-down (V)
      - at most 0.5
-     - 0.071
-     - 0.109
-     - 0.064
-     - 0.065
-     - 0.106
+     - 0.021
+     - 0.043
+     - 0.016
+     - 0.015
+     - 0.038
    * - wake-up (ns)
      - at most 1000
-     - 850
-     - 1280
-     - 1010
-     - 752
-     - 712
+     - 779
+     - 1239
+     - 1160
+     - 706
+     - 706
    * - power-down entry (ns)
      - at most 200
-     - 35
+     - 36
      - 56
-     - 40
-     - 25
+     - 56
+     - 34
      - 33
    * - largest Vce of any npn13G2 at any instant (V)
      - at most 1.5
-     - 1.263
-     - 1.259
-     - 1.221
-     - 1.495
-     - 1.463
+     - 1.268
+     - 1.252
+     - 1.192
+     - 1.429
+     - 1.423
    * - charge paths still on 1 us after EN rises
      - 0
      - 0
@@ -357,16 +373,27 @@ the largest Vce stays under 1.5 V until it flows, and the stage then wakes as fr
      - 0
      - 0
      - 0
+   * - largest Vce with both references 1 us late or absent (V)
+     - at most 1.5
+     - 1.233
+     - 1.223
+     - 1.192
+     - 1.425
+     - 1.410
 
-The figures come from the bench ``tran_pd`` on the extracted core (``signoff sim
-signoff/raslna28.toml tran_pd --corner CORNER``). The wake-up runs from EN crossing VCC/2 until
+The figures come from the benches ``tran_pd`` and ``tran_late`` of one sign-off run on the
+extracted core (``signoff run signoff/raslna28.toml``). The wake-up runs from EN crossing VCC/2 until
 both stages' supply currents, read in their collector coils, stay within 2 % of their settled
 values and the gain of a -40 dBm 28 GHz tone is within 0.5 dB of its settled value. The gain is
 read from 1 ns bursts ending every 100 ns from 100 ns to 1 us after EN rises and once settled, so
 the figure is bounded from above to within 100 ns. Entry runs from EN crossing VCC/2 until both
 currents are below 1 % of nominal. The largest Vce is taken over every npn13G2 and every time
 point of power-up with a 100 ns and a 10 us supply ramp, each with EN tied high and held low,
-of the wake-up and of the entry.
+of the wake-up and of the entry. ``tran_late`` ramps the supply in 100 ns with EN tied high and
+switches both references on over 100 ns, 1 us after the ramp, and then runs 10 us with them
+absent. The power-down current is the higher of two reads, before the wake-up and at the end of
+the 10 us ramp with EN held low. It is 0.39 uA at ff_hot and 0.20 uA at ss_hot, and falls to
+13 nA at tt and 4 nA at the cold corners.
 
 The wake-up misses 1 us at ss_hot and ss_cold. Q1 has no emitter degeneration, so its 2 % band
 is about 0.5 mV at the follower's emitter, and after the hand-over the feed's loop needs two to
@@ -378,13 +405,13 @@ Compression
 -----------
 
 The input 1 dB compression point is the specification's row on the model at ss_hot, where it
-is -20.96 dBm against the -22 dBm limit, and the project holds it at every corner, where its
-worst is -21.35 dBm at ss_cold. The model's fifth-order term puts its 1 dB point on
+is -20.71 dBm against the -22 dBm limit, and the project holds it at every corner, where its
+worst is -21.05 dBm at ss_cold. The model's fifth-order term puts its 1 dB point on
 the transistors' own at the same corner, interpolated between tone levels 2 dB apart, and its
 third-order term puts its IIP3 on the transistors' two-tone IIP3. The table sets them beside
-each other. The transistors' 1 dB points come from the compression testbench, whose levels
-lie 1 dB apart near the 1 dB point, and their IIP3 from the model bench's two-tone run. The
-model's figures come from the model bench of the sign-off run.
+each other. Every figure comes from the model bench of one sign-off run (``signoff run
+signoff/raslna28.toml``, extracted and model), and the small-signal gain from the rf bench of
+the same run. The output P1dB is the input P1dB plus the gain, less 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -397,55 +424,60 @@ model's figures come from the model bench of the sign-off run.
      - Input P1dB, model (dBm)
      - IIP3, model (dBm)
    * - tt
-     - 14.50
-     - -21.24
-     - -7.73
-     - -11.89
-     - -21.29
-     - -11.88
-
+     - 14.63
+     - -20.90
+     - -7.27
+     - -11.45
+     - -20.90
+     - -11.44
    * - ss_hot
-     - 12.06
-     - -20.95
-     - -9.89
-     - -11.90
-     - -20.96
-     - -11.89
-
+     - 12.22
+     - -20.70
+     - -9.48
+     - -11.55
+     - -20.71
+     - -11.54
    * - ss_cold
-     - 13.94
-     - -21.29
-     - -8.35
-     - -12.12
-     - -21.35
-     - -12.12
-
+     - 14.29
+     - -21.04
+     - -7.75
+     - -11.76
+     - -21.05
+     - -11.75
    * - ff_cold
-     - 16.09
-     - -21.15
-     - -6.07
-     - -11.35
-     - -21.18
-     - -11.35
-
+     - 16.30
+     - -20.98
+     - -5.68
+     - -10.88
+     - -20.98
+     - -10.88
    * - ff_hot
-     - 14.59
-     - -20.91
-     - -7.32
-     - -11.52
-     - -20.92
-     - -11.52
+     - 14.64
+     - -20.61
+     - -6.97
+     - -11.07
+     - -20.62
+     - -11.07
 
-The transistors' IIP3 lies 9.1 (ss_hot) to 9.8 dB (ff_cold) above their 1 dB point from the
+The transistors' IIP3 lies 9.2 (ss_hot) to 10.1 dB (ff_cold) above their 1 dB point from the
 tone levels, where a pure cubic would put it 9.6 dB above, so c5 is negative at four corners
 and positive at ff_cold. Each side of the two-tone test gives its own intercept, and the one
 from the product at 29.5 GHz lies 0.6 to 0.9 dB below the one from 26.5 GHz at every corner.
 The lower is the figure.
 
+The specification's 1.5 V holds settled and through every power transition, but not under
+signal at the 2.75 V corners. In the transistors' -21 dBm tone, the level nearest the 1 dB
+point, Q2 reaches 1.652 V collector to emitter at ff_cold, 1.647 V at ff_hot and 1.538 V at tt,
+against 1.484 V at ss_hot and 1.418 V at ss_cold (the row ``vce_compression``, which stands on
+``signoff/pending``). A -25 dBm tone, 4 dB below the 1 dB point, already puts Q2 at 1.521 V at
+ff_cold and 1.526 V at ff_hot, and a -27 dBm tone at 1.474 and 1.483 V (the model bench's
+headroom deck of the same run, rerun at those levels outside CI, extracted). The kit card's
+vce_max is 1.6 V.
+
 The output stage compresses first. Its current follows IREF2, which is 85 % constant over
 temperature, so the five corners compress within 0.45 dB of each other. With a PTAT IREF2 the
 cold corners compressed about 5 dB below the hot ones (-25.3 dBm on the transistors at both
-cold corners). The tone in both runs lasts about 3 ns, far shorter than the feeds' filter time
+cold corners). The tone lasts about 3 ns, far shorter than the feeds' filter time
 constants, so the bias is held at its quiescent point. A -22 dBm tone held for 700 ns at ss_hot
 settles about 0.10 dB below its 4 ns gain as the bias follows it (``make long_tone``,
 extracted), which puts a held tone's 1 dB point at ss_hot near -21.4 dBm, an estimate worked
@@ -456,8 +488,9 @@ Stability
 
 Rollett's K and the Edwards-Sinsky mu are taken from 0.1 to 84 GHz with a 1 nH bond wire at the
 supply pad and at the ground pad and the on-chip decoupling (20 pF damped by 7 ohm at the pad,
-and 5 pF at each coil's return). The least K is 1931 (ss_hot) and the least mu is 1.046
-(ss_hot), which lies at 0.1 GHz, where the output's own loss sets it (extracted, rf).
+and 5 pF at each coil's return). The least K is 1790 (ss_cold) and the least mu is 1.046
+(ss_hot), which lies at 0.1 GHz, where the output's own loss sets it (extracted, rf of the
+sign-off run).
 
 Extraction gives capacitance only, so a run outside CI adds inductances estimated from the
 drawn lengths of the ground returns, the cascode-base straps, the supply straps and the signal
@@ -469,18 +502,17 @@ Mismatch
 --------
 
 Ten fixed-seed mismatch samples are part of every sign-off run: at tt the worst S21 over the
-band lies between 13.82 and 14.73 dB and the worst noise figure between 2.43 and 2.72 dB, at
-ff_cold the worst S11 between -13.81 and -10.63 dB, and at ss_hot the worst S21 between 11.26
-and 11.98 dB (extracted, rf). Thirty-sample runs at every corner are recorded in the Mismatch
-document. Their worst noise figure is 4.37 dB at ss_hot against the 4.5 dB limit, and their
+band lies between 13.41 and 14.36 dB and the worst noise figure between 2.41 and 2.63 dB, at
+ff_cold the worst S11 between -14.12 and -10.28 dB, and at ss_hot the worst S21 between 11.22
+and 12.16 dB (extracted, rf). Thirty-sample runs at every corner, on the core before the power-down path, are recorded in
+the Mismatch document. Their worst noise figure is 4.37 dB at ss_hot against the 4.5 dB limit, and their
 least S21 is 11.01 dB at ss_hot.
 
-The input compression point has the least margin over mismatch at ss_cold. Over ten samples
-there the model's input P1dB has a mean of -21.51 dBm and a sigma of 0.31 dB, and its lowest
-sample is -22.00 dBm (-21.997 dBm), on the limit. At ss_hot the mean is -21.15 dBm, the sigma
-0.26 dB and the lowest sample -21.45 dBm (``signoff sim signoff/raslna28.toml model --corner
-CORNER --samples 10``, extracted and model). No row holds the input P1dB over mismatch, and the
-specification's row judges the nominal run at ss_hot.
+The input compression point has the least margin over mismatch at ss_cold, where the project's
+row ``ip1db_model_mismatch_ss_cold`` runs ten samples of the model bench. In the sign-off run
+six of them lost the tone deck's operating point on the finger-merged netlist, so the row has
+no figure and stands on ``signoff/pending``. The four that ran give -21.80, -21.28, -20.91 and
+-20.74 dBm (extracted and model). The specification's row judges the nominal run at ss_hot.
 
 The extracted netlist holds each feed's eight replica units as one device, which the kit's
 mismatch library draws once, so extracted mismatch runs are pessimistic for the stage currents.
@@ -558,7 +590,7 @@ read from the products at 26.5 and 29.5 GHz over 1.2 to 3.2 ns. The IIP3 is read
 level, going down, whose products both rise 3 dB a dB to within 0.1 dB to the next level, and
 the bench fails when no two neighbouring levels do, because a product on the simulation's floor
 or bent by the fifth order would rise otherwise. The amplifier as built reads at -50 dBm at
-every corner, with slopes of 2.975 to 3.061.
+every corner, with slopes of 2.959 to 3.041.
 
 c3 is sized so that the model's two-tone intercept equals the transistors' lower side,
 c3 = 4 / (3 g1 g2 v^2), where g1 and g2 are abs(H) at the two tones and v is the peak voltage of
@@ -591,76 +623,73 @@ a corner on the extracted core.
      - S21 error at 28 GHz (dB)
      - IIP3 error (dB)
    * - tt
-     - 16.851
-     - 20.739
+     - 16.994
+     - 20.711
      - 1.092
-     - 31.002
-     - 2.126
-     - 2.527
-     - 7.32
-     - -19.4
+     - 31.013
+     - 2.130
+     - 2.516
+     - 6.43
+     - -11.4
      - 0.000
      - 0.007
-
    * - ss_hot
-     - 14.275
-     - 19.941
-     - 1.116
-     - 29.312
-     - 2.197
-     - 4.048
-     - 12.89
-     - -142.1
+     - 14.439
+     - 19.928
+     - 1.117
+     - 29.321
+     - 2.203
+     - 4.023
+     - 11.48
+     - -97.3
      - 0.004
-     - 0.010
-
+     - 0.009
    * - ss_cold
-     - 16.330
-     - 20.208
-     - 1.105
-     - 30.268
-     - 2.269
-     - 2.455
-     - 8.80
-     - -48.5
+     - 16.695
+     - 20.165
+     - 1.101
+     - 30.283
+     - 2.272
+     - 2.389
+     - 7.47
+     - -30.1
      - 0.002
      - 0.008
-
    * - ff_cold
-     - 18.666
-     - 21.646
-     - 1.072
-     - 32.621
-     - 2.011
-     - 1.628
-     - 4.49
-     - 9.2
+     - 18.901
+     - 21.552
+     - 1.066
+     - 32.614
+     - 2.012
+     - 1.608
+     - 3.84
+     - 16.5
      - 0.002
-     - 0.004
-
+     - 0.002
    * - ff_hot
-     - 16.870
-     - 21.347
-     - 1.079
-     - 31.750
-     - 1.976
-     - 2.778
-     - 6.59
-     - -15.5
+     - 16.927
+     - 21.329
+     - 1.081
+     - 31.754
+     - 1.980
+     - 2.788
+     - 5.89
+     - -4.3
      - 0.001
-     - 0.007
+     - 0.006
 
-The band-pass fit lies within 0.010 dB of the transistors over the band at every corner, and the
-model's gain comes within 0.16 dB of the transistors' at every tone level up to the first one
-past the 1 dB point, each counted from its gain at -40 dBm. The project's row
+The parameters come from the model bench of one sign-off run (``signoff run
+signoff/raslna28.toml``). The band-pass fit lies within 0.009 dB of the transistors over the
+band at every corner, and the model's gain comes within 0.13 dB of the transistors' at every
+tone level up to the first one past the 1 dB point, each counted from its gain at -40 dBm. The project's row
 ``model_iip3_agreement`` holds the IIP3 error to 1 dB at every corner.
 
 To use the model in a system deck, load the compiled model and give it a card of one corner:
 
 .. code-block:: spice
 
-   .model lna_ss_hot lna gain_db=14.2747 f1=19.9407e9 q1_factor=1.11556 f2=29.3120e9
-   + q2_factor=2.19720 nf_db=4.0482 c3=12.886 c5=-142.06
+   .model lna_ss_hot lna gain_db=14.4394 f1=19.9277e9 q1_factor=1.11676 f2=29.3207e9
+   + q2_factor=2.20350 nf_db=4.0230 c3=11.483 c5=-97.279
    nlna rfin rfout 0 lna_ss_hot
    .control
    pre_osdi build/lna.osdi
@@ -668,7 +697,7 @@ To use the model in a system deck, load the compiled model and give it a card of
 
 The instance name must begin with N, and ``pre_osdi`` must run before the circuit is read. The
 model holds for signals around the band. It has no temperature or supply of its own and no DC
-path. Its ports are matched, where the transistors' S11 and S22 reach -11 to -14 dB at their
+path. Its ports are matched, where the transistors' S11 and S22 reach -10.8 to -14.4 dB at their
 worst in the band. Its noise figure is flat across the band, and its polynomial is memoryless,
 so it knows nothing of the bias feeds' response to a long, strong tone, and its two intercept
 sides are equal where the transistors' differ by 0.6 to 0.9 dB.
@@ -711,5 +740,7 @@ Not run
   -22 dBm tone held for 700 ns.
 - The second receive band, which is later work.
 - Supply ramps other than 100 ns and 10 us, and EN toggled while the supply ramps.
+- References that come on at other delays than 1 us after a 100 ns ramp, or that fall away
+  while EN is high.
 - The power-down figures over mismatch. ``tran_pd`` runs at the nominal device values only.
 - EN left fully open. The testbenches hold it low through 1 kohm.

@@ -115,7 +115,7 @@ stage's current at Q3 (``ic_stage2_ma``).
 Thirty-sample record
 --------------------
 
-The record is of the design as it stands, with 51 ohm of degeneration under Q3, IREF2 85 %
+The record is of the core before the power-down path, with 51 ohm of degeneration under Q3, IREF2 85 %
 constant over temperature and the output feed's emitter rppd at 5400 ohm. The tran testbench
 integrates by the trapezoidal rule. Every figure below comes from the extracted core
 (capacitance only) with thirty fixed-seed samples at each corner, from ``signoff sim

@@ -6,9 +6,10 @@ sets the noise figure and the input match, and a second cascode with an inductiv
 50 ohm through an L-section. Each stage takes its base bias from a replica mirror with a
 beta-helper follower, which reaches the RF base through an RC filter and an rppd ballast. The
 feed's noise is therefore filtered far below the band, and what remains is counted in every
-noise run. A CMOS input `en` powers the IP down to a few nA and wakes it within about a
-microsecond, and every power-up, with the supply rising in 100 ns or in 10 us, keeps each
-npn13G2 at 1.5 V or less.
+noise run. A CMOS input `en` powers the IP down to between 4 nA (cold corners) and 0.39 uA
+(ff_hot) and wakes it within about a microsecond, and every power-up, with the supply rising
+in 100 ns or in 10 us and the references on time, late or absent, keeps each npn13G2 at 1.5 V
+or less.
 
 ```
                              VCC --header1-- vcc1 --Cb1      VCC --header2-- vcc2 --Cb2
@@ -33,51 +34,63 @@ models with a Q of 12 at 28 GHz (`spice/coil.spice`), outside the core.
 
 Every figure below comes from the extracted core, from one run of
 `signoff run signoff/raslna28.toml` (kind models with the drawn layout, every corner, ten
-fixed-seed mismatch samples at tt, ff_cold and ss_hot). The coils are the lumped models of
+fixed-seed mismatch samples at tt, ff_cold and ss_hot for the rf rows and at ss_cold for the
+model). The coils are the lumped models of
 `spice/coil.spice`. The last six rows come from the bench `model`, which fits the Verilog-A
 model at each corner to runs of the extracted amplifier and then runs the model. The
 transistors' two-tone IIP3 is the model bench's own run on the extracted core.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21, worst over 26 to 30 GHz (dB) | at least 10 | 13.95 | 11.49 | 13.44 | 15.37 | 14.01 |
-| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.27 | -10.85 | -11.21 | -12.33 | -14.20 |
-| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.53 | 4.05 | 2.46 | 1.63 | 2.78 |
-| feed share of output noise at 28 GHz (%) | at most 3 | 1.22 | 1.11 | 0.92 | 1.24 | 1.61 |
-| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2330 | 1931 | 1944 | 2827 | 2898 |
+| S21, worst over 26 to 30 GHz (dB) | at least 10 | 14.07 | 11.64 | 13.78 | 15.59 | 14.06 |
+| S11, worst over the band (dB) | at most -8 (-12 at tt, stretch) | -13.22 | -10.82 | -11.45 | -12.13 | -14.06 |
+| NF, worst over the band (dB) | at most 3.3 at tt, 4.5 elsewhere | 2.52 | 4.02 | 2.39 | 1.61 | 2.79 |
+| feed share of output noise at 28 GHz (%) | at most 3 | 1.22 | 1.11 | 0.93 | 1.24 | 1.61 |
+| Rollett K, least from 0.1 to 84 GHz | at least 1 | 2173 | 1827 | 1790 | 2468 | 2700 |
 | mu, least from 0.1 to 84 GHz | at least 1 | 1.051 | 1.046 | 1.047 | 1.057 | 1.056 |
-| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 14.53 | 12.01 | 13.95 | 16.16 | 14.63 |
-| DC power (mW) | at most 24 at tt | 13.16 | | | | |
-| input stage current (mA) | | 2.30 | 2.71 | 1.51 | 2.05 | 3.72 |
-| output stage current (mA) | | 2.79 | 2.38 | 2.67 | 3.29 | 2.92 |
-| largest Vce of any npn13G2 (V) | at most 1.5 | 1.235 | 1.230 | 1.275 | 1.423 | 1.399 |
-| feed overshoot after a 10 % reference step (%) | at most 10 | 0.66 | 0.00 | 0.18 | 5.01 | 1.92 |
-| input P1dB at 28 GHz, model (dBm) | at least -22 at every corner (ss_hot in the specification) | -21.29 | -20.96 | -21.35 | -21.18 | -20.92 |
-| IIP3 at 28 GHz, two tones, transistors (dBm) | | -11.89 | -11.90 | -12.12 | -11.35 | -11.52 |
-| IIP3 at 28 GHz, two tones, model (dBm) | at least -10 (stretch) | -11.88 | -11.89 | -12.12 | -11.35 | -11.52 |
-| model IIP3 against the transistors (dB) | at most 1 | 0.007 | 0.010 | 0.008 | 0.004 | 0.007 |
+| gain of a -40 dBm tone at 28 GHz (dB) | at least 10 | 14.65 | 12.17 | 14.29 | 16.37 | 14.67 |
+| DC power (mW) | at most 24 at tt | 13.80 | 12.38 | 10.48 | 16.20 | 19.23 |
+| input stage current (mA) | at most 2.4 at tt | 2.31 | 2.71 | 1.61 | 2.14 | 3.60 |
+| output stage current (mA) | | 2.95 | 2.51 | 2.83 | 3.47 | 3.06 |
+| largest Vce of any npn13G2, settled (V) | at most 1.5 | 1.232 | 1.223 | 1.131 | 1.420 | 1.393 |
+| largest Vce at any instant of power-up, wake-up and entry (V) | at most 1.5 | 1.268 | 1.252 | 1.192 | 1.429 | 1.423 |
+| largest Vce with both references 1 us late or absent (V) | at most 1.5 | 1.233 | 1.223 | 1.192 | 1.425 | 1.410 |
+| largest Vce in the tone nearest the 1 dB point (V) | at most 1.5 | 1.538 | 1.484 | 1.418 | 1.652 | 1.647 |
+| feed overshoot after a 10 % reference step (%) | at most 10 | 0.00 | 0.00 | 0.00 | 0.56 | 0.00 |
+| wake-up (ns) | at most 1000 | 779 | 1239 | 1160 | 706 | 706 |
+| VCC current in power-down (uA) | at most 10 | 0.013 | 0.198 | 0.004 | 0.004 | 0.390 |
+| input P1dB at 28 GHz, model (dBm) | at least -22 at every corner (ss_hot in the specification) | -20.90 | -20.71 | -21.05 | -20.98 | -20.62 |
+| IIP3 at 28 GHz, two tones, transistors (dBm) | | -11.45 | -11.55 | -11.76 | -10.88 | -11.07 |
+| IIP3 at 28 GHz, two tones, model (dBm) | at least -10 (stretch) | -11.44 | -11.54 | -11.75 | -10.88 | -11.07 |
+| model IIP3 against the transistors (dB) | at most 1 | 0.007 | 0.009 | 0.008 | 0.002 | 0.006 |
 | model S21 at 28 GHz against the transistors (dB) | at most 0.5 | 0.000 | 0.004 | 0.002 | 0.002 | 0.001 |
 
 The noise figure is F = 1 + vin^2/(4 k 290 K 50 ohm), where vin is the input-referred noise of a
 run whose source is noiseless. Over ten fixed-seed mismatch samples at tt, the worst S21 over
-the band lies between 13.82 and 14.73 dB and the worst noise figure between 2.43 and 2.72 dB.
-Over ten samples at ff_cold the worst S11 lies between -13.81 and -10.63 dB, and over ten at
-ss_hot the worst S21 between 11.26 and 11.98 dB. With the slow HBTs at 125 C and the high
-supply, a crossing that the corners leave out, the largest Vce is 1.413 V. Thirty-sample runs
-at every corner are recorded in `doc/mismatch.rst`, the crossings in `doc/crossings.rst`. Over
-ten mismatch samples at ss_cold the model's input P1dB has a mean of -21.51 dBm, and its lowest
-sample lies on the -22 dBm limit (`signoff sim signoff/raslna28.toml model --corner ss_cold
---samples 10`, extracted and model). No row holds the compression point over mismatch. The K
+the band lies between 13.41 and 14.36 dB and the worst noise figure between 2.41 and 2.63 dB.
+Over ten samples at ff_cold the worst S11 lies between -14.12 and -10.28 dB, and over ten at
+ss_hot the worst S21 between 11.22 and 12.16 dB. With the slow HBTs at 125 C and the high
+supply, a crossing that the corners leave out, the largest settled Vce is 1.411 V.
+Thirty-sample runs at every corner, on the core before the power-down path, are recorded in
+`doc/mismatch.rst`, the crossings in `doc/crossings.rst`. Of ten mismatch samples of the model
+bench at ss_cold, six lose the tone deck's operating point on the finger-merged netlist and
+four give -21.80 to -20.74 dBm, so the row `ip1db_model_mismatch_ss_cold` has no figure and
+stands on `signoff/pending`. The K
 and mu columns come from `benches/rf.sp` with a 1 nH bond wire at both the supply and the
 ground pad, and `doc/layout.rst` records them again with the drawn straps and ground returns
-estimated. The IIP3 stretch row is missed at every corner and stands on `signoff/pending`. The
+estimated. The IIP3 stretch row is missed at every corner. Under a 28 GHz tone Q2 passes the
+1.5 V limit at tt, ff_cold and ff_hot, and at the 2.75 V corners a -25 dBm tone, 4 dB below the
+1 dB point, already takes it to 1.52 V (the datasheet's Compression section). The wake-up
+misses 1 us at ss_hot and ss_cold. These rows stand on `signoff/pending` with their best
+figures. The
 datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the
 model and its parameters at each corner, and the main curves.
 
-The specification budgets 2.2 mA for the output stage at tt. It draws 2.79 mA, because the
+The specification budgets 2.2 mA for the output stage at tt. It draws 2.95 mA, because the
 input compression point must hold -22 dBm at every corner while S21 keeps about 1.5 dB above
-its limit at ss_hot, and the 0.59 mA over the budget costs about 1.5 mW (13.16 mW in all against the
-24 mW row). The input stage stays under its 2.4 mA budget.
+its limit at ss_hot, and the 0.75 mA over the budget costs about 1.9 mW (13.80 mW in all
+against the 24 mW row). The input stage draws 2.31 mA at tt, under its 2.4 mA budget (the row
+`ic_stage1_budget`).
 
 The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` (kind analog):
 the kit's DRC, LVS, extraction, and the noise figure at tt, ss_hot and ff_cold on the extracted
