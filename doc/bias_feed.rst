@@ -137,11 +137,11 @@ IREF2 = 50 uA * (0.15 * T / 300.15 K + 0.85) * 260 ohm / rsh_rppd
 The drop on Re is then nearly constant over temperature, while the Vbe
 difference (about 104 mV at 27 C) stays PTAT, so IQ3 * Re3 falls as the
 temperature rises. Re is 5400 ohm: 54 times Re3 (2754 ohm) plus 2646 ohm for
-the difference in Vbe and the offsets, which sets Q3 at 2.79 mA at tt in the
-whole amplifier. Q3 then falls by about 11 % from -40 to 125 C at each
-process corner (2.67 mA at ss_cold, 2.38 mA at ss_hot), and follows
-1/rsh_rppd from corner to corner (``signoff sim signoff/raslna28.toml tran
---corner CORNER``, extracted). The PTAT share sets the slope: on a copy of
+the difference in Vbe and the offsets, which sets Q3 at 2.95 mA at tt in the
+whole amplifier with the references at their law. Q3 then falls by about 11 %
+from -40 to 125 C at each process corner (2.83 mA at ss_cold, 2.51 mA at
+ss_hot), and follows 1/rsh_rppd from corner to corner (``signoff run
+signoff/raslna28.toml``, tran, extracted). The PTAT share sets the slope: on a copy of
 the extracted core (not kept), 25 % left Q3 3 % lower at ss_cold and 5 %
 higher at ss_hot, and 30 % made it nearly flat. The mirror ratio IQ3/IREF2 is
 no longer a constant, and it runs from 49.8 at ff_hot to 61.0 at ff_cold in
