@@ -724,7 +724,9 @@ Curves
 
 The curves are drawn by ``make curves`` (``tools/curves.py``) from the run folders of
 ``signoff run signoff/raslna28.toml`` (``two_tone.csv`` and ``model_sweep.csv`` of the model
-bench) and of the compression testbench at ss_hot.
+bench) and of the compression testbench at ss_hot (``python3 tools/blockrun.py
+benches/blocks/lna_compression.sp --corner ss_hot``, extracted, whose 1 dB point is -20.66 dBm
+against the model bench's -20.70 dBm).
 
 Not run
 -------
