@@ -183,7 +183,7 @@ go through Q2 (``@q.xlna.xcore.xstage1_xq2.qnpn13g2[ic]``).
 Power-down devices
 ------------------
 
-The power-down path adds 106 thick-oxide MOS, five npn13G2 in each feed and two in control, an
+The power-down path adds 122 thick-oxide MOS, five npn13G2 in each feed and two in control, an
 rppd and five MIMs to the core, and takes out the two 10 ohm supply rppds and each feed's Rd. All
 of it lies in room that the RF path left free, so the core keeps its outline (422 um by 456 um)
 and no RF device, coil landing or MIM of the RF path has moved. Every PMOS stands in an n-well
@@ -212,8 +212,8 @@ ThickGateOx shape.
      - under the ground bus, y = 285.2 to 300.3, x = 85.9 to 133.5 (input) and 179.4 to 227.0 (output)
      - 47.6 by 15.1
    * - each feed's MOS block with XQR9 and the busy MIM XCQ2
-     - below its diode stack, y = 246.5 to 278.3, x = 87.4 to 141.2 (input) and 180.9 to 234.7 (output)
-     - 53.8 by 31.8
+     - below its diode stack, y = 246.5 to 279.7, x = 87.4 to 147.2 (input) and 180.9 to 240.7 (output)
+     - 59.8 by 33.2
    * - each feed's leak chain XMQK1 to XMQK3 with the cmp MIM XCQ1
      - under its block, y = 238.5 to 244.6, x = 87.7 to 124.6 (input) and 181.2 to 218.1 (output)
      - 36.9 by 6.1
@@ -224,10 +224,10 @@ ThickGateOx shape.
      - x = 249.7 to 399.1 under the ground bus, y from 246.5
      - 149.4 by 3.4
    * - control's buffer, clamp driver and charge bias, with XQSA, XQSB and XRS
-     - x = 221.4 to 348.4, y = 309.5 to 340.6, right of the output stage
-     - 127.1 by 31.1
+     - x = 221.4 to 348.4, y = 309.5 to 343.4, right of the output stage
+     - 127.1 by 33.9
    * - control's stage sequence and header drivers, with XCA1
-     - x = 221.4 to 329.5, y = 341.4 to 365.7
+     - x = 221.4 to 329.5, y = 344.2 to 368.5
      - 108.1 by 24.3
 
 Each header replaces its 10 ohm rppd in place, between the bus and its bypass, so the coil
@@ -250,7 +250,9 @@ never cross. Every finger of a device is joined as in the headers. The feed's di
 Rd's place in the circuit: rcol goes down on Metal4 from where Rd's top end was, and fb reaches
 the stack on Metal2 from the follower's base. rep and remit go down on Metal4 from the heads of
 Rn and Re to the feed's block, and fe runs on Metal3 just under those heads. fcol comes down on
-Metal5 and fsup on Metal4 from Rc's two ends.
+Metal5 and fsup on Metal4 from Rc's two ends. The reference line and Ri's lower end (rx) share
+a column left of the block: the line rises on Metal2 and rx comes over on Metal2 and down on
+Metal4, each to its own track, because XMRR lies between them.
 
 Between the feed's block and the next feed's rppds there is no room for the latch's three
 10 um leak devices, so they stand in a row of their own under the block. Their drain (cmp) rises
@@ -283,12 +285,12 @@ Checks and figures
 
 ``signoff run signoff/lna_core.toml`` signs the drawn core off: the kit's KLayout DRC with no
 violation, an LVS match, the extraction, and the noise figure on the extracted core. With the
-power-down devices drawn to the schematic of the charge bias that runs while en is high, the
-DRC finds no violation, signoff reports 207 devices and 12 ports matched (netgen compares 177
-devices on 99 nets, parallel devices merged), and Magic extracts 2886 fF of wiring capacitance
-(``signoff run signoff/lna_core.toml -j 2``).
+power-down devices drawn, and each feed's reference taken through its charge path until the
+feed is ready, the DRC finds no violation, signoff reports 223 devices and 12 ports matched,
+and Magic extracts 3035 fF of wiring capacitance (``signoff run signoff/lna_core.toml`` in
+``.ci/run`` on a clean clone).
 
-In the same run the rf testbench reaches an operating point on the extracted core at tt and
+In an earlier run, before the rf testbench gave every node 1 Tohm to ground, the rf testbench reaches an operating point on the extracted core at tt and
 ss_hot but not at ff_cold, where ngspice ends in a failed transient operating point. The noise
 figure is not measured at any corner, because ngspice's noise output names the flicker noise of
 every hv MOS twice and the raw file reader of ``raslna28.rfpost`` refuses repeated names. The
